@@ -1,0 +1,355 @@
+#include "measure.h"
+
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <map>
+#include <numeric>
+#include <sstream>
+
+namespace meas {
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+
+void check_window(const Window& window)
+{
+    if (!(window.from < window.to))
+        throw Error("empty window: FROM must be below TO");
+}
+
+std::vector<double> rising_edges(const Waveform& wave, double level, const Window& window,
+                                 size_t needed)
+{
+    check_window(window);
+    auto edges = inside(crossings(wave, level).rising, window);
+    if (edges.size() < needed)
+        throw Error(wave.name + ": " + std::to_string(edges.size()) + " rising edges at "
+                    + std::to_string(level) + ", need " + std::to_string(needed));
+    return edges;
+}
+
+std::vector<double> differences(const std::vector<double>& times)
+{
+    std::vector<double> steps;
+    for (size_t i = 1; i < times.size(); ++i)
+        steps.push_back(times[i] - times[i - 1]);
+    return steps;
+}
+
+double average(const std::vector<double>& values)
+{
+    return std::accumulate(values.begin(), values.end(), 0.0) / values.size();
+}
+
+}
+
+Figures period(const Waveform& wave, double level, const Window& window)
+{
+    auto edges = rising_edges(wave, level, window, 3);
+    double seconds = (edges.back() - edges.front()) / (edges.size() - 1);
+    return {{"freq_mhz", 1e-6 / seconds}, {"period_ns", seconds * 1e9}};
+}
+
+Figures duty(const Waveform& wave, double level, const Window& window)
+{
+    auto rising = rising_edges(wave, level, window, 2);
+    auto falling = crossings(wave, level).falling;
+
+    std::vector<double> percent;
+    for (size_t i = 0; i + 1 < rising.size(); ++i) {
+        auto fall = std::upper_bound(falling.begin(), falling.end(), rising[i]);
+        double high = *fall - rising[i];
+        percent.push_back(100 * high / (rising[i + 1] - rising[i]));
+    }
+    return {{"duty_min_pct", *std::min_element(percent.begin(), percent.end())},
+            {"duty_max_pct", *std::max_element(percent.begin(), percent.end())},
+            {"duty_mean_pct", average(percent)}};
+}
+
+Figures stretch(const Waveform& wave, double level, double t_step, long cycles)
+{
+    auto rising = crossings(wave, level).rising;
+
+    std::vector<double> before, after;
+    for (size_t i = 0; i + 1 < rising.size(); ++i) {
+        double length = rising[i + 1] - rising[i];
+        if (rising[i + 1] <= t_step)
+            before.push_back(length);
+        else if (rising[i] >= t_step && after.size() < static_cast<size_t>(cycles))
+            after.push_back(length);
+    }
+    if (before.size() < 8)
+        throw Error(wave.name + ": " + std::to_string(before.size())
+                    + " whole periods before the step, need 8");
+    if (after.size() < static_cast<size_t>(cycles))
+        throw Error(wave.name + ": " + std::to_string(after.size())
+                    + " whole periods after the step, need " + std::to_string(cycles));
+
+    before.erase(before.begin(), before.end() - 8);
+    double reference = average(before);
+    double longest = *std::max_element(after.begin(), after.end());
+    return {{"stretch_pct", 100 * (longest / reference - 1)},
+            {"period_before_ns", reference * 1e9}};
+}
+
+Figures pulse(const Waveform& wave, double level, const Window& window)
+{
+    check_window(window);
+    auto edges = crossings(wave, level);
+
+    std::vector<std::pair<double, bool>> events;
+    for (double t : inside(edges.rising, window))
+        events.push_back({t, true});
+    for (double t : inside(edges.falling, window))
+        events.push_back({t, false});
+    std::sort(events.begin(), events.end());
+
+    std::vector<double> high, low;
+    for (size_t i = 0; i + 1 < events.size(); ++i) {
+        double length = events[i + 1].first - events[i].first;
+        (events[i].second ? high : low).push_back(length);
+    }
+    auto rising = inside(edges.rising, window);
+    auto periods = differences(rising);
+    if (high.empty() || low.empty() || periods.empty())
+        throw Error(wave.name + ": too few edges for a high phase, a low phase and a period");
+
+    double min_high = *std::min_element(high.begin(), high.end());
+    double min_low = *std::min_element(low.begin(), low.end());
+    return {{"min_high_ps", min_high * 1e12},
+            {"min_low_ps", min_low * 1e12},
+            {"min_pulse_ps", std::min(min_high, min_low) * 1e12},
+            {"min_period_ps", *std::min_element(periods.begin(), periods.end()) * 1e12}};
+}
+
+Figures spur(const Waveform& wave, double level, double fref, const Window& window)
+{
+    if (!(fref > 0))
+        throw Error("FREF must be a positive frequency in hertz");
+    auto edges = rising_edges(wave, level, window, 8);
+    size_t count = edges.size();
+
+    // straight-line fit t_n = a + n*T
+    double n_mean = (count - 1) / 2.0;
+    double t_mean = average(edges);
+    double covariance = 0, variance = 0;
+    for (size_t n = 0; n < count; ++n) {
+        covariance += (n - n_mean) * (edges[n] - t_mean);
+        variance += (n - n_mean) * (n - n_mean);
+    }
+    double carrier = covariance / variance;
+    double start = t_mean - carrier * n_mean;
+
+    double span = edges.back() - edges.front();
+    if (span * fref < 2)
+        throw Error(wave.name + ": window holds less than two reference periods of edges");
+    if (2 * fref >= 0.5 / carrier)
+        throw Error(wave.name + ": offset " + std::to_string(2 * fref)
+                    + " Hz is at or above half the edge rate, so the spur would alias");
+
+    // hann-weighted transform of the phase error at the edge times
+    Figures figures;
+    for (int k = 1; k <= 2; ++k) {
+        double offset = k * fref;
+        std::complex<double> sum = 0;
+        double weight_sum = 0;
+        for (size_t n = 0; n < count; ++n) {
+            double phase_error = 2 * pi * (edges[n] - start - n * carrier) / carrier;
+            double weight = 0.5 - 0.5 * std::cos(2 * pi * (edges[n] - edges.front()) / span);
+            sum += weight * phase_error * std::polar(1.0, -2 * pi * offset * edges[n]);
+            weight_sum += weight;
+        }
+        double beta = 2 * std::abs(sum) / weight_sum;
+        double dbc = beta > 0 ? std::max(-200.0, 20 * std::log10(beta / 2)) : -200.0;
+        char name[48];
+        std::snprintf(name, sizeof name, "spur_%ld_dbc", std::lround(offset * 1e-6));
+        figures.push_back({name, dbc});
+    }
+    return figures;
+}
+
+Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles)
+{
+    auto ref_edges = crossings(ref, level).rising;
+    auto div_edges = crossings(div, level).rising;
+    size_t periods = static_cast<size_t>(cycles);
+    if (ref_edges.size() < periods + 1)
+        throw Error(ref.name + ": " + std::to_string(ref_edges.size())
+                    + " rising edges, need " + std::to_string(periods + 1));
+
+    bool one_each = true;
+    std::vector<double> offsets;
+    for (size_t j = ref_edges.size() - periods - 1; j + 1 < ref_edges.size(); ++j) {
+        auto first = std::lower_bound(div_edges.begin(), div_edges.end(), ref_edges[j]);
+        auto last = std::lower_bound(div_edges.begin(), div_edges.end(), ref_edges[j + 1]);
+        if (last - first != 1)
+            one_each = false;
+        if (first != last)
+            offsets.push_back(360 * (*first - ref_edges[j]) / (ref_edges[j + 1] - ref_edges[j]));
+    }
+
+    // a divider that never fires still gets figures, with the spread at a full turn
+    double phase = 0, spread = 360;
+    if (!offsets.empty()) {
+        auto [lowest, highest] = std::minmax_element(offsets.begin(), offsets.end());
+        phase = average(offsets);
+        spread = *highest - *lowest;
+    }
+    bool locked = one_each && spread < 10;
+    return {{"locked", locked ? 1.0 : 0.0},
+            {"lock_phase_deg", phase},
+            {"phase_spread_deg", spread}};
+}
+
+Figures mean(const Waveform& wave, const Window& window)
+{
+    check_window(window);
+    const auto& t = wave.time;
+    if (window.from < t.front() || window.to > t.back())
+        throw Error(wave.name + ": window reaches outside the simulated time");
+
+    double area = 0;
+    double previous_time = window.from;
+    double previous_value = value_at(wave, window.from);
+    auto first = std::upper_bound(t.begin(), t.end(), window.from);
+    for (size_t i = static_cast<size_t>(first - t.begin()); i < t.size() && t[i] < window.to; ++i) {
+        area += 0.5 * (previous_value + wave.value[i]) * (t[i] - previous_time);
+        previous_time = t[i];
+        previous_value = wave.value[i];
+    }
+    area += 0.5 * (previous_value + value_at(wave, window.to)) * (window.to - previous_time);
+    return {{"mean", area / (window.to - window.from)}};
+}
+
+std::vector<BandPoint> read_band_table(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Error(path + ": cannot open");
+
+    std::vector<BandPoint> points;
+    std::string line;
+    long number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        line = line.substr(0, line.find('#'));
+        std::istringstream stream(line);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+        std::string where = path + ":" + std::to_string(number);
+        if (fields.size() != 3)
+            throw Error(where + ": expected 'band vctrl_volts freq_mhz'");
+
+        double band = parse_number(fields[0], where + " band");
+        if (band != std::floor(band))
+            throw Error(where + ": band is not a whole number");
+        points.push_back({static_cast<long>(band), parse_number(fields[1], where + " vctrl"),
+                          parse_number(fields[2], where + " frequency")});
+    }
+    return points;
+}
+
+Figures bands(const std::vector<BandPoint>& points)
+{
+    std::map<long, std::vector<std::pair<double, double>>> table;
+    for (const auto& point : points)
+        table[point.band].push_back({point.vctrl, point.freq_mhz});
+    if (table.size() < 2)
+        throw Error("band table: fewer than two bands");
+
+    struct Band {
+        long number;
+        double f_min, f_max, f_centre, kvco_centre, kvco_min;
+    };
+    std::vector<Band> summary;
+    for (auto& [number, curve] : table) {
+        std::string name = "band " + std::to_string(number);
+        if (curve.size() < 3)
+            throw Error(name + ": fewer than three points");
+        std::sort(curve.begin(), curve.end());
+        for (size_t i = 1; i < curve.size(); ++i)
+            if (curve[i].first == curve[i - 1].first)
+                throw Error(name + ": vctrl " + std::to_string(curve[i].first) + " appears twice");
+
+        auto slope = [&](size_t a, size_t b) {
+            return std::abs((curve[b].second - curve[a].second) / (curve[b].first - curve[a].first));
+        };
+
+        // the middle point usually sits exactly on the centre, so match it with a tolerance
+        double v_low = curve.front().first, v_high = curve.back().first;
+        double v_centre = 0.5 * (v_low + v_high);
+        double tolerance = 1e-9 * (v_high - v_low);
+        size_t above = 1;
+        while (curve[above].first < v_centre - tolerance)
+            ++above;
+        double f_centre, kvco_centre;
+        if (std::abs(curve[above].first - v_centre) <= tolerance) {
+            f_centre = curve[above].second;
+            kvco_centre = slope(above - 1, above + 1);
+        } else {
+            double fraction = (v_centre - curve[above - 1].first)
+                              / (curve[above].first - curve[above - 1].first);
+            f_centre = curve[above - 1].second
+                       + fraction * (curve[above].second - curve[above - 1].second);
+            kvco_centre = slope(above - 1, above);
+        }
+
+        double kvco_min = slope(0, 1);
+        double f_min = curve[0].second, f_max = curve[0].second;
+        for (size_t i = 1; i < curve.size(); ++i) {
+            kvco_min = std::min(kvco_min, slope(i - 1, i));
+            f_min = std::min(f_min, curve[i].second);
+            f_max = std::max(f_max, curve[i].second);
+        }
+        summary.push_back({number, f_min, f_max, f_centre, kvco_centre, kvco_min});
+    }
+
+    double f_low = summary[0].f_min, f_high = summary[0].f_max;
+    double kvco_centre_min = summary[0].kvco_centre, kvco_centre_max = summary[0].kvco_centre;
+    double kvco_window_min = summary[0].kvco_min;
+    double fine_range_min = 1e300, overlap_min = 1e300, step_max = -1e300;
+    for (size_t i = 0; i < summary.size(); ++i) {
+        const Band& band = summary[i];
+        f_low = std::min(f_low, band.f_min);
+        f_high = std::max(f_high, band.f_max);
+        kvco_centre_min = std::min(kvco_centre_min, band.kvco_centre);
+        kvco_centre_max = std::max(kvco_centre_max, band.kvco_centre);
+        kvco_window_min = std::min(kvco_window_min, band.kvco_min);
+        double fine = std::min(band.f_max - band.f_centre, band.f_centre - band.f_min);
+        fine_range_min = std::min(fine_range_min, 100 * fine / band.f_centre);
+        if (i == 0)
+            continue;
+
+        const Band& slower = summary[i - 1];
+        double overlap = std::min(band.f_max, slower.f_max) - std::max(band.f_min, slower.f_min);
+        overlap_min = std::min(overlap_min, overlap);
+        double faster = std::max(band.f_centre, slower.f_centre);
+        step_max = std::max(step_max, 100 * std::abs(band.f_centre - slower.f_centre) / faster);
+    }
+
+    Figures figures = {{"f_low_mhz", f_low},
+                       {"f_high_mhz", f_high},
+                       {"overlap_min_mhz", overlap_min},
+                       {"step_max_pct", step_max},
+                       {"kvco_centre_min", kvco_centre_min},
+                       {"kvco_centre_max", kvco_centre_max},
+                       {"kvco_window_min", kvco_window_min},
+                       {"fine_range_min_pct", fine_range_min}};
+    for (const Band& band : summary) {
+        char suffix[32];
+        std::snprintf(suffix, sizeof suffix, "_b%02ld", band.number);
+        figures.push_back({std::string("kvco_centre") + suffix, band.kvco_centre});
+        figures.push_back({std::string("kvco_min") + suffix, band.kvco_min});
+    }
+    return figures;
+}
+
+}

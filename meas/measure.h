@@ -1,0 +1,30 @@
+#pragma once
+
+#include "wave.h"
+
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace meas {
+
+using Figures = std::vector<std::pair<std::string, double>>;
+
+struct BandPoint {
+    long band;
+    double vctrl;
+    double freq_mhz;
+};
+
+Figures period(const Waveform& wave, double level, const Window& window);
+Figures duty(const Waveform& wave, double level, const Window& window);
+Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
+Figures pulse(const Waveform& wave, double level, const Window& window);
+Figures spur(const Waveform& wave, double level, double fref, const Window& window);
+Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles);
+Figures mean(const Waveform& wave, const Window& window);
+
+std::vector<BandPoint> read_band_table(const std::string& path);
+Figures bands(const std::vector<BandPoint>& points);
+
+}

@@ -1,0 +1,59 @@
+# meas
+
+meas turns simulated waveforms into figures for the committed benches. It reads the output of the ngspice `wrdata` command, written after `set wr_singlescale` and `set wr_vecnames`, so the first line holds the column names (the first one is the time) and every following line holds one row of numbers. Signals are chosen by column name, ignoring case (`v(ck)`, `v(xdut.xring.n1)`, `i(vdd)`). Levels, times and frequencies are given in SI units as plain or exponent numbers (`0.9`, `1e-9`, `50e6`).
+
+Each figure is printed on its own line as `name = value` with six significant digits. On any error a message goes to stderr, the exit status is non-zero and no figure is printed. Errors include a missing file or column, a garbled number, a line with too few or too many fields, a time that does not increase, an empty window (FROM not below TO) and too few edges for the measurement.
+
+## Building
+
+`make -C meas` builds `build/bin/meas` with its objects under `build/meas`. `make -C meas test` also builds and runs the tests, which print one line per failed case and a last line `N passed, N failed`.
+
+## Edges
+
+An edge is a crossing of LEVEL, placed by linear interpolation between the two samples either side. A sample exactly at LEVEL counts as high. No hysteresis is applied, so a bench must pick a level that the signal crosses cleanly. A window [FROM, TO] keeps the edges whose times lie inside it. Without a window the whole file is used.
+
+## Commands
+
+| Command | Figures |
+|---|---|
+| `period FILE SIGNAL LEVEL [FROM TO]` | `freq_mhz`, `period_ns` |
+| `duty FILE SIGNAL LEVEL [FROM TO]` | `duty_min_pct`, `duty_max_pct`, `duty_mean_pct` |
+| `stretch FILE SIGNAL LEVEL T_STEP CYCLES` | `stretch_pct`, `period_before_ns` |
+| `pulse FILE SIGNAL LEVEL [FROM TO]` | `min_high_ps`, `min_low_ps`, `min_pulse_ps`, `min_period_ps` |
+| `spur FILE SIGNAL LEVEL FREF FROM TO` | `spur_<k*FREF in MHz>_dbc` for k = 1 and 2 |
+| `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
+| `mean FILE SIGNAL FROM TO` | `mean` |
+| `bands TABLE` | see below |
+
+## Definitions
+
+**period** is the mean time between consecutive rising edges in the window, that is the span from the first to the last rising edge divided by the number of periods. At least three rising edges are needed.
+
+**duty** is taken per whole cycle, from a rising edge to the next, as the high time over the cycle length in percent. At least one whole cycle is needed.
+
+**stretch** compares the periods after a disturbance at T_STEP with the periods before it. The reference is the mean of the last 8 whole periods that end at or before T_STEP. The figure is 100 (longest / reference - 1), where longest is the longest of the first CYCLES whole periods that start at or after T_STEP. A period that contains T_STEP is counted on neither side. The command fails when fewer than 8 periods precede the step or fewer than CYCLES follow it.
+
+**pulse** reports the shortest high phase and the shortest low phase between consecutive crossings inside the window, the lesser of the two, and the shortest rising-to-rising period. The window must hold at least one of each.
+
+**spur** gives the reference spurs of the phase modulation, computed from the rising-edge times t_n in the window. A straight line t_n = a + nT is fitted by least squares, which removes any residual frequency error. The phase error phi_n = 2 pi (t_n - a - nT) / T is weighted with a Hann window over the edge times and transformed at k FREF using the edge times themselves. The Hann gain is removed, so a sinusoidal phase modulation of amplitude beta reads beta at its offset, and the spur is 20 log10(beta / 2) dBc. The bench should give a window of a whole number of reference periods. The window must hold at least 8 edges and span at least two reference periods. The command refuses an offset 2 FREF at or above half the edge rate, where the spur would alias (a 200 MHz clock cannot be measured at 100 MHz offset). Figures are clamped at -200 dBc.
+
+**lock** looks at the last NCYCLES periods of REF, each from one rising edge to the next. Every such period must contain exactly one rising edge of DIV. The offset of that edge from the start of the period, in degrees of the period, must spread (max - min) by less than 10 degrees. `locked` is 1 when both hold and 0 otherwise, and `lock_phase_deg` is the mean offset. In periods with more than one DIV edge the first is used. When DIV has no edge at all in those periods, `lock_phase_deg` is 0 and `phase_spread_deg` is 360. An unlocked loop is a valid result, and the command fails only on bad input or fewer than NCYCLES + 1 rising edges of REF.
+
+**mean** is the trapezoidal time average over [FROM, TO], interpolating the signal at both ends. The window must lie inside the simulated time.
+
+## Band table
+
+`bands` reads lines of `band vctrl_volts freq_mhz` with the band as a whole number. Text after `#` is ignored. Points may come in any order. Every band needs at least three points, no vctrl value may repeat within a band, and at least two bands are needed.
+
+The centre of a band is the middle of its vctrl range. Its frequency is interpolated linearly at that voltage, and its gain is the slope between the points either side of it (the two neighbours when a point lies exactly at the centre). Gains are magnitudes in MHz/V. Bands are taken in order of their number.
+
+| Figure | Meaning |
+|---|---|
+| `f_low_mhz` | lowest frequency in the table |
+| `f_high_mhz` | highest frequency in the table |
+| `overlap_min_mhz` | least overlap of the frequency ranges of adjacent bands, negative for a gap |
+| `step_max_pct` | largest step between the centre frequencies of adjacent bands, in percent of the faster one |
+| `kvco_centre_min`, `kvco_centre_max` | least and greatest centre gain over the bands |
+| `kvco_window_min` | least slope between adjacent points, over all bands |
+| `fine_range_min_pct` | least over the bands of the smaller distance from the centre frequency to the band's highest or lowest frequency, in percent of the centre frequency |
+| `kvco_centre_bNN`, `kvco_min_bNN` | centre gain and least slope of band NN (two digits) |
