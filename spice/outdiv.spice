@@ -3,68 +3,76 @@
 .subckt outdiv ck s0 s1 out vdda vss
 
 * clock buffer
-xpck1 ck_b ck vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ drives both clock branches
-xnck1 ck_b ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives both clock branches
-xpck2 clk ck_b vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ eight flops and three latches
-xnck2 clk ck_b vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ eight flops and three latches
-xpck3 clkb clk vdda vdda sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ eight flops and three latches
-xnck3 clkb clk vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ eight flops and three latches
+xpck1 ck_b ck vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ same load on the ring tap as the earlier divider
+xnck1 ck_b ck vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ same load on the ring tap as the earlier divider
+xpck2 clk ck_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ short counter delay
+xnck2 clk ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ short counter delay
 
-* the counter has its own clock branch, because the step from a divided path to the
-* direct path shortens one low phase by the counter delay
-xpck4 count_clk ck_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two flops
-xnck4 count_clk ck_b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two flops
-xpck5 count_clkb count_clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two flops
-xnck5 count_clkb count_clk vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ two flops
+* first counter bit, tspc toggle at minimum length for the full ring rate
+xpc0a c0_a toggle0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up, 2.2 GHz at ff
+xpc0b c0_x clk c0_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up, 2.2 GHz at ff
+xnc0a c0_x toggle0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ single pull-down
+xpc0c c0_y clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a cycle
+xnc0b c0_y c0_x c0_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xnc0c c0_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xpc0d toggle0 c0_y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short counter delay
+xnc0d toggle0 clk c0_c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xnc0e c0_c c0_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xpc0o count0 toggle0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocks the second bit
+xnc0o count0 toggle0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clocks the second bit
 
-* select synchroniser and history
-xmeta0 s0 meta0 meta0_b clk clkb vdda vss outdiv_flop
-xmeta1 s1 meta1 meta1_b clk clkb vdda vss outdiv_flop
-xsample0 meta0 sample0 sample0_b clk clkb vdda vss outdiv_flop
-xsample1 meta1 sample1 sample1_b clk clkb vdda vss outdiv_flop
-xprevious0 sample0 previous0 previous0_b clk clkb vdda vss outdiv_flop
-xprevious1 sample1 previous1 previous1_b clk clkb vdda vss outdiv_flop
-xdiffer0 sample0 previous0 sample0_b previous0_b differ0 vdda vss outdiv_aoi22
-xdiffer1 sample1 previous1 sample1_b previous1_b differ1 vdda vss outdiv_aoi22
+* second counter bit, toggled by the rise of count0
+* count1 then changes only while count0 is high, so its later edge never reaches the window gate
+xcount1 toggle1 toggle1 count0 vdda vss outdiv_flop
+xpc1o count1 toggle1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocks four select flops
+xnc1o count1 toggle1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clocks four select flops
 
-* two-bit counter
-xcount0 count0_b count0 count0_b count_clk count_clkb vdda vss outdiv_flop
-xcount1 count1_next count1 count1_b count_clk count_clkb vdda vss outdiv_flop
-xcarry count0 count1 count0_b count1_b count1_next vdda vss outdiv_aoi22
+* select synchroniser on count1
+* the selects are sampled once every four ck cycles, and the window reads meta 3.5 cycles
+* after it was taken, which leaves a metastable meta that long to settle
+xmeta0 s0 meta0_b count1 vdda vss outdiv_flop
+xmeta1 s1 meta1_b count1 vdda vss outdiv_flop
+xinvmeta0 meta0_b meta0 vdda vss outdiv_inv
+xinvmeta1 meta1_b meta1 vdda vss outdiv_inv
+xsample0 meta0_b sample0 count1 vdda vss outdiv_flop
+xsample1 meta1_b sample1 count1 vdda vss outdiv_flop
 
-* load a steady pair in the last count
-xlast count0 count1 not_last vdda vss outdiv_nand2
-xload not_last differ0 differ1 load vdda vss outdiv_nor3
-xload_b load load_b vdda vss outdiv_inv
-xtake0 load sample0 take0 vdda vss outdiv_nand2
-xkeep0 load_b code0 keep0 vdda vss outdiv_nand2
-xnext0 take0 keep0 code0_next vdda vss outdiv_nand2
-xtake1 load sample1 take1 vdda vss outdiv_nand2
-xkeep1 load_b code1 keep1 vdda vss outdiv_nand2
-xnext1 take1 keep1 code1_next vdda vss outdiv_nand2
-xcode0 code0_next code0 code0_b clk clkb vdda vss outdiv_flop
-xcode1 code1_next code1 code1_b clk clkb vdda vss outdiv_flop
+* compare the last two samples
+xdiffer0 meta0 meta0_b sample0 unstable0 vdda vss outdiv_xor
+xdiffer1 meta1 meta1_b sample1 unstable1 vdda vss outdiv_xor
+
+* load window, ck low in count 00 with a steady pair
+* ready settles a cycle ahead, so ck_b and toggle0 time the window. ck_b is used instead of clk,
+* because the codes and enable1 must settle before ck rises, also at ss, -40 C
+* toggle0 is the complement of count0 straight from the flop, which saves a stage here
+xprd1 ready_1 unstable0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
+xprd2 ready_2 unstable1 ready_1 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
+xprd3 ready count1 ready_2 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
+xnrd1 ready unstable0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnrd2 ready unstable1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnrd3 ready count1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xwindow ck_b toggle0 ready load_b vdda vss outdiv_nand3
+xinvload load_b load vdda vss outdiv_inv
+
+* code latches, loaded from meta, which equals sample inside the window
+xcode0 meta0 code0 code0_b load load_b vdda vss outdiv_latch
+xcode1 meta1 code1 code1_b load load_b vdda vss outdiv_latch
 
 * decode, 11 enables nothing
-xenable1 code1 code0 enable1 vdda vss outdiv_nor2
-xenable2 code1 code0_b enable2 vdda vss outdiv_nor2
-xenable4 code1_b code0 enable4 vdda vss outdiv_nor2
+xpe1a enable1_m code1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up, settles inside the window
+xpe1b enable1 code0 enable1_m vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up, settles inside the window
+xne1a enable1 code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xne1b enable1 code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 
-* the latches open only while ck is low, so an enable changes in the low half of the
-* count 00 cycle, where ck, count0 and count1 are all low
-xgate1 enable1 gate1 clk clkb vdda vss outdiv_latch
-xgate2 enable2 gate2 clk clkb vdda vss outdiv_latch
-xgate4 enable4 gate4 clk clkb vdda vss outdiv_latch
-
-* divide by 2 and 4 gates
-xpath2 count0 gate2 path2 vdda vss outdiv_nand2
-xpath4 count1 gate4 path4 vdda vss outdiv_nand2
+* divide by 2 and 4 gates, the counter input sits next to the output
+xpath2 count0 code1_b code0 path2 vdda vss outdiv_nand3
+xpath4 count1 code1 code0_b path4 vdda vss outdiv_nand3
 
 * divide by 1 gate, sized for equal rise and fall delay from ck to out
 xpp1a path1 ck vdda vdda sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 $ matches the ck fall delay
-xpp1b path1 gate1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
+xpp1b path1 enable1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
 xnp1a path1 ck mid1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the ck rise delay
-xnp1b mid1 gate1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the ck rise delay
+xnp1b mid1 enable1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the ck rise delay
 
 * output nand
 xpo1 out path1 vdda vdda sky130_fd_pr__pfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ matches the stacked fall
@@ -75,86 +83,69 @@ xno2 mid2 path2 mid4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.36
 xno4 mid4 path4 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 
 * wire loads, estimated
-cw_clk clk vss 6f
-cw_clkb clkb vss 4f
+cw_clk clk vss 2f
+cw_count0 count0 vss 2f
+cw_count1 count1 vss 4f
 cw_out out vss 2f
 .ends
 
-.subckt outdiv_flop d q qb clk clkb vdda vss
+.subckt outdiv_flop d qb clk vdda vss
 
-* master, open while clk is low
-xnm d clkb master vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpm d clk master vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpmi master_b master vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the slave node
-xnmi master_b master vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpmk1 master_k1 master_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpmk2 master clkb master_k1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnmk2 master clk master_k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnmk1 master_k2 master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+* every device is 0.3 um long to cut leakage, because the nodes float for up to half a period
+* of ck/4 (6.7 ns with ck at 300 MHz)
 
-* slave, open while clk is high
-xns master_b clk slave vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xps master_b clkb slave vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpsi q slave vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives up to four gates
-xnsi q slave vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives up to four gates
-xpqb qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives up to three gates
-xnqb qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives up to three gates
-xpsk1 slave_k1 q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpsk2 slave clk slave_k1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnsk2 slave clkb slave_k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnsk1 slave_k2 q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+* input latch
+xp1 a d vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ series pull-up, wider
+xp2 x clk a vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ series pull-up, wider
+xn1 x d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+
+* precharge and evaluate
+xp3 y clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xn2 y x b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xn3 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+
+* output stage
+xp4 qb y vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.3 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ wider, drives up to five gates
+xn4 qb clk c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+xn5 c y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 .ends
 
-.subckt outdiv_latch d q clk clkb vdda vss
+.subckt outdiv_xor a a_b b y vdda vss
 
-* open while clk is low
-xnm d clkb hold vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpm d clk hold vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpi hold_b hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ minimum inverter
-xni hold_b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-xpk1 keep_p hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpk2 hold clkb keep_p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnk2 hold clk keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xnk1 keep_n hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xpo q hold_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives one gate
-xno q hold_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives one gate
+* pass b while a is low
+xpt y a b vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow path
+xnt y a_b b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow path
+
+* invert b while a is high, powered from a and a_b
+xpi y b a vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow path
+xni y b a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow path
+.ends
+
+.subckt outdiv_latch d q qb en en_b vdda vss
+
+* open while en is high
+xnt q en d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpt q en_b d vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpi qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the decode
+xni qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the decode
+
+* keeper, off while open
+xpk1 keep_p qb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xpk2 q en keep_p vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnk2 q en_b keep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnk1 keep_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
 
 .subckt outdiv_inv a y vdda vss
-xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ logic at ck rate
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 .ends
 
-.subckt outdiv_nand2 a b y vdda vss
+.subckt outdiv_nand3 a b c y vdda vss
 xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ logic at ck rate
-xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ logic at ck rate
-xna y a mid vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stacked pull-down
-xnb mid b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ stacked pull-down
-.ends
-
-.subckt outdiv_nor2 a b y vdda vss
-xpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up
-xpb y b mid vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-.ends
-
-.subckt outdiv_nor3 a b c y vdda vss
-xpa mid_a a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up
-xpb mid_b b mid_a vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up
-xpc y c mid_b vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ stacked pull-up
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-.ends
-
-.subckt outdiv_aoi22 a1 a2 b1 b2 y vdda vss
-xpa1 mid_p a1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-up
-xpa2 mid_p a2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-up
-xpb1 y b1 mid_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-up
-xpb2 y b2 mid_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-up
-xna1 y a1 mid_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pull-down
-xna2 mid_a a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pull-down
-xnb1 y b1 mid_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pull-down
-xnb2 mid_b b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ stacked pull-down
+xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
+xpc y c vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static input
+xna y a mid_a vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xnb mid_a b mid_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
+xnc mid_b c vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ three in series
 .ends
