@@ -85,3 +85,43 @@ First review
      - minor
      - The deck is budgeted at 10 minutes a corner and the loop bench sets ``minutes = 40``.
      - CI wall time, recorded with each landing.
+
+Second review
+-------------
+
+A second reading of the plan and the specification worked five more cases by hand. Each was checked against the built design where its part exists. S1 and S4 were reproduced in simulation; the others wait on the logic, the model or the flow, and stand in ``signoff/pending`` with the rule that their part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Locked at tt with vcore at 1.80 V, the rail then settles at 1.71 V. In the schematic (scratch runs of clock_path with div16 at tt, band 28, which serves 800 MHz), the band spans 783 to 829 MHz across the control window at 1.80 V but only 651 to 668 MHz at 1.71 V, a 20% drop against the 4.5% that the plan assumed, so 800 MHz is far outside the band. A slow rail or temperature change can therefore push a locked loop out of its band, and relocking in the same band cannot succeed.
+     - serious
+     - In TRACK the logic steps the band one code towards the centre before the lock phase reaches the window's edge, with the loop closed.
+     - Model case that ramps vcore between 1.71 and 1.89 V while locked. Not built yet (pending row ``review_rail_drift``).
+   * - S2
+     - Nothing gates clk_out while bands are tried, so START and every new search send the cluster a clock up to 1.6 GHz at ff.
+     - serious
+     - outdiv's spare code 11 holds its output low, entered and left at the same safe point as the other codes; the logic drives 11 through START and SEARCH.
+     - Code 11 is built and checked in the outdiv bench. The logic's part and the shortest clk_out period in the logic bench are not built yet (pending row ``review_search_clock_gate``).
+   * - S3
+     - A reference beyond the fast end of the bank rejects every trial, code 0 is never counted, code 1 wins, and the logic searches again forever with cal_fail low.
+     - serious
+     - When every trial is rejected the search ends on code 0 without comparing counts.
+     - Calibration-failure cases beyond each end of the bank in the logic bench. Not built yet (pending row ``review_calfail_fast_end``).
+   * - S4
+     - A change of outdiv from 01 to 10 with the two bits skewed can be captured as 00 and emit a full-rate cycle.
+     - minor
+     - outdiv synchronises both selects to ck and accepts a new pair only after two equal consecutive samples.
+     - Outdiv bench, 01 to 10 and 10 to 01 with skews up to 1 ns either way (``swap_min_period_ps``).
+   * - S5
+     - The clk_ref tree's insertion delay can make the lock detector sample clk_div on its edge at the end of the control window, which the Verilated model cannot show.
+     - minor
+     - Constrain the clk_ref insertion delay against the clk_div sampling path in the flow, and apply the routed skew to the model's phase samples.
+     - Flow constraints and model phase samples. Not built yet (pending row ``review_sample_skew``).

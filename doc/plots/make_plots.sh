@@ -1,0 +1,45 @@
+#!/usr/bin/env bash
+# remakes ring_tuning_tt.png and lock_tt.png from fresh typical-corner runs
+# of the ring and loop benches (schematic); needs gnuplot
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+out=doc/plots
+command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
+
+if [ "${REUSE:-0}" != 1 ]; then
+    signoff sim signoff/elkdroopclock.toml ring --corner tt
+    signoff sim signoff/elkdroopclock.toml loop --corner tt
+fi
+ring=build/signoff/elkdroopclock.sim.ring/spec/ring/tt/ring_table.txt
+loop=build/signoff/elkdroopclock.sim.loop/spec/loop/tt/loop.txt
+for file in "$ring" "$loop"; do
+    [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
+done
+
+# tuning curves, one line a band
+sort -k1,1n -k2,2g "$ring" | awk 'NR > 1 && $1 != band { print "" } { print; band = $1 }' > build/ring_curves.txt
+gnuplot <<PLOT
+set terminal pngcairo size 640,480 font ",10"
+set output "$out/ring_tuning_tt.png"
+set title "ring tuning curves, all 64 bands, tt (schematic, ring bench)"
+set xlabel "vctrl (V)"
+set ylabel "frequency (MHz)"
+set grid
+set key off
+set object 1 rect from graph 0, first 704 to graph 1, first 896 fc rgb "#e8f0ff" behind
+plot "build/ring_curves.txt" using 2:3 with linespoints pt 7 ps 0.3 lw 1 lc rgb "#204080"
+PLOT
+
+# lock transient, every 20th point
+awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next } NR % 20 == 0 { print $1 * 1e6, $column }' "$loop" > build/lock_vctrl.txt
+gnuplot <<PLOT
+set terminal pngcairo size 640,360 font ",10"
+set output "$out/lock_tt.png"
+set title "lock from the searched band with a phase error, tt (schematic, loop bench)"
+set xlabel "time (us)"
+set ylabel "vctrl (V)"
+set grid
+set key off
+plot "build/lock_vctrl.txt" using 1:2 with lines lw 1 lc rgb "#204080"
+PLOT
+echo "plots: $out/ring_tuning_tt.png $out/lock_tt.png"

@@ -1,0 +1,7 @@
+# Ring: band bench run time
+
+The ring bench sweeps 64 bands at seven vctrl points at 50 steps a ring cycle, with clock_path (bias, ring, outdiv, outbuf) and div16 as in the loop. A first form with one transient per point (4 ns to settle and 12 cycles) took 14 s a point at tt, about 100 minutes a corner.
+
+The per-step cost is set by outdiv. An 8 ns transient of the ring with one load at a time took 0.42 s with 10 fF on ck, 1.0 s with div16, 0.74 s with outbuf, 0.48 s with the bias block and 8.4 s with outdiv (ngspice, tt). The run with outdiv had 1841 circuit equations against 268 without it.
+
+The bench now runs one transient a band and steps vctrl through the seven points inside it, with a window of at least three rising edges at each point. The tt corner took 26 minutes in signoff sim with a 2.5-cycle start and ss took 24 minutes with the present 6-cycle start, so the bench's minutes entry is 40. The aim of 10 minutes a corner is not met while outdiv loads ck. The short windows also leave each point with less averaging, so adjacent Kvco segments differ by a few MHz/V from band to band.
