@@ -41,9 +41,9 @@ set wr_vecnames
 option method=trap
 
 * the operating point failed gmin and source stepping at ff, -40 C, in some
-* mismatch samples, where plates behind off switches nearly float. a gmin of
-* 100 pS and 1 Tohm on every node let it converge.
-option gmin=1e-10 rshunt=1e12
+* mismatch samples, where plates behind off switches nearly float. with klu, a
+* gmin of 100 pS and 1 Tohm on every node, every failing sample converged.
+option klu gmin=1e-10 rshunt=1e12
 
 let vd = @vdda[dc]
 

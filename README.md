@@ -25,21 +25,27 @@ The control logic (start-up, band search by counting, lock detection, watchdog, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated with estimated wire loads by `signoff sim signoff/elkdroopclock.toml BENCH --corner C` on the netlists of this tree. None comes from an extracted layout or from the model, which is not built yet.
+Every figure below comes from the schematic (no block is drawn yet), simulated with estimated wire loads. The rows come from one `signoff run signoff/elkdroopclock.toml` inside `.ci/run` on a clean clone of commit b2eac65; the outdiv rows come from `signoff sim signoff/elkdroopclock.toml outdiv --corner C` on the next commit, which added them. None comes from an extracted layout or from the model, which is not built yet.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
 | lock on transistors (loop.locked) | 1 | 1 | 1 | 1 | loop |
 | searched band for 800 MHz | | 28 | 17 | 47 | loop |
-| spur at 50 MHz offset | -32 dBc max | -54.6 | -58.2 | -50.1 | loop |
-| spur at 100 MHz offset | -32 dBc max | -65.8 | -61.6 | -50.9 | loop |
-| power at 800 MHz, divide-by-1, 100 fF | 20 mW max at tt | 5.74 | 4.78 | 7.17 | loop |
-| lowest frequency in the window | 704 MHz max | 493.4 | | | ring |
-| highest frequency in the window | 896 MHz min | 1495.4 | | | ring |
-| least overlap of adjacent bands | 15 MHz min | 21.0 | 8.1 (missed, bands 60 and 61) | | ring |
-| period stretch, 90 mV droop in 2 ns | 3% min | 21.4 | 15.6 | 28.5 | droop |
+| spur at 50 MHz offset (dBc) | -32 max | -54.6 | -58.2 | -50.1 | loop |
+| spur at 100 MHz offset (dBc) | -32 max | -65.8 | -61.6 | -50.9 | loop |
+| power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 5.74 | | | loop |
+| lowest frequency in the window (MHz) | 704 max | 492.8 | 402.6 | 639.2 | ring |
+| highest frequency in the window (MHz) | 896 min | 1495.8 | 1247.3 | 1859.0 | ring |
+| least overlap of adjacent bands (MHz) | 15 min | 21.4 | 8.3 (missed) | 37.7 | ring |
+| largest band step (%) | | 2.85 | 2.88 | 2.92 | ring |
+| least fine range on either side of a band centre (%) | | 1.22 | 0.73 | 1.83 | ring |
+| Kvco at band centres, least to greatest (MHz/V) | | 25 to 135 | 10 to 101 | 44 to 175 | ring |
+| period stretch, 90 mV droop in 2 ns (%) | 3 min | 21.4 | 15.6 | 28.7 | droop |
+| duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 47.3 to 50.6 | 48.7 to 52.5 | 46.3 to 48.9 (15 of 16) | duty |
+| outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | outdiv |
+| outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | outdiv |
 
-The ring bench at ss and ff, the duty bench with 16 mismatch samples at each corner, and the outdiv bench are run by CI; its log prints their figures. The ss overlap figure is from a run of the ring bench at ss during design (doc/notes/ring-fine-tuning.md).
+The whole run took 20 minutes on 8 cores. One ff mismatch sample of the duty bench did not get past ngspice's operating point within the bench's 6 minutes, so the duty rows stand unmeasured in `signoff/pending`. The overlap at ss is missed only between the slowest bands (60 and 61, near 425 MHz), below the 704 MHz end. The fine range and the spread of Kvco miss the plan's budgets (2.8% and 30 to 55 MHz/V), which the model's bandwidth rows will judge (doc/notes/ring-fine-tuning.md).
 
 ## Sign-off
 
