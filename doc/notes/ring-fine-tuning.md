@@ -10,7 +10,7 @@ Each fine slice is a MIM capacitor to a ring node in series with an LVT switch w
 
 The LVT threshold moves with temperature, and this moves the steep part of the curve along vctrl: toward the top of the window at ff and -40 C, toward the bottom at ss and 125 C. No single switch size gives a flat curve at all three corners, and the first row is in the netlist.
 
-With div16, outdiv and the bias block in place the bottom of the window is weaker still. In the ring bench at tt (signoff sim, schematic, bands 22 to 37 that serve 704 to 896 MHz) the fine range is +1.8 to +2.4% on the fast side and -3.4 to -3.5% on the slow side, and Kvco is 10 to 21 MHz/V in the lowest segment against 40 to 54 MHz/V in the upper ones. At ff (the same deck run by ngspice with the ff, low-R/C models, before its first point got six cycles) the fast side reaches +1.8 to +2.3% and Kvco runs from 6 to 18 MHz/V at the bottom to 58 to 70 MHz/V near the top. The ±2.8% fine range and the 30 to 55 MHz/V Kvco are therefore not met. Near vdda/6 the slices also settle slowly, about 0.5% of period over ten cycles after a start at band 28, tt.
+With div16, outdiv and the bias block in place the bottom of the window is weaker still. In the ring bench at tt (signoff sim, schematic, bands 20 to 38 that serve 704 to 896 MHz) the fine range is +1.8 to +2.6% on the fast side and -3.3 to -3.6% on the slow side, and Kvco is 7 to 22 MHz/V in the lowest segment against 41 to 56 MHz/V in the upper ones. At ff (the same deck run by ngspice with the ff, low-R/C models, before its first point got six cycles) the fast side reaches +1.8 to +2.3% and Kvco runs from 6 to 18 MHz/V at the bottom to 58 to 70 MHz/V near the top. The ±2.8% fine range and the 30 to 55 MHz/V Kvco are therefore not met. Near vdda/6 the slices also settle slowly, about 0.5% of period over ten cycles after a start at band 28, tt, so the bench holds its first point for six cycles. That longer hold raised the lowest segment by only a few MHz/V, so the weak bottom of the window is the ring's own.
 
 Ways still open: split each slice into legs with staggered turn-on (an LVT and a regular NMOS in parallel, or switches of different strength), and give the slice switches a source bias that follows the threshold over temperature.
 
