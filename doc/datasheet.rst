@@ -8,6 +8,8 @@ Operating range: vdda and vcore 1.71 to 1.89 V, -40 to 125 C, reference 44 to 56
 Loop
 ----
 
+The block figures in this section and the next (detector gain, folds, filter poles, hysteresis, vbp) come from simulations of each block alone at the schematic level, in the designers' own decks at tt, ss and ff. The loop and block rows are in README.md with the runs that made them.
+
 The detector gain is vdda/pi per radian (0.55 to 0.60 V/rad over the corners). With the reference's own duty on one input and 50% from the TSPC divider on the other, the XOR characteristic folds near 0 and 163 degrees, and the control window vdda/6 to 5 vdda/6 maps to about 30 to 150 degrees. The fine tuning has a negative slope (a higher vctrl adds capacitance), so the loop settles on the falling slope of the characteristic.
 
 With hold high the detector passes the divided clock alone, so vctrl rests at vdda/2, the middle of the window. The band search measures each band's centre frequency there. After the search, hold falls and the loop pulls in from that band centre. A band is chosen so that the target lies within half a band step plus the count's resolution of its centre, which the fine range of at least 2.8% on each side covers.
@@ -87,7 +89,7 @@ The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz
 Measured figures
 ----------------
 
-The figures are kept in one table, in README.md, with the run that made each. The ring's supply sensitivity is high: a 90 mV droop stretches the period by 15 to 29%, against the 4.5% that the plan assumed, because the lightly starved header and the fine slices (whose gates sit at a fixed vctrl while the ring's swing falls) both add to the inverters' own sensitivity. The droop row needs only 3%, but a slow rail change moves a band by the same amount (doc/design_review.rst, S1).
+The figures are kept in one table, in README.md, with the run that made each. The ring's supply sensitivity is high: a 90 mV droop stretches the period by 15.6 to 28.7% (droop bench, schematic, clean-clone CI run), against the 4.5% that the plan assumed, because the lightly starved header and the fine slices (whose gates sit at a fixed vctrl while the ring's swing falls) both add to the inverters' own sensitivity. The droop row needs only 3%, but a slow rail change moves a band by the same amount (doc/design_review.rst, S1).
 
 Control logic
 -------------
