@@ -45,7 +45,7 @@ Every figure below comes from the schematic (no block is drawn yet), simulated w
 | outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | outdiv |
 | outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | outdiv |
 
-The whole run took 20 minutes on 8 cores. In it one ff mismatch sample of the duty bench did not get past ngspice's operating point within the bench's 6 minutes; with KLU, a gmin of 100 pS and 1 Tohm on every node, all 48 samples then finished (doc/notes/ring-duty.md). The overlap at ss is missed only between the slowest bands (60 and 61, near 425 MHz), below the 704 MHz end. The fine range and the spread of Kvco miss the plan's budgets (2.8% and 30 to 55 MHz/V), which the model's bandwidth rows will judge (doc/notes/ring-fine-tuning.md).
+The whole run took 20 minutes on 8 cores. In it one ff mismatch sample of the duty bench did not get past ngspice's operating point within the bench's 6 minutes; with KLU, a gmin of 100 pS and 1 Tohm on every node, all 48 samples then finished (doc/notes/ring-duty.md). The overlap at ss is missed only among the slow bands below the 704 MHz end (8.3 MHz between bands 62 and 63, near 410 MHz); the bands that serve 704 to 896 MHz overlap by 17.4 MHz or more. The fine range and the spread of Kvco miss the plan's budgets (2.8% and 30 to 55 MHz/V), which the model's bandwidth rows will judge (doc/notes/ring-fine-tuning.md).
 
 ## Sign-off
 

@@ -14,4 +14,4 @@ With div16, outdiv and the bias block in place the bottom of the window is weake
 
 Ways still open: split each slice into legs with staggered turn-on (an LVT and a regular NMOS in parallel, or switches of different strength), and give the slice switches a source bias that follows the threshold over temperature.
 
-The same weakness costs band overlap at ss. In the ring bench at ss (signoff sim, schematic) the bands that serve 704 to 896 MHz (10 to 24) overlap by 17.2 MHz or more, but the slow bands below 704 MHz do not: bands 60 and 61, near 425 MHz, overlap by 8.1 MHz, so band_overlap is missed at ss. There the fine range is about 3% in all, against a 1.1% step, because at 125 C and slow edges the slices add almost nothing in the lower half of the window (scratch run, band 60: Kvco/f 0.7 %/V in the lowest segment). Bit slices made 50% larger (capacitor and switch together) raised that band's range only to 4.0% (scratch run), while the steepest segment of band 50 at ff (770 MHz) rose from 71 to 91 MHz/V, so that change is not in the netlist.
+The same weakness costs band overlap at ss. In the ring bench at ss (signoff sim, schematic) the bands that serve 704 to 896 MHz (10 to 24) overlap by 17.4 MHz or more, but the slow bands below 704 MHz do not: from band 28 down the overlap falls below 15 MHz, to 8.3 MHz between bands 62 and 63 near 410 MHz, so band_overlap is missed at ss. There the fine range is about 3% in all, against a 1.1% step, because at 125 C and slow edges the slices add almost nothing in the lower half of the window (scratch run, band 60: Kvco/f 0.7 %/V in the lowest segment). Bit slices made 50% larger (capacitor and switch together) raised that band's range only to 4.0% (scratch run), while the steepest segment of band 50 at ff (770 MHz) rose from 71 to 91 MHz/V, so that change is not in the netlist.
