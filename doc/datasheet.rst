@@ -89,7 +89,7 @@ The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz
 Measured figures
 ----------------
 
-The figures are kept in one table, in README.md, with the run that made each. The ring's supply sensitivity is high: a 90 mV droop stretches the period by 15.6 to 28.7% (droop bench, schematic, clean-clone CI run), against the 4.5% that the plan assumed, because the lightly starved header and the fine slices (whose gates sit at a fixed vctrl while the ring's swing falls) both add to the inverters' own sensitivity. The droop row needs only 3%, but a slow rail change moves a band by the same amount (doc/design_review.rst, S1).
+The figures are kept in one table, in README.md, with the run that made each. The ring's supply sensitivity is high: a 90 mV droop stretches the period by 15.6 to 28.7% (droop bench, schematic, clean-clone CI run of commit 9c41a57), against the 4.5% that the plan assumed, because the lightly starved header and the fine slices (whose gates sit at a fixed vctrl while the ring's swing falls) both add to the inverters' own sensitivity. The droop row needs only 3%, but a slow rail change moves a band by the same amount (doc/design_review.rst, S1).
 
 Control logic
 -------------

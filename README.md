@@ -25,7 +25,7 @@ The control logic (start-up, band search by counting, lock detection, watchdog, 
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), simulated with estimated wire loads. The rows come from one `signoff run signoff/elkdroopclock.toml` inside `.ci/run` on a clean clone of commit b2eac65; the outdiv rows and the duty rows come from `signoff sim signoff/elkdroopclock.toml BENCH --corner C` on the two commits after it, which added the outdiv rows and moved the ring, droop and duty decks to the KLU solver. None comes from an extracted layout or from the model, which is not built yet.
+Every figure below comes from the schematic (no block is drawn yet), simulated with estimated wire loads, in one `signoff run signoff/elkdroopclock.toml` inside `.ci/run` on a clean clone of commit 9c41a57 (SIGNOFF OPEN, 849 s on 8 cores). None comes from an extracted layout or from the model, which is not built yet.
 
 | row | limit | tt | ss | ff | bench |
 |---|---|---|---|---|---|
@@ -34,18 +34,18 @@ Every figure below comes from the schematic (no block is drawn yet), simulated w
 | spur at 50 MHz offset (dBc) | -32 max | -54.6 | -58.2 | -50.1 | loop |
 | spur at 100 MHz offset (dBc) | -32 max | -65.8 | -61.6 | -50.9 | loop |
 | power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 5.74 | | | loop |
-| lowest frequency in the window (MHz) | 704 max | 492.8 | 402.6 | 639.2 | ring |
+| lowest frequency in the window (MHz) | 704 max | 492.9 | 402.6 | 639.2 | ring |
 | highest frequency in the window (MHz) | 896 min | 1495.8 | 1247.3 | 1859.0 | ring |
-| least overlap of adjacent bands (MHz) | 15 min | 21.4 | 8.3 (missed) | 37.7 | ring |
+| least overlap of adjacent bands (MHz) | 15 min | 21.7 | 8.3 (missed) | 37.7 | ring |
 | largest band step (%) | | 2.85 | 2.88 | 2.92 | ring |
-| least fine range on either side of a band centre (%) | | 1.22 | 0.73 | 1.83 | ring |
+| least fine range on either side of a band centre (%) | | 1.27 | 0.73 | 1.83 | ring |
 | Kvco at band centres, least to greatest (MHz/V) | | 25 to 135 | 10 to 101 | 44 to 175 | ring |
 | period stretch, 90 mV droop in 2 ns (%) | 3 min | 21.4 | 15.6 | 28.7 | droop |
 | duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 47.3 to 50.6 | 48.7 to 52.5 | 46.3 to 48.9 | duty |
 | outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | outdiv |
 | outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | outdiv |
 
-The whole run took 20 minutes on 8 cores. In it one ff mismatch sample of the duty bench did not get past ngspice's operating point within the bench's 6 minutes; with KLU, a gmin of 100 pS and 1 Tohm on every node, all 48 samples then finished (doc/notes/ring-duty.md). The overlap at ss is missed only among the slow bands below the 704 MHz end (8.3 MHz between bands 62 and 63, near 410 MHz); the bands that serve 704 to 896 MHz overlap by 17.4 MHz or more. The fine range and the spread of Kvco miss the plan's budgets (2.8% and 30 to 55 MHz/V), which the model's bandwidth rows will judge (doc/notes/ring-fine-tuning.md).
+An earlier run had one ff mismatch sample of the duty bench stuck in ngspice's operating point; with KLU, a gmin of 100 pS and 1 Tohm on every node, all 48 samples finish (doc/notes/ring-duty.md). The overlap at ss is missed only among the slow bands below the 704 MHz end (8.3 MHz between bands 62 and 63, near 410 MHz); the bands that serve 704 to 896 MHz overlap by 17.4 MHz or more. The fine range and the spread of Kvco miss the plan's budgets (2.8% and 30 to 55 MHz/V), which the model's bandwidth rows will judge (doc/notes/ring-fine-tuning.md).
 
 ## Sign-off
 
