@@ -29,7 +29,7 @@ vb5 b5_s 0 0
 rb5 b5_s b5 1k
 
 xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
-xdiv ck div vdda 0 div16
+xdiv ck div div4 vdda 0 div16
 cload clk_out 0 100f
 
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0

@@ -78,7 +78,7 @@ cat > "$run/search.sp" <<DECK
 $(sources)
 vctrl vctrl 0 {vdd/2}
 xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
-xdiv ck div vdda 0 div16
+xdiv ck div div4 vdda 0 div16
 cload clk_out 0 100f
 $(ring_start xpath.xring)
 .control
@@ -144,7 +144,7 @@ $bank
 vref ref_source 0 pulse(0 {vdd} 5n 200p 200p {0.45/$fref - 200p} {1/$fref})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
-xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk vctrl vdda vcore 0 elkdroopclock
+xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore 0 elkdroopclock
 cload clk_out 0 100f
 .ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
 $(ring_start xtop.xpath.xring)

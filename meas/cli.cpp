@@ -17,6 +17,7 @@ const char* usage =
     "  meas pulse FILE SIGNAL LEVEL [FROM TO]\n"
     "  meas spur FILE SIGNAL LEVEL FREF FROM TO\n"
     "  meas lock FILE REF DIV LEVEL NCYCLES\n"
+    "  meas lock_time FILE ENABLE LOCKED LEVEL\n"
     "  meas mean FILE SIGNAL FROM TO\n"
     "  meas bands TABLE\n";
 
@@ -63,6 +64,10 @@ Figures dispatch(const std::vector<std::string>& args)
         Table table = read_wrdata(args[1]);
         return lock(column(table, args[2]), column(table, args[3]), number(4, "LEVEL"),
                     parse_count(args[5], "NCYCLES"));
+    }
+    if (command == "lock_time" && count == 5) {
+        Table table = read_wrdata(args[1]);
+        return lock_time(column(table, args[2]), column(table, args[3]), number(4, "LEVEL"));
     }
     if (command == "mean" && count == 5) {
         Waveform wave = signal(2);

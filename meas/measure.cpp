@@ -205,6 +205,28 @@ Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles
             {"phase_spread_deg", spread}};
 }
 
+Figures lock_time(const Waveform& enable, const Waveform& locked, double level)
+{
+    if (enable.time.empty() || locked.time.empty())
+        throw Error("lock_time needs both the enable and the locked record");
+    auto starts = crossings(enable, level).rising;
+    if (starts.empty())
+        throw Error(enable.name + ": never rises through " + std::to_string(level));
+    double start = starts.front();
+
+    // the lock that counts is the last rise after enable, and only if the flag holds to the end
+    auto edges = crossings(locked, level);
+    auto rises = inside(edges.rising, Window{start, locked.time.back()});
+    auto falls = inside(edges.falling, Window{start, locked.time.back()});
+    bool held = locked.value.back() >= level && !rises.empty()
+                && (falls.empty() || falls.back() < rises.back());
+    Figures figures{{"locked", held ? 1.0 : 0.0},
+                    {"lock_drops", static_cast<double>(falls.size())}};
+    if (held)
+        figures.push_back({"lock_time_us", 1e6 * (rises.back() - start)});
+    return figures;
+}
+
 Figures mean(const Waveform& wave, const Window& window)
 {
     check_window(window);

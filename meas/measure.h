@@ -22,6 +22,7 @@ Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
 Figures pulse(const Waveform& wave, double level, const Window& window);
 Figures spur(const Waveform& wave, double level, double fref, const Window& window);
 Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles);
+Figures lock_time(const Waveform& enable, const Waveform& locked, double level);
 Figures mean(const Waveform& wave, const Window& window);
 
 std::vector<BandPoint> read_band_table(const std::string& path);

@@ -1,6 +1,6 @@
 * div16: four tspc toggle stages on vdda
 
-.subckt div16 ck div vdda vss
+.subckt div16 ck div div4 vdda vss
 
 * input buffer
 xpin ckb ck vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ small load on the ring tap
@@ -20,12 +20,19 @@ xnout div q4b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 xpmid q4b q4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the last stage
 xnmid q4b q4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the last stage
 
+* div4 driver
+xp4a q2b q2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ light load on the second stage
+xn4a q2b q2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ light load on the second stage
+xp4b div4 q2b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives the logic's counter input and its wire
+xn4b div4 q2b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the logic's counter input and its wire
+
 * wire loads, estimated
 cw_ckd ckd vss 2f
 cw_q1 q1 vss 1.5f
 cw_q2 q2 vss 1.5f
 cw_q3 q3 vss 1.5f
 cw_div div vss 2f
+cw_div4 div4 vss 2f
 .ends
 
 .subckt div16_first_stage ck q vdda vss

@@ -12,16 +12,20 @@ cw_ck ck vss 8f
 cw_odiv odiv_out vss 4f
 .ends
 
-.subckt elkdroopclock ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk vctrl vdda vcore vss
+.subckt elkdroopclock ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore vss
 xrx ref_in ref_clk vdda vss ref_rx
 xpd ref_clk div_clk hold pd_out vdda vss xor_pd
 xlf pd_out vctrl vss lpf
 xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore vss clock_path
-xdiv ck div_clk vdda vss div16
+xdiv ck div_clk div4 vdda vss div16
+xwin vctrl en lo hi vdda vss vwin
 
 * wire loads, estimated
 cw_ref ref_clk vss 4f
 cw_div div_clk vss 4f
 cw_pd pd_out vss 3f
 cw_vctrl vctrl vss 5f
+cw_div4 div4 vss 6f
+cw_lo lo vss 4f
+cw_hi hi vss 4f
 .ends

@@ -504,6 +504,45 @@ void test_bands()
         expect_fail("bands " + name, meas({"bands", table(name)}));
 }
 
+void test_lock_time()
+{
+    // times in ns keep the file short; the figure is still in us
+    const double ns = 1e-9;
+    Clock enable{"v(en)", {10 * ns}, {}};
+    std::vector<Clock> clocks = {
+        enable,
+        {"v(held)", {85 * ns}, {}},
+        {"v(dropped)", {40 * ns, 100 * ns}, {50 * ns}},
+        {"v(lost)", {60 * ns}, {190 * ns}},
+        {"v(early)", {5 * ns}, {}},
+        {"v(never)", {}, {}},
+    };
+    std::string file = write_clocks("lock_time.txt", clocks, 200 * ns, 11);
+    auto run = [&](const std::string& flag) {
+        return meas({"lock_time", file, "v(en)", flag, "0.9"});
+    };
+
+    expect_near("lock_time held", run("v(held)"), "lock_time_us", 0.075, 1e-5);
+    expect_near("lock_time held", run("v(held)"), "locked", 1, 0);
+    expect_near("lock_time after a drop", run("v(dropped)"), "lock_time_us", 0.090, 1e-5);
+    expect_near("lock_time after a drop", run("v(dropped)"), "lock_drops", 1, 0);
+    expect_near("lock_time lost at the end", run("v(lost)"), "locked", 0, 0);
+    expect_near("lock_time lost at the end", run("v(lost)"), "lock_drops", 1, 0);
+    expect_near("lock_time flag before enable", run("v(early)"), "locked", 0, 0);
+    expect_near("lock_time never", run("v(never)"), "locked", 0, 0);
+    record(run("v(never)").out.find("lock_time_us") == std::string::npos, "lock_time never",
+           "an unlocked record printed a lock time");
+
+    // enable and flag swapped: the flag column never rises after its own start
+    expect_near("lock_time swapped", meas({"lock_time", file, "v(held)", "v(en)", "0.9"}),
+                "locked", 0, 0);
+    expect_fail("lock_time enable never rises",
+                meas({"lock_time", file, "v(never)", "v(held)", "0.9"}));
+    expect_fail("lock_time missing column", meas({"lock_time", file, "v(en)", "v(lock)", "0.9"}));
+    expect_fail("lock_time garbled level", meas({"lock_time", file, "v(en)", "v(held)", "high"}));
+    expect_fail("lock_time too few arguments", meas({"lock_time", file, "v(en)", "v(held)"}));
+}
+
 void test_bad_input()
 {
     auto file = [](const std::string& name) { return (cases / name).string(); };
@@ -519,6 +558,7 @@ void test_bad_input()
         {"stretch", "v(ck)", "0.9", "3e-9", "1"},
         {"spur", "v(ck)", "0.9", "50e6", "0", "6e-9"},
         {"lock", "v(ck)", "v(ck)", "0.9", "2"},
+        {"lock_time", "v(ck)", "v(ck)", "0.9"},
         {"mean", "v(ck)", "1e-9", "3e-9"},
     };
     for (const auto& command : commands) {
@@ -564,6 +604,7 @@ int main(int argc, char** argv)
     test_stretch();
     test_spur();
     test_lock();
+    test_lock_time();
     test_bands();
     test_bad_input();
 

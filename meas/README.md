@@ -22,6 +22,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 | `pulse FILE SIGNAL LEVEL [FROM TO]` | `min_high_ps`, `min_low_ps`, `min_pulse_ps`, `min_period_ps` |
 | `spur FILE SIGNAL LEVEL FREF FROM TO` | `spur_<k*FREF in MHz>_dbc` for k = 1 and 2 |
 | `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
+| `lock_time FILE ENABLE LOCKED LEVEL` | `locked`, `lock_drops`, `lock_time_us` |
 | `mean FILE SIGNAL FROM TO` | `mean` |
 | `bands TABLE` | see below |
 
@@ -38,6 +39,8 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 **spur** gives the reference spurs of the phase modulation, computed from the rising-edge times t_n in the window. A straight line t_n = a + nT is fitted by least squares, which removes any residual frequency error. The phase error phi_n = 2 pi (t_n - a - nT) / T is weighted with a Hann window over the edge times and transformed at k FREF using the edge times themselves. The Hann gain is removed, so a sinusoidal phase modulation of amplitude beta reads beta at its offset, and the spur is 20 log10(beta / 2) dBc. The bench should give a window of a whole number of reference periods. The window must hold at least 8 edges and span at least two reference periods. The command refuses an offset 2 FREF at or above half the edge rate, where the spur would alias (a 200 MHz clock cannot be measured at 100 MHz offset). Figures are clamped at -200 dBc.
 
 **lock** looks at the last NCYCLES periods of REF, each from one rising edge to the next. Every such period must contain exactly one rising edge of DIV. The offset of that edge from the start of the period, in degrees of the period, must spread (max - min) by less than 10 degrees. `locked` is 1 when both hold and 0 otherwise, and `lock_phase_deg` is the mean offset. In periods with more than one DIV edge the first is used. When DIV has no edge at all in those periods, `lock_phase_deg` is 0 and `phase_spread_deg` is 360. An unlocked loop is a valid result, and the command fails only on bad input or fewer than NCYCLES + 1 rising edges of REF.
+
+**lock_time** takes the start at the first rising edge of ENABLE and the lock at the last rising edge of LOCKED after it. `locked` is 1 when LOCKED ends high and has not fallen since that edge, and only then is `lock_time_us` printed, as the time from start to lock in microseconds. `lock_drops` counts the falling edges of LOCKED after the start. A flag that was already high at the start and never rises again is not a lock. The command fails when ENABLE never rises.
 
 **mean** is the trapezoidal time average over [FROM, TO], interpolating the signal at both ends. The window must lie inside the simulated time.
 
