@@ -1,0 +1,33 @@
+module elkdroopclock_sync #(
+    parameter int WIDTH = 1,
+    parameter bit FALLING = 1'b0
+) (
+    input  logic             clk,
+    input  logic             reset_n,
+    input  logic [WIDTH-1:0] d,
+    output logic [WIDTH-1:0] q
+);
+
+    logic [WIDTH-1:0] first;
+
+    if (FALLING) begin : falling
+        always_ff @(negedge clk or negedge reset_n)
+            if (!reset_n) begin
+                first <= '0;
+                q <= '0;
+            end else begin
+                first <= d;
+                q <= first;
+            end
+    end else begin : rising
+        always_ff @(posedge clk or negedge reset_n)
+            if (!reset_n) begin
+                first <= '0;
+                q <= '0;
+            end else begin
+                first <= d;
+                q <= first;
+            end
+    end
+
+endmodule
