@@ -1,0 +1,88 @@
+# Blocks at the crossings
+
+The specification asks for each block's shortest bench at the crossings that its ranges allow before the corners count as closed. The ring, bias, droop and duty paths are recorded with the ring. This note covers vwin, outdiv, ref_rx, xor_pd, lpf and div16, each run once outside CI on the schematic.
+
+| crossing | devices | temperature | vdda and vcore | res and cap | how it was set |
+|---|---|---|---|---|---|
+| slow and cold | ss | -40 C | 1.71 V | high, as at the ss corner | `signoff sim ... --corner ss --at temp=-40 --at vdd=1.71` (and `--at vcore=1.71` where the deck uses vcore) |
+| fast and hot at low supply | ff | 125 C | 1.71 V | low, as at the ff corner | `signoff sim ... --corner ff --at temp=125 --at vdd=1.71` (and vcore) |
+| ff with res and cap high | ff | -40 C | 1.89 V | high | the ff run folder's deck with parameters_res_high, parameters_cap_high and rescap/res_high__cap_high in place of the low ones |
+| ss with res and cap low | ss | 125 C | 1.71 V | low | the ss run folder's deck with the res and cap files swapped to low |
+
+The four scratch decks of ref_rx, xor_pd, lpf and div16 took the same model headers, copied from those run folders, and included the committed block files directly. They are not committed. Their tt runs are listed for comparison.
+
+## Results
+
+Every block works at every crossing and no project row is missed there. vwin was mended on the way (doc/notes/vwin-select-kick.md), and its final figures at the crossings are in doc/notes/vwin-design.md.
+
+### vwin (committed bench)
+
+| crossing | lo rise, fall (of vdda) | hi rise, fall (of vdda) | chatter | power (uW) | off current (uA) | input cap (fF) | kick (mV) | ripple (mV) |
+|---|---|---|---|---|---|---|---|---|
+| slow and cold | 0.2627, 0.2378 | 0.7607, 0.7391 | 0 | 33.1 | 0.025 | 13.3 | 0.61 | 19.8 |
+| fast and hot, 1.71 V | 0.2621, 0.2394 | 0.7613, 0.7390 | 0 | 48.2 | 0.39 | 10.7 | 0.66 | 37.4 |
+| ff, res and cap high | 0.2620, 0.2384 | 0.7612, 0.7391 | 0 | 42.9 | 0.027 | 12.0 | 0.73 | 21.4 |
+| ss, res and cap low | 0.2623, 0.2394 | 0.7609, 0.7390 | 0 | 47.5 | 0.041 | 11.2 | 0.64 | 39.7 |
+
+### outdiv (committed bench)
+
+benches/outdiv.sp with its post script. Limits: shortest output phase 500 ps min, shortest period in the 01 and 10 swaps 2000 ps min.
+
+| crossing | min_high_ps | min_low_ps | min_pulse_ps | min_period_ps | swap_min_period_ps |
+|---|---|---|---|---|---|
+| slow and cold | 562.8 | 550.8 | 550.8 | 1115.6 | 2224.9 |
+| fast and hot, 1.71 V | 570.2 | 544.1 | 544.1 | 1114.6 | 2225.5 |
+| ff, res and cap high | 562.9 | 552.4 | 552.4 | 1115.3 | 2227.5 |
+| ss, res and cap low | 569.7 | 544.4 | 544.4 | 1115.5 | 2223.8 |
+
+### ref_rx (scratch deck)
+
+The deck swept the input up and down in DC (through 50 ohm) for the thresholds, then drove two receivers with 44 MHz at 45% duty and 56 MHz at 55% duty, 200 ps edges behind 50 ohm and 1 pF of pad, each loaded by an xor_pd input and 4 fF. Delays run from input to output at vdda/2, edges from 10 to 90%. Both clocks gave the same delays and edges within 0.1 ps.
+
+| run | rising, falling threshold (of vdda) | duty in, out at 45% (%) | duty in, out at 55% (%) | delay rise, fall (ps) | edge rise, fall (ps) |
+|---|---|---|---|---|---|
+| tt | 0.579, 0.431 | 45.00, 45.07 | 55.00, 55.08 | 133.5, 148.3 | 54.4, 42.4 |
+| slow and cold | 0.587, 0.376 | 45.00, 45.16 | 55.00, 55.20 | 155.6, 192.0 | 65.1, 45.7 |
+| fast and hot, 1.71 V | 0.597, 0.496 | 45.00, 44.99 | 55.00, 54.99 | 135.9, 134.2 | 56.2, 45.2 |
+| ff, res and cap high | 0.569, 0.412 | 45.00, 45.08 | 55.00, 55.10 | 111.1, 128.8 | 46.5, 33.9 |
+| ss, res and cap low | 0.585, 0.471 | 45.00, 45.02 | 55.00, 55.03 | 164.5, 169.9 | 67.1, 58.6 |
+
+The hysteresis narrows to 0.10 of vdda (172 mV) at ff, 125 C, 1.71 V, from 0.15 at tt. The receiver has no row on its thresholds.
+
+### xor_pd (scratch deck)
+
+Five detectors, each loaded by an lpf, had a 50 MHz, 50% reference and a 50% feedback delayed by 30 to 150 degrees, both with 100 ps edges behind 200 ohm. The average of the detector output was taken over five cycles after 100 ns. Gain is the slope from 60 to 120 degrees. Two more detectors had a 45% reference at 90 degrees and hold high.
+
+| run | average at 30, 60, 90, 120, 150 degrees (of vdda) | gain (V/rad) | gain over vdda/pi | 90 degrees, 45% reference | hold high | output high, low (V) |
+|---|---|---|---|---|---|---|
+| tt | 0.166, 0.333, 0.500, 0.667, 0.834 | 0.574 | 1.002 | 0.550 | 0.501 | 1.830, -0.000 |
+| slow and cold | 0.167, 0.334, 0.501, 0.668, 0.836 | 0.546 | 1.003 | 0.551 | 0.500 | 1.735, -0.004 |
+| fast and hot, 1.71 V | 0.167, 0.334, 0.501, 0.668, 0.834 | 0.545 | 1.002 | 0.552 | 0.502 | 1.739, 0.005 |
+| ff, res and cap high | 0.166, 0.333, 0.500, 0.667, 0.834 | 0.602 | 1.001 | 0.550 | 0.500 | 1.926, -0.008 |
+| ss, res and cap low | 0.166, 0.334, 0.501, 0.668, 0.835 | 0.546 | 1.004 | 0.552 | 0.503 | 1.730, 0.014 |
+
+The levels above vdda and below ground are overshoot at the edges.
+
+### lpf (scratch deck)
+
+R1 and R2 came from the operating point with 1 V across the filter, C1 and C2 from the current at 1 GHz with the other port grounded, and the transfer from an AC run through 450 ohm. The plan asks for section corners of 10 to 12 MHz and 38 dB at 100 MHz.
+
+| run | R1, R2 (kohm) | C1, C2 (pF) | corners (MHz) | -3 dB (MHz) | at 50 MHz (dB) | at 100 MHz (dB) |
+|---|---|---|---|---|---|---|
+| tt | 20.07, 60.21 | 0.723, 0.243 | 10.97, 10.88 | 5.57 | -27.3 | -38.8 |
+| slow and cold | 21.86, 65.58 | 0.814, 0.276 | 8.94, 8.80 | 4.52 | -30.7 | -42.4 |
+| fast and hot, 1.71 V | 18.44, 55.32 | 0.637, 0.212 | 13.55, 13.55 | 6.91 | -23.9 | -35.2 |
+| ff, res and cap high | 22.57, 67.70 | 0.814, 0.276 | 8.66, 8.53 | 4.39 | -31.2 | -42.9 |
+| ss, res and cap low | 17.86, 53.59 | 0.637, 0.212 | 13.99, 13.98 | 7.13 | -23.4 | -34.7 |
+
+R2 stays at three times R1 everywhere. The section corners leave the plan's 10 to 12 MHz at every crossing and at the res and cap corners of ss and ff, and the attenuation at 100 MHz falls to 34.7 dB where res and cap are low. No row bears on the filter directly. The loop's spur and bandwidth rows carry the effect, and the ripple that vwin's bench sees grows from 27 mV at tt to 49 mV at ff.
+
+### div16 (scratch deck)
+
+ck came from a pulse source with 60 ps edges behind 200 ohm, div was loaded by an xor_pd feedback input and 4 fF, and div4 by 6 fF. After 72 ck cycles the deck counted rising edges of ck, div4 and div in a window of 64 ck cycles.
+
+| run | ck edges | div4 edges | div edges | input frequencies |
+|---|---|---|---|---|
+| every run (tt and the four crossings) | 64 | 16 | 4 | 100 MHz, 500 MHz, 1.1 GHz, 1.5 GHz, 2.0 GHz |
+
+The fastest ring in the README's table is 1.86 GHz (ff), so div and div4 divide correctly over the ring's whole range at every crossing.
