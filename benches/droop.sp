@@ -71,7 +71,8 @@ while high - low > 1
   alter vb3 dc = v3
   alter vb4 dc = v4
   alter vb5 dc = v5
-  tran 25p 8n
+  * 16 ns holds five rising edges of the slowest band at ss
+  tran 25p 16n
   let tcycle = 0
   meas tran tcycle trig v(ck) val=0.8 rise=3 targ v(ck) val=0.8 rise=5
   set cycle = $&tcycle

@@ -66,7 +66,7 @@ alter vb3 dc = vd
 alter vb4 dc = vd
 alter vb5 dc = vd
 let tcycle = 0
-tran 40p 14n
+tran 40p 20n
 meas tran tcycle trig v(ck) val=0.8 rise=3 targ v(ck) val=0.8 rise=5
 set cycle = $&tcycle
 setplot const

@@ -50,21 +50,36 @@ let vd = @vdda[dc]
 let first = 0
 let last = 63
 
-* first period estimate, band 0 at mid window
-tran 10p 6n
+* vctrl points in 24ths of vdda: both ends of the control window, both ends
+* of the guarded window and three points inside
+let p4 = vd*4/24
+let p6 = vd*6/24
+let p9 = vd*9/24
+let p12 = vd*12/24
+let p15 = vd*15/24
+let p18 = vd*18/24
+let p20 = vd*20/24
+
+* first period estimate, band 0 at the top of the window, its slowest point.
+* 15 ns after start-up hold eight rising edges of a ring as slow as 550 MHz.
+alter @vctl[pwl] = [ 0 $&p20 1 $&p20 ]
+tran 20p 20n
 let tcycle = 0
-meas tran tcycle trig v(ck) val=0.8 rise=3 targ v(ck) val=0.8 rise=6
+meas tran tcycle trig v(ck) val=0.8 td=5n rise=2 targ v(ck) val=0.8 td=5n rise=8
 set cycle = $&tcycle
 setplot const
 destroy all
-let period = 0.7e-9
 if $cycle > 0
-  let period = $cycle/3
+  let period = $cycle/6
+  echo "* band vctrl from to" > ring_windows.txt
+  echo "* vdda $&vd" >> ring_windows.txt
+else
+  echo "ring: no period estimate from band 0"
+  let last = -1
 end
-echo "* band vctrl from to" > ring_windows.txt
 
-* one run a band. vctrl steps through seven points, each held for most of a
-* cycle to settle and then for a window that holds at least three rising edges.
+* one run a band. vctrl steps through the seven points, each held for most of
+* a cycle to settle and then for a window that holds at least three rising edges.
 let band = first
 while band <= last
   let bit0 = band - 2*floor(band/2)
@@ -86,51 +101,43 @@ while band <= last
   alter vb4 dc = v4
   alter vb5 dc = v5
 
-  * the period grows with the band, so leave it some room. the first point
-  * gets six cycles because near vdda/6 the fine slices settle slowly.
-  let tp = period*1.04
+  * the period is carried from the slowest point of the band before, and the
+  * next band is at most a few percent slower. the first point gets six cycles
+  * because the fine slices settle slowly at the bottom.
+  let tp = period*1.05
   let start = 6*tp
   let hold = 4.0*tp
   let edge = 20e-12
-  let p3 = vd*3/18
-  let p5 = vd*5/18
-  let p7 = vd*7/18
-  let p9 = vd*9/18
-  let p11 = vd*11/18
-  let p13 = vd*13/18
-  let p15 = vd*15/18
-  let s5 = start + hold
-  let s7 = start + 2*hold
-  let s9 = start + 3*hold
-  let s11 = start + 4*hold
-  let s13 = start + 5*hold
-  let s15 = start + 6*hold
-  let e5 = s5 + edge
-  let e7 = s7 + edge
+  let s6 = start + hold
+  let s9 = start + 2*hold
+  let s12 = start + 3*hold
+  let s15 = start + 4*hold
+  let s18 = start + 5*hold
+  let s20 = start + 6*hold
+  let e6 = s6 + edge
   let e9 = s9 + edge
-  let e11 = s11 + edge
-  let e13 = s13 + edge
+  let e12 = s12 + edge
   let e15 = s15 + edge
-  alter @vctl[pwl] = [ 0 $&p3 $&s5 $&p3 $&e5 $&p5 $&s7 $&p5 $&e7 $&p7 $&s9 $&p7 $&e9 $&p9 $&s11 $&p9 $&e11 $&p11 $&s13 $&p11 $&e13 $&p13 $&s15 $&p13 $&e15 $&p15 ]
+  let e18 = s18 + edge
+  let e20 = s20 + edge
+  alter @vctl[pwl] = [ 0 $&p4 $&s6 $&p4 $&e6 $&p6 $&s9 $&p6 $&e9 $&p9 $&s12 $&p9 $&e12 $&p12 $&s15 $&p12 $&e15 $&p15 $&s18 $&p15 $&e18 $&p18 $&s20 $&p18 $&e20 $&p20 ]
   let tstep = tp/50
   let tstop = start + 7*hold
   tran $&tstep $&tstop
 
   set file = ring_{$&band}.txt
   wrdata $file v(ck)
-  let point = 3
   let from = start + 0.8*tp
-  while point <= 15
+  foreach point 4 6 9 12 15 18 20
     let to = from + hold - 0.8*tp
-    let vc = vd*point/18
+    let vc = vd*$point/24
     echo "$&band $&vc $&from $&to" >> ring_windows.txt
     let from = from + hold
-    let point = point + 2
   end
 
   * carry the last period forward to size the next band
   let tcycle = 0
-  meas tran tcycle trig v(ck) val=0.8 td=$&s15 rise=2 targ v(ck) val=0.8 td=$&s15 rise=4
+  meas tran tcycle trig v(ck) val=0.8 td=$&s20 rise=1 targ v(ck) val=0.8 td=$&s20 rise=3
   set cycle = $&tcycle
   setplot const
   destroy all

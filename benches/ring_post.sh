@@ -16,4 +16,9 @@ while read -r band vctrl from to; do
   echo "$band $vctrl $freq" >> ring_table.txt
 done < ring_windows.txt
 
-"$meas" bands ring_table.txt
+# guarded window at 1/4 and 3/4 of vdda, bands judged that reach 704 to 896 MHz
+vdda=$(awk '$1 == "*" && $2 == "vdda" {print $3}' ring_windows.txt)
+[ -n "$vdda" ] || { echo "no vdda in ring_windows.txt" >&2; exit 1; }
+guard_from=$(awk -v v="$vdda" 'BEGIN {printf "%.9g", v/4}')
+guard_to=$(awk -v v="$vdda" 'BEGIN {printf "%.9g", 3*v/4}')
+"$meas" bands ring_table.txt "$guard_from" "$guard_to" 704 896

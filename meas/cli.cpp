@@ -19,7 +19,7 @@ const char* usage =
     "  meas lock FILE REF DIV LEVEL NCYCLES\n"
     "  meas lock_time FILE ENABLE LOCKED LEVEL\n"
     "  meas mean FILE SIGNAL FROM TO\n"
-    "  meas bands TABLE\n";
+    "  meas bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO]\n";
 
 struct Usage {};
 
@@ -75,6 +75,9 @@ Figures dispatch(const std::vector<std::string>& args)
     }
     if (command == "bands" && count == 2)
         return bands(read_band_table(args[1]));
+    if (command == "bands" && count == 6)
+        return bands(read_band_table(args[1]), {number(2, "GUARD_FROM"), number(3, "GUARD_TO"),
+                                                number(4, "F_FROM"), number(5, "F_TO")});
     throw Usage();
 }
 

@@ -279,19 +279,18 @@ std::vector<BandPoint> read_band_table(const std::string& path)
     return points;
 }
 
-Figures bands(const std::vector<BandPoint>& points)
+namespace {
+
+using Curve = std::vector<std::pair<double, double>>;
+
+std::map<long, Curve> band_curves(const std::vector<BandPoint>& points)
 {
-    std::map<long, std::vector<std::pair<double, double>>> table;
+    std::map<long, Curve> table;
     for (const auto& point : points)
         table[point.band].push_back({point.vctrl, point.freq_mhz});
     if (table.size() < 2)
         throw Error("band table: fewer than two bands");
 
-    struct Band {
-        long number;
-        double f_min, f_max, f_centre, kvco_centre, kvco_min;
-    };
-    std::vector<Band> summary;
     for (auto& [number, curve] : table) {
         std::string name = "band " + std::to_string(number);
         if (curve.size() < 3)
@@ -300,11 +299,43 @@ Figures bands(const std::vector<BandPoint>& points)
         for (size_t i = 1; i < curve.size(); ++i)
             if (curve[i].first == curve[i - 1].first)
                 throw Error(name + ": vctrl " + std::to_string(curve[i].first) + " appears twice");
+    }
+    return table;
+}
 
-        auto slope = [&](size_t a, size_t b) {
-            return std::abs((curve[b].second - curve[a].second) / (curve[b].first - curve[a].first));
-        };
+// a point within the tolerance of an end counts as that end
+double interpolate(const Curve& curve, double vctrl, double tolerance)
+{
+    if (std::abs(vctrl - curve.front().first) <= tolerance)
+        return curve.front().second;
+    for (size_t i = 1; i < curve.size(); ++i) {
+        if (std::abs(vctrl - curve[i].first) <= tolerance)
+            return curve[i].second;
+        if (vctrl < curve[i].first) {
+            double fraction = (vctrl - curve[i - 1].first) / (curve[i].first - curve[i - 1].first);
+            return curve[i - 1].second + fraction * (curve[i].second - curve[i - 1].second);
+        }
+    }
+    return curve.back().second;
+}
 
+double slope(const Curve& curve, size_t a, size_t b)
+{
+    return std::abs((curve[b].second - curve[a].second) / (curve[b].first - curve[a].first));
+}
+
+}
+
+Figures bands(const std::vector<BandPoint>& points)
+{
+    auto table = band_curves(points);
+
+    struct Band {
+        long number;
+        double f_min, f_max, f_centre, kvco_centre, kvco_min;
+    };
+    std::vector<Band> summary;
+    for (const auto& [number, curve] : table) {
         // the middle point usually sits exactly on the centre, so match it with a tolerance
         double v_low = curve.front().first, v_high = curve.back().first;
         double v_centre = 0.5 * (v_low + v_high);
@@ -315,19 +346,16 @@ Figures bands(const std::vector<BandPoint>& points)
         double f_centre, kvco_centre;
         if (std::abs(curve[above].first - v_centre) <= tolerance) {
             f_centre = curve[above].second;
-            kvco_centre = slope(above - 1, above + 1);
+            kvco_centre = slope(curve, above - 1, above + 1);
         } else {
-            double fraction = (v_centre - curve[above - 1].first)
-                              / (curve[above].first - curve[above - 1].first);
-            f_centre = curve[above - 1].second
-                       + fraction * (curve[above].second - curve[above - 1].second);
-            kvco_centre = slope(above - 1, above);
+            f_centre = interpolate(curve, v_centre, tolerance);
+            kvco_centre = slope(curve, above - 1, above);
         }
 
-        double kvco_min = slope(0, 1);
+        double kvco_min = slope(curve, 0, 1);
         double f_min = curve[0].second, f_max = curve[0].second;
         for (size_t i = 1; i < curve.size(); ++i) {
-            kvco_min = std::min(kvco_min, slope(i - 1, i));
+            kvco_min = std::min(kvco_min, slope(curve, i - 1, i));
             f_min = std::min(f_min, curve[i].second);
             f_max = std::max(f_max, curve[i].second);
         }
@@ -371,6 +399,78 @@ Figures bands(const std::vector<BandPoint>& points)
         figures.push_back({std::string("kvco_centre") + suffix, band.kvco_centre});
         figures.push_back({std::string("kvco_min") + suffix, band.kvco_min});
     }
+    return figures;
+}
+
+Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard)
+{
+    if (!(guard.vctrl_from < guard.vctrl_to))
+        throw Error("guarded window: GUARD_FROM must be below GUARD_TO");
+    if (!(guard.serve_from_mhz < guard.serve_to_mhz))
+        throw Error("served range: F_FROM must be below F_TO");
+
+    Figures figures = bands(points);
+    auto table = band_curves(points);
+
+    long serving = 0, first = 0, last = 0;
+    double fine_min = 1e300, kvco_min = 1e300, kvco_max = -1e300, step_max = 0;
+    bool previous_serves = false;
+    double previous_centre = 0;
+    for (const auto& [number, curve] : table) {
+        std::string name = "band " + std::to_string(number);
+        double tolerance = 1e-9 * (curve.back().first - curve.front().first);
+        if (curve.front().first > guard.vctrl_from + tolerance
+            || curve.back().first < guard.vctrl_to - tolerance)
+            throw Error(name + ": points do not span the guarded window");
+
+        double f_min = curve[0].second, f_max = curve[0].second;
+        for (const auto& point : curve) {
+            f_min = std::min(f_min, point.second);
+            f_max = std::max(f_max, point.second);
+        }
+        bool serves = f_max >= guard.serve_from_mhz && f_min <= guard.serve_to_mhz;
+
+        // the guarded part of the curve, its ends interpolated
+        Curve window = {{guard.vctrl_from, interpolate(curve, guard.vctrl_from, tolerance)}};
+        for (const auto& point : curve)
+            if (point.first > guard.vctrl_from + tolerance && point.first < guard.vctrl_to - tolerance)
+                window.push_back(point);
+        window.push_back({guard.vctrl_to, interpolate(curve, guard.vctrl_to, tolerance)});
+        double centre = interpolate(curve, 0.5 * (guard.vctrl_from + guard.vctrl_to), tolerance);
+
+        if (serves) {
+            if (serving == 0)
+                first = number;
+            last = number;
+            ++serving;
+
+            double low = window[0].second, high = window[0].second;
+            for (size_t i = 1; i < window.size(); ++i) {
+                low = std::min(low, window[i].second);
+                high = std::max(high, window[i].second);
+                kvco_min = std::min(kvco_min, slope(window, i - 1, i));
+                kvco_max = std::max(kvco_max, slope(window, i - 1, i));
+            }
+            fine_min = std::min(fine_min, 100 * std::min(high - centre, centre - low) / centre);
+            if (previous_serves) {
+                double faster = std::max(centre, previous_centre);
+                step_max = std::max(step_max, 100 * std::abs(centre - previous_centre) / faster);
+            }
+        }
+        previous_serves = serves;
+        previous_centre = centre;
+    }
+    if (serving < 2)
+        throw Error("band table: fewer than two bands serve the range");
+
+    figures.insert(figures.begin() + 8,
+                   {{"serving_bands", static_cast<double>(serving)},
+                    {"serving_band_first", static_cast<double>(first)},
+                    {"serving_band_last", static_cast<double>(last)},
+                    {"serving_step_max_pct", step_max},
+                    {"guard_fine_min_pct", fine_min},
+                    {"guard_kvco_min_mhz_v", kvco_min},
+                    {"guard_kvco_max_mhz_v", kvco_max}});
     return figures;
 }
 

@@ -16,6 +16,11 @@ struct BandPoint {
     double freq_mhz;
 };
 
+struct BandGuard {
+    double vctrl_from, vctrl_to;
+    double serve_from_mhz, serve_to_mhz;
+};
+
 Figures period(const Waveform& wave, double level, const Window& window);
 Figures duty(const Waveform& wave, double level, const Window& window);
 Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
@@ -27,5 +32,6 @@ Figures mean(const Waveform& wave, const Window& window);
 
 std::vector<BandPoint> read_band_table(const std::string& path);
 Figures bands(const std::vector<BandPoint>& points);
+Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard);
 
 }

@@ -3,101 +3,116 @@
 .subckt ring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss
 
 * header
-xhead vr vbp vcore vcore sky130_fd_pr__pfet_01v8 w=320 l=0.3 nf=32 ad=46.4 as=49.3 pd=329.28 ps=349.86 $ drops about 0.14 V at 800 MHz, tt, so vcore and vbp both still set the current
+xhead vr vbp vcore vcore sky130_fd_pr__pfet_01v8 w=800 l=0.3 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ drops about 25 mV at 800 MHz, tt, so the inverters set most of the supply sensitivity
 
 * inverters
-xp1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice minimum length for flicker, width for 5 mW
-xn1 n1 n3 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ half the pmos width for a near 50% node duty
-xp2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice minimum length for flicker, width for 5 mW
-xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ half the pmos width for a near 50% node duty
-xp3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8 w=64 l=0.3 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ twice minimum length for flicker, width for 5 mW
-xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ half the pmos width for a near 50% node duty
+xpl1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
+xpr1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xn1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
+xpl2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
+xpr2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
+xpl3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
+xpr3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
+
+* each fine slice has two legs with vctrl on their gates. the step leg (mim on the node, short
+* switch to the bit's plate) comes in between 3/8 and 1/2 of vdda. the clip leg (long switch on
+* the node, mim to the bit's plate) charges its plate to vctrl less a threshold, so it adds
+* capacitance steadily from about 1/4 of vdda up. bits 0 to 3 carry no slice, because their
+* legs would fall under the smallest mim.
 
 * n1 load
-xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ sets band 0 near 1.1 GHz at ss
-xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.248 l=2.248 $ 1 unit of the bank
-xsn1_b0 n1_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance times capacitance under 20 ps
-xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.241 l=3.241 $ 2 units of the bank
-xsn1_b1 n1_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance times capacitance under 20 ps
-xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.646 l=4.646 $ 4 units of the bank
-xsn1_b2 n1_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance times capacitance under 20 ps
-xcn1_f2 n1 n1_f2 sky130_fd_pr__cap_mim_m3_1 w=1.567 l=1.567 $ fine slice of bit 2, same share of the bit as the base slice has of band 0
-xsn1_f2 n1_f2 vctrl n1_b2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn1_b3 n1 n1_b3 sky130_fd_pr__cap_mim_m3_1 w=6.632 l=6.632 $ 8 units of the bank
-xsn1_b3 n1_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on-resistance times capacitance under 20 ps
-xcn1_f3 n1 n1_f3 sky130_fd_pr__cap_mim_m3_1 w=2.278 l=2.278 $ fine slice of bit 3, same share of the bit as the base slice has of band 0
-xsn1_f3 n1_f3 vctrl n1_b3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn1_b4 n1 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=9.442 l=9.442 $ 16 units of the bank
-xsn1_b4 n1_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ on-resistance times capacitance under 20 ps
-xcn1_f4 n1 n1_f4 sky130_fd_pr__cap_mim_m3_1 w=3.284 l=3.284 $ fine slice of bit 4, same share of the bit as the base slice has of band 0
-xsn1_f4 n1_f4 vctrl n1_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.778 l=2 ad=0.226 as=0.226 pd=2.137 ps=2.137 $ conductance in proportion to its capacitor
-xcn1_b5 n1 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=17.978 l=10 $ 32 units of the bank
-xsn1_b5 n1_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ on-resistance times capacitance under 20 ps
-xcn1_f5 n1 n1_f5 sky130_fd_pr__cap_mim_m3_1 w=4.707 l=4.707 $ fine slice of bit 5, same share of the bit as the base slice has of band 0
-xsn1_f5 n1_f5 vctrl n1_b5 vss sky130_fd_pr__nfet_01v8_lvt w=1.557 l=2 ad=0.452 as=0.452 pd=3.694 ps=3.694 $ conductance in proportion to its capacitor
-xcn1_fbase n1 n1_fbase sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ base fine slice, always present
-xsn1_fbase n1_fbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=2 ad=0.478 as=0.478 pd=3.88 ps=3.88 $ long and narrow, so the capacitance grows gradually over the window
+xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=8.596 l=8.596 $ sets band 0 near 990 MHz at ss with vctrl at vdda/6
+xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.206 l=2.206 $ 1 unit of the bank
+xsn1_b0 n1_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8 $ on-resistance times capacitance under 20 ps
+xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.182 l=3.182 $ 2 units of the bank
+xsn1_b1 n1_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 $ on-resistance times capacitance under 20 ps
+xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.562 l=4.562 $ 4 units of the bank
+xsn1_b2 n1_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.44 l=0.15 ad=1.288 as=1.288 pd=9.46 ps=9.46 $ on-resistance times capacitance under 20 ps
+xcn1_b3 n1 n1_b3 sky130_fd_pr__cap_mim_m3_1 w=6.513 l=6.513 $ 8 units of the bank
+xsn1_b3 n1_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8.88 l=0.15 nf=2 ad=1.288 as=2.575 pd=9.46 ps=18.92 $ on-resistance times capacitance under 20 ps
+xcn1_b4 n1 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=9.273 l=9.273 $ 16 units of the bank
+xsn1_b4 n1_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.76 l=0.15 nf=4 ad=2.575 as=3.863 pd=18.92 ps=28.38 $ on-resistance times capacitance under 20 ps
+xcn1_step4 n1 n1_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
+xsn1_step4 n1_step4 vctrl n1_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn1_clip4 n1 vctrl n1_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn1_clip4 n1_clip4 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
+xcn1_b5 n1 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=13.177 l=13.177 $ 32 units of the bank
+xsn1_b5 n1_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=35.52 l=0.15 nf=8 ad=5.15 as=6.438 pd=37.84 ps=47.3 $ on-resistance times capacitance under 20 ps
+xcn1_step5 n1 n1_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xsn1_step5 n1_step5 vctrl n1_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn1_clip5 n1 vctrl n1_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn1_clip5 n1_clip5 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
+xcn1_stepbase n1 n1_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xsn1_stepbase n1_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn1_clipbase n1 vctrl n1_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
+xcn1_clipbase n1_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
 
 * n2 load
-xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ sets band 0 near 1.1 GHz at ss
-xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.248 l=2.248 $ 1 unit of the bank
-xsn2_b0 n2_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance times capacitance under 20 ps
-xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.241 l=3.241 $ 2 units of the bank
-xsn2_b1 n2_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance times capacitance under 20 ps
-xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.646 l=4.646 $ 4 units of the bank
-xsn2_b2 n2_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance times capacitance under 20 ps
-xcn2_f2 n2 n2_f2 sky130_fd_pr__cap_mim_m3_1 w=1.567 l=1.567 $ fine slice of bit 2, same share of the bit as the base slice has of band 0
-xsn2_f2 n2_f2 vctrl n2_b2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn2_b3 n2 n2_b3 sky130_fd_pr__cap_mim_m3_1 w=6.632 l=6.632 $ 8 units of the bank
-xsn2_b3 n2_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on-resistance times capacitance under 20 ps
-xcn2_f3 n2 n2_f3 sky130_fd_pr__cap_mim_m3_1 w=2.278 l=2.278 $ fine slice of bit 3, same share of the bit as the base slice has of band 0
-xsn2_f3 n2_f3 vctrl n2_b3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn2_b4 n2 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=9.442 l=9.442 $ 16 units of the bank
-xsn2_b4 n2_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ on-resistance times capacitance under 20 ps
-xcn2_f4 n2 n2_f4 sky130_fd_pr__cap_mim_m3_1 w=3.284 l=3.284 $ fine slice of bit 4, same share of the bit as the base slice has of band 0
-xsn2_f4 n2_f4 vctrl n2_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.778 l=2 ad=0.226 as=0.226 pd=2.137 ps=2.137 $ conductance in proportion to its capacitor
-xcn2_b5 n2 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=17.978 l=10 $ 32 units of the bank
-xsn2_b5 n2_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ on-resistance times capacitance under 20 ps
-xcn2_f5 n2 n2_f5 sky130_fd_pr__cap_mim_m3_1 w=4.707 l=4.707 $ fine slice of bit 5, same share of the bit as the base slice has of band 0
-xsn2_f5 n2_f5 vctrl n2_b5 vss sky130_fd_pr__nfet_01v8_lvt w=1.557 l=2 ad=0.452 as=0.452 pd=3.694 ps=3.694 $ conductance in proportion to its capacitor
-xcn2_fbase n2 n2_fbase sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ base fine slice, always present
-xsn2_fbase n2_fbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=2 ad=0.478 as=0.478 pd=3.88 ps=3.88 $ long and narrow, so the capacitance grows gradually over the window
+xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=8.596 l=8.596 $ sets band 0 near 990 MHz at ss with vctrl at vdda/6
+xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.206 l=2.206 $ 1 unit of the bank
+xsn2_b0 n2_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8 $ on-resistance times capacitance under 20 ps
+xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.182 l=3.182 $ 2 units of the bank
+xsn2_b1 n2_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 $ on-resistance times capacitance under 20 ps
+xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.562 l=4.562 $ 4 units of the bank
+xsn2_b2 n2_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.44 l=0.15 ad=1.288 as=1.288 pd=9.46 ps=9.46 $ on-resistance times capacitance under 20 ps
+xcn2_b3 n2 n2_b3 sky130_fd_pr__cap_mim_m3_1 w=6.513 l=6.513 $ 8 units of the bank
+xsn2_b3 n2_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8.88 l=0.15 nf=2 ad=1.288 as=2.575 pd=9.46 ps=18.92 $ on-resistance times capacitance under 20 ps
+xcn2_b4 n2 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=9.273 l=9.273 $ 16 units of the bank
+xsn2_b4 n2_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.76 l=0.15 nf=4 ad=2.575 as=3.863 pd=18.92 ps=28.38 $ on-resistance times capacitance under 20 ps
+xcn2_step4 n2 n2_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
+xsn2_step4 n2_step4 vctrl n2_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn2_clip4 n2 vctrl n2_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn2_clip4 n2_clip4 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
+xcn2_b5 n2 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=13.177 l=13.177 $ 32 units of the bank
+xsn2_b5 n2_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=35.52 l=0.15 nf=8 ad=5.15 as=6.438 pd=37.84 ps=47.3 $ on-resistance times capacitance under 20 ps
+xcn2_step5 n2 n2_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xsn2_step5 n2_step5 vctrl n2_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn2_clip5 n2 vctrl n2_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn2_clip5 n2_clip5 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
+xcn2_stepbase n2 n2_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xsn2_stepbase n2_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn2_clipbase n2 vctrl n2_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
+xcn2_clipbase n2_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
 
 * n3 load
-xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ sets band 0 near 1.1 GHz at ss
-xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.248 l=2.248 $ 1 unit of the bank
-xsn3_b0 n3_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on-resistance times capacitance under 20 ps
-xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.241 l=3.241 $ 2 units of the bank
-xsn3_b1 n3_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on-resistance times capacitance under 20 ps
-xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.646 l=4.646 $ 4 units of the bank
-xsn3_b2 n3_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ on-resistance times capacitance under 20 ps
-xcn3_f2 n3 n3_f2 sky130_fd_pr__cap_mim_m3_1 w=1.567 l=1.567 $ fine slice of bit 2, same share of the bit as the base slice has of band 0
-xsn3_f2 n3_f2 vctrl n3_b2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4.32 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn3_b3 n3 n3_b3 sky130_fd_pr__cap_mim_m3_1 w=6.632 l=6.632 $ 8 units of the bank
-xsn3_b3 n3_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ on-resistance times capacitance under 20 ps
-xcn3_f3 n3 n3_f3 sky130_fd_pr__cap_mim_m3_1 w=2.278 l=2.278 $ fine slice of bit 3, same share of the bit as the base slice has of band 0
-xsn3_f3 n3_f3 vctrl n3_b3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ conductance in proportion to its capacitor
-xcn3_b4 n3 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=9.442 l=9.442 $ 16 units of the bank
-xsn3_b4 n3_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ on-resistance times capacitance under 20 ps
-xcn3_f4 n3 n3_f4 sky130_fd_pr__cap_mim_m3_1 w=3.284 l=3.284 $ fine slice of bit 4, same share of the bit as the base slice has of band 0
-xsn3_f4 n3_f4 vctrl n3_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.778 l=2 ad=0.226 as=0.226 pd=2.137 ps=2.137 $ conductance in proportion to its capacitor
-xcn3_b5 n3 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=17.978 l=10 $ 32 units of the bank
-xsn3_b5 n3_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ on-resistance times capacitance under 20 ps
-xcn3_f5 n3 n3_f5 sky130_fd_pr__cap_mim_m3_1 w=4.707 l=4.707 $ fine slice of bit 5, same share of the bit as the base slice has of band 0
-xsn3_f5 n3_f5 vctrl n3_b5 vss sky130_fd_pr__nfet_01v8_lvt w=1.557 l=2 ad=0.452 as=0.452 pd=3.694 ps=3.694 $ conductance in proportion to its capacitor
-xcn3_fbase n3 n3_fbase sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ base fine slice, always present
-xsn3_fbase n3_fbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=1.65 l=2 ad=0.478 as=0.478 pd=3.88 ps=3.88 $ long and narrow, so the capacitance grows gradually over the window
+xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=8.596 l=8.596 $ sets band 0 near 990 MHz at ss with vctrl at vdda/6
+xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.206 l=2.206 $ 1 unit of the bank
+xsn3_b0 n3_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15 ad=0.3219 as=0.3219 pd=2.8 ps=2.8 $ on-resistance times capacitance under 20 ps
+xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.182 l=3.182 $ 2 units of the bank
+xsn3_b1 n3_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.22 l=0.15 ad=0.6438 as=0.6438 pd=5.02 ps=5.02 $ on-resistance times capacitance under 20 ps
+xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.562 l=4.562 $ 4 units of the bank
+xsn3_b2 n3_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.44 l=0.15 ad=1.288 as=1.288 pd=9.46 ps=9.46 $ on-resistance times capacitance under 20 ps
+xcn3_b3 n3 n3_b3 sky130_fd_pr__cap_mim_m3_1 w=6.513 l=6.513 $ 8 units of the bank
+xsn3_b3 n3_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=8.88 l=0.15 nf=2 ad=1.288 as=2.575 pd=9.46 ps=18.92 $ on-resistance times capacitance under 20 ps
+xcn3_b4 n3 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=9.273 l=9.273 $ 16 units of the bank
+xsn3_b4 n3_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=17.76 l=0.15 nf=4 ad=2.575 as=3.863 pd=18.92 ps=28.38 $ on-resistance times capacitance under 20 ps
+xcn3_step4 n3 n3_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
+xsn3_step4 n3_step4 vctrl n3_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn3_clip4 n3 vctrl n3_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn3_clip4 n3_clip4 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
+xcn3_b5 n3 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=13.177 l=13.177 $ 32 units of the bank
+xsn3_b5 n3_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=35.52 l=0.15 nf=8 ad=5.15 as=6.438 pd=37.84 ps=47.3 $ on-resistance times capacitance under 20 ps
+xcn3_step5 n3 n3_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xsn3_step5 n3_step5 vctrl n3_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn3_clip5 n3 vctrl n3_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
+xcn3_clip5 n3_clip5 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
+xcn3_stepbase n3 n3_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xsn3_stepbase n3_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ short lvt, the leg switches in over about 0.2 V of vctrl
+xsn3_clipbase n3 vctrl n3_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
+xcn3_clipbase n3_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
 
 * tap buffer
-xtp1 tap n3 vcore vcore sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ threshold below mid-rail, sets the duty of clk_out
-xtn1 tap n3 vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ threshold below mid-rail, sets the duty of clk_out
+xtp1 tap n3 vcore vcore sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switching threshold near mid-rail, sets the duty of clk_out
+xtn1 tap n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ switching threshold near mid-rail, sets the duty of clk_out
 xtp2 ck tap vcore vcore sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives div16, outdiv and the wire
 xtn2 ck tap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives div16, outdiv and the wire
 
 * wire loads, estimated
-cw_n1 n1 vss 5f
-cw_n2 n2 vss 5f
-cw_n3 n3 vss 5f
-cw_vr vr vss 10f
+cw_n1 n1 vss 10f
+cw_n2 n2 vss 10f
+cw_n3 n3 vss 10f
+cw_vr vr vss 20f
 cw_tap tap vss 1f
 .ends

@@ -504,6 +504,42 @@ void test_bands()
         expect_fail("bands " + name, meas({"bands", table(name)}));
 }
 
+void test_band_guard()
+{
+    auto table = [](const std::string& name) { return (cases / name).string(); };
+    auto guarded = [&](const std::string& name, const std::string& from, const std::string& to) {
+        return meas({"bands", table(name), from, to, "704", "896"});
+    };
+
+    // bands 1 to 3 serve; the outer segments and bands 0 and 4 would change every figure
+    for (const std::string name : {"bands_guard.txt", "bands_guard_reversed.txt"}) {
+        auto result = guarded(name, "0.45", "1.35");
+        std::string what = "band guard " + name;
+        expect_near(what, result, "serving_bands", 3, 0);
+        expect_near(what, result, "serving_band_first", 1, 0);
+        expect_near(what, result, "serving_band_last", 3, 0);
+        expect_near(what, result, "guard_fine_min_pct", 100 * 15 / 825.0, 1e-4);
+        expect_near(what, result, "guard_kvco_min_mhz_v", 5 / 0.225, 1e-4);
+        expect_near(what, result, "guard_kvco_max_mhz_v", 70, 1e-4);
+        expect_near(what, result, "serving_step_max_pct", 100 * 35 / 860.0, 1e-4);
+        expect_near(what, result, "f_low_mhz", 694, 1e-9);
+    }
+
+    // guard ends halfway between points are interpolated
+    auto result = guarded("bands_guard.txt", "0.5625", "1.2375");
+    expect_near("band guard between points", result, "guard_fine_min_pct", 100 * 10 / 825.0, 1e-4);
+    expect_near("band guard between points", result, "guard_kvco_max_mhz_v", 70, 1e-4);
+
+    expect_fail("band guard beyond the points", guarded("bands_guard.txt", "0.2", "1.35"));
+    expect_fail("band guard reversed", guarded("bands_guard.txt", "1.35", "0.45"));
+    expect_fail("band guard garbled", guarded("bands_guard.txt", "0.45", "1.3S"));
+    expect_fail("band guard nothing serves",
+                meas({"bands", table("bands_guard.txt"), "0.45", "1.35", "2000", "3000"}));
+    expect_fail("band guard missing table", guarded("no_such_table.txt", "0.45", "1.35"));
+    expect_fail("band guard too few arguments",
+                meas({"bands", table("bands_guard.txt"), "0.45", "1.35", "704"}));
+}
+
 void test_lock_time()
 {
     // times in ns keep the file short; the figure is still in us
@@ -606,6 +642,7 @@ int main(int argc, char** argv)
     test_lock();
     test_lock_time();
     test_bands();
+    test_band_guard();
     test_bad_input();
 
     fs::remove_all(scratch);

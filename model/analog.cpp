@@ -1,0 +1,518 @@
+#include "analog.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace elk {
+
+namespace {
+
+std::array<double, ring_point_count> point_volts(double vdda)
+{
+    std::array<double, ring_point_count> volts{};
+    for (int k = 0; k < ring_point_count; ++k)
+        volts[k] = ring_point_fractions[k] * vdda;
+    return volts;
+}
+
+// Fritsch-Carlson slopes at the points
+std::array<double, ring_point_count> point_slopes(const std::array<double, ring_point_count>& x,
+                                                  const std::array<double, ring_point_count>& y)
+{
+    constexpr int n = ring_point_count;
+    std::array<double, n - 1> secant{};
+    for (int k = 0; k + 1 < n; ++k)
+        secant[k] = (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
+
+    std::array<double, n> slope{};
+    slope[0] = secant[0];
+    slope[n - 1] = secant[n - 2];
+    for (int k = 1; k + 1 < n; ++k)
+        slope[k] = secant[k - 1] * secant[k] <= 0 ? 0 : (secant[k - 1] + secant[k]) / 2;
+
+    for (int k = 0; k + 1 < n; ++k) {
+        if (secant[k] == 0) {
+            slope[k] = slope[k + 1] = 0;
+            continue;
+        }
+        double a = slope[k] / secant[k], b = slope[k + 1] / secant[k];
+        double r = std::hypot(a, b);
+        if (r > 3) {
+            slope[k] = 3 * a / r * secant[k];
+            slope[k + 1] = 3 * b / r * secant[k];
+        }
+    }
+    return slope;
+}
+
+void hermite(const std::array<double, ring_point_count>& x, const std::array<double, ring_point_count>& y,
+             double v, double& value, double& derivative)
+{
+    constexpr int n = ring_point_count;
+    auto m = point_slopes(x, y);
+    if (v <= x[0]) {
+        value = y[0] + m[0] * (v - x[0]);
+        derivative = m[0];
+        return;
+    }
+    if (v >= x[n - 1]) {
+        value = y[n - 1] + m[n - 1] * (v - x[n - 1]);
+        derivative = m[n - 1];
+        return;
+    }
+    int k = 0;
+    while (v > x[k + 1])
+        ++k;
+    double h = x[k + 1] - x[k], s = (v - x[k]) / h;
+    double h00 = (1 + 2 * s) * (1 - s) * (1 - s), h10 = s * (1 - s) * (1 - s);
+    double h01 = s * s * (3 - 2 * s), h11 = s * s * (s - 1);
+    value = h00 * y[k] + h10 * h * m[k] + h01 * y[k + 1] + h11 * h * m[k + 1];
+    double d00 = 6 * s * s - 6 * s, d10 = 3 * s * s - 4 * s + 1;
+    double d01 = -d00, d11 = 3 * s * s - 2 * s;
+    derivative = (d00 * y[k] + d01 * y[k + 1]) / h + d10 * m[k] + d11 * m[k + 1];
+}
+
+}
+
+double curve_value(const std::array<double, ring_point_count>& volts,
+                   const std::array<double, ring_point_count>& hz, double v)
+{
+    double value, derivative;
+    hermite(volts, hz, v, value, derivative);
+    return value;
+}
+
+double curve_slope(const std::array<double, ring_point_count>& volts,
+                   const std::array<double, ring_point_count>& hz, double v)
+{
+    double value, derivative;
+    hermite(volts, hz, v, value, derivative);
+    return derivative;
+}
+
+double Params::vcore_relative(int band) const
+{
+    if (vcore_sensitivity.empty())
+        throw std::runtime_error("no vcore sensitivity in the parameters");
+    auto table = vcore_sensitivity;
+    std::sort(table.begin(), table.end());
+    if (band <= table.front().first)
+        return table.front().second;
+    if (band >= table.back().first)
+        return table.back().second;
+    for (size_t k = 0; k + 1 < table.size(); ++k) {
+        auto [b0, s0] = table[k];
+        auto [b1, s1] = table[k + 1];
+        if (band <= b1)
+            return s0 + (s1 - s0) * (band - b0) / double(b1 - b0);
+    }
+    return table.back().second;
+}
+
+double Params::ring_freq(int band, double vctrl_v, double vcore_now) const
+{
+    band = std::clamp(band, 0, band_count - 1);
+    if (!has_band[band])
+        throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
+    double f = curve_value(point_volts(vdda_v), ring_hz[band], vctrl_v);
+    f *= 1 + vcore_relative(band) * (vcore_now - vcore_v);
+
+    // keep the ring running if a table is extrapolated far outside its window
+    return std::max(f, 1e6);
+}
+
+double Params::ring_slope(int band, double vctrl_v) const
+{
+    band = std::clamp(band, 0, band_count - 1);
+    if (!has_band[band])
+        throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
+    return curve_slope(point_volts(vdda_v), ring_hz[band], vctrl_v);
+}
+
+double Exponentials::at(double tau) const
+{
+    return u + a1 * std::exp(l1 * tau) + a2 * std::exp(l2 * tau);
+}
+
+double Exponentials::integral(double tau) const
+{
+    return u * tau + a1 * std::expm1(l1 * tau) / l1 + a2 * std::expm1(l2 * tau) / l2;
+}
+
+Ladder::Ladder(double ra_ohm, double c1_f, double r2_ohm, double c2_f)
+{
+    if (!(ra_ohm > 0 && c1_f > 0 && r2_ohm > 0 && c2_f > 0))
+        throw std::runtime_error("filter values must be positive");
+    a11_ = -(1 / (ra_ohm * c1_f) + 1 / (r2_ohm * c1_f));
+    a12_ = 1 / (r2_ohm * c1_f);
+    a21_ = 1 / (r2_ohm * c2_f);
+    a22_ = -1 / (r2_ohm * c2_f);
+
+    // the ladder's poles are real and distinct for any positive values
+    double half_trace = (a11_ + a22_) / 2;
+    double det = a11_ * a22_ - a12_ * a21_;
+    double root = std::sqrt(half_trace * half_trace - det);
+    l1_ = half_trace + root;
+    l2_ = half_trace - root;
+}
+
+Exponentials Ladder::trajectory(double u, int row) const
+{
+    double y1 = v1_ - u, y2 = v2_ - u;
+    double p1, p2;
+    if (row == 0) {
+        p1 = (a11_ - l2_) * y1 + a12_ * y2;
+        p2 = (a11_ - l1_) * y1 + a12_ * y2;
+    } else {
+        p1 = a21_ * y1 + (a22_ - l2_) * y2;
+        p2 = a21_ * y1 + (a22_ - l1_) * y2;
+    }
+    double gap = l1_ - l2_;
+    return {u, p1 / gap, -p2 / gap, l1_, l2_};
+}
+
+Exponentials Ladder::v1_trajectory(double u) const { return trajectory(u, 0); }
+Exponentials Ladder::v2_trajectory(double u) const { return trajectory(u, 1); }
+
+void Ladder::advance(double u, double tau)
+{
+    double v1 = trajectory(u, 0).at(tau);
+    double v2 = trajectory(u, 1).at(tau);
+    v1_ = v1;
+    v2_ = v2;
+}
+
+double Rail::at(double t) const
+{
+    if (knots_.empty() || t < knots_.front().first)
+        return base_;
+    size_t k = 0;
+    while (k + 1 < knots_.size() && knots_[k + 1].first <= t)
+        ++k;
+    if (k + 1 == knots_.size())
+        return knots_[k].second;
+    auto [t0, v0] = knots_[k];
+    auto [t1, v1] = knots_[k + 1];
+    return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
+}
+
+double Rail::next_knot(double t) const
+{
+    for (const auto& knot : knots_)
+        if (knot.first > t)
+            return knot.first;
+    return inf;
+}
+
+void Rail::cut(double t)
+{
+    double now = at(t);
+    while (!knots_.empty() && knots_.back().first >= t)
+        knots_.pop_back();
+    knots_.push_back({t, now});
+}
+
+void Rail::step(double t, double volts)
+{
+    cut(t);
+    knots_.push_back({t, volts});
+}
+
+void Rail::ramp(double t, double volts, double seconds)
+{
+    cut(t);
+    knots_.push_back({t + seconds, volts});
+}
+
+void Rail::droop(double t, double depth, double edge, double length)
+{
+    double start = at(t);
+    cut(t);
+    knots_.push_back({t + edge, start - depth});
+    knots_.push_back({t + edge + length, start - depth});
+    knots_.push_back({t + 2 * edge + length, start});
+}
+
+Analog::Analog(const Params& params)
+    : p_(params), ladder_(params.rpd_ohm + params.r1_ohm, params.c1_f, params.r2_ohm, params.c2_f),
+      rail_(params.vcore_v)
+{
+}
+
+void Analog::set_reference(double freq_hz, double duty)
+{
+    if (freq_hz < 0 || duty <= 0 || duty >= 1)
+        throw std::runtime_error("reference frequency or duty out of range");
+    fref_ = freq_hz;
+    duty_ = duty;
+    if (freq_hz == 0) {
+        next_rise_ = inf;
+        return;
+    }
+    if (next_rise_ == inf && last_grid_ == -inf)
+        schedule_rise(t_);
+    else if (last_grid_ > -inf)
+        schedule_rise(std::max(t_, last_grid_ + 1 / freq_hz));
+}
+
+void Analog::set_reference_edge(double rise_time)
+{
+    schedule_rise(std::max(rise_time, t_));
+}
+
+void Analog::schedule_rise(double grid)
+{
+    grid_ = grid;
+    next_rise_ = grid + (reference_offset ? reference_offset(grid) : 0);
+}
+
+void Analog::preset(double vctrl_v, double mid_v, double ring_phase_cycles, bool div_level, bool div4_level)
+{
+    ladder_.set(mid_v, vctrl_v);
+    phase_ = ring_phase_cycles;
+    div_pending_.clear();
+    div4_pending_.clear();
+    div_ = div_level;
+    div4_ = div4_level;
+}
+
+double Analog::detector_level() const
+{
+    bool ref_input = ref_ && !hold;
+    return ref_input != div_ ? p_.pd_high_v : p_.pd_low_v;
+}
+
+double Analog::frequency(double vctrl_v, double t) const
+{
+    return p_.ring_freq(band, vctrl_v, rail_.at(t));
+}
+
+double Analog::ring_freq() const
+{
+    return ring_en ? frequency(ladder_.v2(), t_) : 0;
+}
+
+// phase gained over [t0, t0 + tau], three-point Gauss-Legendre
+double Analog::phase_gain(const Exponentials& vctrl, double t0, double tau) const
+{
+    static const double node = std::sqrt(0.6);
+    double half = tau / 2, middle = t0 + half;
+    double sum = 5.0 / 9 * frequency(vctrl.at(half - half * node), middle - half * node)
+                 + 8.0 / 9 * frequency(vctrl.at(half), middle)
+                 + 5.0 / 9 * frequency(vctrl.at(half + half * node), middle + half * node);
+    return half * sum;
+}
+
+double Analog::time_to_phase(const Exponentials& vctrl, double t0, double target, double limit) const
+{
+    double need = target - phase_;
+    double f_now = frequency(vctrl.at(0), t0);
+    if (f_now * limit < 0.5 * need)
+        return inf;
+    if (limit < inf && phase_gain(vctrl, t0, limit) < need)
+        return inf;
+
+    // safeguarded newton on the phase, bracketed by [low, high]
+    double low = 0, high = limit;
+    double tau = std::min(need / f_now, limit);
+    for (int iteration = 0; iteration < 30; ++iteration) {
+        double error = phase_gain(vctrl, t0, tau) - need;
+        if (error > 0)
+            high = tau;
+        else
+            low = tau;
+        double next = tau - error / frequency(vctrl.at(tau), t0 + tau);
+        if (!(next > low && next < high))
+            next = (low + high) / 2;
+        if (std::abs(next - tau) < 1e-18)
+            return next;
+        tau = next;
+    }
+    return tau;
+}
+
+double Analog::window_crossing(const Exponentials& vctrl, double tau, Event& which) const
+{
+    auto crossed = [&](double s, bool lo_side) {
+        double v = vctrl.at(s);
+        if (lo_side)
+            return lo_ ? v > p_.lo_off_v : v < p_.lo_on_v;
+        return hi_ ? v < p_.hi_off_v : v > p_.hi_on_v;
+    };
+    double earliest = inf;
+    for (bool lo_side : {true, false}) {
+        if (!crossed(tau, lo_side))
+            continue;
+        double a = 0, b = tau;
+        for (int k = 0; k < 60; ++k) {
+            double m = (a + b) / 2;
+            (crossed(m, lo_side) ? b : a) = m;
+        }
+        if (b < earliest) {
+            earliest = b;
+            which = lo_side ? Event::lo : Event::hi;
+        }
+    }
+    return earliest;
+}
+
+void Analog::advance(double tau, const Exponentials& vctrl)
+{
+    if (ring_en)
+        phase_ += phase_gain(vctrl, t_, tau);
+    vctrl_area_ += vctrl.integral(tau);
+    ladder_.advance(detector_level(), tau);
+    t_ += tau;
+}
+
+Event Analog::step(double t_stop)
+{
+    Event event = Event::stop;
+    double until = t_stop;
+    auto consider = [&](double when, Event which) {
+        if (when < until) {
+            until = when;
+            event = which;
+        }
+    };
+    consider(next_rise_, Event::ref_rise);
+    consider(next_fall_, Event::ref_fall);
+    if (!div_pending_.empty())
+        consider(div_pending_.front().first, Event::div);
+    if (!div4_pending_.empty())
+        consider(div4_pending_.front().first, Event::div4);
+    consider(rail_.next_knot(t_), Event::knot);
+    double tau = std::max(until - t_, 0.0);
+
+    auto vctrl = ladder_.v2_trajectory(detector_level());
+    double target = std::floor(phase_) + 1;
+    if (ring_en) {
+        double edge = time_to_phase(vctrl, t_, target, tau);
+        if (edge <= tau) {
+            tau = edge;
+            event = Event::ring;
+        }
+    }
+    Event window = Event::none;
+    double crossing = window_crossing(vctrl, tau, window);
+    if (crossing < tau) {
+        tau = crossing;
+        event = window;
+    }
+
+    advance(tau, vctrl);
+    if (event != Event::ring && event != Event::lo && event != Event::hi)
+        t_ = until;
+
+    switch (event) {
+    case Event::ref_rise:
+        if (last_rise_ > -inf && t_ > last_rise_) {
+            vctrl_average.time.push_back(last_rise_);
+            vctrl_average.value.push_back(vctrl_area_ / (t_ - last_rise_));
+        }
+        vctrl_area_ = 0;
+        last_rise_ = t_;
+        ++ref_rises;
+        ref_ = true;
+        last_grid_ = grid_;
+        next_fall_ = fref_ > 0 ? t_ + duty_ / fref_ : t_;
+        if (fref_ > 0)
+            schedule_rise(grid_ + 1 / fref_);
+        else
+            next_rise_ = inf;
+        break;
+    case Event::ref_fall:
+        ref_ = false;
+        next_fall_ = inf;
+        break;
+    case Event::div:
+        div_ = div_pending_.front().second;
+        div_pending_.pop_front();
+        if (div_ && last_rise_ > -inf && fref_ > 0)
+            last_phase_deg = std::fmod(360 * (t_ - last_rise_) * fref_, 360.0);
+        break;
+    case Event::div4:
+        div4_ = div4_pending_.front().second;
+        div4_pending_.pop_front();
+        break;
+    case Event::ring:
+        phase_ = target;
+        ring_edge();
+        break;
+    case Event::lo:
+        lo_ = !lo_;
+        break;
+    case Event::hi:
+        hi_ = !hi_;
+        break;
+    default:
+        break;
+    }
+    return event;
+}
+
+void Analog::ring_edge()
+{
+    long n = std::lround(phase_);
+    auto scheduled = [](const std::deque<std::pair<double, bool>>& pending, bool level) {
+        return pending.empty() ? level : pending.back().second;
+    };
+    if (n % 2 == 0)
+        div4_pending_.push_back({t_ + p_.div4_delay_s, !scheduled(div4_pending_, div4_)});
+    if (n % 8 == 0)
+        div_pending_.push_back({t_ + p_.div_delay_s, !scheduled(div_pending_, div_)});
+    output_divider_edge();
+}
+
+void Analog::output_divider_edge()
+{
+    if (!clk_out_ && odiv != odiv_active_) {
+        odiv_active_ = odiv;
+        odiv_count_ = 0;
+    }
+    bool rise = false;
+    switch (odiv_active_) {
+    case 0:
+        rise = true;
+        clk_out_ = false; // back low half a cycle later, before the next edge
+        break;
+    case 1:
+        clk_out_ = !clk_out_;
+        rise = clk_out_;
+        break;
+    case 2:
+        if (++odiv_count_ == 2) {
+            odiv_count_ = 0;
+            clk_out_ = !clk_out_;
+            rise = clk_out_;
+        }
+        break;
+    default:
+        clk_out_ = false;
+        break;
+    }
+    if (rise) {
+        if (clk_out_last_rise > -inf)
+            clk_out_min_period = std::min(clk_out_min_period, t_ - clk_out_last_rise);
+        clk_out_last_rise = t_;
+    }
+}
+
+double step_error_pct(const std::vector<double>& transistor, const std::vector<double>& model,
+                      double final_value)
+{
+    size_t n = std::min(transistor.size(), model.size());
+    if (n == 0)
+        throw std::runtime_error("step error: no reference periods to compare");
+    double peak = 0, error = 0;
+    for (size_t k = 0; k < n; ++k) {
+        peak = std::max(peak, std::abs(transistor[k] - final_value));
+        error = std::max(error, std::abs(model[k] - transistor[k]));
+    }
+    if (!(peak > 0))
+        throw std::runtime_error("step error: the transistors' vctrl never leaves its final value");
+    return 100 * error / peak;
+}
+
+}

@@ -1,0 +1,142 @@
+#pragma once
+
+#include <array>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace elk {
+
+constexpr int band_count = 64;
+constexpr int ring_point_count = 7;
+
+// control voltages of the band table, as fractions of vdda
+constexpr std::array<double, ring_point_count> ring_point_fractions{
+    1.0 / 6, 1.0 / 4, 3.0 / 8, 1.0 / 2, 5.0 / 8, 3.0 / 4, 5.0 / 6};
+
+struct Params {
+    double vdda_v = 0;
+    double vcore_v = 0;
+
+    // detector
+    double pd_high_v = 0;
+    double pd_low_v = 0;
+    double rpd_ohm = 0;
+
+    // filter
+    double r1_ohm = 0;
+    double c1_f = 0;
+    double r2_ohm = 0;
+    double c2_f = 0;
+
+    // dividers, from a ring edge to the output edge
+    double div_delay_s = 0;
+    double div4_delay_s = 0;
+
+    // window comparator on vctrl
+    double lo_on_v = 0;
+    double lo_off_v = 0;
+    double hi_on_v = 0;
+    double hi_off_v = 0;
+
+    // ring: frequency at the seven points, and relative supply sensitivity
+    std::array<std::array<double, ring_point_count>, band_count> ring_hz{};
+    std::array<bool, band_count> has_band{};
+    std::vector<std::pair<int, double>> vcore_sensitivity; // band, (df/f)/dvcore in 1/V
+
+    double ring_freq(int band, double vctrl_v, double vcore_v) const;
+    double ring_slope(int band, double vctrl_v) const; // df/dvctrl in Hz/V at nominal vcore
+    double vcore_relative(int band) const;
+};
+
+Params read_params(const std::string& path);
+
+class Logic;
+class Analog;
+
+class Loop {
+public:
+    explicit Loop(const Params& params);
+    ~Loop();
+    Loop(const Loop&) = delete;
+    Loop& operator=(const Loop&) = delete;
+
+    void set_pins(bool rst_n, bool pg, bool en);
+    void set_reference(double freq_hz, double duty = 0.5);
+    void set_vcore(double volts);
+    void ramp_vcore(double to_volts, double seconds);
+    // length_s is the time at full depth, between the falling and the rising edge
+    void droop(double depth_volts, double edge_s, double length_s);
+
+    // the divider rises now and the reference ref_phase_deg of its period later
+    void preset(int band, double vctrl_volts, double ref_phase_deg);
+    void write_register(unsigned addr, unsigned data);
+    unsigned read_register(unsigned addr);
+    void run_for(double seconds);
+    double time() const;
+
+    int band() const;
+    bool locked() const;
+    bool cal_fail() const;
+    bool ref_lost() const;
+    bool hold() const;
+    bool ring_en() const;
+    int odiv() const;
+    int state() const;
+    double vctrl() const;
+    double ring_freq() const;
+    double clk_out_min_period() const;
+    void clear_clk_out_stats();
+    long slips() const;
+    void clear_slips();
+    long band_steps() const;
+    long lock_drops() const;
+    bool any_unknown() const;
+    void trace(const std::string& path);
+
+    // the analog loop alone: band, hold and ring enable held by the caller, logic ignored
+    void drive_controls(int band, bool hold, bool ring_en, int odiv);
+
+    // analog start: the divider output next rises at div_rise_s and the reference at ref_rise_s
+    void preset_edges(double vctrl_volts, double mid_volts, double div_rise_s, double ref_rise_s);
+
+    // delay of the last divider rise after the reference rise before it, in degrees
+    double lock_phase_deg() const;
+
+    // records of en and locked, one sample at every change
+    struct Record {
+        std::vector<double> time;
+        std::vector<double> value;
+    };
+    const Record& enable_record() const;
+    const Record& locked_record() const;
+
+    // vctrl averaged over each reference period, from the first reference rise
+    const Record& vctrl_average_record() const;
+
+    const Params& params() const;
+
+private:
+    std::unique_ptr<Analog> analog_;
+    std::unique_ptr<Logic> logic_;
+    void step_logic();
+};
+
+struct LinearLoop {
+    double kpd_v_per_rad = 0;
+    double kvco_hz_per_v = 0;
+    double rpd_ohm = 0, r1_ohm = 0, c1_f = 0, r2_ohm = 0, c2_f = 0;
+    int n_div = 16;
+    double delay_s = 0;
+};
+
+struct LoopFigures {
+    double bandwidth_hz = 0;
+    double phase_margin_deg = 0;
+    double crossover_hz = 0;
+};
+
+LinearLoop linearise(const Params& params, int band, double vctrl_v);
+LoopFigures analyse(const LinearLoop& loop);
+
+}

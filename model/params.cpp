@@ -1,0 +1,137 @@
+#include "loop.h"
+
+#include <cmath>
+#include <fstream>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace elk {
+
+namespace {
+
+struct ParamError : std::runtime_error {
+    ParamError(const std::string& path, int line, const std::string& what)
+        : std::runtime_error(path + ":" + std::to_string(line) + ": " + what) {}
+};
+
+double number(const std::string& text, const std::string& path, int line)
+{
+    size_t used = 0;
+    double value;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        throw ParamError(path, line, "not a number: '" + text + "'");
+    }
+    if (used != text.size() || !std::isfinite(value))
+        throw ParamError(path, line, "not a number: '" + text + "'");
+    return value;
+}
+
+int code(const std::string& text, const std::string& path, int line)
+{
+    double value = number(text, path, line);
+    if (value != std::floor(value) || value < 0 || value >= band_count)
+        throw ParamError(path, line, "band code out of range: '" + text + "'");
+    return static_cast<int>(value);
+}
+
+}
+
+Params read_params(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+
+    Params p;
+    std::map<std::string, double*> scalars{
+        {"vdda_v", &p.vdda_v},       {"vcore_v", &p.vcore_v},
+        {"pd_high_v", &p.pd_high_v}, {"pd_low_v", &p.pd_low_v},
+        {"rpd_ohm", &p.rpd_ohm},     {"r1_ohm", &p.r1_ohm},
+        {"c1_f", &p.c1_f},           {"r2_ohm", &p.r2_ohm},
+        {"c2_f", &p.c2_f},           {"div_delay_s", &p.div_delay_s},
+        {"div4_delay_s", &p.div4_delay_s},
+        {"lo_on_v", &p.lo_on_v},     {"lo_off_v", &p.lo_off_v},
+        {"hi_on_v", &p.hi_on_v},     {"hi_off_v", &p.hi_off_v},
+    };
+    std::set<std::string> seen;
+    std::set<int> bands, sensitivities;
+
+    std::string text;
+    int line = 0;
+    while (std::getline(file, text)) {
+        ++line;
+        auto hash = text.find('#');
+        if (hash != std::string::npos)
+            text.erase(hash);
+        std::istringstream words(text);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty())
+            continue;
+
+        // band table
+        if (fields[0] == "band") {
+            if (fields.size() != 2 + ring_point_count)
+                throw ParamError(path, line, "a band line needs a code and seven frequencies");
+            int band = code(fields[1], path, line);
+            if (!bands.insert(band).second)
+                throw ParamError(path, line, "band " + fields[1] + " repeated");
+            p.has_band[band] = true;
+            for (int k = 0; k < ring_point_count; ++k) {
+                double hz = number(fields[2 + k], path, line);
+                if (!(hz > 0))
+                    throw ParamError(path, line, "frequencies must be positive");
+                p.ring_hz[band][k] = hz;
+            }
+            continue;
+        }
+
+        // supply sensitivity
+        if (fields[0] == "vcore_sens") {
+            if (fields.size() != 3)
+                throw ParamError(path, line, "a vcore_sens line needs a code and a value");
+            int band = code(fields[1], path, line);
+            if (!sensitivities.insert(band).second)
+                throw ParamError(path, line, "vcore_sens for band " + fields[1] + " repeated");
+            p.vcore_sensitivity.push_back({band, number(fields[2], path, line)});
+            continue;
+        }
+
+        // name = value
+        if (fields.size() != 3 || fields[1] != "=")
+            throw ParamError(path, line, "expected 'name = value'");
+        auto entry = scalars.find(fields[0]);
+        if (entry == scalars.end())
+            throw ParamError(path, line, "unknown name '" + fields[0] + "'");
+        if (!seen.insert(fields[0]).second)
+            throw ParamError(path, line, "'" + fields[0] + "' repeated");
+        *entry->second = number(fields[2], path, line);
+    }
+
+    for (const auto& [name, value] : scalars)
+        if (!seen.count(name))
+            throw std::runtime_error(path + ": '" + name + "' missing");
+    if (bands.empty())
+        throw std::runtime_error(path + ": no band line");
+    if (p.vcore_sensitivity.empty())
+        throw std::runtime_error(path + ": no vcore_sens line");
+
+    // checks on values
+    for (const char* name : {"vdda_v", "vcore_v", "r1_ohm", "c1_f", "r2_ohm", "c2_f"})
+        if (!(*scalars[name] > 0))
+            throw std::runtime_error(path + ": '" + std::string(name) + "' must be positive");
+    if (p.rpd_ohm < 0 || p.div_delay_s < 0 || p.div4_delay_s < 0)
+        throw std::runtime_error(path + ": negative resistance or delay");
+    if (!(p.pd_high_v > p.pd_low_v))
+        throw std::runtime_error(path + ": pd_high_v must lie above pd_low_v");
+    if (p.lo_on_v > p.lo_off_v || p.hi_off_v > p.hi_on_v || !(p.lo_off_v < p.hi_off_v))
+        throw std::runtime_error(path + ": window thresholds out of order");
+    return p;
+}
+
+}

@@ -1,0 +1,316 @@
+#include "analog.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+
+using namespace elk;
+
+namespace {
+
+int passed = 0, failed = 0;
+constexpr double pi = 3.14159265358979323846;
+
+void check(bool ok, const std::string& what)
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s\n", what.c_str());
+}
+
+void near(double got, double want, double tolerance, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, ": got %.9g, want %.9g", got, want);
+    check(std::abs(got - want) <= tolerance, what + text);
+}
+
+bool throws(const std::function<void()>& call)
+{
+    try {
+        call();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
+// a flat or linear ring around 800 MHz, the filter of the lpf block
+Params linear_params(double kvco_hz_per_v)
+{
+    Params p;
+    p.vdda_v = p.vcore_v = 1.8;
+    p.pd_high_v = 1.8;
+    p.pd_low_v = 0;
+    p.rpd_ohm = 440;
+    p.r1_ohm = 20e3;
+    p.c1_f = 0.72e-12;
+    p.r2_ohm = 60e3;
+    p.c2_f = 0.24e-12;
+    p.div_delay_s = 300e-12;
+    p.div4_delay_s = 150e-12;
+    p.lo_on_v = 0.44, p.lo_off_v = 0.46, p.hi_on_v = 1.36, p.hi_off_v = 1.34;
+    for (int band = 0; band < band_count; ++band)
+        for (int k = 0; k < ring_point_count; ++k)
+            p.ring_hz[band][k] = 800e6 + kvco_hz_per_v * (ring_point_fractions[k] - 0.5) * 1.8;
+    p.vcore_sensitivity = {{0, 0.5}};
+    p.has_band.fill(true);
+    return p;
+}
+
+void ladder_step()
+{
+    double ra = 20440, c1 = 0.72e-12, r2 = 60e3, c2 = 0.24e-12;
+    Ladder ladder(ra, c1, r2, c2);
+
+    // poles of 1 + a1 s + a2 s^2, found apart from the ladder's own algebra
+    double a1 = ra * c1 + r2 * c2 + ra * c2, a2 = ra * c1 * r2 * c2;
+    double root = std::sqrt(a1 * a1 - 4 * a2);
+    double p1 = (-a1 + root) / (2 * a2), p2 = (-a1 - root) / (2 * a2);
+    near(ladder.pole(0), p1, 1e-9 * std::abs(p1), "ladder slow pole");
+    near(ladder.pole(1), p2, 1e-9 * std::abs(p2), "ladder fast pole");
+
+    // unit step from rest, one jump against many small ones
+    for (double t : {2e-9, 10e-9, 40e-9, 150e-9}) {
+        double want = 1 + (p2 * std::exp(p1 * t) - p1 * std::exp(p2 * t)) / (p1 - p2);
+        Ladder once(ra, c1, r2, c2);
+        once.advance(1.0, t);
+        near(once.v2(), want, 1e-9, "ladder step at " + std::to_string(t * 1e9) + " ns");
+        Ladder steps(ra, c1, r2, c2);
+        for (int k = 0; k < 1000; ++k)
+            steps.advance(1.0, t / 1000);
+        near(steps.v2(), want, 1e-9, "ladder step in 1000 parts at " + std::to_string(t * 1e9) + " ns");
+    }
+
+    // mid node and the integral from a charged start
+    Ladder charged(ra, c1, r2, c2);
+    charged.set(1.2, 0.6);
+    auto v2 = charged.v2_trajectory(0.0);
+    double sum = 0, dt = 1e-12;
+    for (int k = 0; k < 50000; ++k)
+        sum += dt * (v2.at(k * dt) + v2.at((k + 1) * dt)) / 2;
+    near(v2.integral(50e-9), sum, 1e-6 * sum, "ladder integral over 50 ns");
+    near(charged.v1_trajectory(0.0).at(0), 1.2, 1e-12, "mid node at the start");
+
+    // current into c2 only through r2: v2 starts flat
+    Ladder flat(ra, c1, r2, c2);
+    auto rising = flat.v2_trajectory(1.0);
+    check(rising.at(1e-12) < 1e-6 && rising.at(1e-12) > 0, "output leaves rest with zero slope");
+}
+
+void curve()
+{
+    std::array<double, ring_point_count> volts{}, hz{};
+    for (int k = 0; k < ring_point_count; ++k) {
+        volts[k] = ring_point_fractions[k] * 1.8;
+        hz[k] = 900e6 - 40e6 * volts[k];
+    }
+    near(curve_value(volts, hz, 0.77), 900e6 - 40e6 * 0.77, 1, "straight curve inside");
+    near(curve_value(volts, hz, 0.1), 900e6 - 40e6 * 0.1, 1, "straight curve below the window");
+    near(curve_slope(volts, hz, 1.1), -40e6, 1, "straight curve slope");
+
+    // a bent curve stays monotone between points
+    hz = {1000e6, 990e6, 950e6, 949e6, 948e6, 900e6, 899e6};
+    double last = 2e9;
+    bool monotone = true;
+    for (double v = 0.3; v < 1.5; v += 0.001) {
+        double f = curve_value(volts, hz, v);
+        monotone = monotone && f <= last;
+        last = f;
+    }
+    check(monotone, "bent curve monotone");
+    near(curve_value(volts, hz, volts[3]), 949e6, 1e-3, "bent curve through its points");
+}
+
+void params_file()
+{
+    std::string dir = "/tmp/model_test_params";
+    std::system(("mkdir -p " + dir).c_str());
+    auto write = [&](const std::string& name, const std::string& body) {
+        std::ofstream(dir + "/" + name) << body;
+        return dir + "/" + name;
+    };
+    std::string scalars =
+        "vdda_v = 1.8\nvcore_v = 1.8\npd_high_v = 1.79\npd_low_v = 0.01\nrpd_ohm = 440\n"
+        "r1_ohm = 2e4\nc1_f = 7.2e-13\nr2_ohm = 6e4\nc2_f = 2.4e-13\ndiv_delay_s = 3e-10\n"
+        "div4_delay_s = 1.5e-10\nlo_on_v = 0.44\nlo_off_v = 0.46\nhi_on_v = 1.36\nhi_off_v = 1.34\n";
+    std::string table;
+    for (int band = 0; band < band_count; ++band) {
+        table += "band " + std::to_string(band);
+        for (int k = 0; k < ring_point_count; ++k)
+            table += " " + std::to_string(1e9 - 5e6 * band - 30e6 * k);
+        table += "\n";
+    }
+    std::string sens = "vcore_sens 0 0.6\nvcore_sens 40 0.8 # comment\n";
+
+    auto p = read_params(write("good.txt", "# header\n" + scalars + table + sens));
+    near(p.pd_high_v, 1.79, 1e-12, "params scalar");
+    near(p.ring_hz[63][6], 1e9 - 5e6 * 63 - 180e6, 1e-3, "params last band");
+    near(p.vcore_relative(20), 0.7, 1e-12, "vcore sensitivity between entries");
+    near(p.vcore_relative(63), 0.8, 1e-12, "vcore sensitivity beyond the last entry");
+
+    check(throws([&] { read_params(dir + "/absent.txt"); }), "params: missing file");
+    check(throws([&] { read_params(write("no_rpd.txt", scalars.substr(scalars.find("r1_ohm")) + table + sens)); }),
+          "params: missing entry");
+    check(throws([&] { read_params(write("garbled.txt", scalars + "c2_f = 2.4e-1x\n" + table + sens)); }),
+          "params: garbled value");
+    check(throws([&] { read_params(write("twice.txt", scalars + "rpd_ohm = 400\n" + table + sens)); }),
+          "params: repeated entry");
+    check(throws([&] { read_params(write("short.txt", scalars + table + "band 3 1e9 1e9\n" + sens)); }),
+          "params: short band line");
+    auto partial = read_params(write("band63.txt", scalars + table.substr(0, table.rfind("band 63")) + sens));
+    check(throws([&] { partial.ring_freq(63, 0.9, 1.8); }), "params: a missing band fails where it is used");
+    check(!throws([&] { partial.ring_freq(62, 0.9, 1.8); }), "params: the bands present still serve");
+    check(throws([&] { read_params(write("noband.txt", scalars + sens)); }), "params: no band at all");
+    check(throws([&] { read_params(write("nosens.txt", scalars + table)); }), "params: no vcore_sens");
+    std::string swapped = scalars;
+    swapped.replace(swapped.find("lo_on_v = 0.44"), 14, "lo_on_v = 0.48");
+    check(throws([&] { read_params(write("swapped.txt", swapped + table + sens)); }), "params: thresholds swapped");
+}
+
+void run(Analog& analog, double until, const std::function<void(Event)>& each = {})
+{
+    while (analog.time() < until) {
+        auto event = analog.step(until);
+        if (each)
+            each(event);
+    }
+}
+
+void divider_edges()
+{
+    auto p = linear_params(0);
+    Analog analog(p);
+    analog.band = 10;
+    analog.ring_en = true;
+    analog.odiv = 0;
+    analog.preset(0.9, 0.9, 0, false, false);
+    std::vector<double> div_rises, div4_rises;
+    bool div = false, div4 = false;
+    run(analog, 200e-9, [&](Event event) {
+        if (event == Event::div && analog.div() && !div)
+            div_rises.push_back(analog.time());
+        if (event == Event::div4 && analog.div4() && !div4)
+            div4_rises.push_back(analog.time());
+        div = analog.div();
+        div4 = analog.div4();
+    });
+
+    // with no reference the detector sits low, so vctrl decays and the ring stays at 800 MHz
+    check(div_rises.size() == 10, "div rises in 200 ns: " + std::to_string(div_rises.size()));
+    if (div_rises.size() >= 2) {
+        near(div_rises[0], 8 / 800e6 + 300e-12, 1e-15, "first div rise, 8 ring edges and the delay");
+        near(div_rises[1] - div_rises[0], 20e-9, 1e-15, "div period");
+    }
+    if (div4_rises.size() >= 2) {
+        near(div4_rises[0], 2 / 800e6 + 150e-12, 1e-15, "first div4 rise, 2 ring edges and the delay");
+        near(div4_rises[1] - div4_rises[0], 5e-9, 1e-15, "div4 period");
+    }
+    near(analog.clk_out_min_period, 1.25e-9, 1e-15, "clk_out period at divide-by-1");
+
+    // divide-by-4 after a change, and code 11 holds the output
+    analog.odiv = 2;
+    run(analog, 210e-9);
+    analog.clk_out_min_period = inf;
+    run(analog, 300e-9);
+    near(analog.clk_out_min_period, 5e-9, 1e-15, "clk_out period at divide-by-4");
+    analog.odiv = 3;
+    run(analog, 310e-9);
+    double last = analog.clk_out_last_rise;
+    run(analog, 400e-9);
+    check(analog.clk_out_last_rise == last, "code 11 holds clk_out low");
+}
+
+void linear_lock()
+{
+    double kvco = -40e6;
+    auto p = linear_params(kvco);
+    auto figures = analyse(linearise(p, 10, 0.9));
+
+    // a 1 kHz wide phase modulation at 1/10 and at 1 times the bandwidth
+    for (double ratio : {0.1, 1.0}) {
+        double fm = figures.bandwidth_hz * ratio;
+        double amplitude = 20e-12;
+        Analog analog(p);
+        analog.band = 10;
+        analog.ring_en = true;
+        analog.preset(0.9, 0.9, 0, true, true);
+        analog.set_reference(50e6, 0.5);
+        analog.set_reference_edge(15e-9);
+        analog.reference_offset = [&](double t) { return t < 2e-6 ? 0 : amplitude * std::sin(2 * pi * fm * t); };
+
+        std::vector<double> rises;
+        bool div = analog.div();
+        double settle = 2e-6 + 5 / fm;
+        double end = settle + 20 / fm;
+        run(analog, end, [&](Event event) {
+            if (event == Event::div && analog.div() && !div && analog.time() > settle)
+                rises.push_back(analog.time());
+            div = analog.div();
+        });
+
+        // fit a + b n + c sin + d cos to the div rises
+        double sum[4][5] = {};
+        for (size_t n = 0; n < rises.size(); ++n) {
+            double t = rises[n];
+            double row[5] = {1, double(n), std::sin(2 * pi * fm * t), std::cos(2 * pi * fm * t), t};
+            for (int i = 0; i < 4; ++i)
+                for (int j = 0; j < 5; ++j)
+                    sum[i][j] += row[i] * row[j];
+        }
+        for (int i = 0; i < 4; ++i)
+            for (int k = i + 1; k < 4; ++k) {
+                double factor = sum[k][i] / sum[i][i];
+                for (int j = i; j < 5; ++j)
+                    sum[k][j] -= factor * sum[i][j];
+            }
+        double x[4];
+        for (int i = 3; i >= 0; --i) {
+            x[i] = sum[i][4];
+            for (int j = i + 1; j < 4; ++j)
+                x[i] -= sum[i][j] * x[j];
+            x[i] /= sum[i][i];
+        }
+        double gain = std::hypot(x[2], x[3]) / amplitude;
+        double want = ratio == 1.0 ? 1 / std::sqrt(2.0) : 1.0;
+        near(gain, want, 0.06, "phase transfer at " + std::to_string(ratio) + " of the bandwidth");
+        near(x[1], 20e-9, 1e-13, "locked at 16 times the reference");
+    }
+    check(figures.bandwidth_hz > 1e6 && figures.bandwidth_hz < 4e6,
+          "bandwidth of the test loop in range: " + std::to_string(figures.bandwidth_hz));
+    check(figures.phase_margin_deg > 45 && figures.phase_margin_deg < 90,
+          "phase margin of the test loop: " + std::to_string(figures.phase_margin_deg));
+
+    // twice the gain, wider loop; the order of the two cannot swap
+    auto wider = analyse(linearise(linear_params(2 * kvco), 10, 0.9));
+    check(wider.bandwidth_hz > 1.5 * figures.bandwidth_hz, "bandwidth grows with Kvco");
+    check(wider.phase_margin_deg < figures.phase_margin_deg, "phase margin falls with Kvco");
+}
+
+void step_error()
+{
+    std::vector<double> transistor{0.9, 1.0, 1.1, 1.0, 0.95, 0.9}, model{0.9, 1.02, 1.1, 1.0, 0.95, 0.9};
+    near(step_error_pct(transistor, model, 0.9), 10, 1e-9, "step error 0.02 of 0.2");
+    near(step_error_pct(model, transistor, 0.9), 100 * 0.02 / 0.2, 1e-9, "step error, sides swapped");
+    check(throws([] { step_error_pct({}, {}, 0); }), "step error: empty input");
+    check(throws([] { step_error_pct({1, 1}, {1, 1}, 1); }), "step error: flat transistors");
+}
+
+}
+
+int main()
+{
+    ladder_step();
+    curve();
+    params_file();
+    divider_edges();
+    linear_lock();
+    step_error();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,138 @@
+#include "loop.h"
+
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <string>
+
+using namespace elk;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(bool ok, const std::string& what)
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s\n", what.c_str());
+}
+
+// bands 1.8% apart around 800 MHz, fine range of 8% over the window
+Params bands()
+{
+    Params p;
+    p.vdda_v = p.vcore_v = 1.8;
+    p.pd_high_v = 1.8;
+    p.pd_low_v = 0;
+    p.rpd_ohm = 440;
+    p.r1_ohm = 20e3;
+    p.c1_f = 0.72e-12;
+    p.r2_ohm = 60e3;
+    p.c2_f = 0.24e-12;
+    p.div_delay_s = 400e-12;
+    p.div4_delay_s = 250e-12;
+    p.lo_on_v = 0.44, p.lo_off_v = 0.46, p.hi_on_v = 1.36, p.hi_off_v = 1.34;
+    for (int band = 0; band < band_count; ++band) {
+        double centre = 1100e6 / (1 + 0.018 * band);
+        for (int k = 0; k < ring_point_count; ++k)
+            p.ring_hz[band][k] = centre * (1 - 0.08 * (ring_point_fractions[k] - 0.5));
+    }
+    p.has_band.fill(true);
+    p.vcore_sensitivity = {{0, 0.7}};
+    return p;
+}
+
+void enable(Loop& loop, double fref)
+{
+    loop.set_reference(fref, 0.45);
+    loop.set_pins(true, true, false);
+    loop.run_for(4 / fref);
+    loop.preset(40, 0.9, 90);
+    loop.run_for(2 / fref);
+    loop.set_pins(true, true, true);
+}
+
+void lock_at(double fref)
+{
+    auto p = bands();
+    Loop loop(p);
+    enable(loop, fref);
+    bool searched = false;
+    while (!loop.locked() && loop.time() < 30e-6) {
+        loop.run_for(0.1e-6);
+        searched = searched || loop.state() == 2;
+    }
+    std::string at = " at " + std::to_string(fref / 1e6) + " MHz";
+    check(loop.locked(), "locked" + at);
+    check(searched, "searched before lock" + at);
+    check(loop.state() == 3, "tracking at lock" + at);
+
+    loop.clear_slips();
+    loop.clear_clk_out_stats();
+    loop.run_for(2e-6);
+    check(loop.slips() == 0, "no slip after lock" + at);
+    check(std::abs(loop.ring_freq() / (16 * fref) - 1) < 0.002, "ring at 16 times the reference" + at);
+    check(loop.vctrl() > 0.25 * 1.8 && loop.vctrl() < 0.75 * 1.8, "lock inside the guarded window" + at);
+
+    // divide-by-1 after the first lock, so clk_out runs at the ring's period
+    check(std::abs(loop.clk_out_min_period() * 16 * fref - 1) < 0.01, "clk_out at the ring's period" + at);
+    check(loop.read_register(2) & 1, "STATUS reads locked" + at);
+}
+
+void stop_and_restart()
+{
+    auto p = bands();
+    Loop loop(p);
+    enable(loop, 50e6);
+    loop.run_for(20e-6);
+    check(loop.locked(), "locked before the reference stops");
+    loop.set_reference(0);
+    loop.run_for(2e-6);
+    check(loop.ref_lost(), "ref_lost with the reference stopped");
+    check(!loop.locked(), "lock cleared with the reference stopped");
+    long drops = loop.lock_drops();
+    check(drops == 1, "one lock drop counted");
+    loop.set_pins(true, true, false);
+    check(!loop.ring_en(), "ring off with en low");
+}
+
+void start_from_edges()
+{
+    auto p = bands();
+    Loop loop(p);
+    loop.drive_controls(21, false, true, 0);
+    loop.preset_edges(0.9, 0.9, 30e-9, 25e-9);
+    loop.set_reference(50e6, 0.5);
+
+    // the divider must first rise at 30 ns, whatever its level before
+    bool div_seen_high = false;
+    double rise = -1;
+    double last = loop.lock_phase_deg();
+    while (loop.time() < 40e-9 && rise < 0) {
+        loop.run_for(0.05e-9);
+        if (loop.lock_phase_deg() != last) {
+            rise = loop.time();
+            div_seen_high = true;
+        }
+        last = loop.lock_phase_deg();
+    }
+    check(div_seen_high && std::abs(rise - 30e-9) < 0.1e-9,
+          "first divider rise after the first reference rise at 30 ns: " + std::to_string(rise * 1e9));
+}
+
+}
+
+int main()
+{
+    lock_at(44e6);
+    lock_at(50e6);
+    lock_at(56e6);
+    stop_and_restart();
+    start_from_edges();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -24,7 +24,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 | `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
 | `lock_time FILE ENABLE LOCKED LEVEL` | `locked`, `lock_drops`, `lock_time_us` |
 | `mean FILE SIGNAL FROM TO` | `mean` |
-| `bands TABLE` | see below |
+| `bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO]` | see below |
 
 ## Definitions
 
@@ -48,7 +48,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 
 `bands` reads lines of `band vctrl_volts freq_mhz` with the band as a whole number. Text after `#` is ignored. Points may come in any order. Every band needs at least three points, no vctrl value may repeat within a band, and at least two bands are needed.
 
-The centre of a band is the middle of its vctrl range. Its frequency is interpolated linearly at that voltage, and its gain is the slope between the points either side of it (the two neighbours when a point lies exactly at the centre). Gains are magnitudes in MHz/V. Bands are taken in order of their number.
+The centre of a band is the middle of its vctrl range. Its frequency is interpolated linearly at that voltage, and its gain is the slope between the points either side of it (the two neighbours when a point lies exactly at the centre). Gains are magnitudes in MHz/V. Bands are taken in order of their number, and adjacent bands are neighbours in that order.
 
 | Figure | Meaning |
 |---|---|
@@ -60,3 +60,15 @@ The centre of a band is the middle of its vctrl range. Its frequency is interpol
 | `kvco_window_min` | least slope between adjacent points, over all bands |
 | `fine_range_min_pct` | least over the bands of the smaller distance from the centre frequency to the band's highest or lowest frequency, in percent of the centre frequency |
 | `kvco_centre_bNN`, `kvco_min_bNN` | centre gain and least slope of band NN (two digits) |
+
+With the four optional arguments the command also judges the guarded window [GUARD_FROM, GUARD_TO] (volts) over the bands that serve the range [F_FROM, F_TO] (MHz). A band serves when the range of its own points, highest to lowest frequency, overlaps [F_FROM, F_TO], ends included. The points of every band must reach both ends of the guarded window. Inside it the curve is taken as the points that lie strictly between the ends, with the frequency at each end interpolated linearly (a point within a billionth of the band's vctrl span of an end is that end). The guarded centre is the middle of the guarded window, its frequency interpolated the same way. The command fails when fewer than two bands serve.
+
+| Figure | Meaning |
+|---|---|
+| `serving_bands` | number of serving bands |
+| `serving_band_first`, `serving_band_last` | lowest and highest serving band number |
+| `serving_step_max_pct` | largest step between the guarded centre frequencies of adjacent bands that both serve, in percent of the faster one |
+| `guard_fine_min_pct` | least over the serving bands of the smaller of two distances, from the guarded centre frequency up to the highest frequency in the guarded window and down to the lowest, in percent of the centre frequency |
+| `guard_kvco_min_mhz_v`, `guard_kvco_max_mhz_v` | least and greatest slope between adjacent points of the guarded curve, over the serving bands |
+
+The ring bench passes 1/4 and 3/4 of vdda and 704 to 896 MHz, and measures every band at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, so the guarded window's ends are measured points and its curve has four segments.

@@ -4,4 +4,10 @@ The ring bench sweeps 64 bands at seven vctrl points at 50 steps a ring cycle, w
 
 The per-step cost is set by outdiv. An 8 ns transient of the ring with one load at a time took 0.42 s with 10 fF on ck, 1.0 s with div16, 0.74 s with outbuf, 0.48 s with the bias block and 8.4 s with outdiv (ngspice, tt). The run with outdiv had 1841 circuit equations against 268 without it.
 
-The bench now runs one transient a band and steps vctrl through the seven points inside it, with a window of at least three rising edges at each point. With the default sparse solver the tt corner took 26 minutes in signoff sim and ss took 24 minutes. The benches later moved to KLU to make the operating point converge in some mismatch samples at ff, and with KLU the tt corner took 8 minutes 52 seconds, inside the 10-minute aim. The short windows leave each point with little averaging, so adjacent Kvco segments differ by a few MHz/V from band to band.
+The bench runs one transient a band and steps vctrl through the seven points inside it, with a window of at least three rising edges at each point. With the default sparse solver the tt corner took 26 minutes in signoff sim and ss took 24 minutes. With KLU the tt corner took 8 minutes 52 seconds.
+
+## Slow ring
+
+The first period estimate once ran band 0 at vdda/6 for 6 ns and took the time from the third to the sixth rising edge. At ss, -40 C, 1.71 V the first ring ran near 665 MHz, the window held too few edges and every figure was lost. The estimate now runs band 0 at 5/6 of vdda, its slowest point, for 20 ns and takes six periods after 5 ns, which holds enough edges down to about 550 MHz. A failed estimate writes no window file, so the post script stops with an error.
+
+The period carried from one band to the next once came from two periods after the last vctrl step with 4% of room. With the present fine range a band's slowest point is up to 10% slower than its fastest, the measure ran past the end of the transient at ss and signoff voided the run. The carry now starts at the first rising edge after the last step and the next band gets 5% of room over that slowest period.

@@ -1,17 +1,25 @@
 # Ring: shape of the fine tuning curve
 
-Each fine slice is a MIM capacitor to a ring node in series with an LVT switch whose gate is vctrl. The slice adds capacitance as the switch starts to conduct, so Kvco follows the switch's turn-on rather than being flat. Three switch strengths were swept on the ring alone (scratch runs, vbp at 2/7 vdda, 20 fF on ck, band near 800 MHz, Kvco/f in %/V over the six segments of the window):
+## Failure
 
-| base switch per 50 fF | tt | ss | ff |
-|---|---|---|---|
-| W 1.65 um, L 2 um | 4.6 to 6.6 | 7.3 to 5.4, falling | 2.1 to 8.6, rising |
-| W 0.83 um, L 1 um | 2.2 to 4.7 | 3.9 to 2.9, falling | 2.5 to 9.7, rising |
-| W 0.21 um equivalent, L 2 um | 7.0 to 2.5, falling | 7.3 to 3.2, falling | 4.2 to 1.0, falling |
+In the first ring every fine slice was a MIM capacitor on the ring node in series with one long LVT switch (W 1.65 um, L 2 um for 50 fF) whose gate was vctrl. The slice adds capacitance as the switch starts to conduct, so Kvco followed the switch's turn-on, which moves with temperature. In the ring bench (signoff sim, schematic) the bands that serve 704 to 896 MHz had Kvco between vdda/6 and 5 vdda/18 of 7.1 MHz/V at tt, 14.4 at ss and 3.5 at ff, and a lock point that drifts there has a bandwidth near 0.12 MHz.
 
-The LVT threshold moves with temperature, and this moves the steep part of the curve along vctrl: toward the top of the window at ff and -40 C, toward the bottom at ss and 125 C. No single switch size gives a flat curve at all three corners, and the first row is in the netlist.
+## Legs tried
 
-With div16, outdiv and the bias block in place the bottom of the window is weaker still. In the ring bench at tt (signoff sim, schematic, bands 20 to 38 that serve 704 to 896 MHz) the fine range is +1.8 to +2.6% on the fast side and -3.3 to -3.6% on the slow side, and Kvco is 7 to 22 MHz/V in the lowest segment against 41 to 56 MHz/V in the upper ones. At ff (the same deck run by ngspice with the ff, low-R/C models, before its first point got six cycles) the fast side reaches +1.8 to +2.3% and Kvco runs from 6 to 18 MHz/V at the bottom to 58 to 70 MHz/V near the top. The ±2.8% fine range and the 30 to 55 MHz/V Kvco are therefore not met. Near vdda/6 the slices also settle slowly, about 0.5% of period over ten cycles after a start at band 28, tt, so the bench holds its first point for six cycles. That longer hold raised the lowest segment by only a few MHz/V, so the weak bottom of the window is the ring's own.
+Each candidate leg was added alone to the ring (scratch runs with bias, ring and div16, 6.4% of each slice's capacitance in the leg, a band near 800 MHz at each corner) and its share of the frequency change was read in the four segments of the guarded window (1/4 to 3/4 of vdda in steps of 1/8). Two switch positions were tried. In a "step" leg the MIM sits on the ring node and the switch joins its far plate to the bit's plate, so the leg comes in over a narrow range of vctrl once the switch is fast enough for the ring. In a "clip" leg the switch sits on the ring node and the MIM hangs below it, so the far plate charges to vctrl less a threshold and the leg grows steadily once the switch conducts.
 
-Ways still open: split each slice into legs with staggered turn-on (an LVT and a regular NMOS in parallel, or switches of different strength), and give the slice switches a source bias that follows the threshold over temperature.
+| leg | switch | where it adds capacitance |
+|---|---|---|
+| step, short | lvt, L 0.15 um | 3/8 to 1/2 of vdda at tt, 1/4 to 1/2 at ff, 3/8 to 5/8 at ss |
+| step, long | lvt, L 4 um | below 3/8 at tt and ff, over the whole window at ss |
+| step, regular | nfet_01v8, L 0.15 or 0.5 um | 3/8 to 3/4, later at ss than at ff |
+| clip, short | lvt, L 0.15 um | from 1/2 up, nothing below |
+| clip, long | lvt, L 0.5, 1, 2 or 4 um | from 1/4 or 3/8 up, steady; the channel of the longer switches adds to the leg |
 
-The same weakness costs band overlap at ss. In the ring bench at ss (signoff sim, schematic) the bands that serve 704 to 896 MHz (10 to 24) overlap by 17.4 MHz or more, but the slow bands below 704 MHz do not: from band 28 down the overlap falls below 15 MHz, to 8.3 MHz between bands 62 and 63 near 410 MHz, so band_overlap is missed at ss. There the fine range is about 3% in all, against a 1.1% step, because at 125 C and slow edges the slices add almost nothing in the lower half of the window (scratch run, band 60: Kvco/f 0.7 %/V in the lowest segment). Bit slices made 50% larger (capacitor and switch together) raised that band's range only to 4.0% (scratch run), while the steepest segment of band 50 at ff (770 MHz) rose from 71 to 91 MHz/V, so that change is not in the netlist.
+No single leg holds the gain at all three corners. Over the three corners the clip legs are about 1.4 times as strong at ss as at ff, while the early step legs act mostly at ss, so the slow corner sets the top of the gain and the fast corner the fast-side fine range. A least-squares fit of the measured segments gave about 1.9 to 2.0% of fine range on each side at 62 MHz/V for a short step leg with a 2 um clip leg, and no pair or triple of the legs above reached 2.2%.
+
+## Present slices
+
+Every slice (the base slice and those of bits 4 and 5) has a short step leg (1% of the slice's share of the node) and a 2 um clip leg (about 1.5% of it), whose capacitors and switch widths scale with the bit. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM (doc/notes/ring-bank-small-slices.md).
+
+The ring bench figures at every corner and crossing are in doc/notes/ring-crossings.md. With the present netlist the guarded fine range is at or just above 1.8% on the fast side at every corner, while the greatest Kvco in the guarded window stays above 62 MHz/V at tt and ff in the bands centred above 896 MHz, which serve only through the slow end of their range. The least Kvco (near 1/4 of vdda) is 16 to 20 MHz/V, under the 30 to 38 MHz/V that would give a fine range of 1.8% at a constant gain. These are misses of the plan's budgets and are listed with the figures in doc/notes/ring-crossings.md.
