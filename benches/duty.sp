@@ -40,10 +40,11 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 
-* the operating point failed gmin and source stepping at ff, -40 C, in some
-* mismatch samples, where plates behind off switches nearly float. with klu, a
-* gmin of 100 pS and 1 Tohm on every node, every failing sample converged.
-option klu gmin=1e-10 rshunt=1e12
+* the operating point fails at ff, -40 C, in some mismatch samples, where plates
+* behind off switches nearly float. 1 Tohm on every node was not enough for
+* samples 5 and 15 there, whose starts then ran on without end; 1 Gohm, which
+* draws under 2 nA a node, lets every sample converge.
+option klu gmin=1e-10 rshunt=1e9
 
 let vd = @vdda[dc]
 

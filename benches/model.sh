@@ -20,9 +20,23 @@ params=$run/params.txt
 fail() { echo "model: $*" >&2; exit 1; }
 source "$root/benches/model_decks.sh"
 
-# every band, then the band nearest 800 MHz again with its bias settled
-sweep_deck sweep 0 63 0
-spice sweep.sp sweep.log
+# every band, in four parts side by side, then the band nearest 800 MHz again
+# with its bias settled
+pids=()
+for part in 0 1 2 3; do
+    sweep_deck sweep $((16 * part)) $((16 * part + 15)) 0 "$part"
+    ( spice "sweep$part.sp" "sweep$part.log" ) &
+    pids+=($!)
+done
+for pid in "${pids[@]}"; do
+    wait "$pid" || fail "a part of the band sweep failed"
+done
+for kind in windows vcore; do
+    {
+        head -n 1 "$run/sweep0_$kind.txt"
+        for part in 0 1 2 3; do tail -n +2 "$run/sweep${part}_$kind.txt"; done
+    } > "$run/sweep_$kind.txt"
+done
 "$model" band-table "$run/sweep_windows.txt" "$run/sweep_vcore.txt" "$run/sweep" "$vcore" > "$run/bands_early.txt" \
     || fail "band table"
 centre=$(awk '$1 == "band" { d = $6 - 800e6; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $2 } } END { print code }' "$run/bands_early.txt")
@@ -48,8 +62,9 @@ echo "filter_fit_error_pct = $(lookup fit_error_pct "$run/filter.txt")"
 echo "rpd_ohm = $(lookup rpd_ohm "$run/detector.txt")"
 echo "div_delay_ps = $(awk -v d="$(lookup div_delay_s "$run/delay.txt")" 'BEGIN { print d * 1e12 }')"
 
-# noise, at the model's own lock point for 800 MHz
-bash "$root/benches/noise.sh" "$run/noise"
+# noise, at the model's own lock point for 800 MHz, in the band that the sweep
+# found nearest 800 MHz at vdda/2
+NOISE_BAND=$centre bash "$root/benches/noise.sh" "$run/noise"
 [ -s "$run/noise/noise_params.txt" ] || fail "the noise bench wrote no noise_params.txt"
 "$model" loop-params "$params" > "$run/loop_params.txt" || fail "loop parameters"
 "$jitter" "$run/noise/noise_params.txt" "$run/loop_params.txt" "$run/jitter_psd.txt" > "$run/jitter.txt" \

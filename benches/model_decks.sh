@@ -40,29 +40,34 @@ bank_sources() {
 # from FIRST and for LAST one window at vdda/2 and 90 mV less vcore. a band runs
 # 4 periods and SETTLE seconds to start, then 3 periods a point: most of a period
 # to settle and a window of at least two rising edges. writes NAME.sp,
-# NAME_BAND.txt, NAME_windows.txt and NAME_vcore.txt.
+# NAME_BAND.txt, NAME_windows.txt and NAME_vcore.txt; with PART, NAMEPART.sp,
+# NAMEPART_windows.txt and NAMEPART_vcore.txt, so that parts run side by side.
 sweep_deck() {
-    local name=$1 first=$2 last=$3 settle=$4
-    cat > "$run/$name.sp" <<DECK
-* ring bands at seven control points, with div16 and the output path as loads
+    local name=$1 first=$2 last=$3 settle=$4 part=${5:-}
+    local deck=$name$part
+    cat > "$run/$deck.sp" <<DECK
+* ring bands at seven control points, with the bias and div16
 $(header)
 vdda vdda 0 {vdd}
 vcore vcore 0 pwl(0 {vcore} 1 {vcore})
 ven en_s 0 {vdd}
 ren en_s en 1k
-vs0 s0_s 0 0
-rs0 s0_s s0 1k
-vs1 s1_s 0 0
-rs1 s1_s s1 1k
 vctl vctrl_s 0 pwl(0 {vdd/2} 1 {vdd/2})
 rctl vctrl_s vctrl 1k
 $(for k in 0 1 2 3 4 5; do
     echo "vb$k b${k}_s 0 {$(( ($first >> k) & 1 ))*vdd}"
     echo "rb$k b${k}_s b$k 1k"
 done)
-xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
+* clock_path without outdiv and outbuf, which sit behind the ring's tap buffer
+* and moved band 32 at tt by 0.01% for three times the run time
+.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
+xbias en vbp vdda vss bias
+xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
+cw_vbp vbp vss 5f
+cw_ck ck vss 8f
+.ends
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
-cload clk_out 0 100f
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
 
 .control
@@ -84,17 +89,18 @@ let q4 = vd*15/24
 let q5 = vd*18/24
 let q6 = vd*20/24
 
-* first period estimate, at the bottom of the window
+* first period estimate, at the bottom of the window; 40 ns holds eight
+* periods after 5 ns down to 280 MHz, below the slowest band at ss
 alter @vctl[pwl] = [ 0 \$&q0 1 \$&q0 ]
-tran 20p 20n
+tran 20p 40n
 let tcycle = 0
 meas tran tcycle trig v(ck) val=$half_core td=5n rise=2 targ v(ck) val=$half_core td=5n rise=8
 set cycle = \$&tcycle
 setplot const
 destroy all
 let period = \$cycle/6
-echo "* band vctrl from to" > ${name}_windows.txt
-echo "* band vcore from to" > ${name}_vcore.txt
+echo "* band vctrl from to" > ${deck}_windows.txt
+echo "* band vcore from to" > ${deck}_vcore.txt
 
 let band = $first
 while band <= $last
@@ -154,12 +160,12 @@ while band <= $last
 $(for k in 0 1 2 3 4 5 6; do
     echo "  let from = start + $k*hold + 0.8*tp"
     echo "  let to = start + $((k + 1))*hold"
-    echo "  echo \"\$&band \$&q$k \$&from \$&to\" >> ${name}_windows.txt"
+    echo "  echo \"\$&band \$&q$k \$&from \$&to\" >> ${deck}_windows.txt"
 done)
   if supply = 1
     let to = stop
     let from = stop - hold
-    echo "\$&band \$&vlow \$&from \$&to" >> ${name}_vcore.txt
+    echo "\$&band \$&vlow \$&from \$&to" >> ${deck}_vcore.txt
   end
 
   * the slowest point sizes the next band

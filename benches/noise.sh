@@ -79,10 +79,6 @@ for n in n1 n2 n3; do
 done
 (( ${#nodes[@]} < 400 )) || fail "too many ring nodes (${#nodes[@]})"
 
-bank_sources() {
-    for k in 0 1 2 3 4 5; do echo "vb$k b$k 0 0"; done
-}
-
 set_code() {
     for k in 0 1 2 3 4 5; do
         printf '  let b = %s*(floor(%s/%d) - 2*floor(%s/%d))\n  alter vb%d dc = $&b\n' "$vdd" "$1" $((1 << k)) "$1" $((2 << k)) $k
@@ -94,21 +90,27 @@ set_code() {
 # options. the .noise deck must not, because KLU breaks .noise.
 convergence="option klu gmin=1e-10 rshunt=1e12"
 
-# the ring with its bias, div16 and outdiv as loads, as in the ring bench
+# the ring with its bias and div16, drawn exactly as in the model bench's band
+# sweep, whose operating point converged at every band and corner where this
+# deck's own, with outdiv and ideal control sources, once ran on without end
 ring_bench() {
     cat <<DECK
 .include "$root/spice/elkdroopclock.spice"
 vdda vdda 0 {vdd}
-vcore vcore 0 {vcore}
-ven en 0 {vdd}
-vs0 s0 0 0
-vs1 s1 0 0
-$(bank_sources)
-vctl vctrl_s 0 {vdd/2}
+vcore vcore 0 pwl(0 {vcore} 1 {vcore})
+ven en_s 0 {vdd}
+ren en_s en 1k
+vctl vctrl_s 0 pwl(0 {vdd/2} 1 {vdd/2})
 rctl vctrl_s vctrl 1k
-xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
+$(for k in 0 1 2 3 4 5; do echo "vb$k b${k}_s 0 0"; echo "rb$k b${k}_s b$k 1k"; done)
+.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
+xbias en vbp vdda vss bias
+xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
+cw_vbp vbp vss 5f
+cw_ck ck vss 8f
+.ends
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
-cload clk_out 0 100f
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
 DECK
 }

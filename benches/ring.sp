@@ -1,4 +1,4 @@
-ring bands with div16 and outdiv as loads
+ring bands with the bias and div16
 
 .include spice/elkdroopclock.spice
 
@@ -9,10 +9,6 @@ vcore vcore 0 {vcore}
 * static controls through a source impedance
 ven en_s 0 {vdd}
 ren en_s en 1k
-vs0 s0_s 0 0
-rs0 s0_s s0 1k
-vs1 s1_s 0 0
-rs1 s1_s s1 1k
 vctl vctrl_s 0 pwl 0 {vdd/2}
 rctl vctrl_s vctrl 1k
 vb0 b0_s 0 0
@@ -28,9 +24,17 @@ rb4 b4_s b4 1k
 vb5 b5_s 0 0
 rb5 b5_s b5 1k
 
-xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
+* clock_path without outdiv and outbuf, which sit behind the ring's tap buffer.
+* with them band 32 at tt ran 0.01% faster and the run took three times as long
+.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
+xbias en vbp vdda vss bias
+xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
+cw_vbp vbp vss 5f
+cw_ck ck vss 8f
+.ends
+
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
-cload clk_out 0 100f
 
 * the ring's only dc point is unstable, so start it off balance
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0

@@ -1,26 +1,190 @@
 elkdroopclock datasheet
 =======================
 
-elkdroopclock multiplies a 50 MHz reference by 16 for one core cluster. The loop is type I: a Schmitt receiver and a divide-by-16 feed a static CMOS XOR detector, whose output is filtered by a passive RC-RC ladder into the control voltage (vctrl) of a three-stage inverter ring. The ring and the output buffer run on the core rail (vcore), so a droop of that rail lengthens the clock period within a few cycles, long before the loop could pull it back. The other blocks run on the quiet analog rail (vdda). One ground serves both rails.
+elkdroopclock multiplies a reference clock by 16 for one core cluster of a many-core accelerator on SKY130. The loop is type I. A Schmitt receiver (ref_rx) and a divide-by-16 (div16) feed a static CMOS XOR detector (xor_pd), whose output is filtered by a passive RC-RC ladder (lpf) into the control voltage (vctrl) of a three-stage inverter ring. The ring and the output buffer run on the core rail (vcore), so a droop of that rail lengthens the clock period within a few cycles, long before the loop could pull it back. An output divider of 1, 2 or 4 (outdiv) and an inverter buffer (outbuf) drive the cluster's clock into 100 fF. The other blocks run on the quiet analog rail (vdda), and one ground (vss) serves both rails.
 
-Operating range: vdda and vcore 1.71 to 1.89 V, -40 to 125 C, reference 44 to 56 MHz at 45 to 55% duty.
+Control logic on sky130_fd_sc_hd, clocked by the reference, starts the loop and chooses the ring's band by counting before the loop closes. While the loop runs it steps the band so that the lock point stays inside the guarded part of the control window, which a window comparator (vwin) watches. It flags lock, a lost reference and a calibration failure.
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Range
+   * - vdda, vcore
+     - 1.71 to 1.89 V (1.8 V ± 5%)
+   * - Temperature
+     - -40 to 125 C
+   * - Reference
+     - 44 to 56 MHz (50 MHz nominal), duty 45 to 55%
+   * - Ring clock (ck)
+     - 704 to 896 MHz, 16 times the reference
+   * - Output (clk_out)
+     - the ring clock divided by 1, 2 or 4 (176 to 896 MHz), into 100 fF
+
+The design is judged at three corners. The ring's range and band overlap are also judged at two crossings of the specification's ranges, slow devices cold at low supply and fast devices hot at low supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdda and vcore
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss
+     - ss
+     - 1.71 V
+     - 125 C
+     - high
+   * - ff
+     - ff
+     - 1.89 V
+     - -40 C
+     - low
+   * - slow and cold crossing
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+   * - fast and hot crossing
+     - ff
+     - 1.71 V
+     - 125 C
+     - low
+
+Analog top
+----------
+
+The analog top (subcircuit elkdroopclock) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, which the ring, droop and duty testbenches drive with div16 as the ring's second load. The band, hold, enable and select inputs are static logic levels from the control logic's outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - ref_in
+     - in
+     - reference from the pad
+   * - b0 to b5
+     - in
+     - bank code (band[5:0]), b0 the least significant bit, code 0 the fastest band
+   * - hold
+     - in
+     - forces the detector's reference input low
+   * - en
+     - in
+     - enables bias, ring header and vwin (ring_en)
+   * - s0, s1
+     - in
+     - output divider select (odiv[0], odiv[1])
+   * - clk_out
+     - out
+     - cluster clock on vcore
+   * - ref_clk
+     - out
+     - received reference, to the logic's clk_ref
+   * - div_clk
+     - out
+     - ring clock divided by 16, to clk_div and the detector
+   * - div4
+     - out
+     - ring clock divided by 4, to the logic's band counter
+   * - lo, hi
+     - out
+     - vctrl below or above the guarded window
+   * - vctrl
+     - in and out
+     - control voltage, brought out for presets
+   * - vdda, vcore, vss
+     - supply
+     - analog rail, core rail and the common ground
 
 Loop
 ----
 
-The block figures in this section and the next (detector gain, folds, filter poles, hysteresis, vbp) come from simulations of each block alone at the schematic level, in the designers' own decks at tt, ss and ff. The loop and block rows are in README.md with the runs that made them.
+Detector
+~~~~~~~~
 
-The detector gain is vdda/pi per radian (0.55 to 0.60 V/rad over the corners). With the reference's own duty on one input and 50% from the TSPC divider on the other, the XOR characteristic folds near 0 and 163 degrees, and the control window vdda/6 to 5 vdda/6 maps to about 30 to 150 degrees. The fine tuning has a negative slope (a higher vctrl adds capacitance), so the loop settles on the falling slope of the characteristic.
+xor_pd averages to vdda times the fraction of a reference period in which its inputs differ, so its gain is Kpd = vdda/π per radian (0.544 V/rad at 1.71 V, 0.602 V/rad at 1.89 V). The feedback input comes from the last toggle stage of div16 at 50% duty. The reference input carries the reference's own duty, so the characteristic is linear over 180 degrees less the duty error and flat at both ends (the folds). With a 45% reference it folds at 0 and about 162 degrees, and the control window maps to about 21 to 141 degrees of detector phase (30 to 150 degrees at 50%).
 
-With hold high the detector passes the divided clock alone, so vctrl rests at vdda/2, the middle of the window. The band search measures each band's centre frequency there. After the search, hold falls and the loop pulls in from that band centre. A band is chosen so that the target lies within half a band step plus the count's resolution of its centre, which the fine range of at least 2.8% on each side covers.
+The fine tuning adds capacitance as vctrl rises, so the ring's gain is negative and the loop settles on the falling slope of the characteristic.
 
-The filter has two sections of 20 kohm with 0.72 pF and 60 kohm with 0.24 pF, each with a corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. R2 is three units of R1 in series, so the ratio holds over corners. The poles move to 4.5 and 14 MHz at high resistance and capacitance.
+Windows
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 28 50
+
+   * - Window
+     - vctrl
+     - Use
+   * - control window
+     - vdda/6 to 5 vdda/6
+     - span of every band's tuning curve, used for acquisition and band overlap
+   * - guarded window
+     - 0.25 to 0.75 of vdda
+     - where lock points are held, set by vwin's thresholds and the logic's band steps
+   * - band centre
+     - vdda/2
+     - where vctrl rests with hold high, and where the band search measures each band
+
+With hold high the detector passes the divided clock alone, so vctrl settles at vdda/2. After the search hold falls and the loop pulls in from the chosen band's centre. The plan sizes the fine tuning for at least 1.8% of frequency on each side of the band centre inside the guarded window, which is half the largest band step plus the 0.52% step of the search's count.
+
+Filter
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Value
+     - Device
+   * - R1
+     - 20 kohm
+     - one res_high_po_0p69 unit, 41.5 um long
+   * - C1
+     - 0.72 pF
+     - cap_mim_m3_1, 18.8 um square
+   * - R2
+     - 60 kohm
+     - three units of R1 in series, so the ratio holds over corners
+   * - C2
+     - 0.24 pF
+     - cap_mim_m3_1, 10.8 um square
+
+Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance of about 440 ohm adds to R1. The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
+
+Loop transfer
+~~~~~~~~~~~~~
+
+.. math::
+
+   L(s) = \frac{K_{pd}\, 2\pi K_{vco}\, H(s)\, e^{-s\tau}}{N s},
+   \qquad
+   H(s) = \frac{1}{1 + s\,(R_a C_1 + R_2 C_2 + R_a C_2) + s^2 R_a C_1 R_2 C_2}
+
+Here Ra is the detector's output resistance plus R1, τ the divider delay and N = 16. Kvco is the slope of the band's curve at the lock point in Hz/V. The bandwidth is the -3 dB frequency of N L/(1 + L), and the phase margin is read where \|L\| = 1. By the plan's hand calculation the closed loop reaches 1.0 MHz at 24 MHz/V with Kpd 0.544 V/rad and 4.0 MHz at 66 MHz/V with Kpd 0.602 V/rad, and the plan holds Kvco in the guarded window at 62 MHz/V or less.
 
 Blocks
 ------
 
+Each block is one subcircuit in a file of the same name, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn.
+
 .. list-table::
    :header-rows: 1
+   :widths: 10 24 8 58
 
    * - Block
      - Ports
@@ -29,40 +193,547 @@ Blocks
    * - ref_rx
      - in out vdda vss
      - vdda
-     - six-transistor Schmitt stage and an inverter; keeps the reference's sense; hysteresis 11 to 16% of vdda
+     - Schmitt stage of six transistors and one output inverter, which keeps the reference's sense. Thresholds at 0.58 and 0.43 of vdda at tt (design note *Blocks at the crossings*, scratch deck, schematic).
    * - xor_pd
      - ref fb hold out vdda vss
      - vdda
-     - hold gate on the reference input, an identical gate on the feedback input, a symmetric XNOR core and an output inverter of about 440 ohm
+     - hold gate on the reference input and an identical gate with hold tied low on the feedback input, so both inputs see the same delay. Symmetric XNOR core with split pull-up pairs and mirrored pull-down pairs, output inverter of about 440 ohm each way.
    * - lpf
      - in out vss
      - none
-     - two RC sections, res_high_po_0p69 units and cap_mim_m3_1
+     - two RC sections of res_high_po_0p69 units and cap_mim_m3_1 (see Filter)
    * - bias
      - en vbp vdda vss
      - vdda
-     - vbp at 2/7 of vdda from seven equal res_high_po units, cut off and pulled to vdda when en is low, 3.2 pF of MIM decoupling
+     - diode-connected pfet_01v8 (0.42/0.3 um) from vdda to vbp, carrying the current of a res_high_po_0p69 resistor (3.5 um, about 2.5 kohm) from vbp to vss through an nfet switch. With en low the switch cuts the current and a pfet pulls vbp to vdda, so the header is off. vbp carries 3.2 pF of MIM.
    * - ring
-     - vctrl b0..b5 vbp ck vcore vss
+     - vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss
      - vcore
-     - three inverters (PMOS 64/0.3, NMOS 32/0.3 um) under a PMOS header of 320/0.3 um with its gate at vbp; on each ring node a 6-bit binary MIM bank switched by NMOS on b0 to b5, LVT fine slices on bits 2 to 5 and a base slice with vctrl on their gates; two-inverter tap buffer
+     - three inverters under a pfet_01v8 header (800/0.3 um) whose gate is vbp. Each pull-up is an 8/0.35 um pfet_01v8_lvt in parallel with a 48/0.3 um pfet_01v8, and each pull-down a 16/0.3 um nfet_01v8_lvt. Every ring node carries a fixed MIM, a 6-bit binary MIM bank switched to vss by nfet_01v8 on b0 to b5, and fine slices on a base slice and on bits 4 and 5. A two-inverter tap buffer drives ck.
    * - div16
-     - ck div vdda vss
+     - ck div div4 vdda vss
      - vdda
-     - input buffer and four ripple TSPC toggle stages, each with its inverted output fed back; no reset; divides from 100 MHz to 4 GHz at every corner
+     - input buffer and four ripple TSPC toggle stages without reset. The first stage is at 0.15 um for the full ring rate, stages 2 to 4 at 0.3 um against leakage at ff, 125 C. div is buffered from the fourth stage and div4 from the second, for the logic's counter. Scratch runs divided correctly from 100 MHz to 2.0 GHz at tt and at the crossings (design note *Blocks at the crossings*, schematic).
+   * - vwin
+     - vctrl en lo hi vdda vss
+     - vdda
+     - two continuous-time comparators on vctrl against taps of a 58-unit res_high_po_0p69 string. Each selects one of two taps (14 and 15, or 43 and 44 units up) with its own output, so the thresholds straddle 0.25 and 0.75 of vdda with a hysteresis of vdda/58. The low comparator has a regular PMOS pair in weak inversion with 130 fF of averaging on its first stage, and the high one a regular NMOS pair with an lvt mirror. vctrl sees gate load only. With en low every branch is off and lo and hi are low.
    * - outdiv
      - ck s0 s1 out vdda vss
      - vdda
-     - TSPC two-bit counter, selects sampled on the counter and accepted after two equal samples, code latches loaded while ck is low in count 00, NAND-NAND output with a matched divide-by-1 path; code 11 holds the output low; 130 transistors
+     - TSPC two-bit counter and select synchroniser. The selects are sampled once every four ck cycles, a new pair is accepted after two equal samples, and the code latches load while ck is low in count 00. NAND output with a matched divide-by-1 path. s1 s0 = 00, 01, 10 divide by 1, 2, 4, and 11 holds the output low. 130 transistors.
    * - outbuf
      - in out vcore vss
      - vcore
-     - four tapered inverters (NMOS 0.5 to 6.5 um, PMOS about 2.7 times) into the cluster's 100 fF, 50 to 65 ps edges
+     - four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times) into the cluster's 100 fF, with edges near 60 ps
+
+Ring and bias
+-------------
+
+Bank and fine slices
+~~~~~~~~~~~~~~~~~~~~
+
+The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM sets band 0 near 995 MHz at ss with vctrl at vdda/6, which keeps more than 10% of range above 896 MHz for the drawn ring.
+
+Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate a short nfet_01v8_lvt (0.42/0.15 um) joins to the bit's plate, and it comes in between about 3/8 and 1/2 of vdda. The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+
+Header and bias
+~~~~~~~~~~~~~~~
+
+vbp sits one PMOS gate-source voltage below vdda, set by the bias current in the narrow diode. The header has the same length and threshold as the diode, so its overdrive is the diode's overdrive plus vcore minus vdda, and it follows the PMOS threshold over process and temperature. The narrow diode runs at high overdrive, which holds vbp near 0.1 V. The header is 800 um wide and drops about 25 mV at 800 MHz at tt. The fixed fraction of vdda that set vbp in the first bias left the header 0.13 V of overdrive at ss, -40 C, 1.71 V, where the ring could not reach its range.
+
+The table below comes from a scratch transient of bias, ring and div16 (schematic, ngspice, band 0, vctrl at vdda/2, averaged from 15 to 30 ns) in the design note *Bias: header overdrive at slow and cold*. The overdrive is vcore minus vbp minus the header's threshold. The bias current comes from scratch operating points of the bias with the header alone, and the off current from an operating point with en low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - vbp (V)
+     - Header threshold (V)
+     - Header overdrive (V)
+     - Bias current (uA)
+     - Header current, en low
+   * - tt, 27 C, 1.8 V
+     - 0.082
+     - 0.952
+     - 0.766
+     - 32
+     - 3.4 nA
+   * - ss, 125 C, 1.71 V
+     - 0.086
+     - 0.798
+     - 0.826
+     - 27
+     - 17 nA
+   * - ff, -40 C, 1.89 V
+     - 0.081
+     - 1.052
+     - 0.757
+     - 38
+     - 2.7 nA
+   * - ss, -40 C, 1.71 V
+     - 0.057
+     - 1.092
+     - 0.561
+     - 21
+     - 2.0 nA
+   * - ff, 125 C, 1.71 V
+     - 0.091
+     - 0.754
+     - 0.865
+     - 37
+     - 0.84 uA
+
+Supply sensitivity
+~~~~~~~~~~~~~~~~~~
+
+The header's gate is referenced to vss, so a droop of vcore lowers the header's overdrive by the full droop, as it lowers the inverters' drive. The header drops so little of the supply that it adds only a small part of the ring's sensitivity, and the inverters set the rest.
+
+The static drops below come from scratch runs of bias, ring and div16 in the design note *Ring: supply sensitivity* (schematic, vctrl at vdda/2, a band near 800 MHz at each condition), with vcore at its nominal value and 90 mV lower. The second figure shorts the header and so gives the inverters' part alone. The difference is the header's part.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Band
+     - Drop, whole ring (%)
+     - Drop, header shorted (%)
+     - Header's part (points)
+   * - tt, 27 C, 1.8 V
+     - 27
+     - 9.32
+     - 9.06
+     - 0.26
+   * - ss, 125 C, 1.71 V
+     - 9
+     - 9.12
+     - 8.93
+     - 0.19
+   * - ff, -40 C, 1.89 V
+     - 52
+     - 8.84
+     - 8.54
+     - 0.30
+   * - ss, -40 C, 1.71 V
+     - 14
+     - 13.18
+     - 12.74
+     - 0.44
+   * - ff, 125 C, 1.71 V
+     - 34
+     - 8.48
+     - 8.29
+     - 0.19
+
+The inverters' share is highest at ss and -40 C, where the regular-threshold part of the pull-ups has the least overdrive. That part is kept because an all-lvt ring spread 2.21 to 1 in speed from ff at -40 C to ss at 125 C, which would need a bank span near 3.1 and band steps of about 3%. The mixed pull-ups spread 1.96 to 1 (design note *Ring: speed spread of an all-lvt ring*, scratch runs at half the present widths, schematic).
+
+The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the present ring the droop testbench gives 9.7 to 10.6% at the three corners, 14.97% at ss, -40 C, 1.71 V and 9.30% at ff, 125 C, 1.71 V (design note *Ring: corners and crossings*, one ``signoff sim`` run of the droop bench, schematic). The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the step legs lengthened to 0.5 um (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*).
+
+Control logic
+-------------
+
+The top module is elkdroopclock_ctrl. The sequencer and the register port run on clk_ref. A Gray counter runs on div4 and the watchdog on clk_div, so both keep working where a flop on clk_ref would alias or stop.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - reference clock, from ref_clk
+   * - clk_div
+     - in
+     - ring divided by 16, clocks the watchdog and gives the phase pattern
+   * - div4
+     - in
+     - ring divided by 4, clocks the band counter (up to 270 MHz while the search tries fast codes)
+   * - lo, hi
+     - in
+     - vwin outputs, asynchronous
+   * - rst_n, pg, en
+     - in
+     - reset, power good and enable. Each puts the logic in OFF at once when low.
+   * - addr[2:0], wdata[7:0], we
+     - in
+     - register port, synchronous to clk_ref
+   * - rdata[7:0]
+     - out
+     - register read data, combinational from addr
+   * - band[5:0]
+     - out
+     - bank code to b0 to b5
+   * - hold
+     - out
+     - to the detector's hold input
+   * - ring_en
+     - out
+     - to en of the analog top, gated by pg and en directly
+   * - odiv[1:0]
+     - out
+     - outdiv select, 11 holds clk_out low
+   * - locked, cal_fail, ref_lost
+     - out
+     - status flags. ref_lost comes from the clk_div domain.
+
+Registers
+~~~~~~~~~
+
+CTRL and BAND reset with rst_n alone, so the band preset and the divider setting can be written while en is low. STATUS and the COUNT registers follow the sequencer and clear while rst_n, pg or en is low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 56 10 8
+
+   * - Address
+     - Name
+     - Bits
+     - Access
+     - Reset
+   * - 0
+     - CTRL
+     - 1:0 output divider setting (a write of 11 is refused and the old value kept). 2 restart, a one-cycle pulse that reads 0.
+     - read, write
+     - 00
+   * - 1
+     - BAND
+     - 5:0 preset when written, current band when read (the preset while in OFF)
+     - read, write
+     - 0
+   * - 2
+     - STATUS
+     - 0 locked, 1 searching, 2 cal_fail, 3 ref_lost (synchronised), 4 lo, 5 hi
+     - read
+     - 0
+   * - 3
+     - COUNT_LO
+     - 7:0 of the last window's div4 count, from a search trial or a lock window
+     - read
+     - 0
+   * - 4
+     - COUNT_HI
+     - 1:0 holds bits 9:8 of that count
+     - read
+     - 0
+
+States
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 6 32 16 6 18 12
+
+   * - State
+     - Code
+     - Entered when
+     - band
+     - hold
+     - odiv
+     - ring_en
+   * - OFF
+     - 0
+     - rst_n, pg or en low
+     - preset
+     - 1
+     - 11
+     - 0
+   * - START
+     - 1
+     - the first clk_ref edge after the reset's release, three edges after the last of rst_n, pg and en rises
+     - preset
+     - 1
+     - 11
+     - 1
+   * - SEARCH
+     - 2
+     - START done (16 cycles), restart, or 8 windows in a row without lock
+     - trial codes
+     - 1
+     - 11
+     - 1
+   * - TRACK
+     - 3
+     - search done
+     - searched, then stepped
+     - 0
+     - 11 until the first lock, then CTRL
+     - 1
+   * - CALFAIL
+     - 4
+     - a band step past code 0 or 63, or the eighth window without lock at an end code with the count pointing out of the bank
+     - held
+     - 1
+     - 11
+     - 1
+
+CALFAIL is left by restart (to SEARCH) or by rst_n, pg or en falling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 10 62
+
+   * - Constant
+     - Value
+     - Use
+   * - START_CYCLES
+     - 16
+     - reference cycles in START for the bias and the ring
+   * - SETTLE_CYCLES
+     - 4
+     - cycles after a trial code is set before counting starts
+   * - TRIAL_CYCLES, TRIAL_TARGET
+     - 48, 192
+     - search window and its div4 count at the target
+   * - WINDOW_CYCLES, WINDOW_TARGET
+     - 32, 128
+     - lock window and its div4 count at lock
+   * - FILTER_CYCLES
+     - 16
+     - cycles that lo or hi must hold before a band step
+   * - REST_CYCLES
+     - 32
+     - rest of the lock tests after a band step
+   * - STEADY_CYCLES
+     - 64
+     - cycles of unchanged phase pattern that lock needs
+   * - UNLOCKED_WINDOWS
+     - 8
+     - windows without lock before a new search or CALFAIL
+   * - QUIET_CYCLES
+     - 16
+     - clk_div cycles without an edge of the divided reference before ref_lost is set
+   * - RETURN_EDGES
+     - 4
+     - edges of the divided reference before ref_lost clears
+
+Band search
+~~~~~~~~~~~
+
+The search is a successive approximation over band[5:0], bit 5 first, so the first trial is code 32. Each trial sets its code, waits 4 cycles and counts div4 over 48 reference cycles, which gives 192 at the target. A higher code is slower, so a count of 192 or more keeps the bit. A trial takes 52 cycles, and the search takes six trials and one cycle to choose, 313 cycles in all. Because hold is high, each count measures a band's centre.
+
+The search ends on whichever of the last kept and the last rejected codes counted nearer 192, the kept one on a tie. When every trial is rejected it ends on code 0, and when every trial is kept on code 63, so a reference beyond either end of the bank ends on an end code, from which TRACK enters CALFAIL.
+
+The counter is a 10-bit Gray counter on div4. Its code is sampled through two clk_ref flops and decoded, and a window's count is the difference of two samples. Counting div4 rather than clk_div avoids sampling a clock at its own frequency and cuts the count's step from 1.56% to 0.52% in a 48-cycle window. The widest window, 48 cycles of a 44 MHz reference with div4 at 270 MHz, counts 295.
+
+Tracking and lock
+~~~~~~~~~~~~~~~~~
+
+In TRACK the loop is closed and div4 is counted over contiguous 32-cycle windows (128 at lock). The lock flag is set at the end of a window when that window and the one before it both read 127 to 129 and the phase pattern has not changed for 64 cycles. The phase pattern is clk_div sampled at the rising and the falling edge of clk_ref. A slow slip that keeps the counts at 127 or 128 changes the pattern instead.
+
+Once the loop is locked, any of these drops the flag:
+
+- a window two or more counts off
+- the third window in a row one count off on the same side
+- a change of the phase pattern
+
+A window one count off on alternate sides is kept, because a div4 edge that sits on the sampling edge reads +1 in one window and -1 in the next. After a drop the loop relocks in its band without a search. Eight windows in a row without lock start a new search. At code 0 with a count under 127, or at code 63 with a count over 129, the eighth window enters CALFAIL instead, because far outside the bank the detector only beats and neither lo nor hi holds.
+
+When lo has been set for 16 cycles the band steps one code faster (band - 1), and when hi has, one code slower (band + 1). The loop stays closed. The window in progress is dropped, and for 32 cycles no window is counted and the loss-of-lock tests rest, because a step can move the lock point by more than the guarded fine range and the phase takes time to settle (design review, T5). The next step can follow at the end of the rest. A step past code 0 or 63 enters CALFAIL.
+
+The output divider stays at 11 through START and SEARCH and in TRACK until the first lock, so the cluster never sees a trial band or the pull-in. It then follows CTRL.
+
+Watchdog
+~~~~~~~~
+
+The watchdog samples the reference divided by 4 on clk_div. After 16 clk_div cycles without an edge it sets ref_lost, which clears locked and holds the window logic in reset. The band stays where it was because the clk_ref side stops with the reference. When the reference returns, ref_lost clears after four edges of the divided reference (eight reference cycles), and the window logic is released two cycles later, so the window that spans the gap is not counted. ref_lost also clears when rst_n, pg or en falls. The divided reference toggles slower than clk_div for every band and every reference from 44 to 56 MHz.
+
+Clock domains and resets
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every reset is asserted at once and released through a two-flop reset synchroniser on its own clock. Each crossing passes through a two-flop synchroniser.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - From
+     - To
+     - Through
+   * - rst_n
+     - pin
+     - clk_ref (registers)
+     - register_reset
+   * - rst_n, pg, en
+     - pins
+     - clk_ref, clk_div, div4
+     - run_reset, div_reset, div4_reset
+   * - ref_lost
+     - clk_div
+     - clk_ref (windows and lock)
+     - window_reset
+   * - ref_lost
+     - clk_div
+     - clk_ref (STATUS)
+     - ref_lost_sync
+   * - Gray count, 10 bits
+     - div4
+     - clk_ref
+     - div4_sync
+   * - clk_div
+     - ring
+     - clk_ref, rising and falling
+     - div_rise_sync, div_fall_sync
+   * - lo, hi
+     - vwin
+     - clk_ref
+     - window_sync
+   * - reference divided by 4
+     - clk_ref
+     - clk_div
+     - ref_sync, in the watchdog
+
+The logic has not been through the place-and-route flow yet, so its area, power and slack are not known. The div4 clock must be constrained at 270 MHz there, and the clk_ref insertion delay against the clk_div samples must be bounded.
+
+Loop model
+----------
+
+The loop model is an event-driven C++ simulator built around the Verilated control logic. Between events every analog quantity follows a known law, so the simulator jumps from one event to the next without a time step. Events are reference edges, ring rising edges, the delayed divider edges, detector transitions, vwin crossings and the corners of a vcore ramp or droop. The logic is evaluated at every clk_ref, clk_div and div4 edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Part
+     - Model
+   * - detector
+     - output u at pd_high_v while (ref and not hold) differs from div, and at pd_low_v otherwise, through the detector's output resistance
+   * - filter
+     - the ladder driven by u through Ra = Rpd + R1, advanced in closed form between events (two real poles)
+   * - ring
+     - f = F_b(vctrl) (1 + S_b (vcore - vcore0)), with F_b a monotone cubic through the band's seven points (1/6 to 5/6 of vdda), linear beyond them, and S_b the band's supply sensitivity (df/f per volt) interpolated between measured codes
+   * - ring phase
+     - the integral of f along the exact vctrl trajectory, a ring edge at every whole cycle, found by Gauss-Legendre sub-steps and a root find
+   * - dividers
+     - div toggles every 8 ring edges and div4 every 2, each after its measured delay
+   * - vwin
+     - lo and hi set and cleared at the measured thresholds, so the hysteresis is kept
+   * - output divider
+     - divide by 1, 2 or 4, or low at code 11. A new select takes effect at a ring edge while the output is low.
+
+The filter's state obeys
+
+.. math::
+
+   C_1 \dot v_1 = \frac{u - v_1}{R_a} - \frac{v_1 - v_2}{R_2}, \qquad
+   C_2 \dot v_2 = \frac{v_1 - v_2}{R_2}, \qquad v_{ctrl} = v_2
+
+and the linearised loop at a lock point is L(s) of the Loop section with Kpd = (pd_high_v - pd_low_v)/π and Kvco the slope of the band's curve at the lock point's vctrl. Bandwidth and phase margin are computed from L(s) at every lock point that the cases reach.
+
+The model testbench takes its parameters from block simulations at the same corner: the 64 bands at the seven control points, the supply sensitivity at vdda/2 from vcore and 90 mV below it for a set of bands spread over the bank, the detector's levels and output resistance loaded by the filter, the filter's AC transfer loaded by vwin and by the stopped ring, fitted to R1, C1, R2 and C2, the divider delays, and vwin's thresholds from a slow ramp. Its cases are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Figures
+     - Case
+   * - lock_cases, lock_misses, lock_time_max_us
+     - presets 0, 8 to 56 and 63 against 44 to 56 MHz in 0.25 MHz steps, 45% reference duty. A case counts as locked when the flag is set within 30 us and then holds for 2 us with no slip.
+   * - bw_min_mhz, bw_max_mhz, pm_min_deg
+     - the linearised loop at every lock point reached
+   * - kvco_lock_min_mhz_per_v, kvco_lock_max_mhz_per_v, lock_phase_min_deg, lock_phase_max_deg, lock_vctrl_min_v, lock_vctrl_max_v
+     - oscillator gain, detector phase (folded into 0 to 180 degrees) and vctrl at those lock points
+   * - droop_slips, droop_slips_centre, droop_searches, droop_relock_max_us, droop_relocked
+     - a 90 mV, 100 ns droop with 2 ns edges at the centre of the 50 MHz band and at the lock points of lowest and highest vctrl
+   * - rail_drift_lock_drops, rail_drift_slips, rail_drift_band_steps, rail_drift_locked
+     - locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us
+
+The model is compared with the transistors in the loop testbench. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
+
+The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model, which the model testbench wrote at tt, ss and ff. Each set names the ring and bias netlists that it was measured on.
+
+Random jitter
+-------------
+
+The random-jitter figure is an estimate. ngspice has no periodic noise analysis and its devices are silent in transient, so no figure comes from a noisy transient. The ring's impulse sensitivity comes from small charge kicks into one ring node in a single transient, and its device noise from .noise at twelve frozen phases of the cycle. They are combined as in Hajimiri and Lee, "A General Theory of Phase Noise in Electrical Oscillators" (IEEE Journal of Solid-State Circuits, 1998). The free-running ring's phase noise is
+
+.. math::
+
+   S_\phi(f) = \frac{3\,\bigl(W + E(f)\bigr)}{(2\pi f)^2}
+
+with W the ISF-weighted white term and E(f) the flicker term, each device's flicker averaged over the cycle before the devices add in power. The receiver and the detector enter as edge jitter and detector output noise, and the filter as the thermal noise of R1 and R2. The ring's noise reaches the output through 1/(1 + L), the receiver and the detector through N L/(1 + L), and the resistors through the ladder, 2π Kvco/s and 1/(1 + L). The random jitter is the rms of the output phase noise from 10 kHz to 25 MHz at an 800 MHz output and a 50 MHz reference. The model testbench prints it as rj_ps at every corner, and the design note *Random-jitter estimate* gives the method and its limits in full.
+
+Verification
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 58 32
+
+   * - Testbench
+     - What it runs
+     - Rows
+   * - ring
+     - bias, ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at the seven vctrl points, 50 steps a ring cycle
+     - osc_low, osc_high, band_overlap, and the project's range and overlap rows at both crossings
+   * - droop
+     - clock_path at divide-by-1 into 100 fF, vcore falling 90 mV in 2 ns
+     - droop_stretch, and the project's rows droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot
+   * - duty
+     - clock_path at divide-by-1, the bands nearest 896 MHz at vdda/6 and 704 MHz at 5 vdda/6, 16 mismatch samples a corner
+     - duty_low, duty_high
+   * - outdiv
+     - outdiv and outbuf at 896 MHz, selects changed at random phases, then skewed 01 and 10 swaps
+     - the project's rows outdiv_shortest_phase and outdiv_skewed_swap
+   * - vwin
+     - vwin on the filter, a slow ramp with 100 MHz ripple through 450 ohm
+     - the project's vwin rows
+   * - model
+     - the block simulations above, the noise estimate, then the loop model's cases
+     - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips and droop_searches
+   * - loop
+     - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
+     - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
+   * - logic
+     - the lock test in Icarus, the logic's cases on the model at each committed parameter set, and the reset test in Icarus
+     - logic_bench, calibration_failure_flagged, logic_reset
+
+The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. The flow of the logic and the drawn ring are not built yet, and every row that waits on them stands in signoff/pending.
+
+Measured figures
+----------------
+
+The measured figures are kept in one place, the results table of the project README, with the run behind each and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure there comes from the schematic or from the model.
+
+Fault tests
+-----------
+
+Each fault is a patch that is applied to a copy of the project and whose first lines say that it is a deliberate test bug.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 20 20
+
+   * - Fault
+     - Change
+     - Row that must fail
+     - State
+   * - ring_on_vdda
+     - the ring moved from vcore to vdda inside clock_path
+     - droop_stretch
+     - in the configuration
+   * - search_sign
+     - the search's count comparison reversed, so a slow trial keeps its bit
+     - logic_bench
+     - in the configuration, built with make model
+   * - wide_fine_slices
+     - every fine leg's MIM four times as wide
+     - bandwidth_max (model)
+     - in the configuration
+   * - missing bank via
+     - one via missing in one bank bit of the drawn ring
+     - the ring's LVS
+     - not built, stands in signoff/pending (fault_bank_via)
 
 Changes from the published loop
 -------------------------------
 
-The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz (Phase-Lock Loop (PLL) and Testing with LabVIEW, sections 3.4 to 3.8). That loop used an XOR detector, a passive RC filter and a wide-range CMOS VCO, and fell into harmonic false lock across the VCO's range (section 3.8).
+The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz (Phase-Lock Loop (PLL) and Testing with LabVIEW, sections 3.4 to 3.8). That loop used an XOR detector, a passive RC filter and a wide-range CMOS VCO, and it fell into harmonic false lock across the VCO's range (section 3.8).
 
 .. list-table::
    :header-rows: 1
@@ -71,32 +742,17 @@ The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz
      - Here
      - Reason
    * - wide-range VCO that locked on harmonics
-     - narrow fine range in each of 64 bands, band chosen by counting before the loop closes
+     - a narrow fine range in each of 64 bands, the band chosen by counting div4 against the reference before the loop closes, and a flagged calibration failure when no band serves
      - the only lock point in reach is 16 times the reference
    * - XOR fed by the raw signals
      - feedback input at 50% duty from TSPC toggle stages
      - the XOR's gain and ripple depend on duty
    * - one RC pole, internal filter too weak
-     - two RC sections on chip
+     - two RC sections of res_high_po and cap_mim_m3_1 on chip
      - the detector's ripple at twice the reference sets the spurs
    * - VCO gain unmanaged
-     - fine slices in the bank's ratio hold the gain as a fixed fraction of frequency
+     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs, and band steps from vwin and the logic that keep the lock point inside the guarded window
      - a type I loop's bandwidth is proportional to the oscillator gain
    * - VCO on the quiet supply
-     - ring and output buffer on vcore
+     - ring and output buffer on vcore, with a header bias that follows the PMOS threshold
      - the clock follows the cores' delay during a droop
-
-Measured figures
-----------------
-
-The figures are kept in one table, in README.md, with the run that made each. The ring's supply sensitivity is high: a 90 mV droop stretches the period by 15.6 to 28.7% (droop bench, schematic, clean-clone CI run of commit 9c41a57), against the 4.5% that the plan assumed, because the lightly starved header and the fine slices (whose gates sit at a fixed vctrl while the ring's swing falls) both add to the inverters' own sensitivity. The droop row needs only 3%, but a slow rail change moves a band by the same amount (doc/design_review.rst, S1).
-
-Control logic
--------------
-
-The logic is not built yet. Besides the plan's sequencer, search, lock detector and watchdog, it must keep these rules, which came from the second review of the plan (doc/design_review.rst):
-
-- In TRACK, when the detector phase nears the edge of the control window (a slow change of vcore or temperature), the band is stepped one code towards the centre while the loop stays closed.
-- During START and SEARCH, outdiv is held at code 11, so the cluster never sees a trial band above its set frequency.
-- When every trial of the search is rejected, the search ends on code 0 without comparing counts, so a reference beyond the fast end of the bank ends in CALFAIL.
-- The clk_ref insertion delay against the clk_div sampling path is constrained in the flow, and the model applies the routed skew to its phase samples.

@@ -21,7 +21,7 @@
 
 ## Registers
 
-Registers reset with rst_n alone, so the band preset and the divider can be written while en is low.
+The writable fields (the odiv setting and the band preset) reset with rst_n alone, so they can be written while en is low. STATUS and COUNT are read from the sequencer and the counter, which clear while pg or en is low.
 
 | address | name | bits | access | reset |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ CALFAIL is left by restart (to SEARCH) or by en, pg or rst_n falling.
 
 ## Band search
 
-The search is a successive approximation from code 0, bit 5 first. Each trial sets its code, waits 4 cycles, and counts div4 over 48 reference cycles, which gives 192 at the target. Because a higher code is slower, a count of 192 or more keeps the bit. With hold high vctrl rests at vdda/2, so each count measures a band's centre. A trial takes 52 cycles and the search 6 trials plus one cycle to choose the code.
+The search is a successive approximation, bit 5 first, so the first trial is code 32. Each trial sets its code, waits 4 cycles, and counts div4 over 48 reference cycles, which gives 192 at the target. Because a higher code is slower, a count of 192 or more keeps the bit. With hold high vctrl rests at vdda/2, so each count measures a band's centre. A trial takes 52 cycles and the search 6 trials plus one cycle to choose the code.
 
 The search ends on whichever of the last kept and the last rejected codes counted nearer 192, the kept one on a tie. When every trial is rejected it ends on code 0, and when every trial is kept it ends on code 63.
 

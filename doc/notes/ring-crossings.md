@@ -4,30 +4,31 @@ The ring, droop and duty benches were run once more on the present netlists at t
 
 ## Range and fine tuning (ring bench)
 
+These figures come from the ring with its bank 6% larger, its fixed MIM 3% smaller and its step legs at 0.5 um (doc/notes/ring-slow-end-ff.md), in one `signoff sim signoff/elkdroopclock.toml ring` run of the three corners and both crossing rows (the bench deck then still carried outdiv and outbuf as loads, which move the frequency by 0.01%).
+
 | figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| f_low (MHz), 704 max | 495.7 | 354.0 | 701.0 | 373.6 | 533.4 |
-| f_high (MHz), 896 min | 1350.5 | 990.1 | 1843.1 | 1099.9 | 1339.8 |
-| least overlap of adjacent bands (MHz), 15 min | 20.6 | 11.3 | 33.5 | 16.8 | 17.3 |
-| largest band step, all bands (%) | 2.34 | 2.57 | 2.54 | 2.81 | 2.39 |
-| serving bands | 17 to 36 | 2 to 15 | 40 to 63 | 5 to 19 | 20 to 40 |
-| largest step between serving bands (%) | 1.70 | 2.44 | 1.56 | 2.47 | 1.87 |
-| least guarded fine range, either side (%) | 1.83 | 1.80 | 1.77 | 2.00 | 1.30 |
-| greatest Kvco in the guarded window (MHz/V) | 68.9 | 59.9 | 63.3 | 105.6 | 49.8 |
-| least Kvco in the guarded window (MHz/V) | 10.3 | 19.1 | 15.5 | 15.3 | 16.4 |
+| f_low (MHz), 704 max | 479.1 | 342.4 | 678.4 | 361.2 | 516.6 |
+| f_high (MHz), 896 min | 1356.7 | 994.8 | 1851.2 | 1105.9 | 1344.9 |
+| least overlap of adjacent bands (MHz), 15 min | 18.8 | 10.6 | 31.3 | 15.3 | 16.1 |
+| largest band step, all bands (%) | 2.48 | 2.71 | 2.68 | 2.91 | 2.51 |
+| serving bands | 16 to 34 | 2 to 14 | 38 to 63 | 5 to 19 | 19 to 38 |
+| largest step between serving bands (%) | 1.86 | 2.60 | 1.65 | 2.56 | 1.98 |
+| least guarded fine range, either side (%) | 1.66 | 1.69 | 1.67 | 2.14 | 1.24 |
+| greatest Kvco in the guarded window (MHz/V) | 67.3 | 57.6 | 64.3 | 99.4 | 51.6 |
+| least Kvco in the guarded window (MHz/V) | 12.2 | 21.6 | 12.2 | 17.9 | 13.3 |
 
-The locked range rows hold at the three corners and both crossings except band_overlap at ss, which is missed in the slow bands below 470 MHz (signoff/pending). f_high at ss keeps 10% above 896 MHz for the drawn ring, and so does the project's own row at ss, -40 C (986 MHz). With the mixed pull-ups ss at 125 C is the slowest condition and ff at -40 C the fastest, so f_low at ff has only 3 MHz of margin.
+The locked range rows hold at the three corners and both crossings except band_overlap at ss, which is missed in the slow bands near 345 MHz (signoff/pending). f_high at ss keeps 11% above 896 MHz, and band 63 at ff now reaches 704 MHz near vdda/2.
 
-The guarded fine range is 1.83% at tt and 1.80% at ss, and 1.77% at ff, just under the plan's 1.8%. The weakest bands are 36 at tt, 15 at ss and 61 at ff, in which bits 0 to 3, which carry no slice, hold much of the bank's capacitance. Kvco exceeds 62 MHz/V at tt (68.9 MHz/V) in bands 17 to 20, centred 880 to 925 MHz, between 3/8 and 1/2 of vdda where the step legs come in, and at ff (63.3 MHz/V) in the fastest serving bands. At the crossings only the range rows apply. There the gain reaches 106 MHz/V at ss, -40 C, and the fine range falls to 1.30% at ff, 125 C.
+Three of the plan's ring budgets are missed and stand in signoff/pending with their figures: the guarded fine range (1.66 to 1.69% against 1.8%), the greatest guarded Kvco at tt and ff (67.3 and 64.3 MHz/V against 62), and the largest serving step at ss (2.60% against 2.5%). The model bench, which closes the loop on each corner's own band table, finds no lock miss at any corner and holds bandwidth_max (3.79 MHz at tt, 3.40 at ff), so these misses cost margin, not a row. At the crossings only the range rows apply.
 
 ## Droop (droop bench)
 
 | figure | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
 |---|---|---|---|---|---|
-| period stretch after 90 mV in 2 ns (%), 3 min | 10.24 | 9.94 | 9.73 | 15.05 | 9.25 |
-| run time (s) | 18 | 22 | 38 | 23 | 26 |
+| period stretch after 90 mV in 2 ns (%), 3 to 15 | 10.56 | 9.96 | 9.66 | 14.97 | 9.30 |
 
-The stretch stays between the row's 3% and the plan's 15% at every corner and at ff, 125 C. At ss, -40 C it is 15.05%, 0.05 points over the plan's bound (doc/notes/ring-supply-sensitivity.md).
+One `signoff sim signoff/elkdroopclock.toml droop` run of the present ring, schematic. The stretch stays between 3 and 15% at every corner and crossing, which the project's rows droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot now hold. The ring drawn as first (before the bank change) gave 15.05% at ss, -40 C.
 
 ## Duty (duty bench, 16 mismatch samples)
 
