@@ -42,8 +42,9 @@ bank_sources() {
 # to settle and a window of at least two rising edges. writes NAME.sp,
 # NAME_BAND.txt, NAME_windows.txt and NAME_vcore.txt; with PART, NAMEPART.sp,
 # NAMEPART_windows.txt and NAMEPART_vcore.txt, so that parts run side by side.
+# HOLD seconds more at each point let the bias settle to that point's current.
 sweep_deck() {
-    local name=$1 first=$2 last=$3 settle=$4 part=${5:-}
+    local name=$1 first=$2 last=$3 settle=$4 part=${5:-} extra=${6:-0}
     local deck=$name$part
     cat > "$run/$deck.sp" <<DECK
 * ring bands at seven control points, with the bias and div16
@@ -58,14 +59,7 @@ $(for k in 0 1 2 3 4 5; do
     echo "vb$k b${k}_s 0 {$(( ($first >> k) & 1 ))*vdd}"
     echo "rb$k b${k}_s b$k 1k"
 done)
-* clock_path without outdiv and outbuf, which sit behind the ring's tap buffer
-* and moved band 32 at tt by 0.01% for three times the run time
-.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
-xbias en vbp vdda vss bias
-xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
-cw_vbp vbp vss 5f
-cw_ck ck vss 8f
-.ends
+.include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
@@ -119,7 +113,7 @@ while band <= $last
 
   let tp = period*1.04
   let start = 4*tp + $settle
-  let hold = 3*tp
+  let hold = 3*tp + $extra
   let edge = 20e-12
   let s1 = start + hold
   let s2 = start + 2*hold
@@ -158,7 +152,7 @@ while band <= $last
   set file = ${name}_{\$&band}.txt
   wrdata \$file v(ck) v(div) v(div4)
 $(for k in 0 1 2 3 4 5 6; do
-    echo "  let from = start + $k*hold + 0.8*tp"
+    echo "  let from = start + $k*hold + 0.8*tp + $extra"
     echo "  let to = start + $((k + 1))*hold"
     echo "  echo \"\$&band \$&q$k \$&from \$&to\" >> ${deck}_windows.txt"
 done)

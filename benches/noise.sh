@@ -103,12 +103,7 @@ ren en_s en 1k
 vctl vctrl_s 0 pwl(0 {vdd/2} 1 {vdd/2})
 rctl vctrl_s vctrl 1k
 $(for k in 0 1 2 3 4 5; do echo "vb$k b${k}_s 0 0"; echo "rb$k b${k}_s b$k 1k"; done)
-.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
-xbias en vbp vdda vss bias
-xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
-cw_vbp vbp vss 5f
-cw_ck ck vss 8f
-.ends
+.include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0

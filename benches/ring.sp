@@ -24,14 +24,7 @@ rb4 b4_s b4 1k
 vb5 b5_s 0 0
 rb5 b5_s b5 1k
 
-* clock_path without outdiv and outbuf, which sit behind the ring's tap buffer.
-* with them band 32 at tt ran 0.01% faster and the run took three times as long
-.subckt ring_path vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss
-xbias en vbp vdda vss bias
-xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
-cw_vbp vbp vss 5f
-cw_ck ck vss 8f
-.ends
+.include benches/ring_path.spice
 
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16

@@ -3,6 +3,7 @@
 # then build/bin/jitter, and plots the output phase noise by source. needs
 # gnuplot (apt-get install -y gnuplot-nox). the loop parameters come from a
 # model bench run at tt if one is there, otherwise from the fixed set below.
+# with FROM=build/signoff/NAME both come from that signoff run's model bench at tt.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 root=$PWD
@@ -11,6 +12,13 @@ work=$root/build/phase_noise
 command -v gnuplot > /dev/null || { echo "phase noise plot: gnuplot is not installed" >&2; exit 1; }
 make -s -C model "$root/build/bin/jitter"
 mkdir -p "$work"
+
+if [ -n "${FROM:-}" ]; then
+    mkdir -p "$work/noise"
+    cp "$FROM/spec/model/tt/noise/noise_params.txt" "$work/noise/noise_params.txt"
+    cp "$FROM/spec/model/tt/loop_params.txt" "$work/loop_params.txt"
+    source_note="noise and loop from the model bench at tt, signoff run"
+else
 
 {
     cat <<DECK
@@ -46,6 +54,7 @@ divider_delay_s = 0
 vdda_v = 1.8
 PARAMS
     source_note="fixed loop: Kpd 0.573 V/rad, Kvco 40 MHz/V, filter of spice/lpf.spice"
+fi
 fi
 build/bin/jitter "$work/noise/noise_params.txt" "$work/loop_params.txt" "$work/psd.txt" | tee "$work/jitter.txt"
 rj=$(awk '$1 == "rj_ps" { print $3 }' "$work/jitter.txt")

@@ -1,17 +1,25 @@
 #!/usr/bin/env bash
 # remakes ring_tuning_tt.png and lock_tt.png from fresh typical-corner runs
-# of the ring and loop benches (schematic); needs gnuplot
+# of the ring and loop benches (schematic), or with FROM=build/signoff/NAME
+# from the typical-corner runs of a whole signoff run; needs gnuplot
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
 
-if [ "${REUSE:-0}" != 1 ]; then
-    signoff sim signoff/elkdroopclock.toml ring --corner tt
-    signoff sim signoff/elkdroopclock.toml loop --corner tt
+if [ -n "${FROM:-}" ]; then
+    ring=$FROM/spec/ring/tt/ring_table.txt
+    loop=$FROM/spec/loop/tt/loop.txt
+    source_note="signoff run"
+else
+    if [ "${REUSE:-0}" != 1 ]; then
+        signoff sim signoff/elkdroopclock.toml ring --corner tt
+        signoff sim signoff/elkdroopclock.toml loop --corner tt
+    fi
+    ring=build/signoff/elkdroopclock.sim.ring/spec/ring/tt/ring_table.txt
+    loop=build/signoff/elkdroopclock.sim.loop/spec/loop/tt/loop.txt
+    source_note="signoff sim"
 fi
-ring=build/signoff/elkdroopclock.sim.ring/spec/ring/tt/ring_table.txt
-loop=build/signoff/elkdroopclock.sim.loop/spec/loop/tt/loop.txt
 for file in "$ring" "$loop"; do
     [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
 done
@@ -21,12 +29,15 @@ sort -k1,1n -k2,2g "$ring" | awk 'NR > 1 && $1 != band { print "" } { print; ban
 gnuplot <<PLOT
 set terminal pngcairo size 640,480 font ",10"
 set output "$out/ring_tuning_tt.png"
-set title "ring tuning curves, all 64 bands, tt (schematic, ring bench)"
+set title "ring tuning curves, all 64 bands, tt (schematic, ring bench, $source_note)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set grid
 set key off
 set object 1 rect from graph 0, first 704 to graph 1, first 896 fc rgb "#e8f0ff" behind
+# guarded window, 0.25 to 0.75 of vdda at 1.8 V
+set arrow 1 from 0.45, graph 0 to 0.45, graph 1 nohead dt 2 lc rgb "#c03030"
+set arrow 2 from 1.35, graph 0 to 1.35, graph 1 nohead dt 2 lc rgb "#c03030"
 plot "build/ring_curves.txt" using 2:3 with linespoints pt 7 ps 0.3 lw 1 lc rgb "#204080"
 PLOT
 
@@ -35,7 +46,7 @@ awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next 
 gnuplot <<PLOT
 set terminal pngcairo size 640,360 font ",10"
 set output "$out/lock_tt.png"
-set title "lock from the searched band with a phase error, tt (schematic, loop bench)"
+set title "lock from the searched band with a phase error, tt (schematic, loop bench, $source_note)"
 set xlabel "time (us)"
 set ylabel "vctrl (V)"
 set grid

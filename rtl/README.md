@@ -130,7 +130,7 @@ The logic bench (tb/logic.sh) first runs the lock test in Icarus (tb/lock_test.s
 
 ## Results
 
-The figures below come from the loop model on the parameter sets in tests/cases/model, which `make model-params` wrote from the model bench's runs of the schematic blocks at each corner. The run was `signoff sim signoff/elkdroopclock.toml logic --corner tt`, which took 20 s on one core.
+The figures below come from the loop model on the parameter sets in tests/cases/model, which `make model-params` wrote from the model bench's runs of the schematic blocks at each corner, on the ring with its bank 6% larger and its step legs at 0.5 um. The run was the logic bench in the clean-clone CI run of commit c2af956, and `signoff sim signoff/elkdroopclock.toml logic --corner tt` gives the same figures in about 20 s on one core.
 
 | figure | limit | value |
 |---|---|---|
@@ -138,6 +138,6 @@ The figures below come from the loop model on the parameter sets in tests/cases/
 | logic.cal_fail_flagged | 1 min | 1 |
 | logic.reset_unknown_outputs (Icarus) | 0 max | 0 |
 
-With tests/faults/search_sign.patch applied to a copy of the project and `make model` run there, the same command fails 90 of the 102 model cases, and cal_fail_flagged reads 0.
+With tests/faults/search_sign.patch applied to a copy of the project and `make model` run there, logic_bench fails (signoff's fault run in the same CI run). On the earlier parameter sets the same patch failed 90 of the 102 model cases, and cal_fail_flagged read 0.
 
 `make rtl-lint` reports no lint warning and no latch. Its generic Yosys mapping (not the flow) gives 858 cells and 8960 um2 on sky130_fd_sc_hd at tt.
