@@ -149,12 +149,12 @@ The first landing was read as a design review of its netlists, benches and wavef
      - At tt, band 28, vctrl at vdda/2, the first ring ran at 807.7 MHz with vcore at 1.80 V and 645.5 MHz at 1.71 V (20%), and the droop bench gave 15.6 to 28.7%. A slow rail change then needs many band steps, and a 100 ns droop slips.
      - serious
      - Stretch budget 3 to 15% at every corner and crossing. Band steps in TRACK follow the drift. The lvt nfets and mixed lvt and regular pull-ups bring the ring inside it.
-     - Row droop_stretch (``stretch_pct``), which holds the 3% floor only. The 15% ceiling has no row, and the droop bench read 15.05% at ss, -40 C, 1.71 V on the ring before its bank was enlarged (design note *Ring: corners and crossings*, schematic). Model project rows rail_drift_lock_drops and rail_drift_slips. Logic bench case ``rail_drift``.
+     - Row droop_stretch (``stretch_pct``) for the 3% floor, and the project rows droop_stretch_ceiling (15% at every corner), droop_stretch_ss_cold and droop_stretch_ff_hot (3 to 15% at the crossings). Model project rows rail_drift_lock_drops and rail_drift_slips. Logic bench case ``rail_drift``.
    * - T3
      - In the bands that serve 704 to 896 MHz, Kvco between vdda/6 and 5 vdda/18 was 7.1 MHz/V at tt, 14.4 at ss and 3.5 at ff, so a lock point that drifts there has a bandwidth near 0.12 MHz.
      - serious
      - A guarded window of 0.25 to 0.75 vdda held by the logic through vwin. Fine slices in staggered legs so Kvco stays in budget inside it.
-     - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct`` over the serving bands, printed without a row. vwin threshold rows as for T4. Model rows bandwidth_min, bandwidth_max and phase_margin (see R2).
+     - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct`` over the serving bands, printed without a row; the fine range and the greatest Kvco miss the budget and stand in ``signoff/pending`` (``ring_guard_fine_range``, ``ring_guard_kvco``). vwin threshold rows as for T4. Model rows bandwidth_min, bandwidth_max and phase_margin (see R2).
    * - T4
      - A draft took the guard edges from (div, div8, div4) sampled at clk_ref. A sample inside the ripple at the 011 to 100 boundary misreads by up to four sectors on every cycle, and the reference's duty and the sampling delay move the edges, so the low edge can fall under vdda/6.
      - serious
@@ -194,7 +194,7 @@ The first landing was read as a design review of its netlists, benches and wavef
      - In TRACK before lock the ring can run 3.9% above the set frequency, and a loop bench that remeasures every band runs 37 minutes a corner.
      - minor
      - odiv held at 11 until the first lock. The loop bench measures only the searched band's curve, the detector, the filter and the divider delay.
-     - Logic bench cases ``clk_out_div1``, ``clk_out_div2`` and ``clk_out_div4``. The run time of the present loop bench is not recorded yet.
+     - Logic bench cases ``clk_out_div1``, ``clk_out_div2`` and ``clk_out_div4``. In the clean-clone CI run of commit c2af956 the loop bench's slowest corner took about 20 CPU-minutes, over its 15-minute budget.
    * - T12
      - At ss, -40 C, 1.71 V the ring bench's first period estimate found no edge in 6 ns and every figure was lost.
      - minor
