@@ -164,7 +164,7 @@ Filter
      - 0.24 pF
      - cap_mim_m3_1, 10.8 um square
 
-Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance of about 440 ohm adds to R1. The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
+Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance adds to R1 (440 ohm at tt, 604 at ss and 335 at ff, model bench in the clean-clone CI run of commit 0993be8, schematic). The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
 
 Loop transfer
 ~~~~~~~~~~~~~
@@ -225,7 +225,7 @@ Each block is one subcircuit in a file of the same name, and each is a leaf cell
    * - outbuf
      - in out vcore vss
      - vcore
-     - four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times) into the cluster's 100 fF, with edges near 60 ps
+     - four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times) into the cluster's 100 fF
 
 Ring and bias
 -------------

@@ -20,26 +20,26 @@ if [ -n "${FROM:-}" ]; then
     source_note="noise and loop from the model bench at tt, signoff run"
 else
 
-{
-    cat <<DECK
+    {
+        cat <<DECK
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
 .param vcore=1.8
 DECK
-} > "$work/header.spice"
-cat spice/ref_rx.spice spice/xor_pd.spice spice/lpf.spice spice/bias.spice spice/ring.spice \
-    spice/div16.spice spice/outdiv.spice spice/outbuf.spice > "$work/cells.spice"
-SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_VDD=1.8 SIGNOFF_VCORE=1.8 \
-SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt bash benches/noise.sh "$work/noise"
+    } > "$work/header.spice"
+    cat spice/ref_rx.spice spice/xor_pd.spice spice/lpf.spice spice/bias.spice spice/ring.spice \
+        spice/div16.spice spice/outdiv.spice spice/outbuf.spice > "$work/cells.spice"
+    SIGNOFF_HEADER=$work/header.spice SIGNOFF_NETLIST=$work/cells.spice SIGNOFF_VDD=1.8 SIGNOFF_VCORE=1.8 \
+    SIGNOFF_TEMP=27 SIGNOFF_CORNER=tt bash benches/noise.sh "$work/noise"
 
-# the model bench's tt loop, or the filter of spice/lpf.spice with the budget's gains
-model_loop=$(grep -rl --include='*.txt' '^kvco_hz_per_v = ' build/signoff/elkdroopclock.sim.model/spec/model/tt 2>/dev/null | head -1 || true)
-if [ -n "$model_loop" ]; then
-    cp "$model_loop" "$work/loop_params.txt"
-    source_note="loop from $model_loop"
-else
-    cat > "$work/loop_params.txt" <<PARAMS
+    # the model bench's tt loop, or the filter of spice/lpf.spice with the budget's gains
+    model_loop=$(grep -rl --include='*.txt' '^kvco_hz_per_v = ' build/signoff/elkdroopclock.sim.model/spec/model/tt 2>/dev/null | head -1 || true)
+    if [ -n "$model_loop" ]; then
+        cp "$model_loop" "$work/loop_params.txt"
+        source_note="loop from $model_loop"
+    else
+        cat > "$work/loop_params.txt" <<PARAMS
 kpd_v_per_rad = 0.573
 kvco_hz_per_v = 40e6
 r1_ohm = 20e3
@@ -53,8 +53,8 @@ fout_hz = 800e6
 divider_delay_s = 0
 vdda_v = 1.8
 PARAMS
-    source_note="fixed loop: Kpd 0.573 V/rad, Kvco 40 MHz/V, filter of spice/lpf.spice"
-fi
+        source_note="fixed loop: Kpd 0.573 V/rad, Kvco 40 MHz/V, filter of spice/lpf.spice"
+    fi
 fi
 build/bin/jitter "$work/noise/noise_params.txt" "$work/loop_params.txt" "$work/psd.txt" | tee "$work/jitter.txt"
 rj=$(awk '$1 == "rj_ps" { print $3 }' "$work/jitter.txt")

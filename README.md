@@ -55,21 +55,21 @@ Every figure below comes from the schematic (no block is drawn yet), with estima
 
 The project's own rows, in the same run:
 
-| row | limit | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V |
-|---|---|---|---|---|---|---|
-| lowest frequency in the window (MHz) | 704 max | | | | 361.2 | 516.4 |
-| highest frequency in the window (MHz) | 986 min at ss, 896 at ff | | | | 1105.4 | 1345.0 |
-| least overlap of adjacent bands (MHz) | 15 min | | | | 15.5 | 16.2 |
-| period stretch, 90 mV droop (%) | 3 to 15 | 10.56 | 9.96 | 9.66 | 14.97 | 9.30 |
-| lock drops while vcore ramps 1.71 to 1.89 V and back | 0 max | 0 | 0 | 0 | | |
-| slips in the same ramp | 0 max | 0 | 0 | 0 | | |
-| band steps in the same ramp (printed) | | 19 | 14 | 26 | | |
-| band searches started by a droop | 0 max | 0 | 0 | 0 | | |
-| outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | | |
-| outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | | |
-| vwin lo threshold, rising and falling (of vdda) | | 0.262, 0.239 | 0.263, 0.238 | 0.261, 0.239 | | |
-| vwin hi threshold, rising and falling (of vdda) | | 0.761, 0.739 | 0.762, 0.739 | 0.761, 0.739 | | |
-| vwin power (uW) | tt | 45.0 | | | | |
+| row | limit | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | bench, source |
+|---|---|---|---|---|---|---|---|
+| lowest frequency in the window (MHz) | 704 max | | | | 361.2 | 516.4 | ring, schematic |
+| highest frequency in the window (MHz) | 986 min at ss, 896 at ff | | | | 1105.4 | 1345.0 | ring, schematic |
+| least overlap of adjacent bands (MHz) | 15 min | | | | 15.5 | 16.2 | ring, schematic |
+| period stretch, 90 mV droop (%) | 3 to 15 | 10.56 | 9.96 | 9.66 | 14.97 | 9.30 | droop, schematic |
+| lock drops while vcore ramps 1.71 to 1.89 V and back | 0 max | 0 | 0 | 0 | | | model |
+| slips in the same ramp | 0 max | 0 | 0 | 0 | | | model |
+| band steps in the same ramp (printed) | | 19 | 14 | 26 | | | model |
+| band searches started by a droop | 0 max | 0 | 0 | 0 | | | model |
+| outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | | | outdiv, schematic |
+| outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | | | outdiv, schematic |
+| vwin lo threshold, rising and falling (of vdda) | | 0.262, 0.239 | 0.263, 0.238 | 0.261, 0.239 | | | vwin, schematic |
+| vwin hi threshold, rising and falling (of vdda) | | 0.761, 0.739 | 0.762, 0.739 | 0.761, 0.739 | | | vwin, schematic |
+| vwin power (uW) | tt | 45.0 | | | | | vwin, schematic |
 
 The faults (ring_on_vdda, search_sign and wide_fine_slices) were each caught by their rows in the same run. The ring bench's own figures (steps, guarded fine range, Kvco) are in doc/notes/ring-crossings.md, and three of them miss the plan's budgets; those misses stand in `signoff/pending` with their figures.
 

@@ -23,3 +23,7 @@ No single leg holds the gain at all three corners. Over the three corners the cl
 Every slice (the base slice and those of bits 4 and 5) has a short step leg (1% of the slice's share of the node) and a 2 um clip leg (about 1.5% of it), whose capacitors and switch widths scale with the bit. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM (doc/notes/ring-bank-small-slices.md).
 
 The ring bench figures at every corner and crossing are in doc/notes/ring-crossings.md. With the present netlist the guarded fine range is at or just above 1.8% on the fast side at every corner, while the greatest Kvco in the guarded window stays above 62 MHz/V at tt and ff in the bands centred above 896 MHz, which serve only through the slow end of their range. The least Kvco (near 1/4 of vdda) is 16 to 20 MHz/V, under the 30 to 38 MHz/V that would give a fine range of 1.8% at a constant gain. These are misses of the plan's budgets and are listed with the figures in doc/notes/ring-crossings.md.
+
+## Step legs lengthened to 0.5 um
+
+With the bank drawn 6% larger (doc/notes/ring-slow-end-ff.md), the model bench at tt put a lock point for 53.5 MHz in band 21 at vctrl 0.81 V, where the short step legs (0.15 um) switch in, and gave Kvco 76.6 MHz/V and bandwidth_max 4.02 MHz against the row's 4 MHz (`signoff sim`, schematic blocks). A scratch sweep of bands 20 to 22 at tt in steps of 75 mV showed the cause: between 0.75 and 0.83 V the 0.15 um legs gave 73 MHz/V, while lengths of 0.35 and 0.5 um spread the same change over about 0.3 V and peaked near 55 MHz/V. The fine range across the guarded window stayed within 0.1% at tt, ss and ff, but more of it moved above vdda/2, so the least range on the fast side fell from about 1.8 to 1.65% (ring-crossings.md). Every step leg is now 0.5 um long, and bandwidth_max at tt is 3.49 MHz in the clean-clone CI run of commit 0993be8.
