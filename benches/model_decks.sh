@@ -42,7 +42,8 @@ bank_sources() {
 # to settle and a window of at least two rising edges. writes NAME.sp,
 # NAME_BAND.txt, NAME_windows.txt and NAME_vcore.txt; with PART, NAMEPART.sp,
 # NAMEPART_windows.txt and NAMEPART_vcore.txt, so that parts run side by side.
-# HOLD seconds more at each point let the bias settle to that point's current.
+# with EXTRA, that many seconds more at each point let the bias settle to the
+# point's current.
 sweep_deck() {
     local name=$1 first=$2 last=$3 settle=$4 part=${5:-} extra=${6:-0}
     local deck=$name$part
