@@ -1,8 +1,9 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
+PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png
 
 all: meas
 
@@ -12,13 +13,14 @@ meas:
 test: meas
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
+	python3 doc/tables/test_make_margins.py
 
 model: meas
 	$(MAKE) -C model
 
 # parameter sets for the logic bench, from the model bench at each corner; a missed row
 # still leaves its parameters, so the sim's verdict is not checked here
-model-params: model
+model-params: model gds
 	@mkdir -p tests/cases/model
 	-$(SIGNOFF) sim signoff/elkdroopclock.toml model --corner tt,ss,ff
 	@for corner in tt ss ff; do \
@@ -29,7 +31,7 @@ model-params: model
 	done
 
 # every configuration, whole; OPEN passes, FAIL and ERROR stop here
-signoff: meas model
+signoff: meas model gds
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -39,7 +41,17 @@ signoff: meas model
 
 check: test rtl-lint signoff
 
-loop: meas
+gds: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/ring.py $@
+
+layout-png:
+	@mkdir -p build/gds
+	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds --png doc/plots/ring_layout.png
+
+loop: meas gds
 	$(SIGNOFF) sim signoff/elkdroopclock.toml loop --corner tt
 
 plots: meas
@@ -51,7 +63,7 @@ rtl-lint:
 logic-reset:
 	bash tb/reset.sh
 
-logic: model
+logic: model gds
 	$(SIGNOFF) sim signoff/elkdroopclock.toml logic --corner tt
 
 clean:

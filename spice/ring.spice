@@ -23,82 +23,82 @@ xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=
 * legs would fall under the smallest mim.
 
 * n1 load
-xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=8.466 l=8.466 $ sets band 0 near 995 MHz at ss with vctrl at vdda/6, 11% above 896
-xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.271 l=2.271 $ 1 unit of the bank
-xsn1_b0 n1_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.177 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.276 l=3.276 $ 2 units of the bank
-xsn1_b1 n1_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.353 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.697 l=4.697 $ 4 units of the bank
-xsn1_b2 n1_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.706 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
-xcn1_b3 n1 n1_b3 sky130_fd_pr__cap_mim_m3_1 w=6.706 l=6.706 $ 8 units of the bank
-xsn1_b3 n1_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.413 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
-xcn1_b4 n1 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=9.547 l=9.547 $ 16 units of the bank
-xsn1_b4 n1_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.83 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
+xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
+xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xsn1_b0 n1_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
+xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xsn1_b1 n1_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
+xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xsn1_b2 n1_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
+xcn1_b3 n1 n1_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
+xsn1_b3 n1_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
+xcn1_b4 n1 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=9.545 l=9.545 $ 16 units of the bank
+xsn1_b4 n1_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.82 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
 xcn1_step4 n1 n1_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
 xsn1_step4 n1_step4 vctrl n1_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn1_clip4 n1 vctrl n1_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn1_clip4 n1_clip4 n1_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
-xcn1_b5 n1 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=13.567 l=13.567 $ 32 units of the bank
-xsn1_b5 n1_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.65 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
-xcn1_step5 n1 n1_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xcn1_b5 n1 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=13.565 l=13.565 $ 32 units of the bank
+xsn1_b5 n1_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.64 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
+xcn1_step5 n1 n1_step5 sky130_fd_pr__cap_mim_m3_1 w=1.165 l=1.165 $ step leg, about 1% of the slice's share of the node
 xsn1_step5 n1_step5 vctrl n1_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn1_clip5 n1 vctrl n1_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn1_clip5 n1_clip5 n1_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
-xcn1_stepbase n1 n1_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xcn1_stepbase n1 n1_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step leg, about 1% of the slice's share of the node
 xsn1_stepbase n1_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn1_clipbase n1 vctrl n1_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn1_clipbase n1_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
 
 * n2 load
-xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=8.466 l=8.466 $ sets band 0 near 995 MHz at ss with vctrl at vdda/6, 11% above 896
-xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.271 l=2.271 $ 1 unit of the bank
-xsn2_b0 n2_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.177 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.276 l=3.276 $ 2 units of the bank
-xsn2_b1 n2_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.353 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.697 l=4.697 $ 4 units of the bank
-xsn2_b2 n2_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.706 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
-xcn2_b3 n2 n2_b3 sky130_fd_pr__cap_mim_m3_1 w=6.706 l=6.706 $ 8 units of the bank
-xsn2_b3 n2_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.413 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
-xcn2_b4 n2 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=9.547 l=9.547 $ 16 units of the bank
-xsn2_b4 n2_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.83 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
+xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
+xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xsn2_b0 n2_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
+xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xsn2_b1 n2_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
+xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xsn2_b2 n2_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
+xcn2_b3 n2 n2_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
+xsn2_b3 n2_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
+xcn2_b4 n2 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=9.545 l=9.545 $ 16 units of the bank
+xsn2_b4 n2_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.82 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
 xcn2_step4 n2 n2_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
 xsn2_step4 n2_step4 vctrl n2_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn2_clip4 n2 vctrl n2_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn2_clip4 n2_clip4 n2_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
-xcn2_b5 n2 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=13.567 l=13.567 $ 32 units of the bank
-xsn2_b5 n2_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.65 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
-xcn2_step5 n2 n2_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xcn2_b5 n2 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=13.565 l=13.565 $ 32 units of the bank
+xsn2_b5 n2_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.64 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
+xcn2_step5 n2 n2_step5 sky130_fd_pr__cap_mim_m3_1 w=1.165 l=1.165 $ step leg, about 1% of the slice's share of the node
 xsn2_step5 n2_step5 vctrl n2_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn2_clip5 n2 vctrl n2_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn2_clip5 n2_clip5 n2_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
-xcn2_stepbase n2 n2_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xcn2_stepbase n2 n2_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step leg, about 1% of the slice's share of the node
 xsn2_stepbase n2_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn2_clipbase n2 vctrl n2_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn2_clipbase n2_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
 
 * n3 load
-xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=8.466 l=8.466 $ sets band 0 near 995 MHz at ss with vctrl at vdda/6, 11% above 896
-xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.271 l=2.271 $ 1 unit of the bank
-xsn3_b0 n3_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.177 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.276 l=3.276 $ 2 units of the bank
-xsn3_b1 n3_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.353 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.697 l=4.697 $ 4 units of the bank
-xsn3_b2 n3_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.706 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
-xcn3_b3 n3 n3_b3 sky130_fd_pr__cap_mim_m3_1 w=6.706 l=6.706 $ 8 units of the bank
-xsn3_b3 n3_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.413 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
-xcn3_b4 n3 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=9.547 l=9.547 $ 16 units of the bank
-xsn3_b4 n3_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.83 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
+xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
+xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xsn3_b0 n3_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
+xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xsn3_b1 n3_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
+xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xsn3_b2 n3_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
+xcn3_b3 n3 n3_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
+xsn3_b3 n3_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
+xcn3_b4 n3 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=9.545 l=9.545 $ 16 units of the bank
+xsn3_b4 n3_b4 b4 vss vss sky130_fd_pr__nfet_01v8 w=18.82 l=0.15 nf=4 ad=2.73 as=4.095 pd=20.06 ps=30.08 $ on-resistance times capacitance under 20 ps
 xcn3_step4 n3 n3_step4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ step leg, about 1% of the slice's share of the node
 xsn3_step4 n3_step4 vctrl n3_b4 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn3_clip4 n3 vctrl n3_clip4 vss sky130_fd_pr__nfet_01v8_lvt w=1.06 l=2 ad=0.3074 as=0.3074 pd=2.7 ps=2.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn3_clip4 n3_clip4 n3_b4 sky130_fd_pr__cap_mim_m3_1 w=1.000 l=1.000 $ clip leg, about 1.5% of the slice's share of the node
-xcn3_b5 n3 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=13.567 l=13.567 $ 32 units of the bank
-xsn3_b5 n3_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.65 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
-xcn3_step5 n3 n3_step5 sky130_fd_pr__cap_mim_m3_1 w=1.163 l=1.163 $ step leg, about 1% of the slice's share of the node
+xcn3_b5 n3 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=13.565 l=13.565 $ 32 units of the bank
+xsn3_b5 n3_b5 b5 vss vss sky130_fd_pr__nfet_01v8 w=37.64 l=0.15 nf=8 ad=5.459 as=6.824 pd=40.11 ps=50.14 $ on-resistance times capacitance under 20 ps
+xcn3_step5 n3 n3_step5 sky130_fd_pr__cap_mim_m3_1 w=1.165 l=1.165 $ step leg, about 1% of the slice's share of the node
 xsn3_step5 n3_step5 vctrl n3_b5 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn3_clip5 n3 vctrl n3_clip5 vss sky130_fd_pr__nfet_01v8_lvt w=2.06 l=2 ad=0.5974 as=0.5974 pd=4.7 ps=4.7 $ long lvt for a low threshold, its channel adds to the leg
 xcn3_clip5 n3_clip5 n3_b5 sky130_fd_pr__cap_mim_m3_1 w=1.455 l=1.455 $ clip leg, about 1.5% of the slice's share of the node
-xcn3_stepbase n3 n3_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.277 l=1.277 $ step leg, about 1% of the slice's share of the node
+xcn3_stepbase n3 n3_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step leg, about 1% of the slice's share of the node
 xsn3_stepbase n3_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn3_clipbase n3 vctrl n3_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn3_clipbase n3_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
@@ -109,10 +109,4 @@ xtn1 tap n3 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.
 xtp2 ck tap vcore vcore sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives div16, outdiv and the wire
 xtn2 ck tap vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives div16, outdiv and the wire
 
-* wire loads, estimated
-cw_n1 n1 vss 10f
-cw_n2 n2 vss 10f
-cw_n3 n3 vss 10f
-cw_vr vr vss 20f
-cw_tap tap vss 1f
 .ends
