@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png extracted
 
 all: meas
 
@@ -20,7 +20,7 @@ model: meas
 
 # parameter sets for the logic bench, from the model bench at each corner; a missed row
 # still leaves its parameters, so the sim's verdict is not checked here
-model-params: model gds
+model-params: model extracted
 	@mkdir -p tests/cases/model
 	-$(SIGNOFF) sim signoff/elkdroopclock.toml model --corner tt,ss,ff
 	@for corner in tt ss ff; do \
@@ -31,7 +31,7 @@ model-params: model gds
 	done
 
 # every configuration, whole; OPEN passes, FAIL and ERROR stop here
-signoff: meas model gds
+signoff: meas model gds extracted
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		$(SIGNOFF) run $$config || exit 1; \
@@ -47,11 +47,19 @@ build/gds/ring.gds: layout/ring.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/ring.py $@
 
+# the ring's fingers merged where that leaves its figures as they were: the inverters'
+# fingers stay apart, because merged they ran the ring 2% fast at ss
+extracted: build/extracted/ring_merged.spice
+
+build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/ring.toml ring
+	python3 layout/merge_fingers.py build/extracted/ring.spice $@ n1 n2 n3
+
 layout-png:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds --png doc/plots/ring_layout.png
 
-loop: meas gds
+loop: meas extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml loop --corner tt
 
 plots: meas
@@ -63,7 +71,7 @@ rtl-lint:
 logic-reset:
 	bash tb/reset.sh
 
-logic: model gds
+logic: model extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml logic --corner tt
 
 clean:

@@ -722,13 +722,13 @@ Each fault is a patch that is applied to a copy of the project and whose first l
      - logic_bench
      - in the configuration, built with make model
    * - wide_fine_slices
-     - every fine leg's MIM four times as wide
+     - every fine leg's MIM drawn and netlisted with twice its side
      - bandwidth_max (model)
-     - in the configuration
-   * - missing bank via
-     - one via missing in one bank bit of the drawn ring
-     - the ring's LVS
-     - not built, stands in signoff/pending (fault_bank_via)
+     - in the configuration, built with make -B extracted
+   * - bank_via
+     - the via2 between bit 3's switch and its MIM on n2 left out of the drawing
+     - the ring's LVS (signoff/ring.toml)
+     - in the configuration, built with make -B gds
 
 Changes from the published loop
 -------------------------------

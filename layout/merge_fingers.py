@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Merges the fingers that Magic extracts as separate transistors.
 
-    merge_fingers.py EXTRACTED.spice MERGED.spice
+    merge_fingers.py EXTRACTED.spice MERGED.spice [KEPT_GATE ...]
 
 Fingers with the same model, length, gate, bulk and pair of source and drain
 nets become one device with nf fingers, their widths, areas and perimeters
-summed on each side. Every other line is kept as it is.
+summed on each side. Fingers on a kept gate net and every other line stay as
+they are.
 """
 
 import re
@@ -36,8 +37,9 @@ def parse(line):
 
 
 def main(argv):
-    if len(argv) != 3:
-        fail("usage: merge_fingers.py EXTRACTED.spice MERGED.spice")
+    if len(argv) < 3:
+        fail("usage: merge_fingers.py EXTRACTED.spice MERGED.spice [KEPT_GATE ...]")
+    kept = set(argv[3:])
     try:
         lines = open(argv[1]).read().splitlines()
     except OSError as error:
@@ -51,7 +53,7 @@ def main(argv):
     for line in lines:
         name, nodes, params = parse(line) if line[:1] in "Xx" else (None, [], {})
         is_fet = len(nodes) == 5 and re.search(r"_[np]fet_", nodes[4]) is not None
-        if not is_fet:
+        if not is_fet or nodes[1] in kept:
             out.append(line)
             continue
         if params.get("nf", 1) != 1 or params.get("m", 1) != 1:
