@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png extracted
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png extracted margins
 
 all: meas
 
@@ -14,6 +14,7 @@ test: meas
 	$(MAKE) -C meas test
 	$(MAKE) -C model test
 	python3 doc/tables/test_make_margins.py
+	python3 layout/test_merge_fingers.py
 
 model: meas
 	$(MAKE) -C model
@@ -54,6 +55,13 @@ extracted: build/extracted/ring_merged.spice
 build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/ring.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@ n1 n2 n3
+
+# margins table of the datasheet, schematic against a whole signoff run of the extracted ring
+MARGINS_FROM ?= build/signoff/elkdroopclock
+margins:
+	test -n "$(MARGINS_RUN)" || { echo "margins: name the run in MARGINS_RUN" >&2; exit 1; }
+	python3 doc/tables/make_margins.py collect $(MARGINS_FROM) "$(MARGINS_RUN)" > doc/tables/extracted.csv
+	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv doc/tables/extracted.csv > doc/margins.rst
 
 layout-png:
 	@mkdir -p build/gds

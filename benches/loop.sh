@@ -121,9 +121,11 @@ echo "band search: code $band" >&2
 # the model's figures for the searched band only
 vcore=$SIGNOFF_VCORE
 # the bias settles for 300 ns under the ring's load before the first point, as it has in the
-# loop, and 40 ns more at each point. with 3 periods a point the ff curve ran 0.3% slow of the
-# ring locked in the loop, whose bias has long settled at the lock point's current
-sweep_deck sweep "$band" "$band" 300e-9 "" 40e-9
+# loop, and 200 ns more at each point. with 3 periods a point the ff curve ran 0.3% slow of the
+# ring locked in the loop, whose bias has long settled at the lock point's current, and with
+# 40 ns the extracted ring's lock point at ss sat 23 mV under the transistors', which were
+# still creeping up at 2 us as the clip legs' plates charged
+sweep_deck sweep "$band" "$band" 300e-9 "" 200e-9
 spice sweep.sp sweep.log
 "$model" band-table "$run/sweep_windows.txt" "$run/sweep_vcore.txt" "$run/sweep" "$vcore" > "$run/bands.txt" \
     || fail "band table"

@@ -233,9 +233,21 @@ Ring and bias
 Bank and fine slices
 ~~~~~~~~~~~~~~~~~~~~
 
-The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM sets band 0 near 995 MHz at ss with vctrl at vdda/6, which keeps more than 10% of range above 896 MHz for the drawn ring.
+The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring. It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
 
 Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate a short nfet_01v8_lvt (0.42/0.15 um) joins to the bit's plate, and it comes in between about 3/8 and 1/2 of vdda. The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+
+Layout
+~~~~~~
+
+layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.6 um (8177 um2). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
+
+Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF.
+
+.. image:: plots/ring_layout.png
+   :width: 60%
+
+signoff/ring.toml judges the drawing alone: DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and the row osc_high on Magic's extracted netlist with bias, div16, outdiv and outbuf as schematic (benches/ring_ends.sp). Every bench of signoff/elkdroopclock.toml simulates the extracted ring, with its fingers merged into multi-finger devices except the inverters' (design note *Ring: fingers in the extracted netlist*).
 
 Header and bias
 ~~~~~~~~~~~~~~~
@@ -669,7 +681,7 @@ Verification
      - What it runs
      - Rows
    * - ring
-     - bias, ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at the seven vctrl points, 50 steps a ring cycle
+     - bias, extracted ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at the seven vctrl points, 50 steps a ring cycle
      - osc_low, osc_high, band_overlap, and the project's range and overlap rows at both crossings
    * - droop
      - clock_path at divide-by-1 into 100 fF, vcore falling 90 mV in 2 ns
@@ -689,16 +701,21 @@ Verification
    * - loop
      - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
+   * - ring (signoff/ring.toml)
+     - Magic's extracted ring with bias, div16, outdiv and outbuf as schematic, band 0 at vdda/6 and band 63 at 5/6 of vdda
+     - osc_high of the ring alone, with DRC and LVS of the drawing
    * - logic
      - the lock test in Icarus, the logic's cases on the model at each committed parameter set, and the reset test in Icarus
      - logic_bench, calibration_failure_flagged, logic_reset
 
-The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. The flow of the logic and the drawn ring are not built yet, and every row that waits on them stands in signoff/pending.
+The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted. The flow of the logic is not built yet, and every row that waits on it stands in signoff/pending.
 
 Measured figures
 ----------------
 
-The measured figures are kept in one place, the results table of the project README, with the run behind each and whether it comes from the model, the schematic or an extracted layout. No block is drawn yet, so every figure there comes from the schematic or from the model.
+The table below gives every row with a bound at tt, ss and ff, on the schematic ring with its estimated wire loads and on the extracted ring, with the least margin on the extracted ring. The crossing rows sit under their own names at the one corner they run at. The last three rows are the ring bench's own figures held to the plan's budgets, which are not rows of the specification. ``make margins MARGINS_RUN="..."`` writes the table from a whole signoff run. The results table of the project README gives the same figures with the bench and source of each.
+
+.. include:: margins.rst
 
 Fault tests
 -----------

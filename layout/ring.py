@@ -14,7 +14,7 @@ MERGED = ("nwell", "nsdm", "psdm", "lvtn")
 
 # bank rows from the top: name, mim side, switch width, switch fingers
 ROWS = [("b5", 13.565, 4.705, 8), ("b4", 9.545, 4.705, 4), ("fix", 6.5, None, 0),
-        ("b3", 6.705, 4.705, 2), ("b2", 4.695, 4.705, 1), ("b1", 3.275, 2.355, 1), ("b0", 2.27, 1.175, 1)]
+        ("b3", 6.705, 4.705, 2), ("b2", 4.73, 4.705, 1), ("b1", 3.36, 2.355, 1), ("b0", 2.39, 1.175, 1)]
 # fine slices: clip mim, step mim, clip switch width
 LEGS = {"b5": (1.455, 1.165, 2.06), "b4": (1.0, 1.0, 1.06), "fix": (1.595, 1.275, 2.44)}
 

@@ -24,11 +24,11 @@ xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=
 
 * n1 load
 xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
-xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xcn1_b0 n1 n1_b0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ 1 unit of the bank, 11% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn1_b0 n1_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xcn1_b1 n1 n1_b1 sky130_fd_pr__cap_mim_m3_1 w=3.36 l=3.36 $ 2 units of the bank, 5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn1_b1 n1_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xcn1_b2 n1 n1_b2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 $ 4 units of the bank, 1.5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn1_b2 n1_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
 xcn1_b3 n1 n1_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
 xsn1_b3 n1_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
@@ -51,11 +51,11 @@ xcn1_clipbase n1_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip 
 
 * n2 load
 xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
-xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xcn2_b0 n2 n2_b0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ 1 unit of the bank, 11% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn2_b0 n2_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xcn2_b1 n2 n2_b1 sky130_fd_pr__cap_mim_m3_1 w=3.36 l=3.36 $ 2 units of the bank, 5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn2_b1 n2_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xcn2_b2 n2 n2_b2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 $ 4 units of the bank, 1.5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn2_b2 n2_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
 xcn2_b3 n2 n2_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
 xsn2_b3 n2_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
@@ -78,11 +78,11 @@ xcn2_clipbase n2_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip 
 
 * n3 load
 xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
-xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.27 l=2.27 $ 1 unit of the bank
+xcn3_b0 n3 n3_b0 sky130_fd_pr__cap_mim_m3_1 w=2.39 l=2.39 $ 1 unit of the bank, 11% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn3_b0 n3_b0 b0 vss vss sky130_fd_pr__nfet_01v8 w=1.175 l=0.15 ad=0.3412 as=0.3412 pd=2.968 ps=2.968 $ on-resistance times capacitance under 20 ps
-xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.275 l=3.275 $ 2 units of the bank
+xcn3_b1 n3 n3_b1 sky130_fd_pr__cap_mim_m3_1 w=3.36 l=3.36 $ 2 units of the bank, 5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn3_b1 n3_b1 b1 vss vss sky130_fd_pr__nfet_01v8 w=2.355 l=0.15 ad=0.6824 as=0.6824 pd=5.321 ps=5.321 $ on-resistance times capacitance under 20 ps
-xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 4 units of the bank
+xcn3_b2 n3 n3_b2 sky130_fd_pr__cap_mim_m3_1 w=4.73 l=4.73 $ 4 units of the bank, 1.5% over its share of area because the plate's fixed wiring takes a larger part of a small bit's step
 xsn3_b2 n3_b2 b2 vss vss sky130_fd_pr__nfet_01v8 w=4.705 l=0.15 ad=1.365 as=1.365 pd=10.03 ps=10.03 $ on-resistance times capacitance under 20 ps
 xcn3_b3 n3 n3_b3 sky130_fd_pr__cap_mim_m3_1 w=6.705 l=6.705 $ 8 units of the bank
 xsn3_b3 n3_b3 b3 vss vss sky130_fd_pr__nfet_01v8 w=9.41 l=0.15 nf=2 ad=1.365 as=2.73 pd=10.03 ps=20.06 $ on-resistance times capacitance under 20 ps
