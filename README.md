@@ -24,60 +24,63 @@ elkdroopclock is a x16 clock multiplier for one core cluster of a many-core acce
 | outbuf | vcore | inverter chain into the cluster's 100 fF |
 | elkdroopclock_ctrl | logic | start-up sequencer, band search by counting div4 over 48-cycle windows, lock detector with hysteresis, band steps in TRACK, watchdog, registers (rtl/README.md) |
 
-The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. The ring's layout and the logic's run through the flow are not built yet; `signoff/pending` lists them with every row that waits on them. doc/datasheet.rst describes the design, and doc/design_review.rst the reviews with the test that covers each finding.
+The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. The ring is drawn by layout/ring.py and judged alone by `signoff/ring.toml` (DRC, LVS and its range on Magic's extracted netlist); every bench of `signoff/elkdroopclock.toml` simulates it extracted, and the other blocks as schematic. The logic's run through the flow is not built yet; `signoff/pending` lists it with every row that waits on it. doc/datasheet.rst describes the design, and doc/design_review.rst the reviews with the test that covers each finding.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), with estimated wire loads, in one `.ci/run` on a clean clone of commit 0993be8: `signoff run signoff/elkdroopclock.toml`, SIGNOFF OPEN in 28.9 minutes on 8 cores and 148 CPU-minutes. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (doc/notes/noise-estimate.md). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (doc/notes/model-band-settling.md, signoff/pending).
+Every figure below comes from one whole signoff run on a clean clone of commit 32f5798, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 45.5 minutes on 8 cores and 245.5 CPU-minutes of busy machine time, over the 200 CPU-minutes that CI is held to (signoff/pending, `ci_cpu_budget`). The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (doc/notes/noise-estimate.md). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (doc/notes/model-band-settling.md, signoff/pending). The datasheet's margins table sets each row beside its schematic figure.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window (MHz) | 704 max | 479.4 | 342.5 | 678.7 | ring, schematic |
-| highest frequency in the window (MHz) | 896 min | 1356.7 | 994.9 | 1851.5 | ring, schematic |
-| least overlap of adjacent bands (MHz) | 15 min | 18.9 | 10.4 (missed) | 31.6 | ring, schematic |
-| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.56 | 9.96 | 9.66 | droop, schematic |
-| duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 48.0 to 51.1 | 48.0 to 51.8 | 48.2 to 50.4 | duty, schematic |
-| lock on transistors | 1 | 1 | 1 | 1 | loop, schematic |
-| spur at 50 MHz offset (dBc) | -32 max | -53.0 | -59.1 | -47.4 | loop, schematic |
-| spur at 100 MHz offset (dBc) | -32 max | -50.6 | -59.2 | -49.1 | loop, schematic |
-| power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.25 | | | loop, schematic |
-| model against transistors after a phase step (%) | 20 max | 4.62 | 12.4 | 5.96 | loop, schematic and model |
-| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.21 | 10.39 | 9.82 | model |
+| lowest frequency in the window (MHz) | 704 max | 480.2 | 343.5 | 677.0 | ring, extracted |
+| highest frequency in the window (MHz) | 896 min | 1301.6 | 969.9 | 1746.8 | ring, extracted |
+| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.8 | 971.5 | 1748.8 | ring configuration, Magic's netlist |
+| least overlap of adjacent bands (MHz) | 15 min | 18.8 | 9.8 (missed) | 30.6 | ring, extracted |
+| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.22 | 9.95 | 9.60 | droop, extracted |
+| duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 48.6 to 51.0 | 49.0 to 52.3 | 48.5 to 50.6 | duty, extracted |
+| lock on transistors | 1 | 1 | 1 | 1 | loop, extracted |
+| spur at 50 MHz offset (dBc) | -32 max | -49.5 | -60.0 | -50.0 | loop, extracted |
+| spur at 100 MHz offset (dBc) | -32 max | -49.4 | -61.0 | -52.4 | loop, extracted |
+| power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.27 | | | loop, extracted |
+| model against transistors after a phase step (%) | 20 max | 5.61 | 10.6 | 8.80 | loop, extracted and model |
+| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.23 | 10.07 | 10.29 | model |
 | lock misses over 441 cases | 0 max | 0 | 0 | 0 | model |
-| closed-loop bandwidth, least (MHz) | 1 min | 1.50 | 1.59 | 1.52 | model |
-| closed-loop bandwidth, greatest (MHz) | 4 max | 3.49 | 2.81 | 3.80 | model |
-| phase margin, least (deg) | 45 min | 53.3 | 53.2 | 57.7 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms) | 12 max | 1.69 | 2.31 | 1.77 | model, estimate |
+| closed-loop bandwidth, least (MHz) | 1 min | 2.02 | 1.22 | 1.30 | model |
+| closed-loop bandwidth, greatest (MHz) | 4 max | 3.37 | 2.90 | 3.06 | model |
+| phase margin, least (deg) | 45 min | 52.5 | 50.2 | 61.4 | model |
+| random jitter, 10 kHz to 25 MHz (ps rms) | 12 max | 1.82 | 2.41 | 1.55 | model, estimate |
 | slips through a 90 mV, 100 ns droop (stretch row) | 0 max | 0 | 1 (missed) | 0 | model |
 | logic bench failures | 0 max | 0 | | | logic, model |
 | calibration failure flagged | 1 min | 1 | | | logic, model |
 | unknown outputs after reset | 0 max | 0 | | | logic, Icarus |
 
+The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.6 um.
+
 The project's own rows, in the same run:
 
 | row | limit | tt | ss | ff | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | bench, source |
 |---|---|---|---|---|---|---|---|
-| lowest frequency in the window (MHz) | 704 max | | | | 361.2 | 516.4 | ring, schematic |
-| highest frequency in the window (MHz) | 986 min at ss, 896 at ff | | | | 1105.4 | 1345.0 | ring, schematic |
-| least overlap of adjacent bands (MHz) | 15 min | | | | 15.5 | 16.2 | ring, schematic |
-| period stretch, 90 mV droop (%) | 3 to 15 | 10.56 | 9.96 | 9.66 | 14.97 | 9.30 | droop, schematic |
+| lowest frequency in the window (MHz) | 704 max | | | | 361.6 | 516.0 | ring, extracted |
+| highest frequency in the window (MHz) | 986 min at ss, 896 at ff | | | | 1075.3 | 1272.6 | ring, extracted |
+| least overlap of adjacent bands (MHz) | 15 min | | | | 15.5 | 15.1 | ring, extracted |
+| period stretch, 90 mV droop (%) | 3 to 15 | 10.22 | 9.95 | 9.60 | 14.97 | 9.30 | droop, extracted |
 | lock drops while vcore ramps 1.71 to 1.89 V and back | 0 max | 0 | 0 | 0 | | | model |
 | slips in the same ramp | 0 max | 0 | 0 | 0 | | | model |
-| band steps in the same ramp (printed) | | 19 | 14 | 26 | | | model |
+| band steps in the same ramp (printed) | | 19 | 14 | 29 | | | model |
 | band searches started by a droop | 0 max | 0 | 0 | 0 | | | model |
 | outdiv shortest output phase (ps) | 500 min | 546.4 | 544.4 | 551.9 | | | outdiv, schematic |
 | outdiv shortest period, skewed 01 and 10 swaps (ps) | 2000 min | 2225.6 | 2223.8 | 2227.8 | | | outdiv, schematic |
-| vwin lo threshold, rising and falling (of vdda) | | 0.262, 0.239 | 0.263, 0.238 | 0.261, 0.239 | | | vwin, schematic |
+| vwin lo threshold, rising and falling (of vdda) | | 0.262, 0.239 | 0.263, 0.238 | 0.261, 0.240 | | | vwin, schematic |
 | vwin hi threshold, rising and falling (of vdda) | | 0.761, 0.739 | 0.762, 0.739 | 0.761, 0.739 | | | vwin, schematic |
 | vwin power (uW) | tt | 45.0 | | | | | vwin, schematic |
 
-The faults (ring_on_vdda, search_sign and wide_fine_slices) were each caught by their rows in the same run. The ring bench's own figures (steps, guarded fine range, Kvco) are in doc/notes/ring-crossings.md, and three of them miss the plan's budgets; those misses stand in `signoff/pending` with their figures.
+The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The ring bench's own figures (steps, guarded fine range, Kvco) are in the datasheet's margins table, and three of them miss the plan's budgets; those misses stand in `signoff/pending` with their figures.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of `signoff/elkdroopclock.toml` at the typical, slow and fast corners and holds each figure to the specification's locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints in full.
+The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of `signoff/elkdroopclock.toml` at the typical, slow and fast corners and holds each figure to the specification's locked limits, and `signoff/ring.toml` checks the drawn ring (DRC in KLayout and Magic, LVS, and its row osc_high on the extracted netlist). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints in full.
 
-Other tools: ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, g++ (C++17), make, Verilator and Icarus Verilog (the logic and the model), and Yosys with read_slang (`make rtl-lint`). gnuplot is needed only for `make plots`.
+Other tools: ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, g++ (C++17), make, Python 3.11 with the klayout module as `$PYTHON_EXE` (the ring's layout), Magic and netgen (which signoff runs for DRC, LVS and extraction), Verilator and Icarus Verilog (the logic and the model), and Yosys with read_slang (`make rtl-lint`). gnuplot is needed only for `make plots`.
 
 ## Commands
 
@@ -85,6 +88,9 @@ Other tools: ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, g++ (C++17), make
 |---|---|
 | `make check` | the measurement code's and the model's tests, the RTL lint, then `signoff run` on every configuration in signoff/, then the pending list |
 | `make loop` | the closed loop on transistors at the typical corner, printing its figures (locked, spurs, power, model agreement) |
+| `make gds` | the ring's GDS in build/gds from layout/ring.py (`make layout-png` also redraws doc/plots/ring_layout.png) |
+| `make extracted` | Magic's extraction of the ring through `signoff extract`, with its fingers merged but the inverters', for the main configuration |
+| `make margins MARGINS_RUN="..."` | the datasheet's margins table (doc/margins.rst) from a whole signoff run |
 | `make logic` | the logic bench: the Icarus lock and reset tests and the logic's cases on the model |
 | `make model-params` | the model bench at tt, ss and ff, whose block figures become tests/cases/model/params_*.txt for the logic bench |
 | `make plots` | the tuning curves and the lock transient in doc/plots from fresh typical-corner runs (`FROM=build/signoff/elkdroopclock` takes a whole signoff run's) |

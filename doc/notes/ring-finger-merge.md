@@ -20,3 +20,5 @@ The inverters' fingers are kept apart, on their gates n1, n2 and n3. Merged, the
 | run time (min) | 6.5 | 12.2 |
 
 The range rows agree within 1%. The least fine range in the guarded window reads 4.5% lower merged, because the bank switches' merged drains load the bits' plates, where the step legs return, slightly differently. That figure is a plan budget and not a row, and it reads on the pessimistic side.
+
+The whole CI run on the merged netlist (clean clone of commit 32f5798) still took 245.5 CPU-minutes of busy machine time in 45.5 minutes on 8 cores, over the 200 CPU-minutes budget, and stands in signoff/pending (ci_cpu_budget).
