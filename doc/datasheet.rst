@@ -242,7 +242,7 @@ Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on
 Layout
 ~~~~~~
 
-layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.6 um (8177 um2). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
+layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.8 um (8196 um2). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
 
 Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF.
 

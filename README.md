@@ -54,7 +54,7 @@ Every figure below comes from one whole signoff run on a clean clone of commit 3
 | calibration failure flagged | 1 min | 1 | | | logic, model |
 | unknown outputs after reset | 0 max | 0 | | | logic, Icarus |
 
-The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.6 um.
+The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.8 um (8196 um2).
 
 The project's own rows, in the same run:
 
