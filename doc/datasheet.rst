@@ -704,7 +704,7 @@ Verification
      - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
    * - ring (signoff/ring.toml)
-     - Magic's extracted ring with bias, div16, outdiv and outbuf as schematic, band 0 at vdda/6 and band 63 at 5/6 of vdda
+     - clock_path with Magic's extracted ring and the other blocks as schematic, div16 as second load and 100 fF on clk_out, band 0 at vdda/6
      - osc_high of the ring alone, with DRC and LVS of the drawing
    * - logic
      - the lock test in Icarus, the logic's cases on the model at each committed parameter set, and the reset test in Icarus

@@ -174,7 +174,7 @@ The first landing was read as a design review of its netlists, benches and wavef
      - A 20% range margin at the slowest corner and a 1.8 to 1 spread put the same code at 1935 MHz at the fastest, and a 2.5 bank span with the fine range then reaches down only to 739 MHz there.
      - serious
      - 10% schematic margin. The fixed capacitors re-centre the bank when the ring is drawn: the drawn ring ran at 0.83 of its bare schematic, and the fixed MIM went from 8.465 to 6.5 um.
-     - Rows osc_low and osc_high at every corner and both crossings on the extracted ring, and osc_high of the ring alone in signoff/ring.toml (971.5 MHz at ss, Magic's netlist).
+     - Rows osc_low and osc_high at every corner and both crossings on the extracted ring, and osc_high of the ring alone in signoff/ring.toml (971.3 MHz at ss, Magic's extracted netlist).
    * - T8
      - A trial takes 71 cycles with the sampling flops and the code update, so the plan's order with one band step reached 671 cycles, 15.25 us at 44 MHz.
      - minor
