@@ -235,16 +235,16 @@ Ring and bias
 Bank and fine slices
 ~~~~~~~~~~~~~~~~~~~~
 
-The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring. It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
+The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets band 0 at 970 MHz at ss with vctrl at vdda/6 on the extracted ring (ring bench, clean-clone run of commit 32f5798). It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
 
 Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate a short nfet_01v8_lvt (0.42/0.15 um) joins to the bit's plate, and it comes in between about 3/8 and 1/2 of vdda. The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
 
 Layout
 ~~~~~~
 
-layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.8 um (8196 um2). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
+layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.8 um (8196 um2, ``signoff run signoff/ring.toml``). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
 
-Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF.
+Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF (``signoff extract`` of the drawing before the fixed MIM was re-centred).
 
 .. image:: plots/ring_layout.png
    :width: 60%
