@@ -34,7 +34,7 @@ Every figure below comes from one whole signoff run on a clean clone of commit 3
 |---|---|---|---|---|---|
 | lowest frequency in the window (MHz) | 704 max | 480.2 | 343.5 | 677.0 | ring, extracted |
 | highest frequency in the window (MHz) | 896 min | 1301.6 | 969.9 | 1746.8 | ring, extracted |
-| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.5 | 971.3 | 1748.3 | ring configuration, Magic's extracted netlist (run on the commit that made its deck share clock_path, after 32f5798) |
+| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.5 | 971.3 | 1748.3 | ring configuration, Magic's extracted netlist, a later run (below) |
 | least overlap of adjacent bands (MHz) | 15 min | 18.8 | 9.8 (missed) | 30.6 | ring, extracted |
 | period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.22 | 9.95 | 9.60 | droop, extracted |
 | duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 48.6 to 51.0 | 49.0 to 52.3 | 48.5 to 50.6 | duty, extracted |
@@ -54,7 +54,7 @@ Every figure below comes from one whole signoff run on a clean clone of commit 3
 | calibration failure flagged | 1 min | 1 | | | logic, model |
 | unknown outputs after reset | 0 max | 0 | | | logic, Icarus |
 
-The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.8 um (8196 um2).
+The ring configuration's osc_high row comes from `signoff run signoff/ring.toml` on commit 721c86d, after its deck took clock_path from spice/elkdroopclock.spice with 100 fF on clk_out; no other file that a bench reads changed after 32f5798. The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.8 um (8196 um2).
 
 The project's own rows, in the same run:
 
