@@ -56,12 +56,15 @@ build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/ring.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@ n1 n2 n3
 
-# margins table of the datasheet, schematic against a whole signoff run of the extracted ring
-MARGINS_FROM ?= build/signoff/elkdroopclock
+# margins table of the datasheet from a whole signoff run (every configuration), beside the schematic's
+MARGINS_FROM ?= build/signoff
 margins:
 	test -n "$(MARGINS_RUN)" || { echo "margins: name the run in MARGINS_RUN" >&2; exit 1; }
-	python3 doc/tables/make_margins.py collect $(MARGINS_FROM) "$(MARGINS_RUN)" > doc/tables/extracted.csv
-	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv doc/tables/extracted.csv > doc/margins.rst
+	@mkdir -p build
+	python3 doc/tables/make_margins.py collect $(MARGINS_FROM) "$(MARGINS_RUN)" > build/extracted.csv
+	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv build/extracted.csv > build/margins.rst
+	mv build/extracted.csv doc/tables/extracted.csv
+	mv build/margins.rst doc/margins.rst
 
 layout-png:
 	@mkdir -p build/gds

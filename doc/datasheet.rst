@@ -61,10 +61,38 @@ The design is judged at three corners. The ring's range and band overlap are als
      - 125 C
      - low
 
+Changes from the published loop
+-------------------------------
+
+The loop is carried over from a student loop built on a 0.5 um, 5 V process near 10 MHz and characterised in Phase-Lock Loop (PLL) and Testing with LabVIEW. Its sections 3.4 to 3.8 cover the blocks that this loop keeps in kind: an exclusive-OR detector (section 3.4), passive RC low-pass filters (section 3.5), two CMOS VCOs (sections 3.6 and 3.7) and the closed loop (section 3.8). With VCO I and an external filter, once locked, the loop followed the reference from a lower limit of 2.1 to 2.6 MHz to an upper limit of 13.5 to 13.9 MHz over five chips, and it acquired lock again as the reference came back towards 10 MHz at 12.1 to 12.6 MHz from above and at 9.2 to 9.7 MHz from below (section 3.8, Table 2). With the wide-range VCO II it was hard to lock even at 10 MHz, and it locked on harmonics almost at random as the reference was swept (section 3.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Published loop
+     - Here
+     - Reason
+   * - wide-range VCO II that locked on harmonics (sections 3.7 and 3.8)
+     - a narrow fine range in each of 64 bands, the band chosen by counting div4 against the reference before the loop closes, and a flagged calibration failure when no band serves
+     - the only lock point in reach is 16 times the reference
+   * - XOR between the reference and the VCO output, with no divider (sections 3.4 and 3.8)
+     - divide-by-16 of TSPC toggle stages, so the feedback input runs at 50% duty, and identical input gates on both detector inputs
+     - the XOR's gain and ripple depend on the duty of its inputs
+   * - one RC pole, whose internal version (50 kohm, 10 pF) levelled off too early, so the loop was tested with an external one of 100 kohm and 10 pF (sections 3.5 and 3.8)
+     - two RC sections of res_high_po and cap_mim_m3_1 on chip
+     - the detector's ripple at twice the reference sets the spurs, and the cluster offers no external part
+   * - VCO I, whose curve is linear only from 1.5 to 2.5 V of input, its gain not managed (section 3.6)
+     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs, and band steps from vwin and the logic that keep the lock point inside the guarded window
+     - a type I loop's bandwidth is proportional to the oscillator gain
+   * - VCO supply given no role
+     - ring and output buffer on vcore, with a header bias that follows the PMOS threshold
+     - the clock follows the cores' delay during a droop
+
 Analog top
 ----------
 
-The analog top (subcircuit elkdroopclock) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, which the ring, droop and duty testbenches drive with div16 as the ring's second load. The band, hold, enable and select inputs are static logic levels from the control logic's outputs.
+The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, with the ports vctrl, b0 to b5, en, s0, s1, ck, clk_out, vdda, vcore and vss in that order, and the droop, duty and loop testbenches and the ring configuration's testbench drive it with div16 as the ring's second load. The band, hold, enable and select inputs are static logic levels from the control logic's outputs. The pins below are in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
@@ -177,57 +205,274 @@ Loop transfer
 
 Here Ra is the detector's output resistance plus R1, τ the divider delay and N = 16. Kvco is the slope of the band's curve at the lock point in Hz/V. The bandwidth is the -3 dB frequency of N L/(1 + L), and the phase margin is read where \|L\| = 1. By the plan's hand calculation the closed loop reaches 1.0 MHz at 24 MHz/V with Kpd 0.544 V/rad and 4.0 MHz at 66 MHz/V with Kpd 0.602 V/rad, and the plan holds Kvco in the guarded window at 62 MHz/V or less.
 
-The loop is designed from the gain of the extracted ring. The model bench measures each band's curve on the extracted ring at every corner, and Kvco at the lock points of its cases spans 36.7 to 62.7 MHz/V at tt, 24.4 to 58.2 at ss and 25.5 to 52.5 at ff (clean-clone run of commit 32f5798). The filter drawn for the schematic then gives a closed-loop bandwidth of 1.22 to 3.37 MHz and a phase margin of 50.2 degrees or more over the three corners, inside the rows, so it was kept.
+The loop is designed from the gain of the extracted ring. The model bench measures each band's curve on the extracted ring at every corner. When the ring was first drawn, Kvco at the lock points of its cases spanned 36.7 to 62.7 MHz/V at tt, 24.4 to 58.2 at ss and 25.5 to 52.5 at ff, and the filter drawn for the schematic gave a closed-loop bandwidth of 1.22 to 3.37 MHz and a phase margin of 50.2 degrees or more over the three corners (clean-clone run of commit 32f5798). That is inside the rows, so the filter was kept. The rows bandwidth_min, bandwidth_max and phase_margin under Measured figures give the figures of the run recorded there.
+
+.. figure:: plots/lock_tt.png
+   :width: 80%
+
+   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). It has not been made again on the extracted ring.
 
 Blocks
 ------
 
-Each block is one subcircuit in a file of the same name, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn. The ring is drawn, so its file holds none and the benches simulate its extracted wiring.
+Each block is one subcircuit in a file of the same name under spice/, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn. The ring is drawn, so its file holds none and the benches simulate its extracted wiring. Ports are listed in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 24 8 58
+   :widths: 12 8 80
 
    * - Block
-     - Ports
      - Rail
-     - Design
+     - Function
    * - ref_rx
-     - in out vdda vss
      - vdda
-     - Schmitt stage of six transistors and one output inverter, which keeps the reference's sense. Thresholds at 0.58 and 0.43 of vdda at tt (design note *Blocks at the crossings*, scratch deck, schematic).
+     - Schmitt-input receiver for the reference
    * - xor_pd
-     - ref fb hold out vdda vss
      - vdda
-     - hold gate on the reference input and an identical gate with hold tied low on the feedback input, so both inputs see the same delay. Symmetric XNOR core with split pull-up pairs and mirrored pull-down pairs, output inverter of about 440 ohm each way.
+     - static CMOS XOR detector, whose hold input forces the reference input low
    * - lpf
-     - in out vss
      - none
-     - two RC sections of res_high_po_0p69 units and cap_mim_m3_1 (see Filter)
+     - two RC sections of res_high_po and cap_mim_m3_1
    * - bias
-     - en vbp vdda vss
      - vdda
-     - diode-connected pfet_01v8 (0.42/0.3 um) from vdda to vbp, carrying the current of a res_high_po_0p69 resistor (3.5 um, about 2.5 kohm) from vbp to vss through an nfet switch. With en low the switch cuts the current and a pfet pulls vbp to vdda, so the header is off. vbp carries 3.2 pF of MIM.
+     - gate voltage of the ring's header, off when en is low
    * - ring
-     - vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss
      - vcore
-     - three inverters under a pfet_01v8 header (800/0.3 um) whose gate is vbp. Each pull-up is an 8/0.35 um pfet_01v8_lvt in parallel with a 48/0.3 um pfet_01v8, and each pull-down a 16/0.3 um nfet_01v8_lvt. Every ring node carries a fixed MIM, a 6-bit binary MIM bank switched to vss by nfet_01v8 on b0 to b5, and fine slices on a base slice and on bits 4 and 5. A two-inverter tap buffer drives ck.
+     - three inverters under a PMOS header, 6-bit MIM bank, fine slices on vctrl, tap buffer
    * - div16
-     - ck div div4 vdda vss
      - vdda
-     - input buffer and four ripple TSPC toggle stages without reset. The first stage is at 0.15 um for the full ring rate, stages 2 to 4 at 0.3 um against leakage at ff, 125 C. div is buffered from the fourth stage and div4 from the second, for the logic's counter. Scratch runs divided correctly from 100 MHz to 2.0 GHz at tt and at the crossings (design note *Blocks at the crossings*, schematic).
+     - four TSPC toggle stages, with div4 brought out for the logic's counter
    * - vwin
-     - vctrl en lo hi vdda vss
      - vdda
-     - two continuous-time comparators on vctrl against taps of a 58-unit res_high_po_0p69 string. Each selects one of two taps (14 and 15, or 43 and 44 units up) with its own output, so the thresholds straddle 0.25 and 0.75 of vdda with a hysteresis of vdda/58. The low comparator has a regular PMOS pair in weak inversion with 130 fF of averaging on its first stage, and the high one a regular NMOS pair with an lvt mirror. vctrl sees gate load only. With en low every branch is off and lo and hi are low.
+     - two comparators on vctrl against 0.25 and 0.75 of vdda
    * - outdiv
-     - ck s0 s1 out vdda vss
      - vdda
-     - TSPC two-bit counter and select synchroniser. The selects are sampled once every four ck cycles, a new pair is accepted after two equal samples, and the code latches load while ck is low in count 00. NAND output with a matched divide-by-1 path. s1 s0 = 00, 01, 10 divide by 1, 2, 4, and 11 holds the output low. 130 transistors.
+     - divide by 1, 2 or 4 with selects synchronised to ck, and code 11 holding the output low
    * - outbuf
-     - in out vcore vss
      - vcore
-     - four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times) into the cluster's 100 fF
+     - inverter chain into the cluster's 100 fF
+
+ref_rx
+~~~~~~
+
+A Schmitt stage of six transistors and one output inverter, which keeps the reference's sense. The thresholds sit at 0.58 and 0.43 of vdda at tt (design note *Blocks at the crossings*, scratch deck, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - in
+     - reference from the pad (ref_in)
+   * - out
+     - out
+     - received reference, to xor_pd's ref input and to the logic as ref_clk
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+xor_pd
+~~~~~~
+
+The reference input passes a hold gate, and the feedback input an identical gate with hold tied low, so both inputs see the same delay. The XNOR core is symmetric, with split pull-up pairs and mirrored pull-down pairs, and its output inverter drives about 440 ohm each way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ref
+     - in
+     - received reference from ref_rx
+   * - fb
+     - in
+     - div from div16, at 50% duty
+   * - hold
+     - in
+     - forces the reference input low, so the output follows fb alone and vctrl rests at vdda/2
+   * - out
+     - out
+     - detector output into lpf
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+lpf
+~~~
+
+Two RC sections of res_high_po_0p69 units and cap_mim_m3_1, whose values are given under Filter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - in
+     - detector output
+   * - out
+     - out
+     - control voltage (vctrl)
+   * - vss
+     - supply
+     - ground of both capacitors
+
+bias
+~~~~
+
+A diode-connected pfet_01v8 (0.42/0.3 um) from vdda to vbp carries the current of a res_high_po_0p69 resistor (3.5 um, about 2.5 kohm) from vbp to vss through an nfet switch. With en low the switch cuts the current and a pfet pulls vbp to vdda, so the header is off. vbp carries 3.2 pF of MIM. Header and bias below gives its figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - en
+     - in
+     - enables the bias current (ring_en)
+   * - vbp
+     - out
+     - gate of the ring's header, one PMOS gate-source voltage below vdda, or vdda while en is low
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+ring
+~~~~
+
+Three inverters under a pfet_01v8 header (800/0.3 um) whose gate is vbp. Each pull-up is an 8/0.35 um pfet_01v8_lvt in parallel with a 48/0.3 um pfet_01v8, and each pull-down a 16/0.3 um nfet_01v8_lvt. Every ring node carries a fixed MIM, a 6-bit binary MIM bank switched to vss by nfet_01v8 on b0 to b5, and fine slices on a base slice and on bits 4 and 5. A two-inverter tap buffer drives ck. Ring and bias below describes the bank, the fine slices and the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vctrl
+     - in
+     - control voltage on the gates of the fine legs. A higher vctrl adds capacitance and slows the ring.
+   * - b0 to b5
+     - in
+     - bank code, b0 the least significant bit. A high bit switches its MIMs onto the ring nodes, so code 0 is the fastest band.
+   * - vbp
+     - in
+     - gate of the header, from bias
+   * - ck
+     - out
+     - ring clock from the tap buffer, to div16 and outdiv
+   * - vcore, vss
+     - supply
+     - core rail, which feeds the header and the tap buffer, and ground
+
+div16
+~~~~~
+
+An input buffer and four ripple TSPC toggle stages without reset. The first stage is at 0.15 um for the full ring rate, and stages 2 to 4 at 0.3 um against leakage at ff, 125 C. div is buffered from the fourth stage and div4 from the second. Scratch runs divided correctly from 100 MHz to 2.0 GHz at tt and at the crossings (design note *Blocks at the crossings*, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ck
+     - in
+     - ring clock
+   * - div
+     - out
+     - ck divided by 16 at 50% duty, to xor_pd's fb input and to the logic as div_clk
+   * - div4
+     - out
+     - ck divided by 4, to the logic's band counter
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+vwin
+~~~~
+
+Two continuous-time comparators on vctrl against taps of a 58-unit res_high_po_0p69 string. Each selects one of two taps (14 and 15, or 43 and 44 units up) with its own output, so the thresholds straddle 0.25 and 0.75 of vdda with a hysteresis of vdda/58. The low comparator has a regular PMOS pair in weak inversion with 130 fF of averaging on its first stage, and the high one a regular NMOS pair with an lvt mirror. vctrl sees gate load only. With en low every branch is off and lo and hi are low.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - vctrl
+     - in
+     - control voltage, gate load only
+   * - en
+     - in
+     - enables both comparators and the string (ring_en)
+   * - lo
+     - out
+     - high while vctrl is below the low threshold, near 0.25 of vdda
+   * - hi
+     - out
+     - high while vctrl is above the high threshold, near 0.75 of vdda
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+outdiv
+~~~~~~
+
+A TSPC two-bit counter and select synchroniser of 130 transistors. The selects are sampled once every four ck cycles, a new pair is accepted after two equal samples, and the code latches load while ck is low in count 00. The output is a NAND with a matched divide-by-1 path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ck
+     - in
+     - ring clock
+   * - s0, s1
+     - in
+     - select. s1 s0 = 00, 01 and 10 divide by 1, 2 and 4, and 11 holds the output low.
+   * - out
+     - out
+     - divided clock, to outbuf
+   * - vdda, vss
+     - supply
+     - analog rail and ground
+
+outbuf
+~~~~~~
+
+Four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times as wide) drive the cluster's 100 fF from vcore.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - in
+     - in
+     - outdiv's output
+   * - out
+     - out
+     - cluster clock (clk_out)
+   * - vcore, vss
+     - supply
+     - core rail and ground
 
 Ring and bias
 -------------
@@ -235,9 +480,14 @@ Ring and bias
 Bank and fine slices
 ~~~~~~~~~~~~~~~~~~~~
 
-The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets band 0 at 970 MHz at ss with vctrl at vdda/6 on the extracted ring (ring bench, clean-clone run of commit 32f5798). It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
+The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets the fast end of the bank, so that band 0 at ss with vctrl at vdda/6 stays above 896 MHz on the extracted ring (row osc_high). It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
 
-Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate a short nfet_01v8_lvt (0.42/0.15 um) joins to the bit's plate, and it comes in between about 3/8 and 1/2 of vdda. The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate an nfet_01v8_lvt (0.42/0.5 um) joins to the bit's plate, and it comes in over about 0.3 V of vctrl near the middle of the window. At 0.15 um the same leg came in between about 3/8 and 1/2 of vdda and raised Kvco to 73 MHz/V at tt (design note *Ring: shape of the fine tuning curve*). The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+
+.. figure:: plots/ring_tuning_tt.png
+   :width: 80%
+
+   Frequency of the 64 bands at the seven vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). The curves of the extracted ring have not been plotted yet.
 
 Layout
 ~~~~~~
@@ -246,8 +496,10 @@ layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`
 
 Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF (``signoff extract`` of the drawing before the fixed MIM was re-centred).
 
-.. image:: plots/ring_layout.png
+.. figure:: plots/ring_layout.png
    :width: 60%
+
+   The ring as drawn by layout/ring.py, 92.3 by 88.8 um, pictured by ``make layout-png`` from layout/ring.py as of commit 32f5798 (picture committed with commit 7592843).
 
 signoff/ring.toml judges the drawing alone: DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and the row osc_high on Magic's extracted netlist with bias, div16, outdiv and outbuf as schematic (benches/ring_ends.sp). Every bench of signoff/elkdroopclock.toml simulates the extracted ring, with its fingers merged into multi-finger devices except the inverters' (design note *Ring: fingers in the extracted netlist*).
 
@@ -341,7 +593,7 @@ The static drops below come from scratch runs of bias, ring and div16 in the des
 
 The inverters' share is highest at ss and -40 C, where the regular-threshold part of the pull-ups has the least overdrive. That part is kept because an all-lvt ring spread 2.21 to 1 in speed from ff at -40 C to ss at 125 C, which would need a bank span near 3.1 and band steps of about 3%. The mixed pull-ups spread 1.96 to 1 (design note *Ring: speed spread of an all-lvt ring*, scratch runs at half the present widths, schematic).
 
-The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench gives 9.6 to 10.2% at the three corners, 14.97% at ss, -40 C, 1.71 V and 9.30% at ff, 125 C, 1.71 V (clean-clone run of commit 32f5798). The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the step legs lengthened to 0.5 um (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*).
+The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the step legs lengthened to 0.5 um (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*).
 
 Control logic
 -------------
@@ -672,6 +924,11 @@ The random-jitter figure is an estimate. ngspice has no periodic noise analysis 
 
 with W the ISF-weighted white term and E(f) the flicker term, each device's flicker averaged over the cycle before the devices add in power. The receiver and the detector enter as edge jitter and detector output noise, and the filter as the thermal noise of R1 and R2. The ring's noise reaches the output through 1/(1 + L), the receiver and the detector through N L/(1 + L), and the resistors through the ladder, 2π Kvco/s and 1/(1 + L). The random jitter is the rms of the output phase noise from 10 kHz to 25 MHz at an 800 MHz output and a 50 MHz reference. The model testbench prints it as rj_ps at every corner, and the design note *Random-jitter estimate* gives the method and its limits in full.
 
+.. figure:: plots/phase_noise_tt.png
+   :width: 80%
+
+   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the model bench at tt (1.69 ps rms). Model bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). It has not been made again on the extracted ring.
+
 Verification
 ------------
 
@@ -712,12 +969,96 @@ Verification
 
 The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted. The flow of the logic is not built yet, and every row that waits on it stands in signoff/pending.
 
+The make targets below build the parts and run single benches. ``make check`` runs everything that CI runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Command
+     - What it runs
+   * - ``make check``
+     - the measurement code's and the model's tests, the RTL lint, then ``signoff run`` on every configuration in signoff/, then the pending list
+   * - ``make loop``
+     - the closed loop on transistors at tt, printing its figures (locked, spurs, power, model agreement)
+   * - ``make test``
+     - the tests of the measurement code, the model, the margins table and the finger merge
+   * - ``make gds``
+     - the ring's GDS in build/gds from layout/ring.py (``make layout-png`` also redraws doc/plots/ring_layout.png)
+   * - ``make extracted``
+     - Magic's extraction of the ring through ``signoff extract``, with its fingers merged but the inverters', for the main configuration
+   * - ``make logic``
+     - the logic bench: the Icarus lock and reset tests and the logic's cases on the model
+   * - ``make model-params``
+     - the model bench at tt, ss and ff, whose block figures become tests/cases/model/params_*.txt for the logic bench
+   * - ``make margins MARGINS_RUN="..."``
+     - the tables under Measured figures (doc/margins.rst) from the whole signoff run in build/signoff, named by MARGINS_RUN
+   * - ``make plots``
+     - the tuning curves and the lock transient in doc/plots from fresh runs at tt, or with ``FROM=build/signoff/elkdroopclock`` from a whole signoff run
+
+doc/plots/make_phase_noise.sh draws the phase-noise plot, from the schematic blocks or, with the same FROM, from a whole signoff run's model bench at tt.
+
 Measured figures
 ----------------
 
-The table below gives every row with a bound at tt, ss and ff, on the schematic ring with its estimated wire loads and on the extracted ring, with the least margin on the extracted ring. The crossing rows sit under their own names at the one corner they run at. The last three rows are the ring bench's own figures held to the plan's budgets, which are not rows of the specification. ``make margins MARGINS_RUN="..."`` writes the table from a whole signoff run. The results table of the project README gives the same figures with the bench and source of each.
+The tables below come from one whole signoff run of both configurations, collected by ``make margins MARGINS_RUN="..."``, which names the run in the first line. Every row of the specification's locked limits, of the project's own rows, of the ring configuration and of the goals is listed. The margin is the least distance to the limit over the row's corners on the extracted ring, in the row's unit, and a negative margin is a miss. Beside it stands the margin of the schematic ring with its estimated wire loads, which shows how each margin moved when the ring was drawn. A cell reads not run where the run gave no figure for it, and not collected where the collection did not read that configuration.
+
+Rows at one corner, at a crossing, of a bench that runs at no corner, and goals, are in the second table. The third holds the ring bench's own figures against the plan's budgets, which are not rows of the specification. Stretch rows are marked and gate nothing.
 
 .. include:: margins.rst
+
+Rows that stay unmet
+--------------------
+
+The rows and budgets below stayed unmet in the clean-clone run of commit 32f5798, and no attempt recorded so far has met them within the specification's limits. Each stands in signoff/pending with every recorded attempt and its figure. The figure of the run above is in the tables, and the best recorded figure is given here with the run that made it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 30 30
+
+   * - Row or budget
+     - Limit
+     - Best recorded figure
+     - Where it is missed
+   * - band_overlap (row)
+     - 15 MHz min
+     - 13.3 MHz at ss (attempt 3, scratch run of bias, ring and div16, schematic, not taken)
+     - ss only, between the slowest bands near 345 MHz
+   * - droop_no_slip (stretch row)
+     - 0 slips
+     - no slip at tt and ff, and none at the band centre at ss (model bench, clean-clone run of commit 32f5798)
+     - the lowest guarded lock point at ss
+   * - guarded fine range (budget)
+     - 1.8% min
+     - 1.82% at ss and 1.76% at ff with step legs at 0.15 um (attempt 1, ring bench, schematic), not taken because Kvco then peaked at 73 MHz/V at tt
+     - every corner
+   * - greatest Kvco in the guarded window (budget)
+     - 62 MHz/V max
+     - 63.2 MHz/V at tt (ring bench, clean-clone run of commit 32f5798, extracted ring)
+     - tt
+   * - largest step between serving bands (budget)
+     - 2.5% max
+     - 2.44% at ss with the bank as first drawn (attempt 1, ring bench, schematic), not taken because of 11 lock misses at ff
+     - ss
+
+band_overlap
+~~~~~~~~~~~~
+
+The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency. 15 MHz is 1.7% of 896 MHz but 4.3% of the slowest bands near 345 MHz at ss, and at 125 C with slow edges the fine legs add little below 3/8 of vdda. The bands that serve 704 to 896 MHz overlap by more than 15 MHz at every corner, and the row is met at tt, ff and both crossings. The codes that miss at ss are the slowest ones, and the same codes serve 704 MHz at ff (bands 38 to 63 serve at ff, design note *Ring: corners and crossings*). Their fine capacitance is the same at every corner, so more of it would raise the gain where they serve, which is already at the budget of 62 MHz/V. Three attempts raised the overlap at ss from 8.3 MHz (first ring, bit slices 50% larger) through 11.3 MHz (two-leg slices) to 13.3 MHz (a clip leg at the smallest MIM on bit 3), all on the schematic. The third was not taken, because the same leg adds gain in the bands where bit 3 is set, where Kvco at ff was already 61.5 MHz/V.
+
+droop_no_slip
+~~~~~~~~~~~~~
+
+A droop of 90 mV moves the detector's phase by the stretch integrated over the droop, and the loop can add speed only up to the fold of the detector's characteristic. At a lock point at 0.25 of vdda the fold is 36 degrees away and the loop can add only 0.57% of speed, so a 100 ns droop slips unless the stretch is under 2.4%, below the 3% that the row droop_stretch requires. Near the band centre the limit is about 6.3%. The droop rows hold the stretch between 3 and 15%, so the two rows cannot both hold at the worst guarded lock point. The model's droop cases run at the band centre and at the lock points of lowest and highest vctrl that its lock cases reach, so whether a corner slips depends on how near the fold those points lie. No droop starts a band search (droop_searches), the band stays, and the lock flag returns 1.6 to 1.8 us after the droop, because the lock criteria need two 32-cycle windows and 64 cycles of steady phase pattern (design note *Model: lock after a core-rail droop*).
+
+Ring budgets
+~~~~~~~~~~~~
+
+The guarded fine range and the greatest Kvco trade against each other. No pair or triple of the step and clip legs that were tried reached more than about 2.0% of fine range on each side at 62 MHz/V (design note *Ring: shape of the fine tuning curve*), and the drawn ring's wiring (about 64 fF on each node) carries no fine slice, so the extracted ring's fine range is a smaller fraction of its frequency than the schematic's. Step legs at 0.15 um gave the widest fine range (1.82% at ss and 1.76% at ff) but peaked at 73 MHz/V at tt. At 0.5 um the schematic peaked at 65.6 MHz/V at tt, with a least fine range of 1.62 to 1.72% over the corners (CI run of commit 3151b6b).
+
+The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The bank as first drawn kept the step at 2.44% but left 11 lock misses at ff.
+
+None of the three budgets is a row. The rows that they protect hold in the run above: lock_misses is 0 at every corner, so every reference from 44 to 56 MHz is reached, and bandwidth_min, bandwidth_max and phase_margin hold.
 
 Fault tests
 -----------
@@ -748,30 +1089,3 @@ Each fault is a patch that is applied to a copy of the project and whose first l
      - the via2 between bit 3's switch and its MIM on n2 left out of the drawing
      - the ring's LVS (signoff/ring.toml)
      - in the configuration, built with make -B gds
-
-Changes from the published loop
--------------------------------
-
-The loop is carried over from a student loop built at 0.5 um and 5 V near 10 MHz (Phase-Lock Loop (PLL) and Testing with LabVIEW, sections 3.4 to 3.8). That loop used an XOR detector, a passive RC filter and a wide-range CMOS VCO, and it fell into harmonic false lock across the VCO's range (section 3.8).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Published loop
-     - Here
-     - Reason
-   * - wide-range VCO that locked on harmonics
-     - a narrow fine range in each of 64 bands, the band chosen by counting div4 against the reference before the loop closes, and a flagged calibration failure when no band serves
-     - the only lock point in reach is 16 times the reference
-   * - XOR fed by the raw signals
-     - feedback input at 50% duty from TSPC toggle stages
-     - the XOR's gain and ripple depend on duty
-   * - one RC pole, internal filter too weak
-     - two RC sections of res_high_po and cap_mim_m3_1 on chip
-     - the detector's ripple at twice the reference sets the spurs
-   * - VCO gain unmanaged
-     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs, and band steps from vwin and the logic that keep the lock point inside the guarded window
-     - a type I loop's bandwidth is proportional to the oscillator gain
-   * - VCO on the quiet supply
-     - ring and output buffer on vcore, with a header bias that follows the PMOS threshold
-     - the clock follows the cores' delay during a droop

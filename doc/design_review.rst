@@ -1,90 +1,107 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. A second reading of the plan followed, and the first landing was reviewed in turn. The reviewers worked concrete cases by hand and reported only faults they could show. Each table keeps the case, its severity, the fix, and the test or run that covers it. A row whose test is not built yet says so, and its check stands in ``signoff/pending`` under the key given.
+The plan was reviewed before design work by reviewers who had no part in it. A second reading of the plan followed, and the first landing was reviewed in turn. The reviewers worked concrete cases by hand and reported only faults they could show. Each table keeps the case, its severity, the fix, the test or run that covers it, and its status.
+
+A finding has passed when every row, case and fault that covers it held in the clean-clone run of commit 32f5798 (``signoff run`` of both configurations in signoff/, extracted ring). An open finding stands in ``signoff/pending`` under the key given, with its figures and attempts.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 31 7 24 20 13
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - R1
      - At lock the divided clock runs at the reference frequency, so a one-bit synchroniser on clk_ref counts no edges and the search cannot tell 830 MHz from 770 MHz. The watchdog sampling clk_ref with clk_div raises ref_lost after every lock.
      - serious
      - Free-running Gray counter, sampled through two clk_ref flops. The watchdog samples the reference divided by 4. The counter now runs on div4 (T8).
      - Logic bench cases ``lock_44mhz_preset0`` to ``lock_56mhz_preset63`` (44, 50 and 56 MHz from presets 0, 31 and 63, then 200 locked windows with no ref_lost). Model row lock_misses, met at every corner.
+     - passed
    * - R2
      - Bandwidth taken as the loop gain K rather than the closed-loop -3 dB point: at 85 MHz/V and ff the loop reaches 5 MHz.
      - serious
      - Kvco 30 to 55 MHz/V at every lock point (since set by T9). Filter sections at 10 to 12 MHz with R2 at least 3 R1.
      - Model rows bandwidth_min, bandwidth_max and phase_margin (``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``), computed from the closed-loop transfer at every lock point reached, met at every corner.
+     - passed, with the model's band curves open (``model_band_settling``)
    * - R3
      - One fixed fine group over a 2.5 to 1 bank gives a 3.3 to 1 spread of Kvco.
      - serious
      - Six-bit bank with steps of 2.5% or less, and fine slices in the bank's ratio on a base slice and on bits 4 and 5. Bits 0 to 3 carry none, because their legs would fall under the smallest MIM.
-     - Ring bench (``kvco_centre_min``, ``kvco_centre_max``, ``fine_range_min_pct``, and ``guard_fine_min_pct`` in the guarded window), printed without a row. Model bandwidth rows as for R2.
+     - Ring bench (``kvco_centre_min``, ``kvco_centre_max``, ``fine_range_min_pct``, ``guard_fine_min_pct`` in the guarded window, and ``serving_step_max_pct``), printed without a row. Model bandwidth rows as for R2.
+     - open (``ring_guard_fine_range``, ``ring_guard_kvco``, ``ring_serving_step``), bandwidth rows passed
    * - R4
      - A regular NMOS fine switch is below threshold at the bottom of the control window at ff and -40 C, so Kvco collapses there.
      - serious
      - nfet_01v8_lvt fine switches.
      - Ring bench at ff (``kvco_window_min``, and ``guard_kvco_min_mhz_v`` in the guarded window), printed without a row. Row band_overlap.
+     - passed at ff, with band_overlap open at ss (``elkdroopclock:spec:band_overlap``)
    * - R5
      - The search keeps the band bracketing the target, whose reach ends just short of it. Its 32-cycle windows still read 32, so locked is set while the output slips.
      - serious
      - End on whichever of the last kept and last rejected codes counted nearer the target (192 in the 48-cycle div4 windows of T8). Lock also needs a steady phase pattern.
      - Logic bench cases ``between_40pct`` and ``between_60pct``. Lock test case ``lock.pattern_change``. Model row lock_misses (see R1).
+     - passed
    * - R6
      - When the reference stops, every clk_ref flop freezes, so locked stays high and OFF is never entered.
      - serious
      - Asynchronous reset of the sequencer with synchronised release. ring_en gated by pg and en directly. Watchdog on clk_div.
      - Logic bench cases ``ref_stop_search``, ``ref_stop_track``, ``ref_stop_locked`` and ``ref_return_locked``. Icarus reset test, row logic_reset (``reset_unknown_outputs``).
+     - passed
    * - R7
      - A reference just beyond an end band never ends in a calibration failure.
      - serious
      - TRACK failing at code 0 or 63 with the error pointing out of the bank enters CALFAIL, and so does the eighth window without lock at an end code whose count points out of the bank.
      - Logic bench cases ``calfail_fast_end``, ``calfail_slow_end``, ``calfail_far_below`` and ``calfail_far_above``, row calibration_failure_flagged (``cal_fail_flagged``). Lock test case ``lock.calfail_past_63``.
+     - passed
    * - R8
      - A droop slip starts a full search, which steps the cluster clock through trial bands while the cores run.
      - serious
      - One count off keeps lock. The loop relocks in its band, and a search runs only after restart or 8 windows without lock.
      - Model droop cases at the band centre and the lowest and highest lock points, project row droop_searches. The relock time is printed as ``droop_relock_max_us`` without a row, because the lock criteria need at least 1.28 us at 50 MHz and the case's 1 us cannot hold. Lock test cases ``lock.one_off_alternating``, ``lock.relock_in_band``. Logic bench case ``ref_jump_relock``.
+     - passed
    * - R9
      - Droop without slip is out of reach for lock points more than about 2% from band centre.
      - minor
      - None. Carried as a stretch row with this analysis.
      - Stretch row droop_no_slip (``droop_slips``, with ``droop_slips_centre`` at the band centre). Stands in ``signoff/pending`` (``stretch_droop_no_slip``).
+     - open (``stretch_droop_no_slip``)
    * - R10
      - The planned fault "outbuf on vdda" hardly moves the droop stretch.
      - minor
      - The fault puts the ring on vdda instead.
      - Fault ring_on_vdda against row droop_stretch.
+     - passed
    * - R11
      - Asynchronous select changes in outdiv cut runt pulses, and 01 to 10 passes through 00 or 11.
      - minor
      - Selects retimed on ck, switching while the output is low.
      - Outdiv bench (``min_pulse_ps``), project row outdiv_shortest_phase.
+     - passed
    * - R12
      - A 45% reference leaves 0.1 vdda at 50 MHz on the detector output, a -38.5 dBc spur with faster sections.
      - minor
      - Kvco at most 55 MHz/V (since 62, T9) and sections of 10 to 12 MHz.
      - Loop bench rows spur_50mhz and spur_100mhz with a 45% reference.
+     - passed
    * - R13
      - At 30 MHz/V a ring at -95 dBc/Hz integrates over 9 ps at tt.
      - minor
      - Ring at -98 dBc/Hz or less at 1 MHz.
      - Model rows random_jitter and random_jitter_typical (``rj_ps``, an estimate from the ring's impulse sensitivity and .noise). Both are met at every corner.
+     - passed
    * - R14
      - A loop bench that spends its budget on the deck times out at signoff's 30-minute default.
      - minor
      - The deck is budgeted at 10 minutes a corner and the loop bench sets ``minutes = 40``.
      - The loop bench's ``minutes = 40``. The run time of the present loop bench is not recorded yet.
+     - passed, with CI time open (``ci_cpu_budget``)
 
 Second review
 -------------
@@ -93,38 +110,44 @@ A second reading of the plan and the specification worked five more cases by han
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 31 7 24 20 13
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - S1
      - Locked at tt with vcore at 1.80 V, the rail then settles at 1.71 V. In the schematic (scratch runs of clock_path with div16 at tt, band 28, which serves 800 MHz), the band spans 783 to 829 MHz across the control window at 1.80 V but only 651 to 668 MHz at 1.71 V, a 20% drop against the 4.5% that the plan assumed, so 800 MHz is far outside the band. A slow rail or temperature change can therefore push a locked loop out of its band, and relocking in the same band cannot succeed.
      - serious
      - In TRACK the logic steps the band one code when vwin's lo or hi has held for 16 cycles, with the loop closed. The ring's supply sensitivity was cut (T2).
      - Model project rows rail_drift_lock_drops and rail_drift_slips, with ``rail_drift_band_steps`` printed. Logic bench case ``rail_drift``.
+     - passed
    * - S2
      - Nothing gates clk_out while bands are tried, so START and every new search send the cluster a clock up to 1.6 GHz at ff.
      - serious
      - outdiv's spare code 11 holds its output low, entered and left at the same safe point as the other codes. The logic drives 11 through START and SEARCH, and in TRACK until the first lock (T11).
      - Changes into and out of code 11 are among the outdiv bench's select changes (``min_pulse_ps``). Logic bench cases ``clk_out_div1``, ``clk_out_div2`` and ``clk_out_div4`` (no clk_out period shorter than the set period from enable to the lock flag).
+     - passed
    * - S3
      - A reference beyond the fast end of the bank rejects every trial, code 0 is never counted, code 1 wins, and the logic searches again forever with cal_fail low.
      - serious
      - When every trial is rejected the search ends on code 0 without comparing counts.
      - Logic bench cases ``calfail_fast_end`` (1.01 times the fastest band) and ``calfail_far_above``, row calibration_failure_flagged.
+     - passed
    * - S4
      - A change of outdiv from 01 to 10 with the two bits skewed can be captured as 00 and emit a full-rate cycle.
      - minor
      - outdiv synchronises both selects to ck and accepts a new pair only after two equal consecutive samples.
      - Outdiv bench, 01 to 10 and 10 to 01 with skews up to 1 ns either way (``swap_min_period_ps``), project row outdiv_skewed_swap.
+     - passed
    * - S5
      - The clk_ref tree's insertion delay can make the lock detector sample clk_div on its edge at the end of the control window, which the Verilated model cannot show.
      - minor
      - Constrain the clk_ref insertion delay against the clk_div sampling path in the flow, and apply the routed skew to the model's phase samples.
      - Not built yet; stands in ``signoff/pending`` (``review_sample_skew``). The flow is not built (``flow``), and the model applies no skew to its phase samples.
+     - open (review_sample_skew)
 
 Review of the first landing
 ---------------------------
@@ -133,70 +156,83 @@ The first landing was read as a design review of its netlists, benches and wavef
 
 .. list-table::
    :header-rows: 1
-   :widths: 5 35 8 30 22
+   :widths: 5 31 7 24 20 13
 
    * - Id
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - T1
      - At ss, -40 C, 1.71 V the header's gate sat at 2/7 of vdda (0.49 V) against a threshold of 1.09 V, so its overdrive was 0.13 V. The loop bench's search reached only 665 MHz from code 0 and could not lock, and the ring bench lost its first period.
      - serious
      - vbp from a res_high_po current through a diode-connected PMOS, so it follows the threshold. Header overdrive 0.5 V or more at every corner and crossing.
      - Project rows osc_low_ss_cold, osc_high_ss_cold and band_overlap_ss_cold (ring bench at ss, -40 C, 1.71 V), and osc_low_ff_hot, osc_high_ff_hot and band_overlap_ff_hot (ff, 125 C, 1.71 V). The overdrive itself has no row.
+     - passed
    * - T2
      - At tt, band 28, vctrl at vdda/2, the first ring ran at 807.7 MHz with vcore at 1.80 V and 645.5 MHz at 1.71 V (20%), and the droop bench gave 15.6 to 28.7%. A slow rail change then needs many band steps, and a 100 ns droop slips.
      - serious
      - Stretch budget 3 to 15% at every corner and crossing. Band steps in TRACK follow the drift. The lvt nfets and mixed lvt and regular pull-ups bring the ring inside it.
      - Row droop_stretch (``stretch_pct``) for the 3% floor, and the project rows droop_stretch_ceiling (15% at every corner), droop_stretch_ss_cold and droop_stretch_ff_hot (3 to 15% at the crossings). Model project rows rail_drift_lock_drops and rail_drift_slips. Logic bench case ``rail_drift``.
+     - passed
    * - T3
      - In the bands that serve 704 to 896 MHz, Kvco between vdda/6 and 5 vdda/18 was 7.1 MHz/V at tt, 14.4 at ss and 3.5 at ff, so a lock point that drifts there has a bandwidth near 0.12 MHz.
      - serious
      - A guarded window of 0.25 to 0.75 vdda held by the logic through vwin. Fine slices in staggered legs so Kvco stays in budget inside it.
      - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct`` over the serving bands, printed without a row; the fine range and the greatest Kvco miss the budget and stand in ``signoff/pending`` (``ring_guard_fine_range``, ``ring_guard_kvco``). vwin threshold rows as for T4. Model rows bandwidth_min, bandwidth_max and phase_margin (see R2).
+     - open (``ring_guard_fine_range``, ``ring_guard_kvco``), vwin and bandwidth rows passed
    * - T4
      - A draft took the guard edges from (div, div8, div4) sampled at clk_ref. A sample inside the ripple at the 011 to 100 boundary misreads by up to four sectors on every cycle, and the reference's duty and the sampling delay move the edges, so the low edge can fall under vdda/6.
      - serious
      - Two continuous-time comparators on vctrl (vwin) against 0.25 and 0.75 of vdda, independent of duty and delay.
      - vwin bench, project rows vwin_lo_rise, vwin_lo_fall, vwin_hi_rise, vwin_hi_fall, vwin_lo_hysteresis, vwin_hi_hysteresis and vwin_chatter. Model rows rail_drift_lock_drops and rail_drift_slips.
+     - passed
    * - T5
      - A 2.4% band step against a 1.7% guarded fine range moves the lock point 64 degrees, and any lock test that runs while the phase settles drops lock.
      - serious
      - After a step the loss-of-lock tests rest for 32 cycles and the window in progress is dropped.
      - Lock test case ``lock.step_rest``. Logic bench case ``rail_drift`` (at least one band step, no lock drop). Model row rail_drift_lock_drops.
+     - passed
    * - T6
      - At a lock point at 0.25 vdda the fold is 36 degrees away and the loop can add only 0.57% of speed, so a 100 ns droop slips unless the stretch is under 2.4%, below the droop row's 3%.
      - serious
      - None that keeps the droop row. The stretch row droop_no_slip stays printed unmet with this analysis where the model finds a slip.
      - Stretch row droop_no_slip (``droop_slips`` over the three lock points, ``droop_slips_centre`` at the band centre). Stands in ``signoff/pending`` (``stretch_droop_no_slip``).
+     - open (``stretch_droop_no_slip``)
    * - T7
      - A 20% range margin at the slowest corner and a 1.8 to 1 spread put the same code at 1935 MHz at the fastest, and a 2.5 bank span with the fine range then reaches down only to 739 MHz there.
      - serious
      - 10% schematic margin. The fixed capacitors re-centre the bank when the ring is drawn: the drawn ring ran at 0.83 of its bare schematic, and the fixed MIM went from 8.465 to 6.5 um.
      - Rows osc_low and osc_high at every corner and both crossings on the extracted ring, and osc_high of the ring alone in signoff/ring.toml (971.3 MHz at ss, Magic's extracted netlist).
+     - passed
    * - T8
      - A trial takes 71 cycles with the sampling flops and the code update, so the plan's order with one band step reached 671 cycles, 15.25 us at 44 MHz.
      - minor
      - 48-cycle trial windows of div4 (192 counts, 0.52% step), and a band step as soon as lo or hi has held 16 cycles.
      - Row lock_time (``lock_time_max_us``), met at every corner. The logic bench's lock cases also require lock within 15 us.
+     - passed
    * - T9
      - The rows allow 24 to 66 MHz/V with each corner's Kpd, and 35 to 60 MHz/V at a fixed floor conflicts with a fine range that is a fixed fraction of frequency.
      - minor
      - Kvco at most 62 MHz/V, and at least what a 1.8% guarded fine range needs (30 MHz/V at 704 MHz, 38 at 896 MHz).
      - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct``, printed without a row. Model figures ``kvco_lock_min_mhz_per_v`` and ``kvco_lock_max_mhz_per_v``. Rows bandwidth_min and bandwidth_max (see R2).
+     - open (``ring_guard_kvco``, ``ring_guard_fine_range``), bandwidth rows passed
    * - T10
      - The search's first trials run the ring at up to about 1.07 GHz at ff, so div4 reaches 268 MHz.
      - minor
      - Constrain div4 at 270 MHz and size the counter for the widest window (10 bits, 295 counts).
      - Not built yet; stands in ``signoff/pending`` (``flow``, with the slack rows ``elkdroopclock:spec:flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``).
+     - open (``flow``)
    * - T11
      - In TRACK before lock the ring can run 3.9% above the set frequency, and a loop bench that remeasures every band runs 37 minutes a corner.
      - minor
      - odiv held at 11 until the first lock. The loop bench measures only the searched band's curve, the detector, the filter and the divider delay.
      - Logic bench cases ``clk_out_div1``, ``clk_out_div2`` and ``clk_out_div4``. In the clean-clone CI run of commit c2af956 the loop bench's slowest corner took about 20 CPU-minutes, over its 15-minute budget.
+     - passed, with CI time open (``ci_cpu_budget``)
    * - T12
      - At ss, -40 C, 1.71 V the ring bench's first period estimate found no edge in 6 ns and every figure was lost.
      - minor
      - Estimate the period from band 0 at 5/6 of vdda over 20 ns, six periods after 5 ns. A failed estimate writes no window file, so the bench stops with an error.
      - Project rows osc_low_ss_cold, osc_high_ss_cold and band_overlap_ss_cold.
+     - passed

@@ -18,7 +18,9 @@ if [ -n "${FROM:-}" ]; then
     cp "$FROM/spec/model/tt/noise/noise_params.txt" "$work/noise/noise_params.txt"
     cp "$FROM/spec/model/tt/loop_params.txt" "$work/loop_params.txt"
     source_note="noise and loop from the model bench at tt, signoff run"
+    netlist="extracted ring"
 else
+    netlist="schematic"
 
     {
         cat <<DECK
@@ -63,7 +65,7 @@ rj=$(awk '$1 == "rj_ps" { print $3 }' "$work/jitter.txt")
 gnuplot <<PLOT
 set terminal pngcairo size 640,420 font ",10"
 set output "$out/phase_noise_tt.png"
-set title "output phase noise by source at 800 MHz, tt (estimate from ISF and .noise, schematic)\n$source_note, rj $rj ps rms"
+set title "output phase noise by source at 800 MHz, tt (estimate from ISF and .noise, $netlist)\n$source_note, rj $rj ps rms"
 set xlabel "offset (Hz)"
 set ylabel "L(f) (dBc/Hz)"
 set logscale x

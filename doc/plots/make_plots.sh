@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # remakes ring_tuning_tt.png and lock_tt.png from fresh typical-corner runs
-# of the ring and loop benches (schematic), or with FROM=build/signoff/NAME
-# from the typical-corner runs of a whole signoff run; needs gnuplot
+# of the ring and loop benches, or with FROM=build/signoff/NAME from the
+# typical-corner runs of a whole signoff run; needs gnuplot. both benches hold
+# the extracted ring, so the titles say so; NETLIST names another source.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 out=doc/plots
@@ -20,6 +21,7 @@ else
     loop=build/signoff/elkdroopclock.sim.loop/spec/loop/tt/loop.txt
     source_note="signoff sim"
 fi
+netlist=${NETLIST:-extracted ring}
 for file in "$ring" "$loop"; do
     [ -s "$file" ] || { echo "plots: $file is missing" >&2; exit 1; }
 done
@@ -29,7 +31,7 @@ sort -k1,1n -k2,2g "$ring" | awk 'NR > 1 && $1 != band { print "" } { print; ban
 gnuplot <<PLOT
 set terminal pngcairo size 640,480 font ",10"
 set output "$out/ring_tuning_tt.png"
-set title "ring tuning curves, all 64 bands, tt (schematic, ring bench, $source_note)"
+set title "ring tuning curves, all 64 bands, tt ($netlist, ring bench, $source_note)"
 set xlabel "vctrl (V)"
 set ylabel "frequency (MHz)"
 set grid
@@ -46,7 +48,7 @@ awk 'NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(vctrl)") column = i; next 
 gnuplot <<PLOT
 set terminal pngcairo size 640,360 font ",10"
 set output "$out/lock_tt.png"
-set title "lock from the searched band with a phase error, tt (schematic, loop bench, $source_note)"
+set title "lock from the searched band with a phase error, tt ($netlist, loop bench, $source_note)"
 set xlabel "time (us)"
 set ylabel "vctrl (V)"
 set grid

@@ -1,27 +1,53 @@
 #!/usr/bin/env python3
-"""Margins of every row on the schematic and on the extracted ring.
+"""Margins of every row of a whole signoff run, beside the schematic's.
 
     make_margins.py collect BUILD_DIR RUN > figures.csv
     make_margins.py table SCHEMATIC.csv EXTRACTED.csv > margins.rst
 
-collect reads a signoff run's spec/values.csv and the ring bench's own
-figures, and keeps the worst value of each row at each corner.
+collect reads each configuration's spec/values.csv and report.json under
+BUILD_DIR (build/signoff), and the ring bench's own figures, and keeps the
+worst value of each row at each corner. table sets them against the rows of
+signoff/*.toml.
 """
 
 import csv
 import glob
+import json
 import os
+import re
 import sys
 import tomllib
 
+MAIN = "elkdroopclock"
 CORNERS = ["tt", "ss", "ff"]
+GOAL = "goal"
 
 # the ring bench's own figures, held to the plan's budgets
 BUDGETS = {
-    "guard_kvco_max_mhz_v": ("ring Kvco in the guarded window", None, 62, "MHz/V"),
-    "guard_fine_min_pct": ("ring fine range in the guarded window", 1.8, None, "%"),
-    "serving_step_max_pct": ("ring step in the serving bands", None, 2.5, "%"),
+    "guard_kvco_max_mhz_v": (None, 62, "MHz/V"),
+    "guard_fine_min_pct": (1.8, None, "%"),
+    "serving_step_max_pct": (None, 2.5, "%"),
 }
+
+# what each bench simulates, for the table's last column
+SOURCES = {
+    (MAIN, "ring"): "ring, extracted",
+    (MAIN, "droop"): "droop, extracted",
+    (MAIN, "duty"): "duty, extracted",
+    (MAIN, "loop"): "loop, extracted",
+    (MAIN, "model"): "model",
+    (MAIN, "outdiv"): "outdiv, schematic",
+    (MAIN, "vwin"): "vwin, schematic",
+    (MAIN, "logic"): "logic, model and Icarus",
+    (MAIN, "flow"): "flow, routed logic",
+    ("ring", "ring"): "ring configuration, Magic's netlist",
+}
+
+
+def plain(value):
+    if isinstance(value, list):
+        return " and ".join(plain(one) for one in value)
+    return f"{value:g}" if isinstance(value, (int, float)) else str(value)
 
 
 def fail(message):
@@ -29,48 +55,164 @@ def fail(message):
     sys.exit(1)
 
 
-def limits(root):
-    rows = {}
-    for path in sorted(glob.glob(os.path.join(root, "signoff", "*.toml"))):
+class Row:
+    def __init__(self, config, entry, corners, benches):
+        self.config = config
+        self.name = entry["name"]
+        self.key = self.name if config == MAIN else f"{config}:{self.name}"
+        self.low, self.high = entry.get("min"), entry.get("max")
+        self.unit = entry.get("unit", "")
+        self.stretch = entry.get("stretch", False)
+        self.goal = entry.get("goal", False)
+        self.formula = entry.get("value", "")
+        self.bench = entry.get("figure", "").split(".")[0]
+        self.at = entry.get("at", {})
+        self.corners = entry.get("corners", corners)
+        self.no_corner = "no_corners" in benches.get(self.bench, {})
+
+    def single(self):
+        return self.goal or self.no_corner or bool(self.at) or len(self.corners) == 1
+
+    def label(self):
+        text = self.name if self.config == MAIN else f"{self.name} ({self.config} configuration)"
+        return text + " (stretch)" * self.stretch
+
+    def where(self):
+        if self.goal:
+            return f"goal, {self.formula}"
+        if self.no_corner:
+            return "no corner"
+        if self.at:
+            words = [self.corners[0]]
+            if "temp" in self.at:
+                words.append(f"{plain(self.at['temp'])} C")
+            if "vdd" in self.at:
+                words.append(f"{plain(self.at['vdd'])} V")
+            words += [f"{name} {plain(value)}" for name, value in self.at.items()
+                      if name not in ("temp", "vdd") and value != self.at.get("vdd")]
+            return ", ".join(words)
+        return self.corners[0]
+
+    def figure_corners(self):
+        return [GOAL] if self.goal else self.corners
+
+    def bound(self):
+        if self.low is not None and self.high is not None:
+            text = f"{self.low:g} to {self.high:g}"
+        elif self.low is not None:
+            text = f"min {self.low:g}"
+        elif self.high is not None:
+            text = f"max {self.high:g}"
+        else:
+            return "none"
+        return f"{text} {self.unit}".strip()
+
+    def source(self, rows):
+        if self.goal:
+            names = re.findall(r"spec\.(\w+)", self.formula)
+            benches = [rows[name].source(rows) for name in names if name in rows]
+            if len(benches) != len(names) or not names:
+                fail(f"goal {self.name} names a row that is not in the configuration")
+            return "; ".join(benches)
+        if (self.config, self.bench) not in SOURCES:
+            fail(f"no source for bench {self.bench} of configuration {self.config}")
+        return SOURCES[(self.config, self.bench)]
+
+
+class Budget(Row):
+    def __init__(self, name):
+        low, high, unit = BUDGETS[name]
+        super().__init__(MAIN, {"name": name, "min": low, "max": high, "unit": unit,
+                                "figure": f"ring.{name}"}, CORNERS, {})
+
+
+def load(path):
+    try:
         with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-        for spec in config.get("spec", []):
-            if "min" in spec or "max" in spec:
-                rows[spec["name"]] = (spec.get("about", ""), spec.get("min"), spec.get("max"),
-                                      spec.get("unit", ""))
-    return rows
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        fail(f"{path}: {error}")
 
 
-def worse(low, high, a, b):
+def configurations(root):
+    """{config: {row key: Row}}, in the order of each configuration's files."""
+    found = {}
+    for path in sorted(glob.glob(os.path.join(root, "signoff", "*.toml"))):
+        if path.endswith(".limits.toml"):
+            continue
+        config = os.path.basename(path)[:-len(".toml")]
+        own = load(path)
+        included = own.get("include", [])
+        parts = [load(os.path.join(root, name)) for name in ([included] if isinstance(included, str) else included)]
+        parts.append(own)
+        corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
+        benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
+        rows = {}
+        for part in parts:
+            for entry in part.get("spec", []):
+                row = Row(config, entry, corners, benches)
+                rows[row.key] = row
+            for entry in part.get("goal", []):
+                row = Row(config, {**entry, "name": entry["figure"], "goal": True}, corners, benches)
+                rows[row.key] = row
+        for row in rows.values():
+            units = {rows[name].unit for name in re.findall(r"spec\.(\w+)", row.formula) if name in rows}
+            if row.goal and not row.unit and len(units) == 1:
+                row.unit = units.pop()
+        found[config] = rows
+    if MAIN not in found:
+        fail(f"no signoff/{MAIN}.toml")
+    return found
+
+
+def worse(row, a, b):
     """The value nearer its bound, or further past it."""
-    if high is not None and low is None:
+    if row.high is not None and row.low is None:
         return max(a, b)
     return min(a, b)
 
 
-def collect(build, run, rows):
-    values = os.path.join(build, "spec", "values.csv")
-    if not os.path.isfile(values):
-        fail(f"no {values}")
+def collect(build, run, configs):
     worst = {}
     units = {}
-    with open(values, newline="") as handle:
-        reader = csv.DictReader(handle)
-        for record in reader:
-            try:
-                name, where, value = record["row"], record["where"], float(record["value"])
-            except (KeyError, TypeError, ValueError):
-                fail(f"unreadable line in {values}: {record}")
-            corner = where.split()[0]
-            if name not in rows:
-                fail(f"row {name} has no limit")
-            low, high = rows[name][1], rows[name][2]
-            key = (name, corner)
-            worst[key] = value if key not in worst else worse(low, high, worst[key], value)
-            units[name] = record.get("unit", "")
+    for config, rows in configs.items():
+        folder = os.path.join(build, config)
+        values = os.path.join(folder, "spec", "values.csv")
+        if not os.path.isfile(values):
+            fail(f"no {values}")
+        with open(values, newline="") as handle:
+            for record in csv.DictReader(handle):
+                try:
+                    name, where, value = record["row"], record["where"], float(record["value"])
+                except (KeyError, TypeError, ValueError):
+                    fail(f"unreadable line in {values}: {record}")
+                key = name if config == MAIN else f"{config}:{name}"
+                if key not in rows or rows[key].goal:
+                    fail(f"{values} names {name}, which is no row of signoff/{config}.toml")
+                row = rows[key]
+                corner = where.split()[0] if where.split() else ""
+                if corner not in row.corners:
+                    fail(f"{values} gives {name} at {where!r}, which is not one of its corners")
+                slot = (key, corner)
+                worst[slot] = value if slot not in worst else worse(row, worst[slot], value)
+                units[key] = row.unit
+
+        report = os.path.join(folder, "report.json")
+        try:
+            with open(report) as handle:
+                figures = json.load(handle)["figures"]
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            fail(f"unreadable {report}: {error}")
+        for key, row in rows.items():
+            if row.goal and row.name in figures:
+                try:
+                    worst[(key, GOAL)] = float(figures[row.name])
+                except (TypeError, ValueError):
+                    fail(f"goal {row.name} in {report} is not a number")
+                units[key] = row.unit
 
     for corner in CORNERS:
-        log = os.path.join(build, "spec", "ring", corner, "post.log")
+        log = os.path.join(build, MAIN, "spec", "ring", corner, "post.log")
         if not os.path.isfile(log):
             fail(f"no {log}")
         found = {}
@@ -78,8 +220,11 @@ def collect(build, run, rows):
             for line in handle:
                 parts = line.split()
                 if len(parts) == 3 and parts[1] == "=" and parts[0] in BUDGETS:
-                    found[parts[0]] = float(parts[2])
-        for name, (_, _, _, unit) in BUDGETS.items():
+                    try:
+                        found[parts[0]] = float(parts[2])
+                    except ValueError:
+                        fail(f"unreadable line in {log}: {line.strip()}")
+        for name, (_, _, unit) in BUDGETS.items():
             if name not in found:
                 fail(f"no {name} in {log}")
             worst[(name, corner)] = found[name]
@@ -87,79 +232,129 @@ def collect(build, run, rows):
 
     writer = csv.writer(sys.stdout, lineterminator="\n")
     print(f"# collected by doc/tables/make_margins.py from {run}")
+    print(f"# configurations: {' '.join(configs)}")
     writer.writerow(["row", "corner", "value", "unit"])
-    for (name, corner), value in sorted(worst.items()):
-        writer.writerow([name, corner, f"{value:.6g}", units[name]])
+    for (key, corner), value in sorted(worst.items()):
+        writer.writerow([key, corner, f"{value:.6g}", units[key]])
 
 
 def read_figures(path):
     if not os.path.isfile(path):
         fail(f"no {path}")
     figures = {}
-    source = ""
     with open(path, newline="") as handle:
         first = handle.readline()
-        if not first.startswith("# collected by"):
+        if not first.startswith("# collected by") or " from " not in first:
             fail(f"{path} was not written by collect")
         source = first.split(" from ", 1)[1].strip()
+        # files collected before the ring configuration was read hold the main configuration alone
+        collected = {MAIN}
+        start = handle.tell()
+        second = handle.readline()
+        if second.startswith("# configurations:"):
+            collected = set(second.split(":", 1)[1].split())
+        else:
+            handle.seek(start)
         for record in csv.DictReader(handle):
             try:
                 figures[(record["row"], record["corner"])] = float(record["value"])
             except (KeyError, TypeError, ValueError):
                 fail(f"unreadable line in {path}: {record}")
-    return figures, source
+    return figures, source, collected
 
 
-def margin(low, high, value):
-    if low is not None and high is not None:
-        return min(value - low, high - value)
-    if low is not None:
-        return value - low
-    return high - value
+def margin(row, value):
+    if row.low is not None and row.high is not None:
+        return min(value - row.low, row.high - value)
+    if row.low is not None:
+        return value - row.low
+    if row.high is not None:
+        return row.high - value
+    return None
 
 
-def table(schematic_path, extracted_path, rows):
-    schematic, schematic_run = read_figures(schematic_path)
-    extracted, extracted_run = read_figures(extracted_path)
-    bounds = dict(rows)
-    bounds.update(BUDGETS)
-    names = sorted({name for name, _ in schematic} | {name for name, _ in extracted},
-                   key=lambda name: (name in BUDGETS, name))
+def least_margin(row, figures, collected):
+    if row.config not in collected:
+        return "not collected"
+    values = [figures[(row.key, corner)] for corner in row.figure_corners() if (row.key, corner) in figures]
+    if not values:
+        return "not run"
+    margins = [margin(row, value) for value in values]
+    if None in margins:
+        return ""
+    return f"{min(margins):.3g}"
 
-    print(".. generated by doc/tables/make_margins.py; do not edit")
-    print()
-    print(f"Schematic (S): {schematic_run}. Extracted ring (E): {extracted_run}.")
-    print("The margin is the least distance to the bound over the corners, on the extracted ring;")
-    print("a negative margin is a miss.")
-    print()
+
+def figure(row, corner, figures, collected):
+    if row.config not in collected:
+        return "not collected"
+    value = figures.get((row.key, corner))
+    return "not run" if value is None else f"{value:.4g}"
+
+
+def list_table(header, lines):
     print(".. list-table::")
     print("   :header-rows: 1")
     print()
-    header = ["Row", "Bound"] + [f"{corner} {side}" for corner in CORNERS for side in "SE"] + ["Margin"]
-    print("   * - " + "\n     - ".join(header))
-    for name in names:
-        _, low, high, unit = bounds[name]
-        bound = (f"{low:g} to {high:g}" if low is not None and high is not None
-                 else f"min {low:g}" if low is not None else f"max {high:g}")
-        cells = [name, f"{bound} {unit}".strip()]
-        margins = []
-        for corner in CORNERS:
-            for figures in (schematic, extracted):
-                value = figures.get((name, corner))
-                cells.append("" if value is None else f"{value:.4g}")
-            value = extracted.get((name, corner))
-            if value is not None:
-                margins.append(margin(low, high, value))
-        cells.append(f"{min(margins):.3g}" if margins else "not run")
+    for cells in [header] + lines:
         print("   * - " + "\n     - ".join(cells))
+    print()
+
+
+def table(schematic_path, extracted_path, configs):
+    schematic, schematic_run, schematic_configs = read_figures(schematic_path)
+    extracted, extracted_run, extracted_configs = read_figures(extracted_path)
+    rows = {key: row for config in configs.values() for key, row in config.items()}
+    budgets = {name: Budget(name) for name in BUDGETS}
+    stale = sorted({key for key, _ in extracted} - set(rows) - set(budgets))
+    if stale:
+        fail(f"{extracted_path} holds {', '.join(stale)}, which are no rows now")
+
+    every = []
+    single = []
+    for row in rows.values():
+        margins = [least_margin(row, extracted, extracted_configs),
+                   least_margin(row, schematic, schematic_configs)]
+        source = row.source(rows)
+        if row.single():
+            corner = row.figure_corners()[0]
+            single.append([row.label(), row.bound(), row.where(),
+                           figure(row, corner, extracted, extracted_configs), *margins, source])
+        else:
+            every.append([row.label(), row.bound(),
+                          *[figure(row, corner, extracted, extracted_configs)
+                            if corner in row.corners else "" for corner in CORNERS],
+                          *margins, source])
+    plan = [[row.label(), row.bound(),
+             *[figure(row, corner, extracted, extracted_configs) for corner in CORNERS],
+             least_margin(row, extracted, extracted_configs),
+             least_margin(row, schematic, schematic_configs)]
+            for row in budgets.values()]
+
+    print(".. generated by doc/tables/make_margins.py; do not edit")
+    print()
+    print(f"Figures and margins: {extracted_run}. Schematic margins: {schematic_run}.")
+    print()
+    print("Rows at every corner")
+    print("~~~~~~~~~~~~~~~~~~~~")
+    print()
+    list_table(["Row", "Limit", "tt", "ss", "ff", "Margin", "Schematic margin", "Bench, source"], every)
+    print("Rows with one figure")
+    print("~~~~~~~~~~~~~~~~~~~~")
+    print()
+    list_table(["Row", "Limit", "Where", "Figure", "Margin", "Schematic margin", "Bench, source"], single)
+    print("Ring budgets of the plan")
+    print("~~~~~~~~~~~~~~~~~~~~~~~~")
+    print()
+    list_table(["Figure", "Budget", "tt", "ss", "ff", "Margin", "Schematic margin"], plan)
 
 
 def main(argv):
     root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
     if len(argv) == 4 and argv[1] == "collect":
-        collect(argv[2], argv[3], limits(root))
+        collect(argv[2], argv[3], configurations(root))
     elif len(argv) == 4 and argv[1] == "table":
-        table(argv[2], argv[3], limits(root))
+        table(argv[2], argv[3], configurations(root))
     else:
         fail("usage: make_margins.py collect BUILD_DIR RUN | table SCHEMATIC.csv EXTRACTED.csv")
 
