@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic jitter-test gds layout-png extracted margins
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted margins
 
 all: meas
 
@@ -15,6 +15,7 @@ test: meas
 	$(MAKE) -C model test
 	python3 doc/tables/test_make_margins.py
 	python3 layout/test_merge_fingers.py
+	python3 flow/test_figures.py
 
 model: meas
 	$(MAKE) -C model
@@ -81,6 +82,11 @@ logic-reset:
 
 logic: model extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml logic --corner tt
+
+# the control logic through the stock OpenROAD flow, and the clock tree figures that the model reads
+flow:
+	bash flow/run.sh
+	cp build/flow/clock_tree.txt flow/clock_tree.txt
 
 clean:
 	rm -rf build
