@@ -601,7 +601,87 @@ Every reset is asserted at once and released through a two-flop reset synchronis
      - clk_div
      - ref_sync, in the watchdog
 
-The logic has not been through the place-and-route flow yet, so its area, power and slack are not known. The div4 clock must be constrained at 270 MHz there, and the clk_ref insertion delay against the clk_div samples must be bounded.
+Logic flow
+~~~~~~~~~~
+
+The logic is synthesised, placed and routed by the kit's stock OpenROAD-flow-scripts for sky130hd (``make flow``), with Yosys reading ``rtl/*.sv`` through read_slang. The flow repairs and times two corners: ss at 100 C and 1.60 V, and ff at -40 C and 1.95 V. Both lie beyond the specification's supply range, while the slow Liberty's 100 C is under the specification's 125 C because the kit ships no slower one. The timing carries a 5% derate, early and late, on cells and nets, a clock uncertainty of 0.2 ns for setup and 0.05 ns for hold, and a hold repair margin of 0.05 ns. The port budgets count from the mean clk_ref and clk_div arrival of the built tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Period
+     - Source
+   * - clk_ref
+     - 17.9 ns (56 MHz)
+     - reference, highest frequency
+   * - div4
+     - 3.7 ns (270 MHz)
+     - ring divided by 4 while the search tries the fastest codes
+   * - clk_div
+     - 17.9 ns (56 MHz)
+     - ring divided by 16
+
+Each crossing keeps a bound in place of a timing check. The lo, hi, rst_n, pg and en inputs and the ring_en output are held to 3.0 ns, and the watchdog's crossings in both directions to 5.0 ns, without the clock latencies and without hold checks. The Gray count's bounds keep both trees' latencies, so every bit reaches its sampling flop between 1.0 ns before and 2.0 ns after that flop's clk_ref edge and the bus skew stays under one div4 period. The phase pattern's bounds hold the clk_ref insertion delay within about 1 ns of clk_div's arrival at the two samplers, inside the 1.5 ns that separates a reference edge from a clk_div edge at the ends of the control window at 56 MHz (design review, S5).
+
+The figures below come from the flow bench (``signoff sim signoff/elkdroopclock.toml flow``) on the routed layout with the parasitics that the flow extracts, worktree commit b7aad7b. The slack is the worst of every path group at each corner. The derate is read back as the ratio of a register path's arrival with and without it. The power is that of a separate OpenROAD session on the flow's final database and parasitics with the tt, 25 C, 1.80 V Liberty, at clk_ref and clk_div of 50 MHz and div4 of 200 MHz. Its activity is OpenSTA's propagation from 0.1 transitions a clk_ref cycle on every data input, which is an estimate, since no simulated workload is annotated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - flow.route_violations (after detailed routing)
+     - 0 max
+     - 0
+   * - flow.antenna_violations
+     - 0 max
+     - 0
+   * - flow.setup_slack_slow_ns
+     - 0 min
+     - 0.3426
+   * - flow.hold_slack_slow_ns
+     - 0 min
+     - 0.1318
+   * - flow.setup_slack_fast_ns
+     - 0 min
+     - 0.8120
+   * - flow.hold_slack_fast_ns
+     - 0 min
+     - 0.0626
+   * - flow.derate_pct
+     - 5 min
+     - 5.000
+   * - flow.power_mw (logic_power)
+     - 20 max
+     - 1.571
+
+The worst setup path is the div4 counter's carry into its top bit at the slow corner (design note *Flow: the div4 counter missed 270 MHz at the slow corner*), and the worst hold path is the removal check of a reset release in the clk_div domain at the fast corner. With the analog blocks' 6.27 mW (loop bench at tt on the extracted ring, in the measured figures below), the IP draws 7.84 mW at tt against the 20 mW goal. The routed block is 164 by 164 um with 12,163 um2 of cells (47% of the core), and one run of the flow takes 6.9 minutes and 10.4 CPU-minutes on two threads.
+
+The clock tree figures at the sampling flops are the ones flow/clock_tree.txt holds for the loop model. Insertion is the clk_ref arrival at the flop's clock pin, and arrival is clk_div's arrival at the phase-pattern samplers' D pins, both from their ports, early and late with the derate. The sample skew is the insertion minus the arrival, so a positive value means that the flop samples clk_div later than the detector sees the reference edge. The count skew is the spread over the ten count samplers of each bit's arrival from its div4 edge minus its sampler's insertion, and the file keeps the worse corner's. The flow bench fails when these figures move more than 5 ps from the committed file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ns)
+     - slow
+     - fast
+   * - clk_ref insertion at the phase-pattern samplers
+     - 0.769 to 0.933
+     - 0.308 to 0.374
+   * - clk_ref insertion at the count samplers
+     - 0.837 to 0.933
+     - 0.334 to 0.374
+   * - clk_div arrival at the phase-pattern samplers
+     - 0.493 to 0.580
+     - 0.189 to 0.224
+   * - sample skew at the phase-pattern samplers
+     - 0.194 to 0.435
+     - 0.086 to 0.182
+   * - count skew
+     - 0.414
+     - 0.141
 
 Loop model
 ----------
@@ -709,8 +789,11 @@ Verification
    * - logic
      - the lock test in Icarus, the logic's cases on the model at each committed parameter set, and the reset test in Icarus
      - logic_bench, calibration_failure_flagged, logic_reset
+   * - flow
+     - the control logic through the stock OpenROAD flow at the slow and fast corners, then its power at tt on the routed design
+     - logic_power and the flow rows
 
-The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted. The flow of the logic is not built yet, and every row that waits on it stands in signoff/pending.
+The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted.
 
 Measured figures
 ----------------

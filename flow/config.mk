@@ -10,7 +10,7 @@ export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/elkdroopclock_ctrl.sdc
 
-# the SDC is in ns, while abc takes its target in ps; div4 sets it
+# abc takes its target in ps, and the div4 period sets it
 export ABC_CLOCK_PERIOD_IN_PS = 3700
 
 # the half-adder map leaves the div4 counter a ripple carry that misses 270 MHz at the slow corner

@@ -8,6 +8,7 @@ create_clock -name div4 -period 5.0 [get_ports div4]
 create_clock -name clk_div -period 20.0 [get_ports clk_div]
 set_propagated_clock [all_clocks]
 
+# data inputs
 set_power_activity -input -activity 0.1 -clock clk_ref
 
 report_power -digits 6 > $::env(REPORTS_DIR)/6_power_tt.rpt

@@ -12,7 +12,7 @@ command -v yosys > /dev/null || { echo "flow: yosys is not on PATH" >&2; exit 1;
 rm -rf "$work"
 mkdir -p "$work"
 
-# through the final report; the GDS stream is left out, since nothing here reads it
+# the GDS stream is left out, since nothing here reads it
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 \
     "$work/logs/$stage/6_report.log" > "$work/flow.log" 2>&1 \
     || { tail -n 40 "$work/flow.log" >&2; echo "flow: the stock flow failed, see $work/flow.log" >&2; exit 1; }
