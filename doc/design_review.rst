@@ -222,8 +222,8 @@ The first landing was read as a design review of its netlists, benches and wavef
      - The search's first trials run the ring at up to about 1.07 GHz at ff, so div4 reaches 268 MHz.
      - minor
      - Constrain div4 at 270 MHz and size the counter for the widest window (10 bits, 295 counts).
-     - Not built yet; stands in ``signoff/pending`` (``flow``, with the slack rows ``elkdroopclock:spec:flow_setup_slow``, ``flow_hold_slow``, ``flow_setup_fast`` and ``flow_hold_fast``).
-     - open (``flow``)
+     - Flow bench: the SDC clocks div4 at 3.7 ns, and the rows flow_setup_slow, flow_hold_slow, flow_setup_fast and flow_hold_fast read the routed counter with a 5% derate. The first run missed setup at the slow corner on a ripple carry, fixed in synthesis (doc/notes/flow-counter-carry.md).
+     - passed
    * - T11
      - In TRACK before lock the ring can run 3.9% above the set frequency, and a loop bench that remeasures every band runs 37 minutes a corner.
      - minor
