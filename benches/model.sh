@@ -10,6 +10,8 @@ jitter=$root/build/bin/jitter
 for tool in "$model" "$jitter"; do
     [ -x "$tool" ] || { echo "model: $tool is missing; run make model first" >&2; exit 1; }
 done
+clock_tree=${CLOCK_TREE:-$root/flow/clock_tree.txt}
+[ -s "$clock_tree" ] || { echo "model: $clock_tree is missing; the logic's flow writes it" >&2; exit 1; }
 
 vdd=$SIGNOFF_VDD
 vcore=$SIGNOFF_VCORE
@@ -72,7 +74,7 @@ NOISE_BAND=$centre bash "$root/benches/noise.sh" "$run/noise"
 rj=$(lookup rj_ps "$run/jitter.txt")
 
 # the model's cases
-"$model" cases "$params" > "$run/cases.txt" 2> "$run/cases.log" || { cat "$run/cases.log" >&2; fail "model cases"; }
+"$model" cases "$params" "$clock_tree" > "$run/cases.txt" 2> "$run/cases.log" || { cat "$run/cases.log" >&2; fail "model cases"; }
 cat "$run/cases.log" >&2
 cat "$run/cases.txt"
 echo "rj_ps = $rj"

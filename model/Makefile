@@ -63,7 +63,7 @@ $(OBJ)/test_loop.o: tests/test_loop.cpp *.h | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
 test: $(OBJ)/test_analog $(OBJ)/test_loop
-	$(OBJ)/test_analog
+	$(OBJ)/test_analog $(ROOT)/tests/cases/clock_tree
 	$(OBJ)/test_loop
 
 $(OBJ) $(BIN):

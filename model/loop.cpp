@@ -4,7 +4,9 @@
 #include "Velkdroopclock_ctrl___024root.h"
 #include "verilated.h"
 
+#include <algorithm>
 #include <cmath>
+#include <deque>
 #include <fstream>
 #include <stdexcept>
 
@@ -30,6 +32,16 @@ public:
 
     Loop::Record enable, locked, vctrl_average;
     std::ofstream trace;
+
+    // clock inputs on their way to the logic, in time order
+    struct Delayed {
+        double time;
+        Event input;
+        bool level;
+    };
+    double sample_skew = 0;
+    std::deque<Delayed> delayed;
+    long ref_rises = 0;
 };
 
 Loop::Loop(const Params& params) : analog_(std::make_unique<Analog>(params)), logic_(std::make_unique<Logic>())
@@ -148,8 +160,8 @@ void Loop::write_register(unsigned addr, unsigned data)
     top.wdata = data;
     top.we = 1;
     step_logic();
-    long rises = analog_->ref_rises;
-    while (analog_->ref_rises == rises)
+    long rises = logic_->ref_rises;
+    while (logic_->ref_rises == rises)
         run_for(1 / analog_->reference_freq());
     top.we = 0;
     step_logic();
@@ -163,14 +175,70 @@ unsigned Loop::read_register(unsigned addr)
     return top.rdata;
 }
 
+void Loop::set_sample_skew(double seconds)
+{
+    if (!std::isfinite(seconds))
+        throw std::runtime_error("sample skew must be a finite number");
+    logic_->sample_skew = seconds;
+}
+
+double Loop::sample_skew() const { return logic_->sample_skew; }
+
+int Loop::phase_samples() const
+{
+    const auto* root = logic_->top.rootp;
+    return root->elkdroopclock_ctrl__DOT__div_rise_sync__DOT__first << 1
+           | root->elkdroopclock_ctrl__DOT__div_fall_sync__DOT__first;
+}
+
+// one input change, then the logic evaluated and traced
+void Loop::drive(Event input, bool level)
+{
+    auto& logic = *logic_;
+    auto& top = logic.top;
+    switch (input) {
+    case Event::ref_rise:
+        top.clk_ref = 1;
+        ++logic.ref_rises;
+        break;
+    case Event::ref_fall:
+        top.clk_ref = 0;
+        break;
+    case Event::div:
+        top.clk_div = level;
+        break;
+    case Event::div4:
+        top.div4 = level;
+        break;
+    case Event::lo:
+        top.lo = level;
+        break;
+    case Event::hi:
+        top.hi = level;
+        break;
+    default:
+        return;
+    }
+    step_logic();
+    if (logic.trace.is_open()) {
+        const auto& analog = *analog_;
+        double v = analog.params().vdda_v;
+        logic.trace << time() << ' ' << v * analog.ref() << ' ' << v * analog.div() << ' ' << v * analog.div4()
+                    << ' ' << analog.vctrl() << ' ' << analog.band << ' ' << v * locked() << ' '
+                    << v * logic.last_en << ' ' << analog.vcore() << '\n';
+    }
+}
+
 void Loop::run_for(double seconds)
 {
     auto& analog = *analog_;
     auto& logic = *logic_;
-    auto& top = logic.top;
     double end = time() + seconds;
     while (time() < end) {
-        Event event = analog.step(end);
+        double until = logic.delayed.empty() ? end : std::min(end, logic.delayed.front().time);
+        Event event = analog.step(until);
+        bool level = false;
+        double delay = 0;
         switch (event) {
         case Event::ref_rise: {
             // slips, from the ring's phase at each reference rise
@@ -180,33 +248,47 @@ void Loop::run_for(double seconds)
             long turns = std::lround(lag - logic.slip_base);
             logic.slips += std::labs(turns - logic.slip_offset);
             logic.slip_offset = turns;
-            top.clk_ref = 1;
+            level = true;
+            delay = logic.sample_skew;
             break;
         }
         case Event::ref_fall:
-            top.clk_ref = 0;
+            delay = logic.sample_skew;
             break;
         case Event::div:
-            top.clk_div = analog.div();
+            level = analog.div();
+            delay = -logic.sample_skew;
             break;
         case Event::div4:
-            top.div4 = analog.div4();
+            level = analog.div4();
+            delay = -logic.sample_skew;
             break;
         case Event::lo:
-            top.lo = analog.lo();
+            level = analog.lo();
             break;
         case Event::hi:
-            top.hi = analog.hi();
+            level = analog.hi();
             break;
         default:
-            continue;
+            event = Event::none;
+            break;
         }
-        step_logic();
-        if (logic.trace.is_open()) {
-            double v = analog.params().vdda_v;
-            logic.trace << time() << ' ' << v * analog.ref() << ' ' << v * analog.div() << ' '
-                        << v * analog.div4() << ' ' << analog.vctrl() << ' ' << analog.band << ' '
-                        << v * locked() << ' ' << v * logic.last_en << ' ' << analog.vcore() << '\n';
+
+        if (event != Event::none) {
+            if (delay > 0) {
+                Logic::Delayed change{time() + delay, event, level};
+                auto later = std::upper_bound(logic.delayed.begin(), logic.delayed.end(), change.time,
+                                              [](double t, const Logic::Delayed& other) { return t < other.time; });
+                logic.delayed.insert(later, change);
+            } else {
+                drive(event, level);
+            }
+        }
+
+        while (!logic.delayed.empty() && logic.delayed.front().time <= time()) {
+            auto change = logic.delayed.front();
+            logic.delayed.pop_front();
+            drive(change.input, change.level);
         }
     }
 }
@@ -255,6 +337,20 @@ void Loop::trace(const std::string& path)
 }
 
 double Loop::lock_phase_deg() const { return analog_->last_phase_deg; }
+
+double sample_edge_gap(double phase_deg, double fref_hz, double ref_duty, double skew_s)
+{
+    if (!(fref_hz > 0) || !(ref_duty > 0 && ref_duty < 1) || !std::isfinite(phase_deg) || !std::isfinite(skew_s))
+        throw std::runtime_error("sample edge gap: reference, duty, phase or skew out of range");
+    double half = 0.5 / fref_hz;
+    double edge = phase_deg / 360 / fref_hz;
+    double gap = inf;
+    for (double sample : {skew_s, ref_duty / fref_hz + skew_s}) {
+        double apart = std::fmod(std::abs(sample - edge), half);
+        gap = std::min({gap, apart, half - apart});
+    }
+    return gap;
+}
 
 const Loop::Record& Loop::enable_record() const
 {

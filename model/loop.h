@@ -51,8 +51,18 @@ struct Params {
 
 Params read_params(const std::string& path);
 
+// clk_ref arrival at the phase-pattern flops minus clk_div arrival at their D pins, over the
+// slow and fast corners of the routed logic
+struct ClockTree {
+    double sample_skew_min_s = 0;
+    double sample_skew_max_s = 0;
+};
+
+ClockTree read_clock_tree(const std::string& path);
+
 class Logic;
 class Analog;
+enum class Event;
 
 class Loop {
 public:
@@ -74,6 +84,14 @@ public:
     unsigned read_register(unsigned addr);
     void run_for(double seconds);
     double time() const;
+
+    // the logic's copy of clk_ref lags the detector's by a positive skew, and its copies of
+    // clk_div and div4 lag the divider's by a negative one
+    void set_sample_skew(double seconds);
+    double sample_skew() const;
+
+    // first stages of the phase-pattern flops, the clk_ref rise in bit 1 and the fall in bit 0
+    int phase_samples() const;
 
     int band() const;
     bool locked() const;
@@ -120,6 +138,7 @@ private:
     std::unique_ptr<Analog> analog_;
     std::unique_ptr<Logic> logic_;
     void step_logic();
+    void drive(Event input, bool level);
 };
 
 struct LinearLoop {
@@ -137,6 +156,10 @@ struct LoopFigures {
 };
 
 LinearLoop linearise(const Params& params, int band, double vctrl_v);
+
+// time from a phase sample to the nearest clk_div edge, from the divider's rise phase after
+// the reference rise; clk_div has 50% duty
+double sample_edge_gap(double phase_deg, double fref_hz, double ref_duty, double skew_s);
 LoopFigures analyse(const LinearLoop& loop);
 
 }

@@ -19,7 +19,7 @@ using namespace elk;
 
 namespace {
 
-constexpr double duty = 0.45;
+constexpr double matrix_duty = 0.45;
 
 void print(const std::string& name, double value)
 {
@@ -62,14 +62,15 @@ struct LockCase {
 };
 
 // from en rising to a held lock flag, then 2 us of checks
-LockCase lock_case(const Params& p, int preset, double fref, double vcore, Loop& loop)
+LockCase lock_case(const Params& p, int preset, double fref, double vcore, double ref_duty, double skew, Loop& loop)
 {
     LockCase result;
     result.preset = preset;
     result.fref = fref;
+    loop.set_sample_skew(skew);
     if (vcore != p.vcore_v)
         loop.set_vcore(vcore);
-    loop.set_reference(fref, duty);
+    loop.set_reference(fref, ref_duty);
     loop.set_pins(true, true, false);
     loop.run_for(4 / fref);
     loop.preset(preset, p.vdda_v / 2, 90);
@@ -119,10 +120,10 @@ struct DroopCase {
 };
 
 // a droop from a settled lock, watched for 5 us after it ends
-DroopCase droop_case(const Params& p, int preset, double fref, const std::string& label)
+DroopCase droop_case(const Params& p, int preset, double fref, double skew, const std::string& label)
 {
     Loop loop(p);
-    auto lock = lock_case(p, preset, fref, p.vcore_v, loop);
+    auto lock = lock_case(p, preset, fref, p.vcore_v, matrix_duty, skew, loop);
     if (!lock.locked)
         throw std::runtime_error("droop case " + label + " did not lock: " + lock.miss);
     loop.run_for(2e-6);
@@ -156,7 +157,73 @@ DroopCase droop_case(const Params& p, int preset, double fref, const std::string
     return result;
 }
 
-int cases(const Params& p)
+struct SkewCase {
+    bool locked = false;
+    bool held = false;
+};
+
+// a lock at one end of the window, then 256 reference cycles that must keep the flag
+SkewCase skew_case(const Params& p, const LockCase& point, const std::string& end, double ref_duty, double skew)
+{
+    Loop loop(p);
+    auto lock = lock_case(p, point.preset, point.fref, p.vcore_v, ref_duty, skew, loop);
+    SkewCase result;
+    result.locked = lock.locked;
+    std::string outcome = lock.miss;
+    double phase = NAN, gap = NAN;
+    if (lock.locked) {
+        phase = loop.lock_phase_deg();
+        gap = sample_edge_gap(phase, point.fref, ref_duty, skew);
+        loop.clear_slips();
+        long drops = loop.lock_drops();
+        loop.run_for(256 / point.fref);
+        result.held = loop.locked() && loop.lock_drops() == drops && loop.slips() == 0;
+        outcome = result.held ? "held" : "lost (" + std::to_string(loop.lock_drops() - drops) + " drops, "
+                                             + std::to_string(loop.slips()) + " slips)";
+    }
+    std::fprintf(stderr, "skew case %s vctrl, %.2f MHz, duty %.0f%%, skew %+.3f ns: band %d, vctrl %.3f V, "
+                 "div rise %.1f deg after ref rise, nearest div edge %.3f ns from a sample: %s\n", end.c_str(),
+                 point.fref / 1e6, 100 * ref_duty, 1e9 * skew, loop.band(), lock.locked ? lock.vctrl : loop.vctrl(),
+                 phase, 1e9 * gap, outcome.c_str());
+    return result;
+}
+
+struct DriftCase {
+    long drops = 0;
+    long slips = 0;
+    long band_steps = 0;
+    bool locked = false;
+};
+
+// locked at 800 MHz with vcore at 1.71 V, then vcore up to 1.89 V over 50 us and back
+DriftCase rail_drift(const Params& p, double skew)
+{
+    Loop drift(p);
+    auto start = lock_case(p, 32, 50e6, 1.71, matrix_duty, skew, drift);
+    if (!start.locked)
+        throw std::runtime_error("no lock at 1.71 V for the rail-drift case: " + start.miss);
+    drift.run_for(2e-6);
+    drift.clear_slips();
+    long drops = drift.lock_drops(), steps = drift.band_steps();
+    int band_low = drift.band();
+    drift.ramp_vcore(1.89, 50e-6);
+    drift.run_for(50e-6);
+    int band_high = drift.band();
+    drift.ramp_vcore(1.71, 50e-6);
+    drift.run_for(55e-6);
+
+    DriftCase result;
+    result.drops = drift.lock_drops() - drops;
+    result.slips = drift.slips();
+    result.band_steps = drift.band_steps() - steps;
+    result.locked = drift.locked();
+    std::fprintf(stderr, "rail drift, skew %+.3f ns: band %d at 1.71 V, %d at 1.89 V, %d back at 1.71 V, %ld drops, "
+                 "%ld slips, %s at the end\n", 1e9 * skew, band_low, band_high, drift.band(), result.drops,
+                 result.slips, result.locked ? "locked" : "unlocked");
+    return result;
+}
+
+int cases(const Params& p, const ClockTree& tree)
 {
     for (int band = 0; band < band_count; ++band)
         if (!p.has_band[band])
@@ -167,13 +234,19 @@ int cases(const Params& p)
         presets.push_back(band);
     presets.push_back(63);
 
+    // the worse direction of the skew depends on the lock phase and the duty, so the matrix takes
+    // the larger skew and the skew cases take both
+    double matrix_skew = tree.sample_skew_max_s;
+    std::fprintf(stderr, "sample skew %+.3f to %+.3f ns, matrix, droop and rail drift at %+.3f ns\n",
+                 1e9 * tree.sample_skew_min_s, 1e9 * tree.sample_skew_max_s, 1e9 * matrix_skew);
+
     // lock matrix
     std::vector<LockCase> results;
     for (int preset : presets)
         for (int step = 0; step <= 48; ++step) {
             double fref = 44e6 + 0.25e6 * step;
             Loop loop(p);
-            results.push_back(lock_case(p, preset, fref, p.vcore_v, loop));
+            results.push_back(lock_case(p, preset, fref, p.vcore_v, matrix_duty, matrix_skew, loop));
             const auto& last = results.back();
             if (!last.locked)
                 std::fprintf(stderr, "miss: preset %d, %.2f MHz: %s\n", preset, fref / 1e6, last.miss.c_str());
@@ -234,13 +307,13 @@ int cases(const Params& p)
 
     // droop at both extreme lock points and at the centre of the 50 MHz band
     Loop centre_loop(p);
-    auto at_50 = lock_case(p, 32, 50e6, p.vcore_v, centre_loop);
+    auto at_50 = lock_case(p, 32, 50e6, p.vcore_v, matrix_duty, matrix_skew, centre_loop);
     if (!at_50.locked)
         throw std::runtime_error("no lock at 50 MHz for the droop cases: " + at_50.miss);
     double fref_centre = p.ring_freq(at_50.band, p.vdda_v / 2, p.vcore_v) / 16;
-    std::vector<DroopCase> droops{droop_case(p, at_50.band, fref_centre, "centre"),
-                                  droop_case(p, lowest->preset, lowest->fref, "lowest vctrl"),
-                                  droop_case(p, highest->preset, highest->fref, "highest vctrl")};
+    std::vector<DroopCase> droops{droop_case(p, at_50.band, fref_centre, matrix_skew, "centre"),
+                                  droop_case(p, lowest->preset, lowest->fref, matrix_skew, "lowest vctrl"),
+                                  droop_case(p, highest->preset, highest->fref, matrix_skew, "highest vctrl")};
     long slips = 0, searches = 0;
     double relock = 0;
     bool relocked = true;
@@ -257,32 +330,37 @@ int cases(const Params& p)
     print("droop_relocked", relocked);
 
     // rail drift at 800 MHz
-    Loop drift(p);
-    auto start = lock_case(p, 32, 50e6, 1.71, drift);
-    if (!start.locked)
-        throw std::runtime_error("no lock at 1.71 V for the rail-drift case: " + start.miss);
-    drift.run_for(2e-6);
-    drift.clear_slips();
-    long drops = drift.lock_drops(), steps = drift.band_steps();
-    int band_low = drift.band();
-    drift.ramp_vcore(1.89, 50e-6);
-    drift.run_for(50e-6);
-    int band_high = drift.band();
-    drift.ramp_vcore(1.71, 50e-6);
-    drift.run_for(55e-6);
-    print("rail_drift_lock_drops", drift.lock_drops() - drops);
-    print("rail_drift_slips", drift.slips());
-    print("rail_drift_band_steps", drift.band_steps() - steps);
-    print("rail_drift_locked", drift.locked());
-    std::fprintf(stderr, "rail drift: band %d at 1.71 V, %d at 1.89 V, %d back at 1.71 V\n", band_low, band_high,
-                 drift.band());
+    auto drift = rail_drift(p, matrix_skew);
+    print("rail_drift_lock_drops", drift.drops);
+    print("rail_drift_slips", drift.slips);
+    print("rail_drift_band_steps", drift.band_steps);
+    print("rail_drift_locked", drift.locked);
+
+    // skew cases at both ends of the window, and the rail drift, whose band steps sweep the
+    // lock phase over the guarded window, at both ends of the skew
+    long skew_cases = 0, skew_misses = 0;
+    for (auto [end, point] : {std::pair{"lowest", lowest}, std::pair{"highest", highest}})
+        for (double ref_duty : {0.45, 0.55})
+            for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
+                ++skew_cases;
+                if (!skew_case(p, *point, end, ref_duty, skew).held)
+                    ++skew_misses;
+            }
+    for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
+        auto result = skew == matrix_skew ? drift : rail_drift(p, skew);
+        ++skew_cases;
+        if (result.drops != 0 || result.slips != 0 || !result.locked)
+            ++skew_misses;
+    }
+    print("skew_cases", skew_cases);
+    print("skew_misses", skew_misses);
     return 0;
 }
 
 int loop_params(const Params& p)
 {
     Loop loop(p);
-    auto lock = lock_case(p, 32, 50e6, p.vcore_v, loop);
+    auto lock = lock_case(p, 32, 50e6, p.vcore_v, matrix_duty, 0, loop);
     if (!lock.locked)
         throw std::runtime_error("no lock at 50 MHz: " + lock.miss);
     loop.run_for(2e-6);
@@ -512,7 +590,7 @@ double arg_number(const char* text)
 
 int usage()
 {
-    std::fprintf(stderr, "usage: elkmodel cases PARAMS\n"
+    std::fprintf(stderr, "usage: elkmodel cases PARAMS CLOCK_TREE\n"
                          "       elkmodel loop-params PARAMS\n"
                          "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
                          "       elkmodel fit-lpf AC_FILE\n"
@@ -529,8 +607,8 @@ int main(int argc, char** argv)
         return usage();
     std::string command = argv[1];
     try {
-        if (command == "cases" && argc == 3)
-            return cases(read_params(argv[2]));
+        if (command == "cases" && argc == 4)
+            return cases(read_params(argv[2]), read_clock_tree(argv[3]));
         if (command == "loop-params" && argc == 3)
             return loop_params(read_params(argv[2]));
         if (command == "step" && (argc == 6 || argc == 7))

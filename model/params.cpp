@@ -134,4 +134,44 @@ Params read_params(const std::string& path)
     return p;
 }
 
+ClockTree read_clock_tree(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw std::runtime_error(path + ": cannot open");
+
+    // keys of the routed tree other than the sample skews are read and left unused
+    std::map<std::string, double> values;
+    std::string text;
+    int line = 0;
+    while (std::getline(file, text)) {
+        ++line;
+        auto hash = text.find('#');
+        if (hash != std::string::npos)
+            text.erase(hash);
+        std::istringstream words(text);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty())
+            continue;
+        if (fields.size() != 3 || fields[1] != "=")
+            throw ParamError(path, line, "expected 'name = value'");
+        if (!values.emplace(fields[0], number(fields[2], path, line)).second)
+            throw ParamError(path, line, "'" + fields[0] + "' repeated");
+    }
+
+    ClockTree tree;
+    for (auto [name, seconds] : {std::pair{"sample_skew_min_ns", &tree.sample_skew_min_s},
+                                 std::pair{"sample_skew_max_ns", &tree.sample_skew_max_s}}) {
+        auto entry = values.find(name);
+        if (entry == values.end())
+            throw std::runtime_error(path + ": '" + name + "' missing");
+        *seconds = entry->second * 1e-9;
+    }
+    if (tree.sample_skew_min_s > tree.sample_skew_max_s)
+        throw std::runtime_error(path + ": sample_skew_min_ns lies above sample_skew_max_ns");
+    return tree;
+}
+
 }

@@ -303,11 +303,30 @@ void step_error()
 
 }
 
-int main()
+void clock_tree_file(const std::string& dir)
 {
+    auto tree = read_clock_tree(dir + "/routed.txt");
+    near(tree.sample_skew_min_s, -0.25e-9, 1e-15, "clock tree: least sample skew in seconds");
+    near(tree.sample_skew_max_s, 0.75e-9, 1e-15, "clock tree: greatest sample skew in seconds");
+
+    check(throws([&] { read_clock_tree(dir + "/absent.txt"); }), "clock tree: missing file");
+    check(throws([&] { read_clock_tree(dir + "/no_max.txt"); }), "clock tree: missing key");
+    check(throws([&] { read_clock_tree(dir + "/garbled.txt"); }), "clock tree: garbled value");
+    check(throws([&] { read_clock_tree(dir + "/no_equals.txt"); }), "clock tree: line without '='");
+    check(throws([&] { read_clock_tree(dir + "/repeated.txt"); }), "clock tree: repeated key");
+    check(throws([&] { read_clock_tree(dir + "/reversed.txt"); }), "clock tree: least skew above greatest");
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: test_analog CLOCK_TREE_CASES\n");
+        return 2;
+    }
     ladder_step();
     curve();
     params_file();
+    clock_tree_file(argv[1]);
     divider_edges();
     linear_lock();
     step_error();

@@ -46,6 +46,16 @@ Params bands()
     return p;
 }
 
+bool throws(const std::function<void()>& call)
+{
+    try {
+        call();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
 void enable(Loop& loop, double fref)
 {
     loop.set_reference(fref, 0.45);
@@ -124,6 +134,62 @@ void start_from_edges()
           "first divider rise after the first reference rise at 30 ns: " + std::to_string(rise * 1e9));
 }
 
+
+// every band at 800 MHz whatever vctrl and vcore, with no divider delay, so clk_div keeps the
+// phase that a preset gives it
+Params flat_bands()
+{
+    auto p = bands();
+    p.div_delay_s = p.div4_delay_s = 0;
+    for (auto& band : p.ring_hz)
+        band.fill(800e6);
+    p.vcore_sensitivity = {{0, 0}};
+    return p;
+}
+
+// first-stage phase samples with the divider rising div_lead_ns before the reference
+int phase_samples(double div_lead_ns, double skew_ns)
+{
+    Loop loop(flat_bands());
+    loop.set_sample_skew(skew_ns * 1e-9);
+    loop.set_reference(50e6, 0.5);
+    loop.set_pins(true, true, true);
+    loop.run_for(10 / 50e6);
+    loop.preset(0, 0.9, 360 * div_lead_ns / 20);
+    loop.run_for(5 / 50e6);
+    return loop.ring_en() ? loop.phase_samples() : -1;
+}
+
+void sample_skew()
+{
+    // clk_div rises 1 ns after the reference rise and falls 1 ns after the reference fall
+    check(phase_samples(-1, 0) == 0b01, "div rising 1 ns late, no skew: low at the rise, high at the fall");
+    check(phase_samples(-1, 0.7) == 0b01, "div rising 1 ns late, skew +0.7 ns: samples before the edges");
+    check(phase_samples(-1, 1.3) == 0b10, "div rising 1 ns late, skew +1.3 ns: samples after the edges");
+    check(phase_samples(-1, -1.3) == 0b01, "div rising 1 ns late, skew -1.3 ns: samples before the edges");
+
+    // clk_div rises 1 ns before the reference rise
+    check(phase_samples(1, 0) == 0b10, "div rising 1 ns early, no skew: high at the rise, low at the fall");
+    check(phase_samples(1, -0.7) == 0b10, "div rising 1 ns early, skew -0.7 ns: samples after the edges");
+    check(phase_samples(1, -1.3) == 0b01, "div rising 1 ns early, skew -1.3 ns: samples before the edges");
+    check(phase_samples(1, 1.3) == 0b10, "div rising 1 ns early, skew +1.3 ns: samples after the edges");
+}
+
+void sample_gap()
+{
+    auto near = [](double got_s, double want_ns, const std::string& what) {
+        check(std::abs(got_s * 1e9 - want_ns) < 1e-6, what + ": got " + std::to_string(got_s * 1e9) + " ns");
+    };
+    // div rises 1 ns after the reference rise at 50 MHz
+    near(sample_edge_gap(18, 50e6, 0.45, 0.7e-9), 0.3, "gap at the rise sample, 45% duty, +0.7 ns");
+    near(sample_edge_gap(18, 50e6, 0.55, -0.7e-9), 0.7, "gap at the fall sample, 55% duty, -0.7 ns");
+    near(sample_edge_gap(18, 50e6, 0.45, -0.7e-9), 1.7, "gap, 45% duty, -0.7 ns");
+    near(sample_edge_gap(378, 50e6, 0.5, 0), 1.0, "gap, phase past a turn");
+    check(throws([] { sample_edge_gap(18, 0, 0.5, 0); }), "gap: no reference");
+    check(throws([] { sample_edge_gap(18, 50e6, 1, 0); }), "gap: duty of 1");
+    check(throws([] { sample_edge_gap(NAN, 50e6, 0.5, 0); }), "gap: phase not a number");
+}
+
 }
 
 int main()
@@ -133,6 +199,8 @@ int main()
     lock_at(56e6);
     stop_and_restart();
     start_from_edges();
+    sample_skew();
+    sample_gap();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }
