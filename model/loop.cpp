@@ -182,8 +182,6 @@ void Loop::set_sample_skew(double seconds)
     logic_->sample_skew = seconds;
 }
 
-double Loop::sample_skew() const { return logic_->sample_skew; }
-
 int Loop::phase_samples() const
 {
     const auto* root = logic_->top.rootp;

@@ -88,7 +88,6 @@ public:
     // the logic's copy of clk_ref lags the detector's by a positive skew, and its copies of
     // clk_div and div4 lag the divider's by a negative one
     void set_sample_skew(double seconds);
-    double sample_skew() const;
 
     // first stages of the phase-pattern flops, the clk_ref rise in bit 1 and the fall in bit 0
     int phase_samples() const;

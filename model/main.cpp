@@ -157,18 +157,12 @@ DroopCase droop_case(const Params& p, int preset, double fref, double skew, cons
     return result;
 }
 
-struct SkewCase {
-    bool locked = false;
-    bool held = false;
-};
-
 // a lock at one end of the window, then 256 reference cycles that must keep the flag
-SkewCase skew_case(const Params& p, const LockCase& point, const std::string& end, double ref_duty, double skew)
+bool skew_case(const Params& p, const LockCase& point, const std::string& end, double ref_duty, double skew)
 {
     Loop loop(p);
     auto lock = lock_case(p, point.preset, point.fref, p.vcore_v, ref_duty, skew, loop);
-    SkewCase result;
-    result.locked = lock.locked;
+    bool held = false;
     std::string outcome = lock.miss;
     double phase = NAN, gap = NAN;
     if (lock.locked) {
@@ -177,15 +171,15 @@ SkewCase skew_case(const Params& p, const LockCase& point, const std::string& en
         loop.clear_slips();
         long drops = loop.lock_drops();
         loop.run_for(256 / point.fref);
-        result.held = loop.locked() && loop.lock_drops() == drops && loop.slips() == 0;
-        outcome = result.held ? "held" : "lost (" + std::to_string(loop.lock_drops() - drops) + " drops, "
-                                             + std::to_string(loop.slips()) + " slips)";
+        held = loop.locked() && loop.lock_drops() == drops && loop.slips() == 0;
+        outcome = held ? "held" : "lost (" + std::to_string(loop.lock_drops() - drops) + " drops, "
+                                      + std::to_string(loop.slips()) + " slips)";
     }
     std::fprintf(stderr, "skew case %s vctrl, %.2f MHz, duty %.0f%%, skew %+.3f ns: band %d, vctrl %.3f V, "
                  "div rise %.1f deg after ref rise, nearest div edge %.3f ns from a sample: %s\n", end.c_str(),
                  point.fref / 1e6, 100 * ref_duty, 1e9 * skew, loop.band(), lock.locked ? lock.vctrl : loop.vctrl(),
                  phase, 1e9 * gap, outcome.c_str());
-    return result;
+    return held;
 }
 
 struct DriftCase {
@@ -343,7 +337,7 @@ int cases(const Params& p, const ClockTree& tree)
         for (double ref_duty : {0.45, 0.55})
             for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
                 ++skew_cases;
-                if (!skew_case(p, *point, end, ref_duty, skew).held)
+                if (!skew_case(p, *point, end, ref_duty, skew))
                     ++skew_misses;
             }
     for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
