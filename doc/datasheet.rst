@@ -656,6 +656,10 @@ The model testbench takes its parameters from block simulations at the same corn
      - a 90 mV, 100 ns droop with 2 ns edges at the centre of the 50 MHz band and at the lock points of lowest and highest vctrl
    * - rail_drift_lock_drops, rail_drift_slips, rail_drift_band_steps, rail_drift_locked
      - locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us
+   * - skew_cases, skew_misses
+     - the lock points of lowest and highest vctrl, locked from the matrix's preset and reference with 45% and 55% reference duty and held for 256 reference cycles, and the rail drift, each at the least and the greatest sample skew
+
+The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. With -0.5 to +1.5 ns in place of the flow's file, which is not there yet, every skew case held at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348). On those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
 
 The model is compared with the transistors in the loop testbench. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
 
@@ -699,7 +703,7 @@ Verification
      - the project's vwin rows
    * - model
      - the block simulations above, the noise estimate, then the loop model's cases
-     - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips and droop_searches
+     - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips, droop_searches and sample_skew_misses
    * - loop
      - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement

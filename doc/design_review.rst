@@ -89,7 +89,7 @@ First review
 Second review
 -------------
 
-A second reading of the plan and the specification worked five more cases by hand. S1 and S4 were reproduced in simulation. S1, S2 and S3 are built into the logic and the model, and S5 waits on the logic's flow.
+A second reading of the plan and the specification worked five more cases by hand. S1 and S4 were reproduced in simulation. S1, S2 and S3 are built into the logic and the model. The model applies the routed skew of S5, and its figures wait on the logic's flow.
 
 .. list-table::
    :header-rows: 1
@@ -123,8 +123,8 @@ A second reading of the plan and the specification worked five more cases by han
    * - S5
      - The clk_ref tree's insertion delay can make the lock detector sample clk_div on its edge at the end of the control window, which the Verilated model cannot show.
      - minor
-     - Constrain the clk_ref insertion delay against the clk_div sampling path in the flow, and apply the routed skew to the model's phase samples.
-     - Not built yet; stands in ``signoff/pending`` (``review_sample_skew``). The flow is not built (``flow``), and the model applies no skew to its phase samples.
+     - Constrain the clk_ref insertion delay against the clk_div sampling path in the flow. The model delays the logic's clk_ref by a positive sample skew and its clk_div and div4 by a negative one, reads the least and greatest skew from the flow's clock-tree file, and runs the lock matrix, the droop cases and the rail drift at the greatest.
+     - Project row sample_skew_misses: the lock points of lowest and highest vctrl with 45% and 55% reference duty, and the rail drift, at both ends of the skew. The rail drift holds from -0.75 to +1.5 ns at tt and loses lock at -1.0 and +1.75 ns (model on the parameters of the model testbench at tt, extracted ring, worktree commit b6dd348), which leaves room for the skew of a small block's tree. The flow is not built (``flow``), so the routed skew is not judged and the case stands in ``signoff/pending`` (``review_sample_skew``).
 
 Review of the first landing
 ---------------------------
