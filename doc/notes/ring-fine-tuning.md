@@ -27,3 +27,31 @@ The ring bench figures at every corner and crossing are in doc/notes/ring-crossi
 ## Step legs lengthened to 0.5 um
 
 With the bank drawn 6% larger (doc/notes/ring-slow-end-ff.md), the model bench at tt put a lock point for 53.5 MHz in band 21 at vctrl 0.81 V, where the short step legs (0.15 um) switch in, and gave Kvco 76.6 MHz/V and bandwidth_max 4.02 MHz against the row's 4 MHz (`signoff sim`, schematic blocks). A scratch sweep of bands 20 to 22 at tt in steps of 75 mV showed the cause: between 0.75 and 0.83 V the 0.15 um legs gave 73 MHz/V, while lengths of 0.35 and 0.5 um spread the same change over about 0.3 V and peaked near 55 MHz/V. The fine range across the guarded window stayed within 0.1% at tt, ss and ff, but more of it moved above vdda/2, so the least range on the fast side fell from about 1.8 to 1.65% (ring-crossings.md). Every step leg is now 0.5 um long, and bandwidth_max at tt is 3.49 MHz in the clean-clone CI run of commit 0993be8.
+
+## Low leg on the base slice
+
+On the extracted ring the fast side stays short because little capacitance comes in between 1/4 and 3/8 of vdda, while the clip legs set the peak Kvco between 5/8 and 3/4 of vdda in the fastest serving bands. A third leg was tried on a scratch copy of the extracted netlist, with the wiring as extracted and the new leg's own wiring not modelled. Each node's base slice got a step leg of a 1.5 by 1.5 um MIM and an LVT switch of W 4.5 um and L 0.5 um to vss, and the base clip leg was trimmed to 90% (MIM 1.514 um, switch W 2.196 um). The wide switch follows the ring with little overdrive, so the leg comes in just above its threshold (about 0.53 V at tt). It adds its capacitance between 1/4 and 3/8 of vdda at tt and ff and spreads up to vdda/2 at ss.
+
+The figures below come from `signoff sim` of the ring bench at each corner on the drawn and on the scratch netlist (worktree commit 6fe2881, extracted). The drawn figures repeat those of the clean-clone run of commit 32f5798.
+
+| figure | tt, drawn | tt, low leg | ss, drawn | ss, low leg | ff, drawn | ff, low leg |
+|---|---|---|---|---|---|---|
+| least guarded fine range (%), 1.8 min | 1.54 | 1.87 | 1.62 | 2.17 | 1.57 | 1.77 |
+| greatest guarded Kvco (MHz/V), 62 max | 63.2 | 61.9 | 55.3 | 58.5 | 61.5 | 59.9 |
+| largest serving step (%), 2.5 max | 1.86 | 1.85 | 2.57 | 2.58 | 1.37 | 1.31 |
+| least band overlap (MHz), 15 min | 18.8 | 18.4 | 9.8 | 10.3 | 30.6 | 30.8 |
+| f_low (MHz), 704 max | 480.2 | 478.8 | 343.5 | 342.2 | 677.0 | 676.0 |
+| f_high (MHz), 896 min | 1301.6 | 1295.3 | 969.9 | 964.8 | 1746.8 | 1739.0 |
+
+At the crossings the least overlap rose from 15.5 to 16.1 MHz (ss, -40 C, 1.71 V) and from 15.1 to 15.8 MHz (ff, 125 C, 1.71 V), and f_high fell from 1075.0 to 1069.6 MHz and from 1272.6 to 1267.2 MHz. The overlap at tt fell by 0.3 MHz between bands 62 and 63. At ff band 36 now serves, with 59.9 MHz/V.
+
+The ring bench reads each point from about three periods at 50 steps a cycle, and single periods there scatter by about 0.2%. A band's fine range therefore reads up to about 0.1% off and its Kvco up to about 2 MHz/V off. Scratch runs of the bench's stimulus on the limiting bands at 200 steps a cycle gave the following.
+
+| figure | tt, drawn | tt, low leg | ss, drawn | ss, low leg | ff, drawn | ff, low leg |
+|---|---|---|---|---|---|---|
+| least guarded fine range (%) | 1.55 | 1.92 | 1.61 | 2.22 | 1.67 | 1.86 |
+| greatest guarded Kvco (MHz/V) | 63.8 | 59.7 | 55.6 | 59.6 | 62.7 | 60.3 |
+
+The low leg thus meets both budgets at all three corners at the finer step, but with about 0.06% of fine range (ff, band 63) and 1.7 MHz/V (ss, band 1) to spare, which the bench's scatter exceeds. In the bench the slowest band at ff read 1.77%. A larger base leg would not buy margin, because at ss it already spreads into the next segment and takes band 1 to 59.6 MHz/V. Legs of the same kind on the bit 4 and bit 5 plates load their plate through the switch's gate where the bit is off, which raises Kvco in the fast bands. A second step leg on bit 4 (1 by 1 um MIM, W 0.42 um, L 0.5 um) raised the least range at ff to 2.03% but took band 16 at tt to 61.0 MHz/V, and a W 0.84 um version with a smaller base leg gave 1.94% against 61.7 MHz/V in band 36 at ff (200 steps a cycle). Every leg that adds fast-side range in the slow bands also raises a peak in the fast bands toward 62 MHz/V. The shape of the curve leaves no room for both budgets once the bench's scatter is counted.
+
+The low leg is not drawn. It would add about 5.3 um2 of gate area to vctrl (about 45 fF when the channels are on), which the loop bench has not seen.
