@@ -83,7 +83,7 @@ The loop is carried over from a student loop built on a 0.5 um, 5 V process near
      - two RC sections of res_high_po and cap_mim_m3_1 on chip
      - the detector's ripple at twice the reference sets the spurs, and the cluster offers no external part
    * - VCO I, whose curve is linear only from 1.5 to 2.5 V of input, its gain not managed (section 3.6)
-     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs (and a low leg on the base slice), and band steps from vwin and the logic that keep the lock point inside the guarded window
+     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs, and band steps from vwin and the logic that keep the lock point inside the guarded window
      - a type I loop's bandwidth is proportional to the oscillator gain
    * - VCO supply given no role
      - ring and output buffer on vcore, with a header bias that follows the PMOS threshold
@@ -482,7 +482,7 @@ Bank and fine slices
 
 The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets the fast end of the bank, so that band 0 at ss with vctrl at vdda/6 stays above 896 MHz on the extracted ring (row osc_high). It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
 
-Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate an nfet_01v8_lvt (0.42/0.5 um) joins to the bit's plate, and it comes in over about 0.3 V of vctrl near the middle of the window. At 0.15 um the same leg came in between about 3/8 and 1/2 of vdda and raised Kvco to 73 MHz/V at tt (design note *Ring: shape of the fine tuning curve*). The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice has a third, low leg, a step leg of a 1.5 um MIM whose nfet_01v8_lvt switch (4.5/0.5 um) is wide enough to follow the ring with little overdrive, so it adds about 1.3% of the slice's share between 1/4 and 3/8 of vdda, where the other legs add little (design note *Ring: shape of the fine tuning curve*). The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate an nfet_01v8_lvt (0.42/0.5 um) joins to the bit's plate, and it comes in over about 0.3 V of vctrl near the middle of the window. At 0.15 um the same leg came in between about 3/8 and 1/2 of vdda and raised Kvco to 73 MHz/V at tt (design note *Ring: shape of the fine tuning curve*). The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
 
 .. figure:: plots/ring_tuning_tt.png
    :width: 80%
