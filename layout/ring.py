@@ -17,8 +17,6 @@ ROWS = [("b5", 13.565, 4.705, 8), ("b4", 9.545, 4.705, 4), ("fix", 6.5, None, 0)
         ("b3", 6.705, 4.705, 2), ("b2", 4.73, 4.705, 1), ("b1", 3.36, 2.355, 1), ("b0", 2.39, 1.175, 1)]
 # fine slices: clip mim, step mim, clip switch width
 LEGS = {"b5": (1.455, 1.165, 2.06), "b4": (1.0, 1.0, 1.06), "fix": (1.595, 1.275, 2.44)}
-# low leg of the base slice: mim side, switch finger width, fingers
-LOW = (1.5, 2.25, 2)
 
 PITCH = 29.5        # slice pitch
 MIM_X = 5.6         # left edge of the bank's mims in a slice
@@ -210,31 +208,7 @@ def bank_row(c, name, side, top, width, fingers, mim_right):
 
     if name in LEGS:
         legs(c.at(LEG_X, top), *LEGS[name], mim_right)
-    if width is None:
-        low_leg(c.at(0.0, top), *LOW)
     return gate_y
-
-
-def low_leg(c, side, finger, fingers):
-    """Wide step leg of the base slice, left of its mim, local to (0, row top). Its gate
-    sits on the vctrl line, its sources rise to the vss plate wire, and the mim below
-    the vctrl line joins the node's m4 spine."""
-    bottom = -3.7
-    switch = mos(c.at(SWITCH_X, bottom), finger, 0.5, fingers, "nlvt", None, None)
-    gate_vias(c.at(SWITCH_X, bottom), switch["gate"], -0.375)
-    for x in switch["sources"]:
-        c.box("m1", SWITCH_X + x - 0.13, bottom + 0.2, SWITCH_X + x + 0.13, -0.59)
-        c.via1(SWITCH_X + x, -0.75)
-
-    # drains down to the mim's plate on m3, across the vctrl line
-    middle = bottom + down(finger / 2)
-    mim_x, mim_top = 2.3, -4.6
-    for x in switch["drains"]:
-        c.via1(SWITCH_X + x, middle)
-        c.via2(SWITCH_X + x, middle)
-        c.box("m3", SWITCH_X + x - 0.25, mim_top - 0.5, SWITCH_X + x + 0.25, middle + 0.25)
-    mim(c, mim_x, mim_top - side, side)
-    c.box("m4", mim_x + side - 0.5, mim_top - side, MIM_X - 0.9, mim_top)
 
 
 def legs(c, clip_side, step_side, clip_width, mim_right):

@@ -19,10 +19,8 @@ xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=
 * each fine slice has two legs with vctrl on their gates. the step leg (mim on the node, a
 * 0.5 um switch to the bit's plate) comes in between about 3/8 and 5/8 of vdda. the clip leg (long switch on
 * the node, mim to the bit's plate) charges its plate to vctrl less a threshold, so it adds
-* capacitance steadily from about 1/4 of vdda up. the base slice has a third, low leg: a step
-* leg whose switch is wide enough to follow the ring with little overdrive, so it comes in
-* between 1/4 and 3/8 of vdda, where the other two add little. bits 0 to 3 carry no slice,
-* because their legs would fall under the smallest mim.
+* capacitance steadily from about 1/4 of vdda up. bits 0 to 3 carry no slice, because their
+* legs would fall under the smallest mim.
 
 * n1 load
 xcn1_fix n1 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
@@ -50,8 +48,6 @@ xcn1_stepbase n1 n1_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step l
 xsn1_stepbase n1_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn1_clipbase n1 vctrl n1_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn1_clipbase n1_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
-xcn1_low n1 n1_low sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ low leg, about 1.3% of the slice's share of the node
-xsn1_low n1_low vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=2 ad=0.63 as=1.305 pd=5.06 ps=10.16 $ wide, so the leg is in by 1/4 to 3/8 of vdda, where the other legs add little
 
 * n2 load
 xcn2_fix n2 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
@@ -79,8 +75,6 @@ xcn2_stepbase n2 n2_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step l
 xsn2_stepbase n2_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn2_clipbase n2 vctrl n2_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn2_clipbase n2_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
-xcn2_low n2 n2_low sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ low leg, about 1.3% of the slice's share of the node
-xsn2_low n2_low vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=2 ad=0.63 as=1.305 pd=5.06 ps=10.16 $ wide, so the leg is in by 1/4 to 3/8 of vdda, where the other legs add little
 
 * n3 load
 xcn3_fix n3 vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ sets band 0 near 970 MHz at ss with vctrl at vdda/6 on the extracted ring, 8% above 896
@@ -108,8 +102,6 @@ xcn3_stepbase n3 n3_stepbase sky130_fd_pr__cap_mim_m3_1 w=1.275 l=1.275 $ step l
 xsn3_stepbase n3_stepbase vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ lvt at 0.5 um, so the leg comes in over about 0.3 V of vctrl; at 0.15 um Kvco peaked at 73 MHz/V at tt
 xsn3_clipbase n3 vctrl n3_clipbase vss sky130_fd_pr__nfet_01v8_lvt w=2.44 l=2 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ long lvt for a low threshold, its channel adds to the leg
 xcn3_clipbase n3_clipbase vss sky130_fd_pr__cap_mim_m3_1 w=1.595 l=1.595 $ clip leg, about 1.5% of the slice's share of the node
-xcn3_low n3 n3_low sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ low leg, about 1.3% of the slice's share of the node
-xsn3_low n3_low vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=4.5 l=0.5 nf=2 ad=0.63 as=1.305 pd=5.06 ps=10.16 $ wide, so the leg is in by 1/4 to 3/8 of vdda, where the other legs add little
 
 * tap buffer
 xtp1 tap n3 vcore vcore sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ switching threshold near mid-rail, sets the duty of clk_out
