@@ -53,13 +53,13 @@ $(BIN)/jitter: jitter.cpp | $(BIN)
 $(OBJ)/test_analog: $(OBJ)/test_analog.o $(ANALOG)
 	$(CXX) $(CXXFLAGS) -o $@ $^
 
-$(OBJ)/test_analog.o: tests/test_analog.cpp *.h | $(OBJ)
+$(OBJ)/test_analog.o: tests/test_analog.cpp *.h tests/*.h | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
 $(OBJ)/test_loop: $(OBJ)/test_loop.o $(LIBRARY)
 	$(CXX) $(CXXFLAGS) -o $@ $^ -pthread
 
-$(OBJ)/test_loop.o: tests/test_loop.cpp *.h | $(OBJ)
+$(OBJ)/test_loop.o: tests/test_loop.cpp *.h tests/*.h | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
 test: $(OBJ)/test_analog $(OBJ)/test_loop

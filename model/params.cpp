@@ -38,6 +38,25 @@ int code(const std::string& text, const std::string& path, int line)
     return static_cast<int>(value);
 }
 
+// the next line that holds anything once its comment is cut, split at white space
+bool next_fields(std::istream& file, std::vector<std::string>& fields, int& line)
+{
+    std::string text;
+    while (std::getline(file, text)) {
+        ++line;
+        auto hash = text.find('#');
+        if (hash != std::string::npos)
+            text.erase(hash);
+        std::istringstream words(text);
+        fields.clear();
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (!fields.empty())
+            return true;
+    }
+    return false;
+}
+
 }
 
 Params read_params(const std::string& path)
@@ -60,19 +79,9 @@ Params read_params(const std::string& path)
     std::set<std::string> seen;
     std::set<int> bands, sensitivities;
 
-    std::string text;
+    std::vector<std::string> fields;
     int line = 0;
-    while (std::getline(file, text)) {
-        ++line;
-        auto hash = text.find('#');
-        if (hash != std::string::npos)
-            text.erase(hash);
-        std::istringstream words(text);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;)
-            fields.push_back(word);
-        if (fields.empty())
-            continue;
+    while (next_fields(file, fields, line)) {
 
         // band table
         if (fields[0] == "band") {
@@ -142,19 +151,9 @@ ClockTree read_clock_tree(const std::string& path)
 
     // keys of the routed tree other than the sample skews are read and left unused
     std::map<std::string, double> values;
-    std::string text;
+    std::vector<std::string> fields;
     int line = 0;
-    while (std::getline(file, text)) {
-        ++line;
-        auto hash = text.find('#');
-        if (hash != std::string::npos)
-            text.erase(hash);
-        std::istringstream words(text);
-        std::vector<std::string> fields;
-        for (std::string word; words >> word;)
-            fields.push_back(word);
-        if (fields.empty())
-            continue;
+    while (next_fields(file, fields, line)) {
         if (fields.size() != 3 || fields[1] != "=")
             throw ParamError(path, line, "expected 'name = value'");
         if (!values.emplace(fields[0], number(fields[2], path, line)).second)

@@ -1,4 +1,5 @@
 #include "analog.h"
+#include "throws.h"
 
 #include <cmath>
 #include <cstdio>
@@ -28,16 +29,6 @@ void near(double got, double want, double tolerance, const std::string& what)
     char text[160];
     std::snprintf(text, sizeof text, ": got %.9g, want %.9g", got, want);
     check(std::abs(got - want) <= tolerance, what + text);
-}
-
-bool throws(const std::function<void()>& call)
-{
-    try {
-        call();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
 }
 
 // a flat or linear ring around 800 MHz, the filter of the lpf block

@@ -1,4 +1,5 @@
 #include "loop.h"
+#include "throws.h"
 
 #include <cmath>
 #include <cstdio>
@@ -44,16 +45,6 @@ Params bands()
     p.has_band.fill(true);
     p.vcore_sensitivity = {{0, 0.7}};
     return p;
-}
-
-bool throws(const std::function<void()>& call)
-{
-    try {
-        call();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
 }
 
 void enable(Loop& loop, double fref)
