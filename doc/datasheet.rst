@@ -991,7 +991,7 @@ The model testbench takes its parameters from block simulations at the same corn
    * - skew_cases, skew_misses
      - the lock points of lowest and highest vctrl, locked from the matrix's preset and reference with 45% and 55% reference duty and held for 256 reference cycles, and the rail drift, each at the least and the greatest sample skew
 
-The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. With -0.5 to +1.5 ns in place of the flow's file, which is not there yet, every skew case held at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348). On those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
+The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. The routed logic gives a skew of 0.086 to 0.435 ns over the flow's slow and fast corners (flow/clock_tree.txt, written by the flow bench), and the row sample_skew_misses holds it under Measured figures. Before the flow was built, a provisional -0.5 to +1.5 ns held every skew case at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348), and on those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
 
 The model is compared with the transistors in the loop testbench. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
 
@@ -1142,6 +1142,8 @@ Ring budgets
 ~~~~~~~~~~~~
 
 The guarded fine range and the greatest Kvco trade against each other. No pair or triple of the step and clip legs that were tried reached more than about 2.0% of fine range on each side at 62 MHz/V (design note *Ring: shape of the fine tuning curve*), and the drawn ring's wiring (about 64 fF on each node) carries no fine slice, so the extracted ring's fine range is a smaller fraction of its frequency than the schematic's. Step legs at 0.15 um gave the widest fine range (1.82% at ss and 1.76% at ff) but peaked at 73 MHz/V at tt. At 0.5 um the schematic peaked at 65.6 MHz/V at tt, with a least fine range of 1.62 to 1.72% over the corners (CI run of commit 3151b6b).
+
+A third, low leg on each base slice (a 1.5 um MIM behind a wide nfet_01v8_lvt, 4.5/0.5 um, to vss) adds capacitance between 1/4 and 3/8 of vdda, where the other legs add little. Drawn and extracted, it met the fine range at every corner (1.93, 2.24 and 1.83% at tt, ss and ff) with Kvco of 61.7, 60.0 and 62.6 MHz/V in the ring testbench (commit 7ee2050). The model testbench at ff then put bandwidth_max at 4.10 MHz, at a lock point where its 64-band sweep reads 74.8 MHz/V against about 50 MHz/V in the ring testbench, because the sweep reads each point before the plates behind the legs have settled. A row that the model misses cannot be taken, so the low leg was reverted, and both budgets stay open until the model's sweep settles (design note *Ring: shape of the fine tuning curve*, and model_band_settling in signoff/pending).
 
 The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The bank as first drawn kept the step at 2.44% but left 11 lock misses at ff.
 
