@@ -210,7 +210,7 @@ The loop is designed from the gain of the extracted ring. The model bench measur
 .. figure:: plots/lock_tt.png
    :width: 80%
 
-   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). It has not been made again on the extracted ring.
+   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by ``make plots`` with FROM set to that run.
 
 Blocks
 ------
@@ -487,7 +487,7 @@ Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on
 .. figure:: plots/ring_tuning_tt.png
    :width: 80%
 
-   Frequency of the 64 bands at the seven vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). The curves of the extracted ring have not been plotted yet.
+   Frequency of the 64 bands at the seven vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by ``make plots`` with FROM set to that run.
 
 Layout
 ~~~~~~
@@ -1011,7 +1011,7 @@ with W the ISF-weighted white term and E(f) the flicker term, each device's flic
 .. figure:: plots/phase_noise_tt.png
    :width: 80%
 
-   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the model bench at tt (1.69 ps rms). Model bench at tt in a whole signoff run on the schematic ring with estimated wire loads, before the ring was drawn (plot committed with commit 0993be8). It has not been made again on the extracted ring.
+   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the model bench at tt (1.82 ps rms). Model bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by doc/plots/make_phase_noise.sh with FROM set to that run.
 
 Verification
 ------------
@@ -1097,7 +1097,7 @@ Rows at one corner, at a crossing, of a bench that runs at no corner, and goals,
 Rows that stay unmet
 --------------------
 
-The rows and budgets below stayed unmet in the clean-clone run of commit 32f5798, and no attempt recorded so far has met them within the specification's limits. Each stands in signoff/pending with every recorded attempt and its figure. The figure of the run above is in the tables, and the best recorded figure is given here with the run that made it.
+The rows and budgets below stayed unmet in the clean-clone CI run of commit 0188741, as in that of commit 32f5798, and no attempt recorded so far has met them within the specification's limits. Each stands in signoff/pending with every recorded attempt and its figure. The figure of the run above is in the tables, and the best recorded figure is given here with the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -1113,15 +1113,15 @@ The rows and budgets below stayed unmet in the clean-clone run of commit 32f5798
      - ss only, between the slowest bands near 345 MHz
    * - droop_no_slip (stretch row)
      - 0 slips
-     - no slip at tt and ff, and none at the band centre at ss (model bench, clean-clone run of commit 32f5798)
+     - no slip at tt and ff, and none at the band centre at ss (model bench, clean-clone CI run of commit 0188741); no slip at any corner with the drawn low base leg (model bench, commit 7ee2050, not taken)
      - the lowest guarded lock point at ss
    * - guarded fine range (budget)
      - 1.8% min
-     - 1.82% at ss and 1.76% at ff with step legs at 0.15 um (attempt 1, ring bench, schematic), not taken because Kvco then peaked at 73 MHz/V at tt
+     - 1.93, 2.24 and 1.83% at tt, ss and ff with the drawn low base leg (ring bench, extracted, commit 7ee2050), not taken because the model bench then missed bandwidth_max at ff (Ring budgets below)
      - every corner
    * - greatest Kvco in the guarded window (budget)
      - 62 MHz/V max
-     - 63.2 MHz/V at tt (ring bench, clean-clone run of commit 32f5798, extracted ring)
+     - 61.7, 60.0 and 62.6 MHz/V at tt, ss and ff with the drawn low base leg (ring bench, extracted, commit 7ee2050, not taken); 63.2 MHz/V at tt in the clean-clone CI run of commit 0188741
      - tt
    * - largest step between serving bands (budget)
      - 2.5% max

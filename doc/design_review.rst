@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second reading of the plan followed, and the first landing was reviewed in turn. The reviewers worked concrete cases by hand and reported only faults they could show. Each table keeps the case, its severity, the fix, the test or run that covers it, and its status.
 
-A finding has passed when every row, case and fault that covers it held in the clean-clone run of commit 32f5798 (``signoff run`` of both configurations in signoff/, extracted ring). An open finding stands in ``signoff/pending`` under the key given, with its figures and attempts.
+A finding has passed when every row, case and fault that covers it held in the clean-clone CI run of commit 0188741 (``signoff run`` of both configurations in signoff/, extracted ring). An open finding stands in ``signoff/pending`` under the key given, with its figures and attempts.
 
 First review
 ------------

@@ -15,13 +15,13 @@ The loop model (model/) wraps the Verilated logic in an event-driven model of th
 
 ## Results
 
-Every figure below comes from one whole signoff run on a clean clone of commit 32f5798, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 45.5 minutes on 8 cores. The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (design note *Model: band curves measured before the bias settles*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin and its schematic margin, and `signoff/pending` every row that is still open.
+Every figure below comes from one whole signoff run on a clean clone of commit 0188741, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN, only band_overlap at ss fails, and it stands in `signoff/pending`) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 50.8 minutes on 8 cores and 250.7 CPU-minutes, over the 200 CPU-minutes that CI is held to (`signoff/pending`, ci_cpu_budget). The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (design note *Model: band curves measured before the bias settles*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin and its schematic margin, and `signoff/pending` every row that is still open.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
 | lowest frequency in the window (MHz) | 704 max | 480.2 | 343.5 | 677.0 | ring, extracted |
 | highest frequency in the window (MHz) | 896 min | 1301.6 | 969.9 | 1746.8 | ring, extracted |
-| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.5 | 971.3 | 1748.3 | ring configuration, Magic's extracted netlist, a later run (below) |
+| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.5 | 971.3 | 1748.3 | ring configuration, Magic's extracted netlist |
 | least overlap of adjacent bands (MHz) | 15 min | 18.8 | 9.8 (missed) | 30.6 | ring, extracted |
 | period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.22 | 9.95 | 9.60 | droop, extracted |
 | duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 48.6 to 51.0 | 49.0 to 52.3 | 48.4 to 50.6 | duty, extracted |
@@ -30,7 +30,7 @@ Every figure below comes from one whole signoff run on a clean clone of commit 3
 | spur at 100 MHz offset (dBc) | -32 max | -49.4 | -61.0 | -52.4 | loop, extracted |
 | power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.27 | | | loop, extracted |
 | model against transistors after a phase step (%) | 20 max | 5.61 | 10.6 | 8.80 | loop, extracted and model |
-| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.23 | 10.07 | 10.29 | model |
+| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.28 | 10.13 | 10.26 | model |
 | lock misses over 441 cases | 0 max | 0 | 0 | 0 | model |
 | closed-loop bandwidth, least (MHz) | 1 min | 2.02 | 1.22 | 1.30 | model |
 | closed-loop bandwidth, greatest (MHz) | 4 max | 3.37 | 2.90 | 3.06 | model |
@@ -41,17 +41,18 @@ Every figure below comes from one whole signoff run on a clean clone of commit 3
 | logic bench failures | 0 max | 0 | | | logic, model |
 | calibration failure flagged | 1 min | 1 | | | logic, model |
 | unknown outputs after reset | 0 max | 0 | | | logic, Icarus |
-| route violations of the logic | 0 max | | | | flow, routed logic |
-| antenna violations of the logic | 0 max | | | | flow, routed logic |
-| setup slack at the slow corner (ns) | 0 min | | | | flow, routed logic |
-| hold slack at the slow corner (ns) | 0 min | | | | flow, routed logic |
-| setup slack at the fast corner (ns) | 0 min | | | | flow, routed logic |
-| hold slack at the fast corner (ns) | 0 min | | | | flow, routed logic |
-| derate in the timing (%) | 5 min | | | | flow, routed logic |
-| logic power (mW) | 20 max, tt | | | | flow, routed logic |
-| total power, analog blocks and logic (mW) | 20 max, tt | | | | goal of the loop's and the flow's power |
+| skew cases that lose lock with the routed sample skew | 0 max | 0 | 0 | 0 | model, flow's clock tree |
+| route violations of the logic | 0 max | 0 | | | flow, routed logic |
+| antenna violations of the logic | 0 max | 0 | | | flow, routed logic |
+| setup slack at the slow corner (ns) | 0 min | 0.343 | | | flow, routed logic |
+| hold slack at the slow corner (ns) | 0 min | 0.132 | | | flow, routed logic |
+| setup slack at the fast corner (ns) | 0 min | 0.812 | | | flow, routed logic |
+| hold slack at the fast corner (ns) | 0 min | 0.063 | | | flow, routed logic |
+| derate in the timing (%) | 5 min | 5.0 | | | flow, routed logic |
+| logic power (mW) | 20 max, tt | 1.57 | | | flow, routed logic, estimate |
+| total power, analog blocks and logic (mW) | 20 max, tt | 7.84 | | | goal of the loop's and the flow's power |
 
-The ring configuration's row comes from `signoff run signoff/ring.toml` on commit 721c86d, after its deck took clock_path from spice/elkdroopclock.spice with 100 fF on clk_out. No other file that a bench reads changed after 32f5798. The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS (89 devices and 11 ports) on the drawn ring, 92.3 by 88.8 um (8196 um2). The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS.
+The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS on the drawn ring, 92.3 by 88.8 um (8196 um2). The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The logic's figures come from the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff, -40 C, 1.95 V, the kit's Liberty), and its power is an estimate at the typical corner with a stated input activity.
 
 ## Sign-off
 
