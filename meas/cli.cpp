@@ -19,7 +19,7 @@ const char* usage =
     "  meas lock FILE REF DIV LEVEL NCYCLES\n"
     "  meas lock_time FILE ENABLE LOCKED LEVEL\n"
     "  meas mean FILE SIGNAL FROM TO\n"
-    "  meas bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO]\n";
+    "  meas bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO [HELD_FROM HELD_TO]]\n";
 
 struct Usage {};
 
@@ -78,6 +78,11 @@ Figures dispatch(const std::vector<std::string>& args)
     if (command == "bands" && count == 6)
         return bands(read_band_table(args[1]), {number(2, "GUARD_FROM"), number(3, "GUARD_TO"),
                                                 number(4, "F_FROM"), number(5, "F_TO")});
+    if (command == "bands" && count == 8)
+        return bands(read_band_table(args[1]),
+                     {number(2, "GUARD_FROM"), number(3, "GUARD_TO"), number(4, "F_FROM"),
+                      number(5, "F_TO")},
+                     {number(6, "HELD_FROM"), number(7, "HELD_TO")});
     throw Usage();
 }
 

@@ -324,6 +324,37 @@ double slope(const Curve& curve, size_t a, size_t b)
     return std::abs((curve[b].second - curve[a].second) / (curve[b].first - curve[a].first));
 }
 
+double tolerance_of(const Curve& curve)
+{
+    return 1e-9 * (curve.back().first - curve.front().first);
+}
+
+// the part of a curve between two voltages, its ends interpolated
+Curve section(const Curve& curve, double from, double to, const std::string& what,
+              const std::string& name)
+{
+    double tolerance = tolerance_of(curve);
+    if (curve.front().first > from + tolerance || curve.back().first < to - tolerance)
+        throw Error(name + ": points do not span the " + what);
+
+    Curve part = {{from, interpolate(curve, from, tolerance)}};
+    for (const auto& point : curve)
+        if (point.first > from + tolerance && point.first < to - tolerance)
+            part.push_back(point);
+    part.push_back({to, interpolate(curve, to, tolerance)});
+    return part;
+}
+
+std::pair<double, double> frequency_span(const Curve& curve)
+{
+    double low = curve[0].second, high = curve[0].second;
+    for (const auto& point : curve) {
+        low = std::min(low, point.second);
+        high = std::max(high, point.second);
+    }
+    return {low, high};
+}
+
 }
 
 Figures bands(const std::vector<BandPoint>& points)
@@ -418,24 +449,10 @@ Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard)
     double previous_centre = 0;
     for (const auto& [number, curve] : table) {
         std::string name = "band " + std::to_string(number);
-        double tolerance = 1e-9 * (curve.back().first - curve.front().first);
-        if (curve.front().first > guard.vctrl_from + tolerance
-            || curve.back().first < guard.vctrl_to - tolerance)
-            throw Error(name + ": points do not span the guarded window");
-
-        double f_min = curve[0].second, f_max = curve[0].second;
-        for (const auto& point : curve) {
-            f_min = std::min(f_min, point.second);
-            f_max = std::max(f_max, point.second);
-        }
+        double tolerance = tolerance_of(curve);
+        Curve window = section(curve, guard.vctrl_from, guard.vctrl_to, "guarded window", name);
+        auto [f_min, f_max] = frequency_span(curve);
         bool serves = f_max >= guard.serve_from_mhz && f_min <= guard.serve_to_mhz;
-
-        // the guarded part of the curve, its ends interpolated
-        Curve window = {{guard.vctrl_from, interpolate(curve, guard.vctrl_from, tolerance)}};
-        for (const auto& point : curve)
-            if (point.first > guard.vctrl_from + tolerance && point.first < guard.vctrl_to - tolerance)
-                window.push_back(point);
-        window.push_back({guard.vctrl_to, interpolate(curve, guard.vctrl_to, tolerance)});
         double centre = interpolate(curve, 0.5 * (guard.vctrl_from + guard.vctrl_to), tolerance);
 
         if (serves) {
@@ -471,6 +488,75 @@ Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard)
                     {"guard_fine_min_pct", fine_min},
                     {"guard_kvco_min_mhz_v", kvco_min},
                     {"guard_kvco_max_mhz_v", kvco_max}});
+    return figures;
+}
+
+Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard, const HeldWindow& held)
+{
+    double centre_vctrl = 0.5 * (guard.vctrl_from + guard.vctrl_to);
+    if (!(held.vctrl_from < centre_vctrl && centre_vctrl < held.vctrl_to))
+        throw Error("held window: HELD_FROM and HELD_TO must lie either side of the guarded centre");
+
+    Figures figures = bands(points, guard);
+    auto table = band_curves(points);
+
+    struct Worst {
+        double value;
+        long band;
+        double vctrl;
+    };
+    Worst kvco_min{1e300, 0, 0}, kvco_max{-1e300, 0, 0};
+    Worst fast{1e300, 0, 0}, slow{1e300, 0, 0};
+    long serving = 0, first = 0, last = 0;
+    for (const auto& [number, curve] : table) {
+        std::string name = "band " + std::to_string(number);
+        Curve window = section(curve, held.vctrl_from, held.vctrl_to, "held window", name);
+        auto [f_min, f_max] = frequency_span(window);
+        if (f_max < guard.serve_from_mhz || f_min > guard.serve_to_mhz)
+            continue;
+        if (serving == 0)
+            first = number;
+        last = number;
+        ++serving;
+
+        // slopes run the band's own way across the window, so a fold reads negative
+        double f_low_edge = window.front().second, f_high_edge = window.back().second;
+        double direction = f_high_edge < f_low_edge ? -1 : 1;
+        for (size_t i = 1; i < window.size(); ++i) {
+            double gain = direction * (window[i].second - window[i - 1].second)
+                          / (window[i].first - window[i - 1].first);
+            double middle = 0.5 * (window[i - 1].first + window[i].first);
+            if (gain < kvco_min.value)
+                kvco_min = {gain, number, middle};
+            if (gain > kvco_max.value)
+                kvco_max = {gain, number, middle};
+        }
+
+        double f_centre = interpolate(curve, centre_vctrl, tolerance_of(curve));
+        double fast_pct = 100 * (f_low_edge / f_centre - 1);
+        double slow_pct = 100 * (1 - f_high_edge / f_centre);
+        if (fast_pct < fast.value)
+            fast = {fast_pct, number, held.vctrl_from};
+        if (slow_pct < slow.value)
+            slow = {slow_pct, number, held.vctrl_to};
+    }
+    if (serving == 0)
+        throw Error("band table: no band serves the range over the held window");
+
+    figures.insert(figures.begin() + 15,
+                   {{"held_serving_bands", static_cast<double>(serving)},
+                    {"held_serving_band_first", static_cast<double>(first)},
+                    {"held_serving_band_last", static_cast<double>(last)},
+                    {"held_kvco_min", kvco_min.value},
+                    {"held_kvco_min_band", static_cast<double>(kvco_min.band)},
+                    {"held_kvco_min_vctrl", kvco_min.vctrl},
+                    {"held_kvco_max", kvco_max.value},
+                    {"held_kvco_max_band", static_cast<double>(kvco_max.band)},
+                    {"held_kvco_max_vctrl", kvco_max.vctrl},
+                    {"held_fine_fast_pct", fast.value},
+                    {"held_fine_fast_band", static_cast<double>(fast.band)},
+                    {"held_fine_slow_pct", slow.value},
+                    {"held_fine_slow_band", static_cast<double>(slow.band)}});
     return figures;
 }
 

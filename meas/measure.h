@@ -21,6 +21,10 @@ struct BandGuard {
     double serve_from_mhz, serve_to_mhz;
 };
 
+struct HeldWindow {
+    double vctrl_from, vctrl_to;
+};
+
 Figures period(const Waveform& wave, double level, const Window& window);
 Figures duty(const Waveform& wave, double level, const Window& window);
 Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
@@ -33,5 +37,6 @@ Figures mean(const Waveform& wave, const Window& window);
 std::vector<BandPoint> read_band_table(const std::string& path);
 Figures bands(const std::vector<BandPoint>& points);
 Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard);
+Figures bands(const std::vector<BandPoint>& points, const BandGuard& guard, const HeldWindow& held);
 
 }

@@ -540,6 +540,103 @@ void test_band_guard()
                 meas({"bands", table("bands_guard.txt"), "0.45", "1.35", "704"}));
 }
 
+void test_band_held()
+{
+    auto table = [](const std::string& name) { return (cases / name).string(); };
+    auto held = [&](const std::string& path, const std::string& from, const std::string& to) {
+        return meas({"bands", path, "0.45", "1.35", "704", "896", from, to});
+    };
+
+    // the same curves with band k renumbered 4 - k, lines reversed
+    std::string renumbered = (scratch / "bands_held_renumbered.txt").string();
+    {
+        std::ifstream in(table("bands_held.txt"));
+        std::vector<std::string> lines;
+        std::string line;
+        while (std::getline(in, line)) {
+            if (line.empty() || line[0] == '#')
+                continue;
+            std::istringstream fields(line);
+            long band;
+            std::string vctrl, freq;
+            fields >> band >> vctrl >> freq;
+            lines.push_back(std::to_string(4 - band) + " " + vctrl + " " + freq);
+        }
+        std::ofstream out(renumbered);
+        for (auto row = lines.rbegin(); row != lines.rend(); ++row)
+            out << *row << "\n";
+    }
+
+    // bands 1 to 3 serve over the held window; bands 0 and 4 would change every held figure
+    struct Order {
+        std::string path;
+        double min_band, fast_band;
+    };
+    for (const Order& order : {Order{table("bands_held.txt"), 3, 3}, Order{renumbered, 1, 1}}) {
+        auto result = held(order.path, "0.396", "1.404");
+        std::string what = "band held " + fs::path(order.path).filename().string();
+        expect_near(what, result, "serving_bands", 5, 0);
+        expect_near(what, result, "held_serving_bands", 3, 0);
+        expect_near(what, result, "held_serving_band_first", 1, 0);
+        expect_near(what, result, "held_serving_band_last", 3, 0);
+        expect_near(what, result, "held_kvco_min", 15, 1e-4);
+        expect_near(what, result, "held_kvco_min_band", order.min_band, 0);
+        expect_near(what, result, "held_kvco_min_vctrl", 0.7875, 1e-9);
+        expect_near(what, result, "held_kvco_max", 100, 1e-4);
+        expect_near(what, result, "held_kvco_max_band", 2, 0);
+        expect_near(what, result, "held_kvco_max_vctrl", 0.423, 1e-9);
+        expect_near(what, result, "held_fine_fast_pct", 100 * (810.395 / 800 - 1), 1e-4);
+        expect_near(what, result, "held_fine_fast_band", order.fast_band, 0);
+        expect_near(what, result, "held_fine_slow_pct", 100 * (1 - 815.15 / 830), 1e-4);
+        expect_near(what, result, "held_fine_slow_band", 2, 0);
+        expect_near(what, result, "guard_kvco_max_mhz_v", 200, 1e-4);
+    }
+
+    // held edges halfway between points are interpolated
+    auto result = held(table("bands_held.txt"), "0.423", "1.377");
+    std::string what = "band held between points";
+    expect_near(what, result, "held_kvco_max", 100, 1e-4);
+    expect_near(what, result, "held_kvco_max_vctrl", 0.4365, 1e-9);
+    expect_near(what, result, "held_fine_fast_pct", 100 * (809.585 / 800 - 1), 1e-4);
+    expect_near(what, result, "held_fine_fast_band", 3, 0);
+    expect_near(what, result, "held_fine_slow_pct", 100 * (1 - 815.825 / 830), 1e-4);
+    expect_near(what, result, "held_fine_slow_band", 2, 0);
+
+    // a rise inside a falling band reads as a negative gain
+    result = held(table("bands_held_fold.txt"), "0.396", "1.404");
+    what = "band held fold";
+    expect_near(what, result, "held_kvco_min", -10, 1e-4);
+    expect_near(what, result, "held_kvco_min_band", 1, 0);
+    expect_near(what, result, "held_kvco_min_vctrl", 1.0125, 1e-9);
+    expect_near(what, result, "held_kvco_max", 40, 1e-4);
+    expect_near(what, result, "held_kvco_max_band", 0, 0);
+    expect_near(what, result, "held_fine_slow_pct", 100 * (1 - 834.67 / 838), 1e-4);
+    expect_near(what, result, "held_fine_slow_band", 1, 0);
+
+    expect_near("band held edge only guarded",
+                meas({"bands", table("bands_held_no_edge.txt"), "0.45", "1.35", "704", "896"}),
+                "serving_bands", 2, 0);
+    expect_fail("band held edge missing in one band",
+                held(table("bands_held_no_edge.txt"), "0.396", "1.404"));
+    expect_fail("band held below the points", held(table("bands_held.txt"), "0.2", "1.404"));
+    expect_fail("band held above the points", held(table("bands_held.txt"), "0.396", "1.6"));
+    expect_fail("band held short of the centre", held(table("bands_held.txt"), "0.396", "0.8"));
+    expect_fail("band held reversed", held(table("bands_held.txt"), "1.404", "0.396"));
+    expect_fail("band held garbled", held(table("bands_held.txt"), "0.396", "1.4O4"));
+    expect_fail("band held garbled table", held(table("bands_garbled.txt"), "0.396", "1.404"));
+    expect_fail("band held missing table", held(table("no_such_table.txt"), "0.396", "1.404"));
+    expect_fail("band held too few arguments",
+                meas({"bands", table("bands_held.txt"), "0.45", "1.35", "704", "896", "0.396"}));
+
+    // 890 to 896 MHz is served by bands 0 and 1 over their whole range, by none over the held window
+    expect_near("band held range guarded only",
+                meas({"bands", table("bands_held.txt"), "0.45", "1.35", "890", "896"}),
+                "serving_bands", 2, 0);
+    expect_fail("band held nothing serves",
+                meas({"bands", table("bands_held.txt"), "0.45", "1.35", "890", "896", "0.396",
+                      "1.404"}));
+}
+
 void test_lock_time()
 {
     // times in ns keep the file short; the figure is still in us
@@ -643,6 +740,7 @@ int main(int argc, char** argv)
     test_lock_time();
     test_bands();
     test_band_guard();
+    test_band_held();
     test_bad_input();
 
     fs::remove_all(scratch);

@@ -24,7 +24,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 | `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
 | `lock_time FILE ENABLE LOCKED LEVEL` | `locked`, `lock_drops`, `lock_time_us` |
 | `mean FILE SIGNAL FROM TO` | `mean` |
-| `bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO]` | see below |
+| `bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO [HELD_FROM HELD_TO]]` | see below |
 
 ## Definitions
 
@@ -71,4 +71,17 @@ With the four optional arguments the command also judges the guarded window [GUA
 | `guard_fine_min_pct` | least over the serving bands of the smaller of two distances, from the guarded centre frequency up to the highest frequency in the guarded window and down to the lowest, in percent of the centre frequency |
 | `guard_kvco_min_mhz_v`, `guard_kvco_max_mhz_v` | least and greatest slope between adjacent points of the guarded curve, over the serving bands |
 
-The ring bench passes 1/4 and 3/4 of vdda and 704 to 896 MHz, and measures every band at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, so the guarded window's ends are measured points and its curve has four segments.
+With two more arguments the command also judges the held window [HELD_FROM, HELD_TO] (volts), which must lie either side of the guarded centre. The held curve of a band is built as the guarded one, and every band's points must reach both ends of the held window. Here a band serves when the range of its held curve overlaps [F_FROM, F_TO], ends included, so a band that reaches the served range only outside the held window is left out. Each slope is taken in the band's own direction across the held window (the sign of the frequency at HELD_TO less that at HELD_FROM), so an interval that runs against it reads negative. The command fails when no band serves.
+
+| Figure | Meaning |
+|---|---|
+| `held_serving_bands` | number of bands that serve over the held window |
+| `held_serving_band_first`, `held_serving_band_last` | lowest and highest of them |
+| `held_kvco_min`, `held_kvco_max` | least and greatest slope between adjacent points of the held curve, over those bands, in MHz/V |
+| `held_kvco_min_band`, `held_kvco_min_vctrl` | band of the least slope and the middle of its interval (volts), likewise `held_kvco_max_band` and `held_kvco_max_vctrl` |
+| `held_fine_fast_pct` | least over those bands of 100 (f(HELD_FROM) / f(centre) - 1), with the guarded centre's frequency as f(centre), and its band in `held_fine_fast_band` |
+| `held_fine_slow_pct` | least over those bands of 100 (1 - f(HELD_TO) / f(centre)), and its band in `held_fine_slow_band` |
+
+The ring's frequency falls as vctrl rises, so the fast side lies at HELD_FROM and both fine ranges are positive for a working band. On an equal value the lower band number is reported.
+
+The ring bench passes 1/4 and 3/4 of vdda, 704 to 896 MHz and the held window of its deck (0.22 and 0.78 of vdda), and measures every band at 1/6, 0.22, 1/4, 3/8, 1/2, 5/8, 3/4, 0.78 and 5/6 of vdda. The guarded centre is then vdda/2, the ends of both windows are measured points, the guarded curve has four segments and the held curve six.
