@@ -1024,7 +1024,7 @@ Verification
      - What it runs
      - Rows
    * - ring
-     - bias, extracted ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at the seven vctrl points, 50 steps a ring cycle
+     - bias, extracted ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at nine vctrl points (1/6, 0.22, 1/4, 3/8, 1/2, 5/8, 3/4, 0.78 and 5/6 of vdda, the held window's edges among them), 50 steps a ring cycle, with the gain and fine range over the held window printed for the bands that serve 704 to 896 MHz
      - osc_low, osc_high, band_overlap, and the project's range and overlap rows at both crossings
    * - droop
      - clock_path at divide-by-1 into 100 fF, vcore falling 90 mV in 2 ns
