@@ -75,7 +75,7 @@ setplot const
 destroy all
 if $cycle > 0
   let period = $cycle/6
-  echo "* band vctrl from to" > ring_windows.txt
+  echo "* band vctrl from to file" > ring_windows.txt
   echo "* vdda $&vd" >> ring_windows.txt
   echo "* held $&held_low $&held_high" >> ring_windows.txt
 else
@@ -83,8 +83,10 @@ else
   let last = -1
 end
 
-* one run a band. vctrl steps up through the nine points, each held for most of
+* one run a band. vctrl steps through the seven points, each held for most of
 * a cycle to settle and then for a window that holds at least three rising edges.
+* the held window's high edge comes after them, so the seven read as they did
+* alone.
 let band = first
 while band <= last
   let bit0 = band - 2*floor(band/2)
@@ -113,42 +115,57 @@ while band <= last
   let start = 6*tp
   let hold = 4.0*tp
   let edge = 20e-12
-  let s1 = start + hold
-  let s2 = start + 2*hold
-  let s3 = start + 3*hold
-  let s4 = start + 4*hold
-  let s5 = start + 5*hold
-  let s6 = start + 6*hold
-  let s7 = start + 7*hold
-  let s8 = start + 8*hold
-  let e1 = s1 + edge
-  let e2 = s2 + edge
-  let e3 = s3 + edge
-  let e4 = s4 + edge
-  let e5 = s5 + edge
+  let s6 = start + hold
+  let s9 = start + 2*hold
+  let s12 = start + 3*hold
+  let s15 = start + 4*hold
+  let s18 = start + 5*hold
+  let s20 = start + 6*hold
   let e6 = s6 + edge
-  let e7 = s7 + edge
-  let e8 = s8 + edge
-  alter @vctl[pwl] = [ 0 $&p4 $&s1 $&p4 $&e1 $&plow $&s2 $&plow $&e2 $&p6 $&s3 $&p6 $&e3 $&p9 $&s4 $&p9 $&e4 $&p12 $&s5 $&p12 $&e5 $&p15 $&s6 $&p15 $&e6 $&p18 $&s7 $&p18 $&e7 $&phigh $&s8 $&phigh $&e8 $&p20 ]
+  let e9 = s9 + edge
+  let e12 = s12 + edge
+  let e15 = s15 + edge
+  let e18 = s18 + edge
+  let e20 = s20 + edge
+  let step_high = start + 7*hold
+  let edge_high = step_high + edge
+  alter @vctl[pwl] = [ 0 $&p4 $&s6 $&p4 $&e6 $&p6 $&s9 $&p6 $&e9 $&p9 $&s12 $&p9 $&e12 $&p12 $&s15 $&p12 $&e15 $&p15 $&s18 $&p15 $&e18 $&p18 $&s20 $&p18 $&e20 $&p20 $&step_high $&p20 $&edge_high $&phigh ]
   let tstep = tp/50
-  let tstop = start + 9*hold
+  let tstop = start + 8*hold
   tran $&tstep $&tstop
 
   set file = ring_{$&band}.txt
   wrdata $file v(ck)
   let from = start + 0.8*tp
-  foreach vc $&p4 $&plow $&p6 $&p9 $&p12 $&p15 $&p18 $&phigh $&p20
+  foreach point 4 6 9 12 15 18 20
     let to = from + hold - 0.8*tp
-    echo "$&band $vc $&from $&to" >> ring_windows.txt
+    let vc = vd*$point/24
+    echo "$&band $&vc $&from $&to $file" >> ring_windows.txt
     let from = from + hold
   end
+  let to = from + hold - 0.8*tp
+  echo "$&band $&phigh $&from $&to $file" >> ring_windows.txt
 
   * carry the last period forward to size the next band
   let tcycle = 0
-  meas tran tcycle trig v(ck) val=0.8 td=$&s8 rise=1 targ v(ck) val=0.8 td=$&s8 rise=3
+  meas tran tcycle trig v(ck) val=0.8 td=$&s20 rise=1 targ v(ck) val=0.8 td=$&s20 rise=3
   set cycle = $&tcycle
   setplot const
   destroy all
+
+  * the low edge gets its own run from an operating point there, read as the
+  * first point is. after the step down from 5/6 of vdda it still read 2 MHz
+  * slow four cycles later, below the point at 1/4 of vdda.
+  alter @vctl[pwl] = [ 0 $&plow 1 $&plow ]
+  let tstop = start + hold
+  tran $&tstep $&tstop
+  set file = ring_{$&band}_low.txt
+  wrdata $file v(ck)
+  let from = start + 0.8*tp
+  echo "$&band $&plow $&from $&tstop $file" >> ring_windows.txt
+  setplot const
+  destroy all
+
   if $cycle > 0
     let period = $cycle/2
   end

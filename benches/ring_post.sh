@@ -9,9 +9,10 @@ cd "${SIGNOFF_DIR:-.}"
 
 # one line a window: band vctrl freq_mhz
 : > ring_table.txt
-while read -r band vctrl from to; do
+while read -r band vctrl from to file; do
   case "$band" in ''|'*'*) continue ;; esac
-  freq=$("$meas" period "ring_${band}.txt" 'v(ck)' 0.8 "$from" "$to" | awk '$1 == "freq_mhz" {print $3}')
+  [ -n "$file" ] || { echo "no record named for band $band at $vctrl V" >&2; exit 1; }
+  freq=$("$meas" period "$file" 'v(ck)' 0.8 "$from" "$to" | awk '$1 == "freq_mhz" {print $3}')
   [ -n "$freq" ] || { echo "no frequency for band $band at $vctrl V" >&2; exit 1; }
   echo "$band $vctrl $freq" >> ring_table.txt
 done < ring_windows.txt
