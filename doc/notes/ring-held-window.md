@@ -17,3 +17,7 @@ The deck now keeps the seven points' transient as it was up to the end of the po
 With `--corner tt` the ring bench also runs the tt devices at the crossings' temperatures and supplies. At -40 C the operating point of band 4 and of every band tried after it failed gmin and source stepping, and the pseudo-transient start then took about 9.5 minutes of CPU a band, which makes that point about ten hours long. The seven-point deck does the same on the same netlist, so the held-window points are not the cause. As in the duty bench at ff, -40 C, the plates behind off bank switches are held only by leakage, which is least when cold.
 
 With 1 Gohm on every node in place of 1 Tohm, bands 4 and 5 converged at once (7.2 s of CPU for both), but band 4 then ran up to 3 MHz slower (1137.77 against 1140.79 MHz at 1/6 of vdda), so that change was not made. There is no fix yet. The runs of the held window at tt leave this point out.
+
+## Run time
+
+`signoff sim signoff/elkdroopclock.toml ring --corner tt -j 1` on the extracted ring took 517 s of CPU (8 min 39 s of wall time), of which about 80 s went to the point at -40 C before it was stopped at band 4. The tt point took about 3.5 minutes and the point at 125 C, 1.71 V about 3.7 minutes.
