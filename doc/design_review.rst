@@ -236,3 +236,73 @@ The first landing was read as a design review of its netlists, benches and wavef
      - Estimate the period from band 0 at 5/6 of vdda over 20 ns, six periods after 5 ns. A failed estimate writes no window file, so the bench stops with an error.
      - Project rows osc_low_ss_cold, osc_high_ss_cold and band_overlap_ss_cold.
      - passed
+
+Review of the third landing
+---------------------------
+
+The landing with the routed logic was read as a design review: the ring, bias and vwin netlists, the sequencer, the model's linearisation and jitter estimate, and the band tables of a clean-clone CI run. The loop, model, ring, droop and duty benches were then run at the crossings, with the rails apart, with references of 44.37 and 55.91 MHz at 55% duty and with passives skewed against devices. U6, U8 and U9 were worked by hand from the specification and the revised plan alone. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 24 20 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - U1
+     - TRACK holds a lock point anywhere between lo's and hi's assert levels, but the bandwidth rows are judged only at the lock points that the lock cases reach (0.42 to 0.63 of vdda). The extracted ring's Kvco falls to about 5 to 12 MHz/V near 0.22 of vdda, where the bandwidth is near 0.3 MHz.
+     - serious
+     - Judge bandwidth, phase margin and random jitter at every control voltage of the held window in every serving band, on settled curves. Native clip legs, whose capacitance grows with vctrl from the bottom of the window, in place of the lvt step and clip legs (design note *Ring: gain over the held window*).
+     - Ring bench figures ``held_kvco_min``, ``held_kvco_max``, ``held_fine_fast_pct`` and ``held_fine_slow_pct``, printed without a row. Model rows bandwidth_min, bandwidth_max, phase_margin and random_jitter over the held window.
+     - open: the ring bench prints the held window; the legs and the model's held-window judgement are not in the tree yet
+   * - U2
+     - The droop, sample-skew and rail-drift cases start where the gain is highest.
+     - serious
+     - Start them from both edges of the held window in the serving band with the least gain, and at band centre.
+     - Rows droop_searches, sample_skew_misses, rail_drift_lock_drops, rail_drift_slips and the stretch row droop_no_slip.
+     - open
+   * - U3
+     - band_overlap at ss was given up against the plan's 62 MHz/V budget rather than against the bandwidth rows.
+     - serious
+     - Retry with the legs of U1 against the bandwidth rows.
+     - Row band_overlap at every corner and crossing.
+     - open (``band_overlap``)
+   * - U4
+     - The model's band curves are read before the ring settles, and its divider delay wraps by one ring period at ss.
+     - serious
+     - Settled band curves, and a delay that pairs each ring edge with the divider edge it causes.
+     - Row model_agreement at every corner; a meas test of a delay over one period.
+     - open (``model_band_settling``)
+   * - U5
+     - The logic bench runs on parameter sets made from the ring before it was drawn.
+     - minor
+     - Regenerate them from the drawn ring, and fail on a set made from other netlists.
+     - Row logic_bench, with the freshness check.
+     - open
+   * - U6
+     - Settled sweeps at every corner and crossing do not fit the CPU budget.
+     - serious
+     - Sweep every band only at the window's ends, the serving bands finely and settled, once a band in one transient; faults on the shortest bench that moves their row.
+     - CI's wall and CPU time in the closing note.
+     - open (``ci_cpu_budget``)
+   * - U7
+     - The band tables read one ring period a point, before the ring has settled, which puts a lock point near the window's low edge 30% off in the model.
+     - serious
+     - Read each point as the mean of many periods after settling.
+     - Row model_agreement at a lock point near the held window's low edge.
+     - open (``model_band_settling``)
+   * - U8
+     - The rails apart and passives skewed are neither rows nor listed, and the model keeps one gain for every vcore.
+     - serious
+     - Band curves at vcore 1.71 and 1.89 V interpolated in vcore, and a crossings target whose results are recorded.
+     - Model rows at the corners; ``make crossings``.
+     - open
+   * - U9
+     - Moving vwin's thresholds in cannot cure U1 alone, because the search leaves a lock point up to 1.77% from the band's centre.
+     - minor
+     - Keep at least 1.8% of fine range from vdda/2 to each assert level.
+     - Ring bench figures ``held_fine_fast_pct`` and ``held_fine_slow_pct``.
+     - open: printed, 1.58% on the fast side at tt on the present ring (``signoff sim`` of the ring bench, extracted)
