@@ -101,7 +101,7 @@ First review
      - minor
      - The deck is budgeted at 10 minutes a corner and the loop bench sets ``minutes = 40``.
      - The loop bench's ``minutes = 40``. The run time of the present loop bench is not recorded yet.
-     - passed, with CI time open (``ci_cpu_budget``)
+     - passed (CI in 19.0 minutes and 98.9 CPU-minutes, clean-clone run of commit d8dd51d)
 
 Second review
 -------------
@@ -229,7 +229,7 @@ The first landing was read as a design review of its netlists, benches and wavef
      - minor
      - odiv held at 11 until the first lock. The loop bench measures only the searched band's curve, the detector, the filter and the divider delay.
      - Logic bench cases ``clk_out_div1``, ``clk_out_div2`` and ``clk_out_div4``. In the clean-clone CI run of commit c2af956 the loop bench's slowest corner took about 20 CPU-minutes, over its 15-minute budget.
-     - passed, with CI time open (``ci_cpu_budget``)
+     - passed (CI in 19.0 minutes and 98.9 CPU-minutes, clean-clone run of commit d8dd51d)
    * - T12
      - At ss, -40 C, 1.71 V the ring bench's first period estimate found no edge in 6 ns and every figure was lost.
      - minor
@@ -287,7 +287,7 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - serious
      - Sweep every band only at the window's ends, the serving bands finely and settled, once a band in one transient; faults on the shortest bench that moves their row.
      - CI's wall and CPU time in the closing note.
-     - open (``ci_cpu_budget``)
+     - open: the settled sweeps are not in the tree; the present benches ran in 19.0 minutes and 98.9 CPU-minutes (clean-clone run of commit d8dd51d)
    * - U7
      - The band tables read one ring period a point, before the ring has settled, which puts a lock point near the window's low edge 30% off in the model.
      - serious

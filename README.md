@@ -15,7 +15,7 @@ The loop model (model/) wraps the Verilated logic in an event-driven model of th
 
 ## Results
 
-Every figure below comes from one whole signoff run on a clean clone of commit 0188741, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN, only band_overlap at ss fails, and it stands in `signoff/pending`) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 50.8 minutes on 8 cores and 250.7 CPU-minutes, over the 200 CPU-minutes that CI is held to (`signoff/pending`, ci_cpu_budget). The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (design note *Model: band curves measured before the bias settles*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin and its schematic margin, and `signoff/pending` every row that is still open.
+Every figure below comes from one whole signoff run on a clean clone of commit d8dd51d, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN, only band_overlap at ss fails, and it stands in `signoff/pending`) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 19.0 minutes on 8 cores and 98.9 CPU-minutes (`/usr/bin/time` of `.ci/run` and its children). The clean-clone run of commit 0188741, with the same netlists and model, gave the same figures. The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (design note *Model: band curves measured before the bias settles*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin and its schematic margin, and `signoff/pending` every row that is still open.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
