@@ -8,6 +8,7 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "hvi": (75, 20), "hvntm": (125, 20), "areaid_le": (81, 60),
 }
 PIN, TEXT = 16, 5
 MERGED = ("nwell", "nsdm", "psdm", "lvtn")
@@ -15,14 +16,14 @@ MERGED = ("nwell", "nsdm", "psdm", "lvtn")
 # bank rows from the top: name, mim side, switch width, switch fingers
 ROWS = [("b5", 13.565, 4.705, 8), ("b4", 9.545, 4.705, 4), ("fix", 6.5, None, 0),
         ("b3", 6.705, 4.705, 2), ("b2", 4.73, 4.705, 1), ("b1", 3.36, 2.355, 1), ("b0", 2.39, 1.175, 1)]
-# fine slices: clip mim, step mim, clip switch width
-LEGS = {"b5": (1.455, 1.165, 2.06), "b4": (1.0, 1.0, 1.06), "fix": (1.595, 1.275, 2.44)}
+# fine slices: mim side, native switch width
+LEGS = {"b5": (3.41, 5.61), "b4": (2.41, 2.86), "fix": (2.73, 4.37), "b3": (1.66, 1.38), "b2": (1.13, 0.66)}
 
 PITCH = 29.5        # slice pitch
 MIM_X = 5.6         # left edge of the bank's mims in a slice
 SWITCH_X = 1.3      # bank switches, left of the mims
 TRUNK_X = 0.505     # vss tap column
-LEG_X = MIM_X + 13.565 + 1.4
+LEG_GAP = 1.6       # bank mim to leg mim
 EDGE = -2.5         # ports on the left edge
 Y0 = 2.5            # inverter rows start here, the bank below 0
 TRACK = 0.9         # ring line pitch
@@ -102,9 +103,16 @@ def mos(c, w, l, nf, kind, near, far, drain_near=True):
     length = 2 * outer + nf * l + (nf - 1) * inner
     c.box("diff", 0, 0, length, w)
     c.box("psdm" if kind.startswith("p") else "nsdm", -0.125, -0.125, length + 0.125, w + 0.125)
-    if kind.endswith("lvt"):
+    if kind.endswith("lvt") or kind == "nvt":
         c.box("lvtn", -0.18, -0.18, length + 0.18, w + 0.18)
     gates = [outer + i * (l + inner) for i in range(nf)]
+
+    # thick oxide, its tip implant and the native marker over each gate
+    if kind == "nvt":
+        c.box("hvi", -0.185, -0.735, length + 0.185, w + 0.315)
+        c.box("hvntm", -0.185, -0.185, length + 0.185, w + 0.185)
+        for x in gates:
+            c.box("areaid_le", x - 0.1, -0.1, x + l + 0.1, w + 0.1)
     for x in gates:
         c.box("poly", x, -0.55, x + l, w + 0.13)
 
@@ -184,15 +192,17 @@ def gate_vias(c, gate, y):
         c.via1(start + i * 0.6, y)
 
 
-def bank_row(c, name, side, top, width, fingers, mim_right):
-    """One row of a slice: the mim with its switch on the left and, for bits 4, 5 and the
-    base, the fine legs on the right. top is the mim's top edge."""
-    mim(c, MIM_X, top - side, side, 2 if name in LEGS else 1, MIM_X - 1.3)
+def bank_row(c, name, side, top, width, fingers):
+    """One row of a slice: the mim with its switch on the left and, on the base and bits 2
+    to 5, the fine leg on the right. top is the mim's top edge. Returns the height of the
+    bit's gate line and the leg's gate via (x, y), or None for either."""
+    mim(c, MIM_X, top - side, side, 1, MIM_X - 1.3)
+    leg_x = MIM_X + side + LEG_GAP
 
     # plate tab and the wire to it
     c.box("m3", MIM_X - 0.9, top - 1.0, MIM_X, top - 0.5)
     c.via2(MIM_X - 0.6, top - 0.75)
-    plate_end = LEG_X + 0.25 if name in LEGS else MIM_X - 0.6
+    plate_end = leg_x + 0.25 if name in LEGS else MIM_X - 0.6
     if width is None:
         c.box("m2", TRUNK_X - 0.16, top - 0.9, plate_end + 0.185, top - 0.6)
         c.via1(TRUNK_X, top - 0.75)
@@ -206,49 +216,43 @@ def bank_row(c, name, side, top, width, fingers, mim_right):
         gate_y = bottom - 0.375
         gate_vias(c.at(SWITCH_X, bottom), switch["gate"], -0.375)
 
-    if name in LEGS:
-        legs(c.at(LEG_X, top), *LEGS[name], mim_right)
-    return gate_y
+    if name not in LEGS:
+        return gate_y, None
+    gate_x, leg_gate_y = leg(c.at(leg_x, top), *LEGS[name])
+    return gate_y, (leg_x + gate_x, top + leg_gate_y)
 
 
-def legs(c, clip_side, step_side, clip_width, mim_right):
-    """Step and clip legs of one fine slice, local to (LEG_X, row top). The plate wire
-    arrives on m2 at y = -0.75 and vctrl runs at y = -4.075."""
-    # clip mim, its plate on the bit's plate wire, its top plate out to an island
-    mim(c, 0.7, -clip_side, clip_side)
-    c.box("m3", 0.0, -1.0, 0.7, -0.5)
+def leg(c, side, width):
+    """The clip leg of one fine slice, local to its mim's left edge and the row's top. The
+    plate wire arrives on m2 at y = -0.75 and the node on the bank mim's m4 stripe at
+    y = -0.39. Returns the gate via, where the vctrl line runs."""
+    top = -1.3
+    mim(c, 0.0, top - side, side)
+
+    # plate tab on the bit's plate wire
+    c.box("m3", 0.0, top + 0.14, 0.5, -0.5)
     c.via2(0.25, -0.75)
-    c.box("m4", 0.7, -0.9, 4.25, -0.3)
-    c.box("m3", 3.65, -0.9, 4.25, -0.3)
-    c.via3(3.95, -0.6)
-    c.via2(3.95, -0.6)
 
-    # step mim on its own plate, top plate joined to the node
-    mim(c, 1.6, -3.2 - step_side, step_side)
-    c.box("m3", 1.05, -3.74, 1.7, -3.24)
-    c.via2(1.2, -3.49)
-    c.box("m4", mim_right - LEG_X - 0.5, -3.65, 8.2, -3.15)
+    # The vias up to the island and the node stand right of the switch, because metal3
+    # must keep 1.34 um from any capm that it does not surround.
+    x, bottom, pads = side + 0.25, top - width, side + 1.65
+    switch = mos(c.at(x, bottom), width, 0.7, 1, "nvt", -0.39 - bottom, -1.69 - bottom)
+    gate_vias(c.at(x, bottom), switch["gate"], -0.375)
 
-    # step switch: source to the plate wire, drain to its mim
-    step = mos(c.at(0.0, -3.7), 0.42, 0.5, 1, "nlvt", None, None)
-    c.box("m2", 0.0, -3.49, 0.3, -0.75)
-    c.via1(step["sources"][0], -3.49)
-    c.via1(step["drains"][0], -3.49)
-    c.box("m2", step["drains"][0], -3.65, 1.2, -3.33)
-    gate_vias(c.at(0.0, -3.7), step["gate"], -0.375)
+    # node: bank stripe to the drain
+    c.box("m4", -LEG_GAP - 0.5, -0.64, pads + 0.25, -0.14)
+    c.box("m2", x + switch["drains"][0], -0.52, pads, -0.26)
+    c.via2(pads, -0.39)
+    c.via3(pads, -0.39)
 
-    # clip switch: source to the clip island, drain to the node island
-    clip = mos(c.at(4.6, -3.7), clip_width, 2.0, 1, "nlvt", None, None)
-    source_y = -3.7 + clip_width - 0.3
-    c.box("m2", 3.95, -0.75, 4.9, -0.45)
-    c.box("m2", 4.6, source_y, 4.9, -0.45)
-    c.via1(4.6 + clip["sources"][0], source_y)
-    c.via1(4.6 + clip["drains"][0], -3.4)
-    c.box("m2", 4.6 + clip["drains"][0], -3.55, 7.9, -3.25)
-    c.box("m3", 7.6, -3.7, 8.2, -3.1)
-    c.via2(7.9, -3.4)
-    c.via3(7.9, -3.4)
-    gate_vias(c.at(4.6, -3.7), clip["gate"], -0.375)
+    # island: source to the mim's top plate
+    c.box("m2", x + switch["sources"][0], -1.82, pads, -1.56)
+    c.via2(pads, -1.69)
+    c.via3(pads, -1.69)
+    c.box("m4", side - 0.5, top - 0.64, pads + 0.25, top - 0.14)
+
+    x1, _, x2, _ = switch["gate"]
+    return x + (x1 + x2) / 2, bottom - 0.375
 
 
 def inverter(c, x, inputs, output):
@@ -283,16 +287,16 @@ def draw(path):
     c = Canvas(top, layout)
 
     # bank rows, three identical slices
-    tops, gate_lines, vctrl_lines = {}, {}, []
+    tops, gate_lines, leg_gates = {}, {}, []
     y = 0.0
     for name, side, width, fingers in ROWS:
         tops[name] = y
         for k in range(3):
-            gate_y = bank_row(c.at(k * PITCH, 0), name, side, y, width, fingers, MIM_X + side)
+            gate_y, leg_gate = bank_row(c.at(k * PITCH, 0), name, side, y, width, fingers)
         if gate_y is not None:
             gate_lines[name] = gate_y
-        if name in LEGS:
-            vctrl_lines.append(y - 4.075)
+        if leg_gate is not None:
+            leg_gates.append(leg_gate)
         gap = 1.5 if width is None else max(1.5, 2.2 + width - side)
         y -= side + gap
     bottom = y + 1.5 - 1.2
@@ -309,10 +313,11 @@ def draw(path):
     for name, gate_y in gate_lines.items():
         c.label(name, "m2", EDGE, gate_y - 0.15, EDGE + 0.5, gate_y + 0.15)
         c.box("m2", EDGE, gate_y - 0.15, 2 * PITCH + SWITCH_X + 4.0, gate_y + 0.15)
-    for line in vctrl_lines:
-        c.box("m2", -2.0, line - 0.15, 2 * PITCH + LEG_X + 7.2, line + 0.15)
+    for x, line in leg_gates:
+        c.box("m2", -2.0, line - 0.15, 2 * PITCH + x + 0.2, line + 0.15)
         c.via2(-1.75, line)
-    c.label("vctrl", "m3", -2.0, min(vctrl_lines) - 0.25, -1.5, max(vctrl_lines) + 0.25)
+    lines = [line for _, line in leg_gates]
+    c.label("vctrl", "m3", -2.0, min(lines) - 0.25, -1.5, max(lines) + 0.25)
 
     # ground rail and substrate taps under the inverters
     tap(c, "p", TRUNK_X - 0.205, Y0 - 0.1, right, Y0 + 0.31)
