@@ -113,6 +113,7 @@ def mos(c, w, l, nf, kind, near, far, drain_near=True):
         c.box("hvntm", -0.185, -0.185, length + 0.185, w + 0.185)
         for x in gates:
             c.box("areaid_le", x - 0.1, -0.1, x + l + 0.1, w + 0.1)
+
     for x in gates:
         c.box("poly", x, -0.55, x + l, w + 0.13)
 
