@@ -18,15 +18,15 @@ Each candidate leg was added alone to the ring (scratch runs with bias, ring and
 
 No single leg holds the gain at all three corners. Over the three corners the clip legs are about 1.4 times as strong at ss as at ff, while the early step legs act mostly at ss, so the slow corner sets the top of the gain and the fast corner the fast-side fine range. A least-squares fit of the measured segments gave about 1.9 to 2.0% of fine range on each side at 62 MHz/V for a short step leg with a 2 um clip leg, and no pair or triple of the legs above reached 2.2%.
 
-## Present slices
+## Step and clip slices
 
-Every slice (the base slice and those of bits 4 and 5) has a short step leg (1% of the slice's share of the node) and a 2 um clip leg (about 1.5% of it), whose capacitors and switch widths scale with the bit. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM (doc/notes/ring-bank-small-slices.md).
+Until the native clip legs replaced them (doc/notes/ring-native-legs.md), every slice (the base slice and those of bits 4 and 5) had a short step leg (1% of the slice's share of the node) and a 2 um clip leg (about 1.5% of it), whose capacitors and switch widths scaled with the bit. Bits 0 to 3 carried no slice, because their legs would have fallen under the smallest MIM (doc/notes/ring-bank-small-slices.md).
 
-The ring bench figures at every corner and crossing are in doc/notes/ring-crossings.md. With the present netlist the guarded fine range is at or just above 1.8% on the fast side at every corner, while the greatest Kvco in the guarded window stays above 62 MHz/V at tt and ff in the bands centred above 896 MHz, which serve only through the slow end of their range. The least Kvco (near 1/4 of vdda) is 16 to 20 MHz/V, under the 30 to 38 MHz/V that would give a fine range of 1.8% at a constant gain. These are misses of the plan's budgets and are listed with the figures in doc/notes/ring-crossings.md.
+The ring bench figures at every corner and crossing are in doc/notes/ring-crossings.md. With that netlist the guarded fine range was at or just above 1.8% on the fast side at every corner, while the greatest Kvco in the guarded window stayed above 62 MHz/V at tt and ff in the bands centred above 896 MHz, which serve only through the slow end of their range. The least Kvco (near 1/4 of vdda) was 16 to 20 MHz/V, under the 30 to 38 MHz/V that would give a fine range of 1.8% at a constant gain. These were misses of the plan's budgets and are listed with the figures in doc/notes/ring-crossings.md.
 
 ## Step legs lengthened to 0.5 um
 
-With the bank drawn 6% larger (doc/notes/ring-slow-end-ff.md), the model bench at tt put a lock point for 53.5 MHz in band 21 at vctrl 0.81 V, where the short step legs (0.15 um) switch in, and gave Kvco 76.6 MHz/V and bandwidth_max 4.02 MHz against the row's 4 MHz (`signoff sim`, schematic blocks). A scratch sweep of bands 20 to 22 at tt in steps of 75 mV showed the cause: between 0.75 and 0.83 V the 0.15 um legs gave 73 MHz/V, while lengths of 0.35 and 0.5 um spread the same change over about 0.3 V and peaked near 55 MHz/V. The fine range across the guarded window stayed within 0.1% at tt, ss and ff, but more of it moved above vdda/2, so the least range on the fast side fell from about 1.8 to 1.65% (ring-crossings.md). Every step leg is now 0.5 um long, and bandwidth_max at tt is 3.49 MHz in the clean-clone CI run of commit 0993be8.
+With the bank drawn 6% larger (doc/notes/ring-slow-end-ff.md), the model bench at tt put a lock point for 53.5 MHz in band 21 at vctrl 0.81 V, where the short step legs (0.15 um) switch in, and gave Kvco 76.6 MHz/V and bandwidth_max 4.02 MHz against the row's 4 MHz (`signoff sim`, schematic blocks). A scratch sweep of bands 20 to 22 at tt in steps of 75 mV showed the cause: between 0.75 and 0.83 V the 0.15 um legs gave 73 MHz/V, while lengths of 0.35 and 0.5 um spread the same change over about 0.3 V and peaked near 55 MHz/V. The fine range across the guarded window stayed within 0.1% at tt, ss and ff, but more of it moved above vdda/2, so the least range on the fast side fell from about 1.8 to 1.65% (ring-crossings.md). Every step leg was then 0.5 um long, and bandwidth_max at tt was 3.49 MHz in the clean-clone CI run of commit 0993be8.
 
 ## Low leg on the base slice
 
@@ -52,7 +52,7 @@ The ring bench reads each point from about three periods at 50 steps a cycle, an
 | least guarded fine range (%) | 1.55 | 1.92 | 1.61 | 2.22 | 1.67 | 1.86 |
 | greatest guarded Kvco (MHz/V) | 63.8 | 59.7 | 55.6 | 59.6 | 62.7 | 60.3 |
 
-The low leg thus meets both budgets at all three corners at the finer step, but with about 0.06% of fine range (ff, band 63) and 1.7 MHz/V (ss, band 1) to spare, which the bench's scatter exceeds. In the bench the slowest band at ff read 1.77%. A larger base leg would not buy margin, because at ss it already spreads into the next segment and takes band 1 to 59.6 MHz/V. Legs of the same kind on the bit 4 and bit 5 plates load their plate through the switch's gate where the bit is off, which raises Kvco in the fast bands. A second step leg on bit 4 (1 by 1 um MIM, W 0.42 um, L 0.5 um) raised the least range at ff to 2.03% but took band 16 at tt to 61.0 MHz/V, and a W 0.84 um version with a smaller base leg gave 1.94% against 61.7 MHz/V in band 36 at ff (200 steps a cycle). Every leg that adds fast-side range in the slow bands also raises a peak in the fast bands toward 62 MHz/V. The shape of the curve leaves no room for both budgets once the bench's scatter is counted.
+The low leg thus meets both budgets at all three corners at the finer step, but with about 0.06% of fine range (ff, band 63) and 1.7 MHz/V (ss, band 1) to spare, which the bench's scatter exceeds. In the bench the slowest band at ff read 1.77%. A larger base leg would not buy margin, because at ss it already spreads into the next segment and takes band 1 to 59.6 MHz/V. Legs of the same kind on the bit 4 and bit 5 plates load their plate through the switch's gate where the bit is off, which raises Kvco in the fast bands. A second step leg on bit 4 (1 by 1 um MIM, W 0.42 um, L 0.5 um) raised the least range at ff to 2.03% but took band 16 at tt to 61.0 MHz/V, and a W 0.84 um version with a smaller base leg gave 1.94% against 61.7 MHz/V in band 36 at ff (200 steps a cycle). Every lvt leg that adds fast-side range in the slow bands also raises a peak in the fast bands toward 62 MHz/V. With those legs the shape of the curve leaves no room for both budgets once the bench's scatter is counted.
 
 ## Low leg drawn, not taken
 

@@ -8,7 +8,7 @@ After the search, TRACK leaves a lock point anywhere between lo's assert level a
 
 Both legs switch on an lvt device whose threshold is 0.39 to 0.57 V over the corners, and 0.48 to 0.65 V with 0.5 V of source bias (DC runs of a W 1, L 0.5 um device at 200 nA). Below that no leg adds capacitance, whatever its size. Thresholds that track vdda cannot start lower either, because a switch's source cannot sit below vss.
 
-## Fix, designed and not yet drawn
+## Fix, designed in scratch runs
 
 Each slice gets a clip leg on a native switch (sky130_fd_pr__nfet_03v3_nvt), whose threshold is -0.25 to 0 V over the corners. It conducts whenever the ring node is below about vctrl plus 0.1 to 0.2 V, so its MIM swings from ground up to that level every cycle, and the capacitance it adds grows with vctrl over the whole control window at every corner. The threshold moves the curve but not its slope. Slices sit on bits 2 to 5 and on the base, in the bank's ratio, and the step and clip legs on lvt switches go.
 
@@ -34,4 +34,4 @@ The sizes come from scratch runs of single bands on a copy of the extracted ring
 
 The greatest product falls at ss, -40 C, 1.71 V in the fastest serving band and the least at ff and at ff, 125 C, 1.71 V in the slowest. Between them the ring's fractional gain at one frequency differs by about 1.35, because a slow, cold ring swings less under its header and the clip's share of that swing is larger. Within a band the gain varies by less than 1.25 to 1 across the held window.
 
-With the table's legs in a scratch copy of the extracted ring and a matching scratch schematic, the benches gave the following at tt (``signoff sim``, scratch, not committed): model bench over the held window bandwidth 1.55 to 3.25 MHz, phase margin 58.8 degrees, random jitter 2.63 ps (estimate), lock_misses 0, droop_searches 0, skew and drift rows met; at tt devices, 125 C, 1.71 V bandwidth 1.55 to 2.71 MHz and 62.2 degrees; loop bench spurs -55.2 and -52.6 dBc, model_agreement 5.80%, power 6.26 mW; droop bench 10.43% at tt and 15.01% at ss, -40 C, 1.71 V, over the project's 15% ceiling (14.97% on the drawn ring). The run at tt devices, -40 C, 1.71 V did not finish within its 20 minutes. The legs are not drawn yet, so none of this is in the tree's benches.
+With the table's legs in a scratch copy of the extracted ring and a matching scratch schematic, the benches gave the following at tt (``signoff sim``, scratch, not committed): model bench over the held window bandwidth 1.55 to 3.25 MHz, phase margin 58.8 degrees, random jitter 2.63 ps (estimate), lock_misses 0, droop_searches 0, skew and drift rows met; at tt devices, 125 C, 1.71 V bandwidth 1.55 to 2.71 MHz and 62.2 degrees; loop bench spurs -55.2 and -52.6 dBc, model_agreement 5.80%, power 6.26 mW; droop bench 10.43% at tt and 15.01% at ss, -40 C, 1.71 V, over the project's 15% ceiling (14.97% on the drawn ring). The run at tt devices, -40 C, 1.71 V did not finish within its 20 minutes. These runs came before the legs were drawn, and the drawn legs are described in doc/notes/ring-native-legs.md.

@@ -8,4 +8,4 @@ The first drawn ring covered every capm with a full metal4 sheet and a dense via
 
 ## Fix
 
-Every MIM of 2 um or more is reached by a single 0.5 um metal4 stripe with its row of via3 along the top edge (a second stripe on the rows with fine legs, where the step MIM's strap joins), and the node's metal4 spine runs beside the MIM column instead of over it. The wiring on each node fell from 88 to 64 fF, and the parasitic across bit 5 from 16 to 5 fF. The small leg MIMs keep a full sheet. The series resistance of the top plate stays well under a picosecond of RC at these sizes.
+Every MIM of 2 um or more is reached by a single 0.5 um metal4 stripe with its row of via3 along the top edge (the rows of the lvt fine legs once had a second stripe, where the step MIM's strap joined), and the node's metal4 spine runs beside the MIM column instead of over it. The wiring on each node fell from 88 to 64 fF, and the parasitic across bit 5 from 16 to 5 fF. The small leg MIMs keep a full sheet. The series resistance of the top plate stays well under a picosecond of RC at these sizes.
