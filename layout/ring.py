@@ -27,6 +27,7 @@ LEG_GAP = 1.6       # bank mim to leg mim
 EDGE = -2.5         # ports on the left edge
 Y0 = 2.5            # inverter rows start here, the bank below 0
 TRACK = 0.9         # ring line pitch
+REGULAR_X = 3.04    # regular pull-up, right of the lvt one
 
 
 def nm(value):
@@ -259,12 +260,13 @@ def leg(c, side, width):
 def inverter(c, x, inputs, output):
     """One stage around its output strap at x. inputs and output are track heights."""
     left = x - 4.0
-    pl = mos(c.at(left, Y0 + 10.7), 4.0, 0.35, 2, "plvt", 4.5, 5.1)
-    pr = mos(c.at(left + 2.46, Y0 + 10.7), 4.0, 0.3, 12, "p", 4.5, 5.1)
+    pl = mos(c.at(left, Y0 + 10.7), 3.335, 0.35, 3, "plvt", 4.5, 5.1)
+    # odd fingers put the regular device's vr columns between the header's vias
+    pr = mos(c.at(left + REGULAR_X, Y0 + 10.7), 4.0, 0.3, 11, "p", 4.5, 5.1, drain_near=False)
     n = mos(c.at(left, Y0 + 3.25, True), 2.0, 0.3, 8, "nlvt", 2.5, 3.1)
-    c.box("m2", left + pl["drains"][0], Y0 + 15.05, left + 2.46 + pr["drains"][-1], Y0 + 15.35)
-    c.box("m2", left + pl["sources"][0], Y0 + 15.65, left + 2.46 + pr["sources"][-1], Y0 + 15.95)
-    c.box("m1", left + pl["gate"][0], Y0 + 10.18, left + 2.46 + pr["gate"][2], Y0 + 10.47)
+    c.box("m2", left + pl["drains"][0], Y0 + 15.05, left + REGULAR_X + pr["sources"][-1], Y0 + 15.35)
+    c.box("m2", left + pl["sources"][0], Y0 + 15.65, left + REGULAR_X + pr["drains"][-1], Y0 + 15.95)
+    c.box("m1", left + pl["gate"][0], Y0 + 10.18, left + REGULAR_X + pr["gate"][2], Y0 + 10.47)
     c.box("m2", left + n["drains"][0], Y0 + 0.6, x + 0.185, Y0 + 0.9)
 
     # output strap down to the spine
@@ -278,7 +280,7 @@ def inverter(c, x, inputs, output):
     for strap in (left + 0.8, left + 3.7):
         c.box("m1", strap - 0.15, Y0 + 3.48, strap + 0.15, Y0 + 10.47)
         c.via1(strap, inputs)
-    return left, left + 2.46 + pr["length"]
+    return left, left + REGULAR_X + pr["length"]
 
 
 def draw(path):
@@ -330,7 +332,7 @@ def draw(path):
     # ring lines between vss shields
     tracks = [Y0 + 4.3 + TRACK * i for i in range(7)]
     nodes = {"n1": tracks[1], "n2": tracks[3], "n3": tracks[5]}
-    line_left, line_right = 1.7, 2 * PITCH + MIM_X + 0.75 + 5.72 + 0.5
+    line_left, line_right = 1.7, 2 * PITCH + MIM_X + 0.75 - 4.0 + REGULAR_X + 6.68 + 0.5
     for i, line in enumerate(tracks):
         c.box("m2", line_left, line - 0.15, line_right, line + 0.15)
         if i % 2 == 0:

@@ -6,14 +6,14 @@
 xhead vr vbp vcore vcore sky130_fd_pr__pfet_01v8 w=800 l=0.3 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ drops about 25 mV at 800 MHz, tt, so the inverters set most of the supply sensitivity
 
 * inverters
-xpl1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
-xpr1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xpl1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8_lvt w=10.005 l=0.35 nf=3 ad=1.934 as=1.934 pd=14.5 ps=14.5 $ lvt share of the pull-up, widened from 8 um so the droop stretch at ss, -40 C stays under 15%
+xpr1 n1 n3 vr vcore sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ regular share of the pull-up, which cuts the speed spread from ss to ff to about 2 against 2.2 for lvt alone
 xn1 n1 n3 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
-xpl2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
-xpr2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xpl2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8_lvt w=10.005 l=0.35 nf=3 ad=1.934 as=1.934 pd=14.5 ps=14.5 $ lvt share of the pull-up, widened from 8 um so the droop stretch at ss, -40 C stays under 15%
+xpr2 n2 n1 vr vcore sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ regular share of the pull-up, which cuts the speed spread from ss to ff to about 2 against 2.2 for lvt alone
 xn2 n2 n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
-xpl3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ lvt share of the pull-up, minimum length for lvt
-xpr3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8 w=48 l=0.3 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ regular share of the pull-up, which cuts the speed spread from ss to ff to 1.96 against 2.2 for lvt alone
+xpl3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8_lvt w=10.005 l=0.35 nf=3 ad=1.934 as=1.934 pd=14.5 ps=14.5 $ lvt share of the pull-up, widened from 8 um so the droop stretch at ss, -40 C stays under 15%
+xpr3 n3 n2 vr vcore sky130_fd_pr__pfet_01v8 w=44 l=0.3 nf=11 ad=6.96 as=6.96 pd=51.48 ps=51.48 $ regular share of the pull-up, which cuts the speed spread from ss to ff to about 2 against 2.2 for lvt alone
 xn3 n3 n2 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ lvt, twice minimum length for flicker
 
 * every fine slice is one clip leg, a native switch from the node to an island with vctrl
