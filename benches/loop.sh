@@ -127,7 +127,7 @@ vcore=$SIGNOFF_VCORE
 # still creeping up at 2 us as the clip legs' plates charged
 sweep_deck sweep "$band" "$band" 300e-9 "" 200e-9
 spice sweep.sp sweep.log
-"$model" band-table "$run/sweep_windows.txt" "$run/sweep_vcore.txt" "$run/sweep" "$vcore" > "$run/bands.txt" \
+"$model" band-table 1 "$vcore" "$run/sweep_vcore.txt" "$run/sweep_windows.txt" "$run/sweep" > "$run/bands.txt" \
     || fail "band table"
 block_figures sweep "$band"
 {

@@ -160,7 +160,7 @@ done)
   if supply = 1
     let to = stop
     let from = stop - hold
-    echo "\$&band \$&vlow \$&from \$&to" >> ${deck}_vcore.txt
+    echo "\$&band \$&q3 \$&vlow \$&from \$&to" >> ${deck}_vcore.txt
   end
 
   * the slowest point sizes the next band
@@ -170,6 +170,153 @@ done)
   setplot const
   destroy all
   let period = \$cycle
+  let band = band + 1
+end
+quit
+.endc
+.end
+DECK
+}
+
+# ring bands FIRST to LAST, one transient a band, with vctrl stepped from a stiff source
+# through the given fractions of vdda, rising. each point waits SETTLE seconds for the
+# header's bias and is then read over 17 periods, sized from the same point of the band
+# before, so that its window holds at least 16 whole periods. with SUPPLY set to 1, every
+# eighth band from FIRST and LAST end with one more point at vdda/2 and 90 mV less vcore.
+# writes NAMEPART.sp, NAME_BAND.txt, NAMEPART_windows.txt (band vctrl from to) and
+# NAMEPART_vcore.txt (band vctrl vcore from to).
+settled_sweep_deck() {
+    local name=$1 first=$2 last=$3 part=$4 settle=$5 supply=$6
+    shift 6
+    local fractions=("$@")
+    local n=${#fractions[@]} deck=$name$part k
+    cat > "$run/$deck.sp" <<DECK
+* ring bands at settled control points, with the bias and div16
+$(header)
+vdda vdda 0 {vdd}
+vcore vcore 0 pwl(0 {vcore} 1 {vcore})
+ven en_s 0 {vdd}
+ren en_s en 1k
+vctl vctrl 0 pwl(0 {vdd/2} 1 {vdd/2})
+$(for k in 0 1 2 3 4 5; do
+    echo "vb$k b${k}_s 0 {$(( ($first >> k) & 1 ))*vdd}"
+    echo "rb$k b${k}_s b$k 1k"
+done)
+.include "$root/benches/ring_path.spice"
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
+xdiv ck div div4 vdda 0 div16
+.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option klu gmin=1e-10 rshunt=1e12
+
+* vectors made before the first run stay visible after every later run
+let vd = $vdd
+let vc = $vcore
+let vlow = vc - 0.09
+let vmid = vd/2
+let settle = $settle
+let edge = 20e-12
+$(for k in "${!fractions[@]}"; do echo "let q$k = vd*${fractions[$k]}"; done)
+
+* first period estimate, at the lowest point of the first band, where the ring runs
+* fastest; 40 ns holds eight periods after 5 ns down to 280 MHz
+alter @vctl[pwl] = [ 0 \$&q0 1 \$&q0 ]
+tran 20p 40n
+let tcycle = 0
+meas tran tcycle trig v(ck) val=$half_core td=5n rise=2 targ v(ck) val=$half_core td=5n rise=8
+set cycle = \$&tcycle
+setplot const
+destroy all
+
+* the first band's higher points run slower by up to its fine range
+$(for k in "${!fractions[@]}"; do echo "let p$k = \$cycle/6*1.15"; done)
+echo "* band vctrl from to" > ${deck}_windows.txt
+echo "* band vctrl vcore from to" > ${deck}_vcore.txt
+
+let band = $first
+while band <= $last
+  let b0 = vd*(band - 2*floor(band/2))
+  let b1 = vd*(floor(band/2) - 2*floor(band/4))
+  let b2 = vd*(floor(band/4) - 2*floor(band/8))
+  let b3 = vd*(floor(band/8) - 2*floor(band/16))
+  let b4 = vd*(floor(band/16) - 2*floor(band/32))
+  let b5 = vd*floor(band/32)
+  alter vb0 dc = b0
+  alter vb1 dc = b1
+  alter vb2 dc = b2
+  alter vb3 dc = b3
+  alter vb4 dc = b4
+  alter vb5 dc = b5
+
+  * the first point also lets the ring start from its initial state
+  let f0 = settle + 4*p0
+  let w0 = f0 + 17*p0
+$(for ((k = 1; k < n; k++)); do
+    echo "  let s$k = w$((k - 1))"
+    echo "  let e$k = s$k + edge"
+    echo "  let f$k = e$k + settle"
+    echo "  let w$k = f$k + 17*p$k"
+done)
+  let stop = w$((n - 1))
+  let pmin = p0
+  let pmax = p0
+$(for ((k = 1; k < n; k++)); do
+    echo "  if p$k < pmin"
+    echo "    let pmin = p$k"
+    echo "  end"
+    echo "  if p$k > pmax"
+    echo "    let pmax = p$k"
+    echo "  end"
+done)
+
+  let supply = 0
+  if $supply = 1
+    if (band - $first) - 8*floor((band - $first)/8) = 0
+      let supply = 1
+    end
+    if band = $last
+      let supply = 1
+    end
+  end
+  if supply = 1
+    * 90 mV less vcore slows the ring by up to about a tenth
+    let sv = stop
+    let ev = sv + edge
+    let fv = ev + settle
+    let wv = fv + 17*pmax*1.15
+    let stop = wv
+    alter @vctl[pwl] = [ 0 \$&q0$(for ((k = 1; k < n; k++)); do printf ' $&s%d $&q%d $&e%d $&q%d' $k $((k - 1)) $k $k; done) \$&sv \$&q$((n - 1)) \$&ev \$&vmid ]
+    alter @vcore[pwl] = [ 0 \$&vc \$&sv \$&vc \$&ev \$&vlow ]
+  else
+    alter @vctl[pwl] = [ 0 \$&q0$(for ((k = 1; k < n; k++)); do printf ' $&s%d $&q%d $&e%d $&q%d' $k $((k - 1)) $k $k; done) ]
+    alter @vcore[pwl] = [ 0 \$&vc 1 \$&vc ]
+  end
+  let tstep = pmin/50
+  tran \$&tstep \$&stop
+
+  set file = ${name}_{\$&band}.txt
+  wrdata \$file v(ck) v(div) v(div4)
+$(for ((k = 0; k < n; k++)); do
+    echo "  echo \"\$&band \$&q$k \$&f$k \$&w$k\" >> ${deck}_windows.txt"
+done)
+  if supply = 1
+    echo "\$&band \$&vmid \$&vlow \$&fv \$&wv" >> ${deck}_vcore.txt
+  end
+
+  * each point sizes the same point of the next band, which runs up to a few percent slower
+$(for ((k = 0; k < n; k++)); do
+    echo "  let m$k = 0"
+    echo "  meas tran m$k trig v(ck) val=$half_core td=\$&f$k rise=1 targ v(ck) val=$half_core td=\$&f$k rise=17"
+    echo "  set measured$k = \$&m$k"
+done)
+  setplot const
+  destroy all
+$(for ((k = 0; k < n; k++)); do echo "  let p$k = \$measured$k/16*1.05"; done)
   let band = band + 1
 end
 quit
@@ -291,7 +438,8 @@ DECK
 block_figures() {
     local name=$1 band=$2 model=$root/build/bin/elkmodel window
     # the delay comes modulo a ring period, which moves no edge of the model
-    window=$(awk -v b="$band" '$1 == b { n++; if (n == 1) from = $3; if (n == 7) print from, $4 }' "$run/${name}_windows.txt")
+    window=$(awk -v b="$band" '$1 == b { if (from == "") from = $3; to = $4 } END { if (from != "") print from, to }' \
+        "$run/${name}_windows.txt")
     [ -n "$window" ] || fail "no sweep windows for band $band"
     "$model" divider-delay "$run/${name}_$band.txt" "$half_core" "$half" $window > "$run/delay.txt" \
         || fail "divider delay"

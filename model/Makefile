@@ -9,7 +9,7 @@ LOGIC := $(OBJ)/verilated
 BIN := $(BUILD)/bin
 RTL := $(sort $(wildcard $(ROOT)/rtl/*.sv))
 
-ANALOG := $(OBJ)/analog.o $(OBJ)/params.o $(OBJ)/linear.o $(OBJ)/fit.o
+ANALOG := $(OBJ)/analog.o $(OBJ)/params.o $(OBJ)/linear.o $(OBJ)/held.o $(OBJ)/fit.o
 LIBRARY := $(OBJ)/libelk.a
 MEAS := $(BUILD)/meas/wave.o $(BUILD)/meas/measure.o
 
@@ -62,9 +62,16 @@ $(OBJ)/test_loop: $(OBJ)/test_loop.o $(LIBRARY)
 $(OBJ)/test_loop.o: tests/test_loop.cpp *.h tests/*.h | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
-test: $(OBJ)/test_analog $(OBJ)/test_loop
+$(OBJ)/test_held: $(OBJ)/test_held.o $(ANALOG)
+	$(CXX) $(CXXFLAGS) -o $@ $^
+
+$(OBJ)/test_held.o: tests/test_held.cpp *.h tests/*.h | $(OBJ)
+	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
+
+test: $(OBJ)/test_analog $(OBJ)/test_loop $(OBJ)/test_held
 	$(OBJ)/test_analog $(ROOT)/tests/cases/clock_tree
 	$(OBJ)/test_loop
+	$(OBJ)/test_held
 
 $(OBJ) $(BIN):
 	mkdir -p $@

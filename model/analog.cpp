@@ -3,92 +3,95 @@
 #include <algorithm>
 #include <cmath>
 #include <stdexcept>
+#include <string>
+#include <utility>
 
 namespace elk {
 
-namespace {
-
-std::array<double, ring_point_count> point_volts(double vdda)
+BandCurve::BandCurve(std::vector<double> volts, std::vector<double> hz)
+    : volts_(std::move(volts)), hz_(std::move(hz))
 {
-    std::array<double, ring_point_count> volts{};
-    for (int k = 0; k < ring_point_count; ++k)
-        volts[k] = ring_point_fractions[k] * vdda;
-    return volts;
-}
+    size_t n = volts_.size();
+    if (n != hz_.size())
+        throw std::invalid_argument("a curve needs as many frequencies as control voltages");
+    if (n < least_points)
+        throw std::invalid_argument("a curve needs at least " + std::to_string(least_points) + " points, not "
+                                    + std::to_string(n));
+    for (size_t k = 0; k < n; ++k) {
+        if (!std::isfinite(volts_[k]) || !(hz_[k] > 0) || !std::isfinite(hz_[k]))
+            throw std::invalid_argument("a curve needs finite control voltages and positive frequencies");
+        if (k > 0 && !(volts_[k] > volts_[k - 1]))
+            throw std::invalid_argument("curve points must rise in vctrl");
+    }
 
-// Fritsch-Carlson slopes at the points
-std::array<double, ring_point_count> point_slopes(const std::array<double, ring_point_count>& x,
-                                                  const std::array<double, ring_point_count>& y)
-{
-    constexpr int n = ring_point_count;
-    std::array<double, n - 1> secant{};
-    for (int k = 0; k + 1 < n; ++k)
-        secant[k] = (y[k + 1] - y[k]) / (x[k + 1] - x[k]);
-
-    std::array<double, n> slope{};
-    slope[0] = secant[0];
-    slope[n - 1] = secant[n - 2];
-    for (int k = 1; k + 1 < n; ++k)
-        slope[k] = secant[k - 1] * secant[k] <= 0 ? 0 : (secant[k - 1] + secant[k]) / 2;
-
-    for (int k = 0; k + 1 < n; ++k) {
+    // Fritsch-Carlson slopes at the points
+    std::vector<double> secant(n - 1);
+    for (size_t k = 0; k + 1 < n; ++k)
+        secant[k] = (hz_[k + 1] - hz_[k]) / (volts_[k + 1] - volts_[k]);
+    slopes_.assign(n, 0);
+    slopes_[0] = secant[0];
+    slopes_[n - 1] = secant[n - 2];
+    for (size_t k = 1; k + 1 < n; ++k)
+        slopes_[k] = secant[k - 1] * secant[k] <= 0 ? 0 : (secant[k - 1] + secant[k]) / 2;
+    for (size_t k = 0; k + 1 < n; ++k) {
         if (secant[k] == 0) {
-            slope[k] = slope[k + 1] = 0;
+            slopes_[k] = slopes_[k + 1] = 0;
             continue;
         }
-        double a = slope[k] / secant[k], b = slope[k + 1] / secant[k];
+        double a = slopes_[k] / secant[k], b = slopes_[k + 1] / secant[k];
         double r = std::hypot(a, b);
         if (r > 3) {
-            slope[k] = 3 * a / r * secant[k];
-            slope[k + 1] = 3 * b / r * secant[k];
+            slopes_[k] = 3 * a / r * secant[k];
+            slopes_[k + 1] = 3 * b / r * secant[k];
         }
     }
-    return slope;
 }
 
-void hermite(const std::array<double, ring_point_count>& x, const std::array<double, ring_point_count>& y,
-             double v, double& value, double& derivative)
+void BandCurve::evaluate(double v, double& value, double& derivative) const
 {
-    constexpr int n = ring_point_count;
-    auto m = point_slopes(x, y);
-    if (v <= x[0]) {
-        value = y[0] + m[0] * (v - x[0]);
-        derivative = m[0];
+    if (empty())
+        throw std::runtime_error("an empty band curve was evaluated");
+    size_t n = volts_.size();
+    if (v <= volts_[0]) {
+        value = hz_[0] + slopes_[0] * (v - volts_[0]);
+        derivative = slopes_[0];
         return;
     }
-    if (v >= x[n - 1]) {
-        value = y[n - 1] + m[n - 1] * (v - x[n - 1]);
-        derivative = m[n - 1];
+    if (v >= volts_[n - 1]) {
+        value = hz_[n - 1] + slopes_[n - 1] * (v - volts_[n - 1]);
+        derivative = slopes_[n - 1];
         return;
     }
-    int k = 0;
-    while (v > x[k + 1])
-        ++k;
-    double h = x[k + 1] - x[k], s = (v - x[k]) / h;
+    size_t k = std::upper_bound(volts_.begin(), volts_.end(), v) - volts_.begin() - 1;
+    double h = volts_[k + 1] - volts_[k], s = (v - volts_[k]) / h;
     double h00 = (1 + 2 * s) * (1 - s) * (1 - s), h10 = s * (1 - s) * (1 - s);
     double h01 = s * s * (3 - 2 * s), h11 = s * s * (s - 1);
-    value = h00 * y[k] + h10 * h * m[k] + h01 * y[k + 1] + h11 * h * m[k + 1];
+    value = h00 * hz_[k] + h10 * h * slopes_[k] + h01 * hz_[k + 1] + h11 * h * slopes_[k + 1];
     double d00 = 6 * s * s - 6 * s, d10 = 3 * s * s - 4 * s + 1;
     double d01 = -d00, d11 = 3 * s * s - 2 * s;
-    derivative = (d00 * y[k] + d01 * y[k + 1]) / h + d10 * m[k] + d11 * m[k + 1];
+    derivative = (d00 * hz_[k] + d01 * hz_[k + 1]) / h + d10 * slopes_[k] + d11 * slopes_[k + 1];
 }
 
-}
-
-double curve_value(const std::array<double, ring_point_count>& volts,
-                   const std::array<double, ring_point_count>& hz, double v)
+double BandCurve::value(double vctrl_v) const
 {
     double value, derivative;
-    hermite(volts, hz, v, value, derivative);
+    evaluate(vctrl_v, value, derivative);
     return value;
 }
 
-double curve_slope(const std::array<double, ring_point_count>& volts,
-                   const std::array<double, ring_point_count>& hz, double v)
+double BandCurve::slope(double vctrl_v) const
 {
     double value, derivative;
-    hermite(volts, hz, v, value, derivative);
+    evaluate(vctrl_v, value, derivative);
     return derivative;
+}
+
+BandCurve band_line_curve(double vdda_v, const std::array<double, 7>& hz)
+{
+    std::vector<double> volts;
+    for (double fraction : band_line_fractions)
+        volts.push_back(fraction * vdda_v);
+    return BandCurve(volts, std::vector<double>(hz.begin(), hz.end()));
 }
 
 double Params::vcore_relative(int band) const
@@ -113,9 +116,9 @@ double Params::vcore_relative(int band) const
 double Params::ring_freq(int band, double vctrl_v, double vcore_now) const
 {
     band = std::clamp(band, 0, band_count - 1);
-    if (!has_band[band])
+    if (!has_band(band))
         throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
-    double f = curve_value(point_volts(vdda_v), ring_hz[band], vctrl_v);
+    double f = curves[band].value(vctrl_v);
     f *= 1 + vcore_relative(band) * (vcore_now - vcore_v);
 
     // keep the ring running if a table is extrapolated far outside its window
@@ -125,9 +128,9 @@ double Params::ring_freq(int band, double vctrl_v, double vcore_now) const
 double Params::ring_slope(int band, double vctrl_v) const
 {
     band = std::clamp(band, 0, band_count - 1);
-    if (!has_band[band])
+    if (!has_band(band))
         throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
-    return curve_slope(point_volts(vdda_v), ring_hz[band], vctrl_v);
+    return curves[band].slope(vctrl_v);
 }
 
 double Exponentials::at(double tau) const

@@ -11,12 +11,6 @@ namespace elk {
 
 constexpr double inf = std::numeric_limits<double>::infinity();
 
-// monotone cubic through the seven points, linear beyond them
-double curve_value(const std::array<double, ring_point_count>& volts,
-                   const std::array<double, ring_point_count>& hz, double v);
-double curve_slope(const std::array<double, ring_point_count>& volts,
-                   const std::array<double, ring_point_count>& hz, double v);
-
 // v(tau) = u + a1 exp(l1 tau) + a2 exp(l2 tau)
 struct Exponentials {
     double u = 0, a1 = 0, a2 = 0, l1 = 0, l2 = 0;

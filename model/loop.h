@@ -8,11 +8,35 @@
 namespace elk {
 
 constexpr int band_count = 64;
-constexpr int ring_point_count = 7;
 
-// control voltages of the band table, as fractions of vdda
-constexpr std::array<double, ring_point_count> ring_point_fractions{
+// control voltages of a `band` line, as fractions of vdda
+constexpr std::array<double, 7> band_line_fractions{
     1.0 / 6, 1.0 / 4, 3.0 / 8, 1.0 / 2, 5.0 / 8, 3.0 / 4, 5.0 / 6};
+
+// a band's frequency against vctrl: the monotone cubic of Fritsch and Carlson through points of
+// rising vctrl, and straight lines beyond the end points. the constructor throws
+// std::invalid_argument on fewer than three points, vctrl not rising, or a frequency that is
+// not positive
+class BandCurve {
+public:
+    static constexpr size_t least_points = 3;
+
+    BandCurve() = default;
+    BandCurve(std::vector<double> volts, std::vector<double> hz);
+
+    bool empty() const { return volts_.empty(); }
+    const std::vector<double>& volts() const { return volts_; }
+    const std::vector<double>& hz() const { return hz_; }
+    double value(double vctrl_v) const;
+    double slope(double vctrl_v) const;
+
+private:
+    std::vector<double> volts_, hz_, slopes_;
+    void evaluate(double vctrl_v, double& value, double& slope) const;
+};
+
+// the curve of a `band` line, seven frequencies at band_line_fractions of vdda
+BandCurve band_line_curve(double vdda_v, const std::array<double, 7>& hz);
 
 struct Params {
     double vdda_v = 0;
@@ -39,10 +63,11 @@ struct Params {
     double hi_on_v = 0;
     double hi_off_v = 0;
 
-    // ring: frequency at the seven points, and relative supply sensitivity
-    std::array<std::array<double, ring_point_count>, band_count> ring_hz{};
-    std::array<bool, band_count> has_band{};
+    // ring: a curve a band, and relative supply sensitivity
+    std::array<BandCurve, band_count> curves;
     std::vector<std::pair<int, double>> vcore_sensitivity; // band, (df/f)/dvcore in 1/V
+
+    bool has_band(int band) const { return band >= 0 && band < band_count && !curves[band].empty(); }
 
     double ring_freq(int band, double vctrl_v, double vcore_v) const;
     double ring_slope(int band, double vctrl_v) const; // df/dvctrl in Hz/V at nominal vcore
@@ -160,5 +185,33 @@ LinearLoop linearise(const Params& params, int band, double vctrl_v);
 // the reference rise; clk_div has 50% duty
 double sample_edge_gap(double phase_deg, double fref_hz, double ref_duty, double skew_s);
 LoopFigures analyse(const LinearLoop& loop);
+
+// the held window runs from lo's assert level to hi's, where TRACK leaves a lock point alone.
+// every band is judged there on a grid of vdda/64 wherever it runs inside the output range, and
+// its curve must have points no more than vdda/16 apart across the window
+constexpr double serve_low_hz = 704e6;
+constexpr double serve_high_hz = 896e6;
+constexpr int held_grid_per_vdda = 64;
+constexpr int fine_points_per_vdda = 16;
+
+struct HeldPoint {
+    int band = -1;
+    double vctrl_v = 0;
+    double kvco_hz_per_v = 0;
+    double value = 0;
+};
+
+struct HeldFigures {
+    long points = 0;
+    double vctrl_min_v = 0, vctrl_max_v = 0;
+    HeldPoint bw_min, bw_max, pm_min; // bandwidth in Hz, phase margin in degrees
+};
+
+std::vector<double> held_grid(const Params& params);
+std::vector<int> serving_bands(const Params& params);
+HeldFigures judge_held(const Params& params);
+
+// band and vctrl inside the held window where each band that reaches freq_hz there runs at it
+std::vector<std::pair<int, double>> held_crossings(const Params& params, double freq_hz);
 
 }

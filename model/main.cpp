@@ -111,7 +111,76 @@ LockCase lock_case(const Params& p, int preset, double fref, double vcore, doubl
     return result;
 }
 
+// where a case starts: a preset and a reference, or a held-window edge of one band, reached
+// from a lock at the band's centre by a slow walk of the reference
+struct Start {
+    std::string label;
+    int preset = 0;
+    double fref = 0;
+    int band = -1;
+    double edge_v = NAN;
+    bool at_edge() const { return band >= 0; }
+};
+
+// the edge starts sit a hundredth of vdda inside lo's or hi's assert level, beyond the ripple,
+// and the reference walks there at 0.05% of its frequency a microsecond
+constexpr double edge_inset = 0.01;
+constexpr double edge_tolerance = 0.004;
+constexpr double walk_rate_per_s = 0.0005 / 1e-6;
+constexpr int walk_steps = 200;
+constexpr double walk_settle_s = 4e-6;
+
+LockCase start_lock(const Params& p, const Start& start, double vcore, double ref_duty, double skew, Loop& loop)
+{
+    if (!start.at_edge())
+        return lock_case(p, start.preset, start.fref, vcore, ref_duty, skew, loop);
+
+    double centre = p.ring_freq(start.band, p.vdda_v / 2, vcore) / 16;
+    auto lock = lock_case(p, start.band, centre, vcore, ref_duty, skew, loop);
+    if (!lock.locked)
+        return lock;
+    auto missed = [&](const std::string& why) {
+        lock.locked = false;
+        lock.miss = why;
+        lock.vctrl = settled_vctrl(loop, 20);
+        lock.band = loop.band();
+        return lock;
+    };
+    if (lock.band != start.band)
+        return missed("locked in band " + std::to_string(lock.band) + ", not " + std::to_string(start.band));
+
+    // walk, then settle and correct once on the curve's local slope
+    long steps = loop.band_steps(), drops = loop.lock_drops();
+    loop.clear_slips();
+    double fref = p.ring_freq(start.band, start.edge_v, vcore) / 16;
+    double dwell = std::abs(fref / centre - 1) / walk_steps / walk_rate_per_s;
+    for (int k = 1; k <= walk_steps; ++k) {
+        loop.set_reference(centre + (fref - centre) * k / walk_steps, ref_duty);
+        loop.run_for(dwell);
+    }
+    loop.run_for(walk_settle_s);
+    double vctrl = settled_vctrl(loop, 50);
+    if (std::abs(vctrl - start.edge_v) > edge_tolerance * p.vdda_v / 2) {
+        fref += p.ring_slope(start.band, vctrl) * (start.edge_v - vctrl) / 16;
+        loop.set_reference(fref, ref_duty);
+        loop.run_for(walk_settle_s);
+        vctrl = settled_vctrl(loop, 50);
+    }
+
+    char where[160];
+    std::snprintf(where, sizeof where, "walk to %.3f V ended at %.3f V in band %d, %ld band steps, %ld drops, %ld slips",
+                  start.edge_v, vctrl, loop.band(), loop.band_steps() - steps, loop.lock_drops() - drops, loop.slips());
+    if (loop.band_steps() != steps || loop.band() != start.band || loop.lock_drops() != drops || loop.slips() != 0
+        || !loop.locked() || std::abs(vctrl - start.edge_v) > edge_tolerance * p.vdda_v)
+        return missed(where);
+    lock.fref = fref;
+    lock.vctrl = vctrl;
+    lock.phase_deg = folded(loop.lock_phase_deg());
+    return lock;
+}
+
 struct DroopCase {
+    bool started = false;
     long slips = 0;
     long searches = 0;
     double relock_us = 0; // from the droop's end to the lock flag, 0 if it never fell
@@ -120,15 +189,21 @@ struct DroopCase {
 };
 
 // a droop from a settled lock, watched for 5 us after it ends
-DroopCase droop_case(const Params& p, int preset, double fref, double skew, const std::string& label)
+DroopCase droop_case(const Params& p, const Start& start, double skew)
 {
     Loop loop(p);
-    auto lock = lock_case(p, preset, fref, p.vcore_v, matrix_duty, skew, loop);
-    if (!lock.locked)
-        throw std::runtime_error("droop case " + label + " did not lock: " + lock.miss);
+    auto lock = start_lock(p, start, p.vcore_v, matrix_duty, skew, loop);
+    DroopCase result;
+    if (!lock.locked) {
+        if (!start.at_edge())
+            throw std::runtime_error("droop case " + start.label + " did not lock: " + lock.miss);
+        std::fprintf(stderr, "droop %s: start missed, band %d, vctrl %.3f V: %s\n", start.label.c_str(), lock.band,
+                     lock.vctrl, lock.miss.c_str());
+        return result;
+    }
+    result.started = true;
     loop.run_for(2e-6);
 
-    DroopCase result;
     result.band_before = loop.band();
     loop.clear_slips();
     long drops = loop.lock_drops();
@@ -151,77 +226,162 @@ DroopCase droop_case(const Params& p, int preset, double fref, double skew, cons
         result.relock_us = std::max(0.0, 1e6 * (last_unlocked - recovered));
     result.slips = loop.slips();
     result.band_after = loop.band();
-    std::fprintf(stderr, "droop %s: preset %d, %.4g MHz, vctrl %.3f V, phase %.1f deg: %ld slips, %ld searches, "
-                 "lock back %.3g us after the droop, band %d to %d\n", label.c_str(), preset, fref / 1e6, lock.vctrl,
-                 lock.phase_deg, result.slips, result.searches, result.relock_us, result.band_before, result.band_after);
+    std::fprintf(stderr, "droop %s: band %d, %.4g MHz, vctrl %.3f V, phase %.1f deg: %ld slips, %ld searches, "
+                 "lock back %.3g us after the droop, band %d to %d\n", start.label.c_str(), lock.band,
+                 lock.fref / 1e6, lock.vctrl, lock.phase_deg, result.slips, result.searches, result.relock_us,
+                 result.band_before, result.band_after);
     return result;
 }
 
-// a lock at one end of the window, then 256 reference cycles that must keep the flag
-bool skew_case(const Params& p, const LockCase& point, const std::string& end, double ref_duty, double skew)
+// a lock at one start, then 256 reference cycles that must keep the flag
+bool skew_case(const Params& p, const Start& start, double ref_duty, double skew)
 {
     Loop loop(p);
-    auto lock = lock_case(p, point.preset, point.fref, p.vcore_v, ref_duty, skew, loop);
+    auto lock = start_lock(p, start, p.vcore_v, ref_duty, skew, loop);
     bool held = false;
     std::string outcome = lock.miss;
     double phase = NAN, gap = NAN;
     if (lock.locked) {
         phase = loop.lock_phase_deg();
-        gap = sample_edge_gap(phase, point.fref, ref_duty, skew);
+        gap = sample_edge_gap(phase, lock.fref, ref_duty, skew);
         loop.clear_slips();
         long drops = loop.lock_drops();
-        loop.run_for(256 / point.fref);
+        loop.run_for(256 / lock.fref);
         held = loop.locked() && loop.lock_drops() == drops && loop.slips() == 0;
         outcome = held ? "held" : "lost (" + std::to_string(loop.lock_drops() - drops) + " drops, "
                                       + std::to_string(loop.slips()) + " slips)";
     }
-    std::fprintf(stderr, "skew case %s vctrl, %.2f MHz, duty %.0f%%, skew %+.3f ns: band %d, vctrl %.3f V, "
-                 "div rise %.1f deg after ref rise, nearest div edge %.3f ns from a sample: %s\n", end.c_str(),
-                 point.fref / 1e6, 100 * ref_duty, 1e9 * skew, loop.band(), lock.locked ? lock.vctrl : loop.vctrl(),
+    std::fprintf(stderr, "skew case %s, %.2f MHz, duty %.0f%%, skew %+.3f ns: band %d, vctrl %.3f V, "
+                 "div rise %.1f deg after ref rise, nearest div edge %.3f ns from a sample: %s\n", start.label.c_str(),
+                 lock.fref / 1e6, 100 * ref_duty, 1e9 * skew, loop.band(), lock.locked ? lock.vctrl : loop.vctrl(),
                  phase, 1e9 * gap, outcome.c_str());
     return held;
 }
 
 struct DriftCase {
+    bool started = false;
     long drops = 0;
     long slips = 0;
     long band_steps = 0;
     bool locked = false;
 };
 
-// locked at 800 MHz with vcore at 1.71 V, then vcore up to 1.89 V over 50 us and back
-DriftCase rail_drift(const Params& p, double skew)
+// locked with vcore at one end of 1.71 to 1.89 V, then vcore to the other end over 50 us and back
+DriftCase rail_drift(const Params& p, const Start& start, double skew, double from_v, double to_v)
 {
     Loop drift(p);
-    auto start = lock_case(p, 32, 50e6, 1.71, matrix_duty, skew, drift);
-    if (!start.locked)
-        throw std::runtime_error("no lock at 1.71 V for the rail-drift case: " + start.miss);
+    auto lock = start_lock(p, start, from_v, matrix_duty, skew, drift);
+    DriftCase result;
+    if (!lock.locked) {
+        if (!start.at_edge())
+            throw std::runtime_error("no lock at " + std::to_string(from_v) + " V for the rail-drift case: "
+                                     + lock.miss);
+        std::fprintf(stderr, "rail drift %s: start missed, band %d, vctrl %.3f V: %s\n", start.label.c_str(),
+                     lock.band, lock.vctrl, lock.miss.c_str());
+        return result;
+    }
+    result.started = true;
     drift.run_for(2e-6);
     drift.clear_slips();
     long drops = drift.lock_drops(), steps = drift.band_steps();
-    int band_low = drift.band();
-    drift.ramp_vcore(1.89, 50e-6);
+    int band_from = drift.band();
+    drift.ramp_vcore(to_v, 50e-6);
     drift.run_for(50e-6);
-    int band_high = drift.band();
-    drift.ramp_vcore(1.71, 50e-6);
+    int band_to = drift.band();
+    drift.ramp_vcore(from_v, 50e-6);
     drift.run_for(55e-6);
 
-    DriftCase result;
     result.drops = drift.lock_drops() - drops;
     result.slips = drift.slips();
     result.band_steps = drift.band_steps() - steps;
     result.locked = drift.locked();
-    std::fprintf(stderr, "rail drift, skew %+.3f ns: band %d at 1.71 V, %d at 1.89 V, %d back at 1.71 V, %ld drops, "
-                 "%ld slips, %s at the end\n", 1e9 * skew, band_low, band_high, drift.band(), result.drops,
+    std::fprintf(stderr, "rail drift %s, skew %+.3f ns: %.4g MHz, vctrl %.3f V, band %d at %.2f V, %d at %.2f V, "
+                 "%d back at %.2f V, %ld drops, %ld slips, %s at the end\n", start.label.c_str(), 1e9 * skew,
+                 lock.fref / 1e6, lock.vctrl, band_from, from_v, band_to, to_v, drift.band(), from_v, result.drops,
                  result.slips, result.locked ? "locked" : "unlocked");
     return result;
+}
+
+// the serving band whose least gain over the held window is least, among those that run inside
+// 704 to 896 MHz at both edge starts
+int least_gain_band(const Params& p)
+{
+    int best = -1;
+    double best_kvco = inf;
+    for (int band : serving_bands(p)) {
+        double low = p.ring_freq(band, p.lo_on_v + edge_inset * p.vdda_v, p.vcore_v);
+        double high = p.ring_freq(band, p.hi_on_v - edge_inset * p.vdda_v, p.vcore_v);
+        if (std::min(low, high) < serve_low_hz || std::max(low, high) > serve_high_hz)
+            continue;
+        double kvco = inf;
+        for (double v : held_grid(p))
+            kvco = std::min(kvco, std::abs(p.ring_slope(band, v)));
+        if (kvco < best_kvco) {
+            best_kvco = kvco;
+            best = band;
+        }
+    }
+    if (best < 0)
+        throw std::runtime_error("no serving band runs inside 704 to 896 MHz at both edges of the held window");
+    std::fprintf(stderr, "least gain over the held window: band %d, %.1f MHz/V\n", best, best_kvco / 1e6);
+    return best;
+}
+
+// least or greatest figure, and where it falls
+struct Worst {
+    double value = NAN;
+    int band = -1;
+    double vctrl_v = 0, kvco_hz_per_v = 0;
+    void take(double candidate, int at_band, double at_vctrl, double kvco, bool least)
+    {
+        if (std::isnan(value) || (least ? candidate < value : candidate > value)) {
+            value = candidate;
+            band = at_band;
+            vctrl_v = at_vctrl;
+            kvco_hz_per_v = kvco;
+        }
+    }
+    void take(const HeldPoint& point, bool least) { take(point.value, point.band, point.vctrl_v, point.kvco_hz_per_v, least); }
+    void print_as(const std::string& name, double scale) const
+    {
+        print(name, value * scale);
+        auto stem = name.substr(0, name.rfind('_'));
+        print(stem + "_band", band);
+        print(stem + "_vctrl_v", vctrl_v);
+        print(stem + "_kvco_mhz_per_v", std::abs(kvco_hz_per_v) / 1e6);
+    }
+};
+
+void print_held(const HeldFigures& held)
+{
+    print("held_vctrl_min_v", held.vctrl_min_v);
+    print("held_vctrl_max_v", held.vctrl_max_v);
+    print("held_points", held.points);
+}
+
+int held(const Params& p)
+{
+    auto figures = judge_held(p);
+    Worst bw_min, bw_max, pm_min;
+    bw_min.take(figures.bw_min, true);
+    bw_max.take(figures.bw_max, false);
+    pm_min.take(figures.pm_min, true);
+    bw_min.print_as("bw_min_mhz", 1e-6);
+    bw_max.print_as("bw_max_mhz", 1e-6);
+    pm_min.print_as("pm_min_deg", 1);
+    print_held(figures);
+    return 0;
 }
 
 int cases(const Params& p, const ClockTree& tree)
 {
     for (int band = 0; band < band_count; ++band)
-        if (!p.has_band[band])
+        if (!p.has_band(band))
             throw std::runtime_error("the cases need all 64 bands; band " + std::to_string(band) + " is missing");
+
+    // the held window first, so that a table that cannot be judged fails before the long cases
+    auto held_figures = judge_held(p);
+    int least = least_gain_band(p);
 
     std::vector<int> presets;
     for (int band = 0; band < 64; band += 8)
@@ -248,7 +408,8 @@ int cases(const Params& p, const ClockTree& tree)
 
     long misses = 0;
     double lock_time_max = 0;
-    double bw_min = inf, bw_max = 0, pm_min = inf, kvco_min = inf, kvco_max = 0;
+    Worst lock_bw_min, lock_bw_max, lock_pm_min;
+    double kvco_min = inf, kvco_max = 0;
     double phase_min = inf, phase_max = 0, vctrl_min = inf, vctrl_max = 0;
     const LockCase* lowest = nullptr;
     const LockCase* highest = nullptr;
@@ -264,13 +425,13 @@ int cases(const Params& p, const ClockTree& tree)
             std::fprintf(stderr, "%s %.4g: preset %d, %.2f MHz, band %d, vctrl %.3f V, Kvco %.1f MHz/V\n", what, value,
                          result.preset, result.fref / 1e6, result.band, result.vctrl, loop.kvco_hz_per_v / 1e6);
         };
-        if (figures.bandwidth_hz < bw_min)
-            where("least bandwidth (MHz)", figures.bandwidth_hz / 1e6);
-        if (figures.bandwidth_hz > bw_max)
-            where("greatest bandwidth (MHz)", figures.bandwidth_hz / 1e6);
-        bw_min = std::min(bw_min, figures.bandwidth_hz);
-        bw_max = std::max(bw_max, figures.bandwidth_hz);
-        pm_min = std::min(pm_min, figures.phase_margin_deg);
+        if (std::isnan(lock_bw_min.value) || figures.bandwidth_hz < lock_bw_min.value)
+            where("least bandwidth at a lock point (MHz)", figures.bandwidth_hz / 1e6);
+        if (std::isnan(lock_bw_max.value) || figures.bandwidth_hz > lock_bw_max.value)
+            where("greatest bandwidth at a lock point (MHz)", figures.bandwidth_hz / 1e6);
+        lock_bw_min.take(figures.bandwidth_hz, result.band, result.vctrl, loop.kvco_hz_per_v, true);
+        lock_bw_max.take(figures.bandwidth_hz, result.band, result.vctrl, loop.kvco_hz_per_v, false);
+        lock_pm_min.take(figures.phase_margin_deg, result.band, result.vctrl, loop.kvco_hz_per_v, true);
         kvco_min = std::min(kvco_min, std::abs(loop.kvco_hz_per_v));
         kvco_max = std::max(kvco_max, std::abs(loop.kvco_hz_per_v));
         phase_min = std::min(phase_min, result.phase_deg);
@@ -289,9 +450,19 @@ int cases(const Params& p, const ClockTree& tree)
         return 1;
     }
     print("lock_time_max_us", lock_time_max);
-    print("bw_min_mhz", bw_min / 1e6);
-    print("bw_max_mhz", bw_max / 1e6);
-    print("pm_min_deg", pm_min);
+
+    // the loop's gain over the held window and at the lock points
+    Worst bw_min = lock_bw_min, bw_max = lock_bw_max, pm_min = lock_pm_min;
+    bw_min.take(held_figures.bw_min, true);
+    bw_max.take(held_figures.bw_max, false);
+    pm_min.take(held_figures.pm_min, true);
+    bw_min.print_as("bw_min_mhz", 1e-6);
+    bw_max.print_as("bw_max_mhz", 1e-6);
+    pm_min.print_as("pm_min_deg", 1);
+    print_held(held_figures);
+    print("lock_bw_min_mhz", lock_bw_min.value / 1e6);
+    print("lock_bw_max_mhz", lock_bw_max.value / 1e6);
+    print("lock_pm_min_deg", lock_pm_min.value);
     print("kvco_lock_min_mhz_per_v", kvco_min / 1e6);
     print("kvco_lock_max_mhz_per_v", kvco_max / 1e6);
     print("lock_phase_min_deg", phase_min);
@@ -299,19 +470,32 @@ int cases(const Params& p, const ClockTree& tree)
     print("lock_vctrl_min_v", vctrl_min);
     print("lock_vctrl_max_v", vctrl_max);
 
-    // droop at both extreme lock points and at the centre of the 50 MHz band
+    // starts: the centre of the 50 MHz band, the extreme lock points, and both edges of the held
+    // window in the band with the least gain
     Loop centre_loop(p);
     auto at_50 = lock_case(p, 32, 50e6, p.vcore_v, matrix_duty, matrix_skew, centre_loop);
     if (!at_50.locked)
         throw std::runtime_error("no lock at 50 MHz for the droop cases: " + at_50.miss);
     double fref_centre = p.ring_freq(at_50.band, p.vdda_v / 2, p.vcore_v) / 16;
-    std::vector<DroopCase> droops{droop_case(p, at_50.band, fref_centre, matrix_skew, "centre"),
-                                  droop_case(p, lowest->preset, lowest->fref, matrix_skew, "lowest vctrl"),
-                                  droop_case(p, highest->preset, highest->fref, matrix_skew, "highest vctrl")};
+    Start centre{"centre", at_50.band, fref_centre};
+    Start lowest_start{"lowest vctrl", lowest->preset, lowest->fref};
+    Start highest_start{"highest vctrl", highest->preset, highest->fref};
+    Start low_edge{"held low edge", 0, 0, least, p.lo_on_v + edge_inset * p.vdda_v};
+    Start high_edge{"held high edge", 0, 0, least, p.hi_on_v - edge_inset * p.vdda_v};
+    long start_misses = 0;
+
+    // droop
+    std::vector<DroopCase> droops;
+    for (const Start* start : {&centre, &lowest_start, &highest_start, &low_edge, &high_edge})
+        droops.push_back(droop_case(p, *start, matrix_skew));
     long slips = 0, searches = 0;
     double relock = 0;
     bool relocked = true;
     for (const auto& droop : droops) {
+        if (!droop.started) {
+            ++start_misses;
+            continue;
+        }
         slips += droop.slips;
         searches += droop.searches;
         relock = std::max(relock, droop.relock_us);
@@ -319,60 +503,94 @@ int cases(const Params& p, const ClockTree& tree)
     }
     print("droop_slips", slips);
     print("droop_slips_centre", droops[0].slips);
+    print("droop_slips_held_edges", droops[3].slips + droops[4].slips);
     print("droop_searches", searches);
     print("droop_relock_max_us", relock);
     print("droop_relocked", relocked);
 
-    // rail drift at 800 MHz
-    auto drift = rail_drift(p, matrix_skew);
-    print("rail_drift_lock_drops", drift.drops);
-    print("rail_drift_slips", drift.slips);
-    print("rail_drift_band_steps", drift.band_steps);
-    print("rail_drift_locked", drift.locked);
+    // rail drift at 800 MHz from 1.71 V, and from each edge toward which the first ramp pushes
+    // vctrl, so that the band steps come at once
+    double vctrl_per_vcore = -p.vcore_relative(least) / p.ring_slope(least, p.vdda_v / 2);
+    bool up_raises = vctrl_per_vcore > 0;
+    auto drift = rail_drift(p, Start{"800 MHz", 32, 50e6}, matrix_skew, 1.71, 1.89);
+    auto drift_low = up_raises ? rail_drift(p, low_edge, matrix_skew, 1.89, 1.71)
+                               : rail_drift(p, low_edge, matrix_skew, 1.71, 1.89);
+    auto drift_high = up_raises ? rail_drift(p, high_edge, matrix_skew, 1.71, 1.89)
+                                : rail_drift(p, high_edge, matrix_skew, 1.89, 1.71);
+    long drift_drops = 0, drift_slips = 0, drift_steps = 0;
+    bool drift_locked = true;
+    for (const DriftCase* result : {&drift, &drift_low, &drift_high}) {
+        if (!result->started) {
+            ++start_misses;
+            continue;
+        }
+        drift_drops += result->drops;
+        drift_slips += result->slips;
+        drift_steps = std::max(drift_steps, result->band_steps);
+        drift_locked = drift_locked && result->locked;
+    }
+    print("rail_drift_lock_drops", drift_drops);
+    print("rail_drift_slips", drift_slips);
+    print("rail_drift_band_steps", drift_steps);
+    print("rail_drift_locked", drift_locked);
 
-    // skew cases at both ends of the window, and the rail drift, whose band steps sweep the
-    // lock phase over the guarded window, at both ends of the skew
+    // skew cases at the extreme lock points and the held edges, and the centre's rail drift,
+    // whose band steps sweep the lock phase over the guarded window, at both ends of the skew
     long skew_cases = 0, skew_misses = 0;
-    for (auto [end, point] : {std::pair{"lowest", lowest}, std::pair{"highest", highest}})
+    for (const Start* start : {&lowest_start, &highest_start, &low_edge, &high_edge})
         for (double ref_duty : {0.45, 0.55})
             for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
                 ++skew_cases;
-                if (!skew_case(p, *point, end, ref_duty, skew))
-                    ++skew_misses;
+                if (skew_case(p, *start, ref_duty, skew))
+                    continue;
+                ++skew_misses;
+                if (start->at_edge())
+                    ++start_misses;
             }
     for (double skew : {tree.sample_skew_min_s, tree.sample_skew_max_s}) {
-        auto result = skew == matrix_skew ? drift : rail_drift(p, skew);
+        auto result = skew == matrix_skew ? drift : rail_drift(p, Start{"800 MHz", 32, 50e6}, skew, 1.71, 1.89);
         ++skew_cases;
         if (result.drops != 0 || result.slips != 0 || !result.locked)
             ++skew_misses;
     }
     print("skew_cases", skew_cases);
     print("skew_misses", skew_misses);
+    print("held_edge_band", least);
+    print("held_start_misses", start_misses);
     return 0;
 }
 
-int loop_params(const Params& p)
+// the linearised loop at the 800 MHz point of every band that reaches it inside the held
+// window, a file a band in DIR for the jitter estimate
+int loop_params(const Params& p, const std::string& dir)
 {
-    Loop loop(p);
-    auto lock = lock_case(p, 32, 50e6, p.vcore_v, matrix_duty, 0, loop);
-    if (!lock.locked)
-        throw std::runtime_error("no lock at 50 MHz: " + lock.miss);
-    loop.run_for(2e-6);
-    double vctrl = settled_vctrl(loop, 50);
-    auto linear = linearise(p, loop.band(), vctrl);
-    std::printf("# lock point: band %d, vctrl %.4f V\n", loop.band(), vctrl);
-    print("kpd_v_per_rad", linear.kpd_v_per_rad);
-    print("kvco_hz_per_v", std::abs(linear.kvco_hz_per_v));
-    print("r1_ohm", linear.r1_ohm);
-    print("c1_f", linear.c1_f);
-    print("r2_ohm", linear.r2_ohm);
-    print("c2_f", linear.c2_f);
-    print("rpd_ohm", linear.rpd_ohm);
-    print("n_div", linear.n_div);
-    print("fref_hz", 50e6);
-    print("fout_hz", 800e6);
-    print("divider_delay_s", linear.delay_s);
-    print("vdda_v", p.vdda_v);
+    auto crossings = held_crossings(p, 800e6);
+    if (crossings.empty())
+        throw std::runtime_error("no band reaches 800 MHz inside the held window");
+    for (auto [band, vctrl] : crossings) {
+        auto linear = linearise(p, band, vctrl);
+        std::string path = dir + "/loop_params_" + std::to_string(band) + ".txt";
+        FILE* out = std::fopen(path.c_str(), "w");
+        if (!out)
+            throw std::runtime_error(path + ": cannot write");
+        auto put = [&](const char* name, double value) { std::fprintf(out, "%s = %.6g\n", name, value); };
+        std::fprintf(out, "# 800 MHz point: band %d, vctrl %.4f V\n", band, vctrl);
+        put("kpd_v_per_rad", linear.kpd_v_per_rad);
+        put("kvco_hz_per_v", std::abs(linear.kvco_hz_per_v));
+        put("r1_ohm", linear.r1_ohm);
+        put("c1_f", linear.c1_f);
+        put("r2_ohm", linear.r2_ohm);
+        put("c2_f", linear.c2_f);
+        put("rpd_ohm", linear.rpd_ohm);
+        put("n_div", linear.n_div);
+        put("fref_hz", 50e6);
+        put("fout_hz", 800e6);
+        put("divider_delay_s", linear.delay_s);
+        put("vdda_v", p.vdda_v);
+        if (std::fclose(out) != 0)
+            throw std::runtime_error(path + ": cannot write");
+        std::printf("%d %.6f %s\n", band, vctrl, path.c_str());
+    }
     return 0;
 }
 
@@ -469,13 +687,15 @@ int divider_delay(const std::string& wave_path, double ck_level, double div_leve
     return 0;
 }
 
-// frequency from the first to the last rising edge inside a window, at least one whole period
-double window_freq(const meas::Waveform& ck, double level, double from, double to)
+// mean frequency from the first to the last rising edge inside a window, over at least PERIODS
+// whole periods
+double window_freq(const meas::Waveform& ck, double level, double from, double to, long periods)
 {
     auto rises = meas::inside(meas::crossings(ck, level).rising, meas::Window{from, to});
-    if (rises.size() < 2)
-        throw std::runtime_error(ck.name + ": fewer than two rising edges in " + std::to_string(from) + " to "
-                                 + std::to_string(to) + " s");
+    if (rises.size() < size_t(std::max(periods, 1L) + 1))
+        throw std::runtime_error(ck.name + ": " + std::to_string(rises.size()) + " rising edges in "
+                                 + std::to_string(from) + " to " + std::to_string(to) + " s, fewer than "
+                                 + std::to_string(periods) + " periods");
     return (rises.size() - 1) / (rises.back() - rises.front());
 }
 
@@ -486,7 +706,9 @@ std::vector<std::vector<double>> read_rows(const std::string& path, size_t field
         throw std::runtime_error(path + ": cannot open");
     std::vector<std::vector<double>> rows;
     std::string line;
+    int number = 0;
     while (std::getline(file, line)) {
+        ++number;
         auto hash = line.find('*');
         if (hash != std::string::npos)
             line.erase(hash);
@@ -497,7 +719,8 @@ std::vector<std::vector<double>> read_rows(const std::string& path, size_t field
         if (row.empty())
             continue;
         if (row.size() != fields)
-            throw std::runtime_error(path + ": a line needs " + std::to_string(fields) + " fields");
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": a line needs " + std::to_string(fields)
+                                     + " fields");
         rows.push_back(row);
     }
     return rows;
@@ -514,66 +737,74 @@ struct Sweep {
     }
 };
 
-// seven frequencies a band from the windows of a sweep
-std::map<int, std::vector<double>> sweep_points(const std::string& windows_path, Sweep& sweep, double vcore)
+using Points = std::map<int, std::vector<std::pair<double, double>>>;
+
+// vctrl and mean frequency of every window of a sweep, in the sweep's order
+Points sweep_points(const std::string& windows_path, Sweep& sweep, double vcore, long periods)
 {
-    std::map<int, std::vector<double>> points;
+    Points points;
     for (const auto& row : read_rows(windows_path, 4)) {
         int band = int(row[0]);
-        points[band].push_back(window_freq(sweep.ck(band), vcore / 2, row[2], row[3]));
+        points[band].push_back({row[1], window_freq(sweep.ck(band), vcore / 2, row[2], row[3], periods)});
     }
     if (points.empty())
         throw std::runtime_error(windows_path + ": no window");
-    for (const auto& [band, list] : points)
-        if (list.size() != ring_point_count)
-            throw std::runtime_error("band " + std::to_string(band) + " has " + std::to_string(list.size())
-                                     + " points, not 7");
     return points;
 }
 
-// band lines and supply sensitivities from the sweep's windows. a settled sweep of
-// one band, when given, scales every band point by point to its own figures.
-int band_table(const std::vector<std::string>& args, double vcore)
+// curve lines from one or more sweeps, a later sweep's points standing in for an earlier one's in
+// the bands that it holds, and supply sensitivities from the first sweep's windows at lower vcore
+int band_table(long periods, double vcore, const std::string& vcore_windows,
+               const std::vector<std::pair<std::string, std::string>>& sweeps)
 {
-    Sweep sweep{args[2], {}};
-    auto points = sweep_points(args[0], sweep, vcore);
+    std::vector<Sweep> waves;
+    std::vector<Points> measured;
+    Points table;
+    for (const auto& [windows, prefix] : sweeps) {
+        waves.push_back(Sweep{prefix, {}});
+        measured.push_back(sweep_points(windows, waves.back(), vcore, periods));
+        for (const auto& [band, list] : measured.back())
+            table[band] = list;
+    }
 
-    std::vector<double> scale(ring_point_count, 1.0);
-    if (args.size() == 5) {
-        Sweep settled_sweep{args[4], {}};
-        auto settled = sweep_points(args[3], settled_sweep, vcore);
-        if (settled.size() != 1 || !points.count(settled.begin()->first))
-            throw std::runtime_error(args[3] + ": the settled sweep must hold one band of the main sweep");
-        const auto& [band, list] = *settled.begin();
-        std::fprintf(stderr, "settled band %d against the sweep, percent:", band);
-        for (int k = 0; k < ring_point_count; ++k) {
-            scale[k] = list[k] / points[band][k];
-            std::fprintf(stderr, " %.3f", 100 * (scale[k] - 1));
+    for (const auto& [band, list] : table) {
+        std::vector<double> volts, hz;
+        for (auto [v, f] : list) {
+            volts.push_back(v);
+            hz.push_back(f);
         }
-        std::fprintf(stderr, "\n");
-        std::printf("# every band scaled point by point to band %d settled\n", band);
-    }
-
-    std::map<int, double> centre;
-    for (const auto& [band, list] : points) {
-        std::printf("band %d", band);
-        for (int k = 0; k < ring_point_count; ++k)
-            std::printf(" %.7e", list[k] * scale[k]);
+        try {
+            BandCurve check(volts, hz);
+        } catch (const std::invalid_argument& error) {
+            throw std::runtime_error("band " + std::to_string(band) + ": " + error.what());
+        }
+        std::printf("curve %d", band);
+        for (auto [v, f] : list)
+            std::printf(" %.6f %.7e", v, f);
         std::printf("\n");
-        centre[band] = list[3];
     }
 
-    // supply sensitivity is a ratio within the main sweep, so it takes no scale
+    // supply sensitivity is a ratio of two windows at one vctrl in the first sweep
     int supplies = 0;
-    for (const auto& row : read_rows(args[1], 4)) {
+    for (const auto& row : read_rows(vcore_windows, 5)) {
         int band = int(row[0]);
-        double low = row[1];
-        double f = window_freq(sweep.ck(band), low / 2, row[2], row[3]);
-        std::printf("vcore_sens %d %.5f\n", band, (centre.at(band) - f) / (centre.at(band) * (vcore - low)));
+        double vctrl = row[1], low = row[2];
+        auto list = measured.front().find(band);
+        if (list == measured.front().end())
+            throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " is not in the first sweep");
+        double centre = 0;
+        for (auto [v, f] : list->second)
+            if (std::abs(v - vctrl) < 1e-6)
+                centre = f;
+        if (!(centre > 0))
+            throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " has no point at "
+                                     + std::to_string(vctrl) + " V at full vcore");
+        double f = window_freq(waves.front().ck(band), low / 2, row[3], row[4], periods);
+        std::printf("vcore_sens %d %.5f\n", band, (centre - f) / (centre * (vcore - low)));
         ++supplies;
     }
     if (supplies == 0)
-        throw std::runtime_error(args[1] + ": no supply window");
+        throw std::runtime_error(vcore_windows + ": no supply window");
     return 0;
 }
 
@@ -585,10 +816,12 @@ double arg_number(const char* text)
 int usage()
 {
     std::fprintf(stderr, "usage: elkmodel cases PARAMS CLOCK_TREE\n"
-                         "       elkmodel loop-params PARAMS\n"
+                         "       elkmodel held PARAMS\n"
+                         "       elkmodel serving-bands PARAMS\n"
+                         "       elkmodel loop-params PARAMS DIR\n"
                          "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
                          "       elkmodel fit-lpf AC_FILE\n"
-                         "       elkmodel band-table WINDOWS VCORE_WINDOWS PREFIX VCORE [SETTLED_WINDOWS SETTLED_PREFIX]\n"
+                         "       elkmodel band-table PERIODS VCORE VCORE_WINDOWS WINDOWS PREFIX [WINDOWS PREFIX]...\n"
                          "       elkmodel divider-delay WAVE CK_LEVEL DIV_LEVEL FROM TO\n");
     return 2;
 }
@@ -603,8 +836,15 @@ int main(int argc, char** argv)
     try {
         if (command == "cases" && argc == 4)
             return cases(read_params(argv[2]), read_clock_tree(argv[3]));
-        if (command == "loop-params" && argc == 3)
-            return loop_params(read_params(argv[2]));
+        if (command == "held" && argc == 3)
+            return held(read_params(argv[2]));
+        if (command == "serving-bands" && argc == 3) {
+            for (int band : serving_bands(read_params(argv[2])))
+                std::printf("%d\n", band);
+            return 0;
+        }
+        if (command == "loop-params" && argc == 4)
+            return loop_params(read_params(argv[2]), argv[3]);
         if (command == "step" && (argc == 6 || argc == 7))
             return step(read_params(argv[2]), int(meas::parse_count(argv[3], "band")), argv[4], arg_number(argv[5]),
                         argc == 7 ? argv[6] : "");
@@ -617,11 +857,11 @@ int main(int argc, char** argv)
             print("fit_error_pct", fit.error_pct);
             return 0;
         }
-        if (command == "band-table" && (argc == 6 || argc == 8)) {
-            std::vector<std::string> args{argv[2], argv[3], argv[4]};
-            if (argc == 8)
-                args.insert(args.end(), {argv[6], argv[7]});
-            return band_table(args, arg_number(argv[5]));
+        if (command == "band-table" && argc >= 7 && argc % 2 == 1) {
+            std::vector<std::pair<std::string, std::string>> sweeps;
+            for (int k = 5; k + 1 < argc; k += 2)
+                sweeps.push_back({argv[k], argv[k + 1]});
+            return band_table(meas::parse_count(argv[2], "periods"), arg_number(argv[3]), argv[4], sweeps);
         }
         if (command == "divider-delay" && argc == 7)
             return divider_delay(argv[2], arg_number(argv[3]), arg_number(argv[4]), arg_number(argv[5]),

@@ -1,5 +1,7 @@
 #include "loop.h"
 
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <fstream>
 #include <map>
@@ -79,23 +81,45 @@ Params read_params(const std::string& path)
     std::set<std::string> seen;
     std::set<int> bands, sensitivities;
 
+    // band lines wait for vdda_v, which may come after them
+    struct FractionLine {
+        int band;
+        int line;
+        std::vector<double> hz;
+    };
+    std::vector<FractionLine> fraction_lines;
+
     std::vector<std::string> fields;
     int line = 0;
     while (next_fields(file, fields, line)) {
 
-        // band table
-        if (fields[0] == "band") {
-            if (fields.size() != 2 + ring_point_count)
-                throw ParamError(path, line, "a band line needs a code and seven frequencies");
+        // band table, seven points at fixed fractions of vdda or points of its own
+        if (fields[0] == "band" || fields[0] == "curve") {
+            if (fields.size() < 2)
+                throw ParamError(path, line, "a " + fields[0] + " line needs a band code");
             int band = code(fields[1], path, line);
             if (!bands.insert(band).second)
                 throw ParamError(path, line, "band " + fields[1] + " repeated");
-            p.has_band[band] = true;
-            for (int k = 0; k < ring_point_count; ++k) {
-                double hz = number(fields[2 + k], path, line);
-                if (!(hz > 0))
-                    throw ParamError(path, line, "frequencies must be positive");
-                p.ring_hz[band][k] = hz;
+            std::vector<double> values;
+            for (size_t k = 2; k < fields.size(); ++k)
+                values.push_back(number(fields[k], path, line));
+            if (fields[0] == "band") {
+                if (values.size() != band_line_fractions.size())
+                    throw ParamError(path, line, "a band line needs a code and seven frequencies");
+                fraction_lines.push_back({band, line, values});
+                continue;
+            }
+            if (values.size() % 2 != 0)
+                throw ParamError(path, line, "a curve line needs pairs of vctrl and frequency");
+            std::vector<double> volts, hz;
+            for (size_t k = 0; k < values.size(); k += 2) {
+                volts.push_back(values[k]);
+                hz.push_back(values[k + 1]);
+            }
+            try {
+                p.curves[band] = BandCurve(volts, hz);
+            } catch (const std::invalid_argument& error) {
+                throw ParamError(path, line, error.what());
             }
             continue;
         }
@@ -140,6 +164,16 @@ Params read_params(const std::string& path)
         throw std::runtime_error(path + ": pd_high_v must lie above pd_low_v");
     if (p.lo_on_v > p.lo_off_v || p.hi_off_v > p.hi_on_v || !(p.lo_off_v < p.hi_off_v))
         throw std::runtime_error(path + ": window thresholds out of order");
+
+    for (const auto& entry : fraction_lines) {
+        std::array<double, band_line_fractions.size()> hz{};
+        std::copy(entry.hz.begin(), entry.hz.end(), hz.begin());
+        try {
+            p.curves[entry.band] = band_line_curve(p.vdda_v, hz);
+        } catch (const std::invalid_argument& error) {
+            throw ParamError(path, entry.line, error.what());
+        }
+    }
     return p;
 }
 

@@ -51,7 +51,7 @@ int nearest_centre(const Params& p, double target_hz, double vcore)
 {
     int best = -1;
     for (int band = 0; band < elk::band_count; ++band)
-        if (p.has_band[band]
+        if (p.has_band(band)
             && (best < 0 || std::fabs(centre_hz(p, band, vcore) - target_hz) < std::fabs(centre_hz(p, best, vcore) - target_hz)))
             best = band;
     return best;
@@ -61,9 +61,9 @@ double fastest_hz(const Params& p, double vcore)
 {
     double f = 0;
     for (int band = 0; band < elk::band_count; ++band)
-        for (double fraction : elk::ring_point_fractions)
-            if (p.has_band[band])
-                f = std::max(f, p.ring_freq(band, fraction * p.vdda_v, vcore));
+        if (p.has_band(band))
+            for (double v : p.curves[band].volts())
+                f = std::max(f, p.ring_freq(band, v, vcore));
     return f;
 }
 
@@ -71,9 +71,9 @@ double slowest_hz(const Params& p, double vcore)
 {
     double f = std::numeric_limits<double>::infinity();
     for (int band = 0; band < elk::band_count; ++band)
-        for (double fraction : elk::ring_point_fractions)
-            if (p.has_band[band])
-                f = std::min(f, p.ring_freq(band, fraction * p.vdda_v, vcore));
+        if (p.has_band(band))
+            for (double v : p.curves[band].volts())
+                f = std::min(f, p.ring_freq(band, v, vcore));
     return f;
 }
 
@@ -520,15 +520,17 @@ Params test_bank(bool falling, int fastest_band)
     p.lo_on_v = 0.45;
     p.hi_on_v = 1.35;
     p.vcore_sensitivity = {{0, 0.0}};
-    p.has_band.fill(true);
-    for (int band = 0; band < elk::band_count; ++band)
-        for (int k = 0; k < elk::ring_point_count; ++k) {
+    for (int band = 0; band < elk::band_count; ++band) {
+        std::array<double, 7> hz{};
+        for (size_t k = 0; k < hz.size(); ++k) {
             double centre = 1e9 - 1e6 * band;
-            double slope = (falling ? -0.01 : 0.01) * (elk::ring_point_fractions[k] - 0.5) / (1.0 / 3);
-            p.ring_hz[band][k] = centre * (1 + slope);
+            double slope = (falling ? -0.01 : 0.01) * (elk::band_line_fractions[k] - 0.5) / (1.0 / 3);
+            hz[k] = centre * (1 + slope);
         }
-    if (fastest_band >= 0)
-        p.ring_hz[fastest_band][3] = 2e9;
+        if (band == fastest_band)
+            hz[3] = 2e9;
+        p.curves[band] = elk::band_line_curve(p.vdda_v, hz);
+    }
     return p;
 }
 
@@ -547,7 +549,7 @@ int self_test()
     expect(nearest_centre(p, 969.6e6, 1.8) == 30, "nearest centre above the midpoint");
     expect(nearest_centre(p, 969.4e6, 1.8) == 31, "nearest centre past the midpoint");
     expect(std::fabs(centre_hz(p, 10, 1.8) - 990e6) < 1, "band centre");
-    p.has_band[30] = false;
+    p.curves[30] = elk::BandCurve();
     expect(nearest_centre(p, 970.4e6, 1.8) == 29, "nearest centre skips a missing band");
 
     for (bool falling : {true, false}) {
@@ -561,7 +563,9 @@ int self_test()
         expect(std::fabs(fastest_hz(test_bank(true, band), 1.8) - 2e9) < 1, "fastest point at either end");
     Params slow = test_bank(true, -1);
     expect(std::fabs(slowest_hz(slow, 1.8) - 937e6 * 0.99) < 1e3, "slowest point");
-    slow.ring_hz[0][6] = 1e8;
+    auto slowest = slow.curves[0].hz();
+    slowest[6] = 1e8;
+    slow.curves[0] = elk::BandCurve(slow.curves[0].volts(), slowest);
     expect(std::fabs(slowest_hz(slow, 1.8) - 1e8) < 1, "slowest point in the first band");
 
     expect(corner_of("tests/cases/model/params_ss.txt") == "ss", "corner from a file name");

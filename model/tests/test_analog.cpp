@@ -4,6 +4,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <algorithm>
 #include <functional>
 #include <string>
 
@@ -46,11 +47,11 @@ Params linear_params(double kvco_hz_per_v)
     p.div_delay_s = 300e-12;
     p.div4_delay_s = 150e-12;
     p.lo_on_v = 0.44, p.lo_off_v = 0.46, p.hi_on_v = 1.36, p.hi_off_v = 1.34;
-    for (int band = 0; band < band_count; ++band)
-        for (int k = 0; k < ring_point_count; ++k)
-            p.ring_hz[band][k] = 800e6 + kvco_hz_per_v * (ring_point_fractions[k] - 0.5) * 1.8;
+    std::array<double, 7> hz{};
+    for (size_t k = 0; k < hz.size(); ++k)
+        hz[k] = 800e6 + kvco_hz_per_v * (band_line_fractions[k] - 0.5) * 1.8;
+    p.curves.fill(band_line_curve(1.8, hz));
     p.vcore_sensitivity = {{0, 0.5}};
-    p.has_band.fill(true);
     return p;
 }
 
@@ -96,26 +97,50 @@ void ladder_step()
 
 void curve()
 {
-    std::array<double, ring_point_count> volts{}, hz{};
-    for (int k = 0; k < ring_point_count; ++k) {
-        volts[k] = ring_point_fractions[k] * 1.8;
-        hz[k] = 900e6 - 40e6 * volts[k];
-    }
-    near(curve_value(volts, hz, 0.77), 900e6 - 40e6 * 0.77, 1, "straight curve inside");
-    near(curve_value(volts, hz, 0.1), 900e6 - 40e6 * 0.1, 1, "straight curve below the window");
-    near(curve_slope(volts, hz, 1.1), -40e6, 1, "straight curve slope");
+    std::array<double, 7> hz{};
+    for (size_t k = 0; k < hz.size(); ++k)
+        hz[k] = 900e6 - 40e6 * band_line_fractions[k] * 1.8;
+    auto straight = band_line_curve(1.8, hz);
+    near(straight.value(0.77), 900e6 - 40e6 * 0.77, 1, "straight curve inside");
+    near(straight.value(0.1), 900e6 - 40e6 * 0.1, 1, "straight curve below the window");
+    near(straight.slope(1.1), -40e6, 1, "straight curve slope");
 
     // a bent curve stays monotone between points
     hz = {1000e6, 990e6, 950e6, 949e6, 948e6, 900e6, 899e6};
+    auto bent = band_line_curve(1.8, hz);
     double last = 2e9;
     bool monotone = true;
     for (double v = 0.3; v < 1.5; v += 0.001) {
-        double f = curve_value(volts, hz, v);
+        double f = bent.value(v);
         monotone = monotone && f <= last;
         last = f;
     }
     check(monotone, "bent curve monotone");
-    near(curve_value(volts, hz, volts[3]), 949e6, 1e-3, "bent curve through its points");
+    near(bent.value(0.9), 949e6, 1e-3, "bent curve through its points");
+
+    // three uneven points, and straight lines beyond them with the end slopes
+    BandCurve three({0.3, 0.9, 1.5}, {820e6, 800e6, 760e6});
+    near(three.value(0.9), 800e6, 1e-3, "three points through the middle one");
+    near(three.slope(0.2), (800e6 - 820e6) / 0.6, 1, "three points: slope below the first");
+    near(three.value(1.7), 760e6 + 0.2 * (760e6 - 800e6) / 0.6, 1, "three points: straight above the last");
+    check(std::abs(three.slope(1.4)) > std::abs(three.slope(0.4)), "three points steeper where the points fall faster");
+
+    // the same line through 3 and through 13 points gives the same slope
+    std::vector<double> volts, line;
+    for (int k = 3; k <= 13; ++k) {
+        volts.push_back(1.8 * k / 16);
+        line.push_back(900e6 - 30e6 * volts.back());
+    }
+    BandCurve fine(volts, line);
+    for (double v : {0.4, 0.77, 1.2, 1.5})
+        near(fine.slope(v), -30e6, 1, "thirteen points on a line at " + std::to_string(v) + " V");
+
+    check(throws([] { BandCurve({0.3, 0.9}, {800e6, 790e6}); }), "curve: two points");
+    check(throws([] { BandCurve({0.3, 0.9, 0.6}, {800e6, 790e6, 780e6}); }), "curve: points out of order");
+    check(throws([] { BandCurve({0.3, 0.9, 0.9}, {800e6, 790e6, 780e6}); }), "curve: a point repeated");
+    check(throws([] { BandCurve({0.3, 0.6, 0.9}, {800e6, -790e6, 780e6}); }), "curve: a negative frequency");
+    check(throws([] { BandCurve({0.3, 0.6, 0.9}, {800e6, 790e6}); }), "curve: a frequency missing");
+    check(throws([] { BandCurve().value(0.9); }), "curve: an empty curve evaluated");
 }
 
 void params_file()
@@ -133,7 +158,7 @@ void params_file()
     std::string table;
     for (int band = 0; band < band_count; ++band) {
         table += "band " + std::to_string(band);
-        for (int k = 0; k < ring_point_count; ++k)
+        for (int k = 0; k < 7; ++k)
             table += " " + std::to_string(1e9 - 5e6 * band - 30e6 * k);
         table += "\n";
     }
@@ -141,7 +166,8 @@ void params_file()
 
     auto p = read_params(write("good.txt", "# header\n" + scalars + table + sens));
     near(p.pd_high_v, 1.79, 1e-12, "params scalar");
-    near(p.ring_hz[63][6], 1e9 - 5e6 * 63 - 180e6, 1e-3, "params last band");
+    near(p.curves[63].hz()[6], 1e9 - 5e6 * 63 - 180e6, 1e-3, "params last band");
+    near(p.curves[63].volts()[6], 1.5, 1e-12, "params band line at 5/6 of vdda");
     near(p.vcore_relative(20), 0.7, 1e-12, "vcore sensitivity between entries");
     near(p.vcore_relative(63), 0.8, 1e-12, "vcore sensitivity beyond the last entry");
 
@@ -162,6 +188,36 @@ void params_file()
     std::string swapped = scalars;
     swapped.replace(swapped.find("lo_on_v = 0.44"), 14, "lo_on_v = 0.48");
     check(throws([&] { read_params(write("swapped.txt", swapped + table + sens)); }), "params: thresholds swapped");
+
+    // curve lines beside band lines, and band lines before vdda_v
+    std::string curve3 = "curve 63 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n";
+    std::string no63 = table.substr(0, table.rfind("band 63"));
+    auto mixed = read_params(write("curve.txt", no63 + scalars + curve3 + sens));
+    near(mixed.ring_freq(63, 0.9, 1.8), 7.4e8, 1e-3, "params: curve line through its point");
+    near(mixed.curves[62].volts()[0], 0.3, 1e-12, "params: band line read before vdda_v");
+    auto message = [&](const std::string& name, const std::string& body) {
+        try {
+            read_params(write(name, body));
+        } catch (const std::exception& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    std::string lines = scalars + no63;
+    int line = 1 + int(std::count(lines.begin(), lines.end(), '\n'));
+    std::string where = dir + "/bad_curve.txt:" + std::to_string(line) + ":";
+    for (const auto& [body, what] : {std::pair{"curve 63 0.3 7.6e8 0.9 7.4e8\n", "too few points"},
+                                     std::pair{"curve 63 0.9 7.6e8 0.3 7.4e8 1.5 7.0e8\n", "points out of order"},
+                                     std::pair{"curve 63 0.3 7.6e8 0.9 7.4e8 1.5\n", "an odd count"},
+                                     std::pair{"curve 63 0.3 7.6e8 0.9 7.4x8 1.5 7.0e8\n", "a garbled number"},
+                                     std::pair{"curve 63 0.3 7.6e8 0.9 0 1.5 7.0e8\n", "a zero frequency"},
+                                     std::pair{"curve 62 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n", "a band given twice"},
+                                     std::pair{"curve 64 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n", "a band out of range"}}) {
+        auto text = message("bad_curve.txt", lines + body + sens);
+        check(text.rfind(where, 0) == 0, std::string("params: curve line with ") + what + " names its line: " + text);
+    }
+    check(throws([&] { read_params(write("bad_band.txt", scalars + "band 3 1e9 1e9 -1e9 1e9 1e9 1e9 1e9\n" + sens)); }),
+          "params: band line with a negative frequency");
 }
 
 void run(Analog& analog, double until, const std::function<void(Event)>& each = {})

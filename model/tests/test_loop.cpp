@@ -39,10 +39,11 @@ Params bands()
     p.lo_on_v = 0.44, p.lo_off_v = 0.46, p.hi_on_v = 1.36, p.hi_off_v = 1.34;
     for (int band = 0; band < band_count; ++band) {
         double centre = 1100e6 / (1 + 0.018 * band);
-        for (int k = 0; k < ring_point_count; ++k)
-            p.ring_hz[band][k] = centre * (1 - 0.08 * (ring_point_fractions[k] - 0.5));
+        std::array<double, 7> hz{};
+        for (size_t k = 0; k < hz.size(); ++k)
+            hz[k] = centre * (1 - 0.08 * (band_line_fractions[k] - 0.5));
+        p.curves[band] = band_line_curve(p.vdda_v, hz);
     }
-    p.has_band.fill(true);
     p.vcore_sensitivity = {{0, 0.7}};
     return p;
 }
@@ -132,8 +133,9 @@ Params flat_bands()
 {
     auto p = bands();
     p.div_delay_s = p.div4_delay_s = 0;
-    for (auto& band : p.ring_hz)
-        band.fill(800e6);
+    std::array<double, 7> hz{};
+    hz.fill(800e6);
+    p.curves.fill(band_line_curve(p.vdda_v, hz));
     p.vcore_sensitivity = {{0, 0}};
     return p;
 }

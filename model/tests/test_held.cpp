@@ -1,0 +1,220 @@
+#include "loop.h"
+#include "throws.h"
+
+#include <cmath>
+#include <cstdio>
+#include <string>
+#include <vector>
+
+using namespace elk;
+
+namespace {
+
+int passed = 0, failed = 0;
+constexpr double pi = 3.14159265358979323846;
+
+void check(bool ok, const std::string& what)
+{
+    if (ok) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::printf("FAIL %s\n", what.c_str());
+}
+
+void near(double got, double want, double tolerance, const std::string& what)
+{
+    char text[160];
+    std::snprintf(text, sizeof text, ": got %.9g, want %.9g", got, want);
+    check(std::abs(got - want) <= tolerance, what + text);
+}
+
+// a filter far above the loop and no delay, so the loop is first order and its closed-loop
+// bandwidth is Kpd Kvco / N exactly
+Params first_order()
+{
+    Params p;
+    p.vdda_v = p.vcore_v = 1.8;
+    p.pd_high_v = 1.8;
+    p.pd_low_v = 0;
+    p.rpd_ohm = 0;
+    p.r1_ohm = p.r2_ohm = 1;
+    p.c1_f = p.c2_f = 1e-15;
+    p.div_delay_s = p.div4_delay_s = 0;
+    p.lo_on_v = 0.4, p.lo_off_v = 0.5, p.hi_on_v = 1.4, p.hi_off_v = 1.3;
+    p.vcore_sensitivity = {{0, 0.5}};
+    return p;
+}
+
+double analytic_bandwidth(double kvco_hz_per_v)
+{
+    return 1.8 / pi * std::abs(kvco_hz_per_v) / 16;
+}
+
+// points at vdda/6, every sixteenth from 3/16 to 13/16 and 5/6, falling at slope_low below
+// knee_v and slope_high above it, through freq_hz at through_v
+BandCurve two_slopes(double slope_low, double slope_high, double knee_v, double through_v, double freq_hz)
+{
+    auto line = [&](double v) {
+        double at_knee = through_v >= knee_v ? freq_hz + slope_high * (through_v - knee_v)
+                                             : freq_hz - slope_low * (knee_v - through_v);
+        return v >= knee_v ? at_knee - slope_high * (v - knee_v) : at_knee + slope_low * (knee_v - v);
+    };
+    std::vector<double> volts{1.8 / 6}, hz;
+    for (int k = 3; k <= 13; ++k)
+        volts.push_back(1.8 * k / 16);
+    volts.push_back(1.8 * 5 / 6);
+    for (double v : volts)
+        hz.push_back(line(v));
+    return BandCurve(volts, hz);
+}
+
+void constant_gain()
+{
+    auto p = first_order();
+    p.curves[20] = two_slopes(40e6, 40e6, 0.9, 0.9, 800e6);
+    auto held = judge_held(p);
+    double want = analytic_bandwidth(40e6);
+    near(held.bw_min.value, want, 1e-4 * want, "constant gain: least bandwidth is Kpd Kvco / N");
+    near(held.bw_max.value, want, 1e-4 * want, "constant gain: greatest bandwidth is Kpd Kvco / N");
+    near(held.pm_min.value, 90, 0.01, "constant gain: first-order phase margin");
+    near(held.bw_min.kvco_hz_per_v, -40e6, 1, "constant gain: Kvco where the least falls");
+    check(held.bw_min.band == 20, "constant gain: the band judged");
+
+    // every grid point of the window, both edges included, no coarser than vdda/64
+    auto grid = held_grid(p);
+    near(grid.front(), 0.4, 1e-12, "grid starts at lo's assert level");
+    near(grid.back(), 1.4, 1e-12, "grid ends at hi's assert level");
+    bool fine = true;
+    for (size_t k = 0; k + 1 < grid.size(); ++k)
+        fine = fine && grid[k + 1] - grid[k] <= 1.8 / 64 + 1e-12 && grid[k + 1] > grid[k];
+    check(fine, "grid steps of vdda/64 or less");
+    check(held.points == long(grid.size()), "every grid point judged: " + std::to_string(held.points));
+    near(held.vctrl_min_v, 0.4, 1e-12, "held window from lo_on_v");
+    near(held.vctrl_max_v, 1.4, 1e-12, "held window to hi_on_v");
+
+    // with a divider delay the phase margin falls by the crossover's phase lag
+    p.div_delay_s = 1e-9;
+    auto delayed = judge_held(p);
+    double lag = 2 * pi * want * 1e-9 * 180 / pi;
+    near(delayed.pm_min.value, 90 - lag, 0.02, "constant gain: phase margin less the delay's lag");
+}
+
+void worst_where()
+{
+    // low gain at the bottom of the window: the least bandwidth falls there, the greatest and
+    // the least margin at the top. the monotone cubic bends the slope past either end slope on
+    // the two spans next to the knee, so the figures are bounded by the two slopes' loops
+    auto p = first_order();
+    p.div_delay_s = 2e-9;
+    p.curves[20] = two_slopes(10e6, 50e6, 0.9, 0.9, 800e6);
+    auto low_first = judge_held(p);
+    check(low_first.bw_min.value <= analytic_bandwidth(10e6) * 1.001 && low_first.bw_min.value > 0,
+          "low at the bottom: least bandwidth at or under the low slope's");
+    check(low_first.bw_min.vctrl_v < 0.9, "low at the bottom: least bandwidth below the knee, at "
+                                              + std::to_string(low_first.bw_min.vctrl_v) + " V");
+    check(low_first.bw_max.value >= analytic_bandwidth(50e6) * 0.999, "low at the bottom: greatest bandwidth");
+    check(low_first.bw_max.vctrl_v > 0.9, "low at the bottom: greatest bandwidth above the knee");
+    check(low_first.pm_min.vctrl_v > 0.9, "low at the bottom: least phase margin above the knee");
+    near(low_first.bw_min.kvco_hz_per_v, -low_first.bw_min.value * 16 * pi / 1.8, 0.01 * 4e6,
+         "low at the bottom: Kvco reported with the least bandwidth");
+
+    // the same with the slopes swapped
+    p.curves[20] = two_slopes(50e6, 10e6, 0.9, 0.9, 800e6);
+    auto low_last = judge_held(p);
+    check(low_last.bw_min.value <= analytic_bandwidth(10e6) * 1.001, "low at the top: least bandwidth");
+    check(low_last.bw_min.vctrl_v > 0.9, "low at the top: least bandwidth above the knee, at "
+                                             + std::to_string(low_last.bw_min.vctrl_v) + " V");
+    check(low_last.bw_max.vctrl_v < 0.9, "low at the top: greatest bandwidth below the knee");
+    check(low_last.pm_min.vctrl_v < 0.9, "low at the top: least phase margin below the knee");
+
+    // far from the knee the slopes are exact
+    auto far = first_order();
+    far.hi_on_v = 0.75;
+    far.curves[20] = two_slopes(10e6, 50e6, 1.2, 0.9, 800e6);
+    auto bottom = judge_held(far);
+    near(bottom.bw_min.value, analytic_bandwidth(10e6), 1e-4 * analytic_bandwidth(10e6), "low slope alone: bandwidth");
+
+    // of two bands the one with less gain holds the least, whichever comes first
+    for (bool low_band_first : {true, false}) {
+        auto q = first_order();
+        q.curves[low_band_first ? 20 : 21] = two_slopes(15e6, 15e6, 0.9, 0.9, 790e6);
+        q.curves[low_band_first ? 21 : 20] = two_slopes(45e6, 45e6, 0.9, 0.9, 810e6);
+        auto two = judge_held(q);
+        std::string order = low_band_first ? " (low band first)" : " (low band last)";
+        check(two.bw_min.band == (low_band_first ? 20 : 21), "two bands: least bandwidth in the low-gain band" + order);
+        check(two.bw_max.band == (low_band_first ? 21 : 20), "two bands: greatest bandwidth in the high-gain band" + order);
+        check(two.points == 2 * long(held_grid(q).size()), "two bands: both judged" + order);
+    }
+}
+
+void range_only()
+{
+    // only the part of a band inside 704 to 896 MHz counts: 30 MHz/V over the window from
+    // 910 MHz at lo_on_v crosses 896 MHz at 0.4 + 14/30 V
+    auto p = first_order();
+    p.curves[5] = two_slopes(30e6, 30e6, 0.9, 0.4, 910e6);
+    p.curves[6] = two_slopes(30e6, 30e6, 0.9, 0.9, 1500e6);
+    auto held = judge_held(p);
+    int inside = 0;
+    for (double v : held_grid(p))
+        inside += v >= 0.4 + 14.0 / 30;
+    check(held.points == inside, "part of a band in range: " + std::to_string(held.points) + " points, want "
+                                     + std::to_string(inside));
+    check(serving_bands(p) == std::vector<int>{5}, "serving bands: the one in range");
+
+    // 800 MHz points inside the window, and none in a band that misses it there
+    p.curves[7] = two_slopes(20e6, 60e6, 0.9, 1.2, 800e6);
+    auto crossings = held_crossings(p, 800e6);
+    check(crossings.size() == 1 && crossings[0].first == 7, "800 MHz point in band 7 alone");
+    if (!crossings.empty())
+        near(crossings[0].second, 1.2, 1e-6, "800 MHz point's vctrl");
+}
+
+void refused()
+{
+    auto p = first_order();
+    p.curves[20] = two_slopes(40e6, 40e6, 0.9, 0.9, 800e6);
+
+    auto empty = p;
+    empty.lo_on_v = empty.hi_on_v = 0.9;
+    check(throws([&] { judge_held(empty); }), "held window empty");
+    auto reversed = p;
+    std::swap(reversed.lo_on_v, reversed.hi_on_v);
+    check(throws([&] { judge_held(reversed); }), "held window reversed");
+
+    auto none = first_order();
+    none.curves[20] = two_slopes(40e6, 40e6, 0.9, 0.9, 1500e6);
+    check(throws([&] { judge_held(none); }), "no point judged fails");
+    check(throws([&] { judge_held(first_order()); }), "no band at all fails");
+
+    auto coarse = first_order();
+    coarse.curves[20] = BandCurve({0.3, 0.9, 1.5}, {824e6, 800e6, 776e6});
+    check(throws([&] { judge_held(coarse); }), "a serving band on three points fails");
+    auto short_curve = first_order();
+    std::vector<double> volts, hz;
+    for (int k = 4; k <= 13; ++k) {
+        volts.push_back(1.8 * k / 16);
+        hz.push_back(836e6 - 40e6 * volts.back());
+    }
+    short_curve.curves[20] = BandCurve(volts, hz);
+    check(throws([&] { judge_held(short_curve); }), "a serving band whose points stop inside the window fails");
+
+    // a coarse band out of range is left alone
+    auto aside = p;
+    aside.curves[40] = BandCurve({0.3, 0.9, 1.5}, {524e6, 500e6, 476e6});
+    check(!throws([&] { judge_held(aside); }), "a coarse band out of range is not judged");
+}
+
+}
+
+int main()
+{
+    constant_gain();
+    worst_where();
+    range_only();
+    refused();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -8,7 +8,7 @@ The model is an event-driven simulator of the whole loop, built around the Veril
 |---|---|
 | detector | output at `pd_high_v` while ref XOR div is true and at `pd_low_v` otherwise, through `rpd_ohm`; hold forces the ref input low |
 | filter | ladder of R1, C1, R2, C2 driven through `rpd_ohm`, advanced in closed form between events (two real poles) |
-| ring | frequency interpolated from the band table (monotone cubic over the seven points, linear beyond them), scaled by the band's supply sensitivity |
+| ring | frequency interpolated from the band's curve (monotone cubic through its points, linear beyond them), scaled by the band's supply sensitivity |
 | ring phase | integral of the frequency along the exact vctrl trajectory, solved for each ring edge by Gauss-Legendre sub-steps and a root find |
 | dividers | div toggles every 8 ring edges and div4 every 2, each after its measured delay |
 | window comparator | lo and hi set and cleared at their own thresholds, so the measured hysteresis is kept |
@@ -49,13 +49,14 @@ A parameter file holds every figure of one corner. Blank lines and text after `#
 | `lo_on_v`, `lo_off_v` | lo is asserted when vctrl falls below `lo_on_v` and released above `lo_off_v` |
 | `hi_on_v`, `hi_off_v` | hi is asserted when vctrl rises above `hi_on_v` and released below `hi_off_v` |
 
-The band table has one line for each code that was measured:
+The band table has one line for each code that was measured, in either of two forms:
 
 ```
 band CODE F1 F2 F3 F4 F5 F6 F7
+curve CODE V1 F1 V2 F2 ... VN FN
 ```
 
-F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. The model bench writes all 64 codes, and its cases refuse a table with fewer. The loop bench writes only the code that its search found. Using a code that is not in the table is an error. Supply sensitivity is given for one or more codes:
+In a `band` line F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. A `curve` line gives its own points, vctrl in volts and frequency in Hz, at least three of them, with vctrl rising. The model bench writes `curve` lines for all 64 codes, with points every sixteenth of vdda across the held window in the bands that serve 704 to 896 MHz and three points elsewhere. The loop bench writes only the code that its search found, and the logic bench's parameter sets are in the older `band` form. Its cases refuse a table with fewer than 64 codes, and using a code that is not in the table is an error. Supply sensitivity is given for one or more codes:
 
 ```
 vcore_sens CODE VALUE
@@ -63,7 +64,7 @@ vcore_sens CODE VALUE
 
 VALUE is (df/f)/dvcore in 1/V, taken at vctrl = vdda/2 from vcore and 90 mV below it. Codes between two entries are interpolated linearly, and codes beyond the outermost entries take the nearest one. The model scales the whole curve of a band by 1 + VALUE (vcore - `vcore_v`).
 
-`read_params` throws on a missing, repeated, unknown or garbled entry, a band line with other than seven positive frequencies, a file with no band or no `vcore_sens` line, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
+`read_params` throws, naming the file and line, on a missing, repeated, unknown or garbled entry, a band given twice, a `band` line with other than seven positive frequencies, a `curve` line with fewer than three points, an odd count of numbers, vctrl that does not rise or a frequency that is not positive, a file with no band or no `vcore_sens` line, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
 
 ## Programs
 
@@ -72,33 +73,48 @@ VALUE is (df/f)/dvcore in 1/V, taken at vctrl = vdda/2 from vcore and 90 mV belo
 | command | output |
 |---|---|
 | `elkmodel cases PARAMS CLOCK_TREE` | the figures of the model bench (below) |
-| `elkmodel loop-params PARAMS` | the linearised loop at its own 800 MHz lock from a 50 MHz reference, in the form that `jitter` reads |
+| `elkmodel held PARAMS` | bandwidth and phase margin over the held window (below), without the cases |
+| `elkmodel serving-bands PARAMS` | the codes that run inside 704 to 896 MHz somewhere in the held window |
+| `elkmodel loop-params PARAMS DIR` | the linearised loop at the 800 MHz point of every band that reaches it inside the held window, one file a band in DIR in the form that `jitter` reads, and a line `BAND VCTRL FILE` for each |
 | `elkmodel step PARAMS BAND WAVE [OUT]` | the model from the start of a transistor run (`v(ref_clk)`, `v(div_clk)`, `v(vctrl)`) with the logic bypassed, and `step_error_pct` |
 | `elkmodel fit-lpf AC_FILE` | R1, C1, R2, C2 fitted to the filter's transfer and input impedance, and the rms misfit |
-| `elkmodel band-table WINDOWS VCORE_WINDOWS DIR VCORE` | band and `vcore_sens` lines from the ring sweep's windows |
+| `elkmodel band-table PERIODS VCORE VCORE_WINDOWS WINDOWS PREFIX [WINDOWS PREFIX]...` | `curve` and `vcore_sens` lines from the ring sweeps' windows, each point the mean frequency over at least PERIODS whole periods; a later sweep's points replace an earlier one's in the bands it holds |
 | `elkmodel divider-delay WAVE CK_LEVEL DIV_LEVEL FROM TO` | mean delay from a ring rise to each div and div4 edge |
 
+A window file has lines `BAND VCTRL FROM TO`, and the wave of each band is PREFIX_BAND.txt. The supply windows, `BAND VCTRL VCORE FROM TO`, lie in the first sweep's waves and are compared with that sweep's point at the same vctrl.
+
 The divider delay is taken from the nearest earlier ring rise, so it is known only modulo a ring period. That shifts no edge of the model in steady state.
+
+## Held window
+
+TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to hi's (`hi_on_v`), and drift in temperature or vcore moves it across that range after the search. `judge_held` therefore linearises the loop at every vctrl of a grid no coarser than vdda/64 from `lo_on_v` to `hi_on_v`, both included, in every band whose curve runs inside 704 to 896 MHz there, and keeps the least and greatest bandwidth and the least phase margin with the band, vctrl and Kvco where each falls. A band judged must have curve points across the whole window no more than vdda/16 apart, so that a three-point curve is never judged. A held window that is empty, or one in which no point is judged, is an error.
 
 ## Cases
 
 Each lock case starts with rst_n and pg high and en low, writes the preset band, raises en and runs until the lock flag is set, for at most 30 us. The flag must then hold for 2 us with no slip, so a lock on a wrong count or a slipping phase is a miss. Lock time is measured by `meas::lock_time` on the model's record of en and locked. The reference has 45% duty in every case but the skew cases.
 
-Which end of the skew moves a sample nearer a clk_div edge depends on the lock phase and the duty, so the lock matrix, the droop cases and the rail drift run at `sample_skew_max_ns`, and the skew cases take both ends of the skew. Eight of them lock from the matrix's preset and reference at its lock points of lowest and highest vctrl, with 45% and 55% duty, and must then keep the flag with no drop or slip for 256 reference cycles. Because the band search runs in every case, a case can settle in the next band rather than at the matrix's lock point, and the stderr line gives the band and vctrl that it reached. The other two are the rail drift at each end of the skew, which must end locked with no drop or slip. The rail drift is the case that can fail, because its band steps sweep the lock phase over the guarded window. A steady lock reads the same phase pattern at every cycle even with a sample picoseconds from a clk_div edge, since the model has no jitter and no flop aperture.
+The held edges are starts a hundredth of vdda inside `lo_on_v` and `hi_on_v`, so that the ripple on vctrl does not set lo or hi, in the band with the least Kvco over the held window among those that run inside 704 to 896 MHz at both starts. Each locks at the band's centre, walks the reference in 200 equal steps at 0.05% of its frequency a microsecond to where the band's curve puts the start, settles for 4 us and corrects once on the curve's slope if vctrl is more than 0.002 vdda off. A start that locks in another band, steps the band, drops lock or slips during the walk, or ends more than 0.004 vdda from its target, is counted in `held_start_misses` and, for a skew case, in `skew_misses`. The rail drift from an edge ramps vcore first in the direction that pushes vctrl out through that edge, so that TRACK must step the band at once, and then back.
+
+Which end of the skew moves a sample nearer a clk_div edge depends on the lock phase and the duty, so the lock matrix, the droop cases and the rail drift run at `sample_skew_max_ns`, and the skew cases take both ends of the skew. Sixteen of them lock from the matrix's preset and reference at its lock points of lowest and highest vctrl and from the two held edges, with 45% and 55% duty, and must then keep the flag with no drop or slip for 256 reference cycles. Because the band search runs in every case, a case can settle in the next band rather than at the matrix's lock point, and the stderr line gives the band and vctrl that it reached. The other two are the rail drift at each end of the skew, which must end locked with no drop or slip. The rail drift is the case that can fail, because its band steps sweep the lock phase over the guarded window. A steady lock reads the same phase pattern at every cycle even with a sample picoseconds from a clk_div edge, since the model has no jitter and no flop aperture.
 
 | figure | meaning |
 |---|---|
 | `lock_cases`, `lock_misses` | presets 0, 8, ..., 56, 63 against 44 to 56 MHz in 0.25 MHz steps |
 | `lock_time_max_us` | longest time from en to the lock flag |
-| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | linearised loop at every lock point reached |
+| `bw_min_mhz`, `bw_max_mhz`, `pm_min_deg` | linearised loop over the held window and at every lock point reached, the worst of both |
+| `bw_min_band`, `bw_min_vctrl_v`, `bw_min_kvco_mhz_per_v` | where the least bandwidth falls, and likewise `bw_max_*` and `pm_min_*` |
+| `held_vctrl_min_v`, `held_vctrl_max_v`, `held_points` | the held window and the count of points judged in it |
+| `lock_bw_min_mhz`, `lock_bw_max_mhz`, `lock_pm_min_deg` | the same at the lock points alone |
 | `kvco_lock_min_mhz_per_v`, `kvco_lock_max_mhz_per_v` | oscillator gain at those lock points |
 | `lock_phase_min_deg`, `lock_phase_max_deg` | detector phase at lock, folded into 0 to 180 degrees |
 | `lock_vctrl_min_v`, `lock_vctrl_max_v` | vctrl at lock, averaged over 20 reference periods |
-| `skew_cases`, `skew_misses` | the ten skew cases, and those that do not lock or do not hold |
-| `droop_slips` | slips through a 90 mV, 100 ns droop with 2 ns edges, summed over three lock points: the centre of the 50 MHz band and the lock points with the lowest and highest vctrl |
+| `skew_cases`, `skew_misses` | the eighteen skew cases, and those that do not lock or do not hold |
+| `droop_slips` | slips through a 90 mV, 100 ns droop with 2 ns edges, summed over five starts: the centre of the 50 MHz band, the lock points with the lowest and highest vctrl, and both held edges |
+| `droop_slips_held_edges` | the same at the two held edges |
 | `droop_slips_centre` | the same at the band centre alone |
 | `droop_searches` | searches started by those droops |
 | `droop_relock_max_us`, `droop_relocked` | time from the end of a droop to the lock flag, and whether every case holds lock 5 us after it |
-| `rail_drift_lock_drops`, `rail_drift_slips`, `rail_drift_band_steps`, `rail_drift_locked` | locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us |
+| `rail_drift_lock_drops`, `rail_drift_slips`, `rail_drift_band_steps`, `rail_drift_locked` | locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us, and the same from each held edge; drops and slips summed, band steps the most of one case |
+| `held_edge_band`, `held_start_misses` | the band of the edge starts, and the edge starts that were not reached |
 
 The stderr of `cases` names every miss, the lock points of the least and greatest bandwidth, and each skew case with its band, vctrl, lock phase, the nearest clk_div edge to a sample and whether it held.
