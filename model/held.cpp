@@ -17,7 +17,8 @@ bool serves(double hz)
 void check_fine(const Params& p, int band)
 {
     const auto& volts = p.curves[band].volts();
-    double spacing = p.vdda_v / fine_points_per_vdda * (1 + 1e-6);
+    // sweep windows print vctrl to six digits
+    double spacing = p.vdda_v / fine_points_per_vdda * (1 + 1e-3);
     std::string name = "band " + std::to_string(band);
     if (volts.front() > p.lo_on_v || volts.back() < p.hi_on_v)
         throw std::runtime_error(name + " serves inside the held window, but its curve does not span the window");

@@ -794,7 +794,7 @@ int band_table(long periods, double vcore, const std::string& vcore_windows,
             throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " is not in the first sweep");
         double centre = 0;
         for (auto [v, f] : list->second)
-            if (std::abs(v - vctrl) < 1e-6)
+            if (std::abs(v - vctrl) < 1e-4)
                 centre = f;
         if (!(centre > 0))
             throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " has no point at "
