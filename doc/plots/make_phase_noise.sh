@@ -16,7 +16,10 @@ mkdir -p "$work"
 if [ -n "${FROM:-}" ]; then
     mkdir -p "$work/noise"
     cp "$FROM/spec/model/tt/noise/noise_params.txt" "$work/noise/noise_params.txt"
-    cp "$FROM/spec/model/tt/loop_params.txt" "$work/loop_params.txt"
+    # the loop of the band whose 800 MHz point gave the worst jitter
+    rj_band=$(awk '$1 == "rj_band" && $2 == "=" { print $3 }' "$FROM/spec/model/tt/command.log")
+    [ -n "$rj_band" ] || { echo "phase noise plot: no rj_band in $FROM/spec/model/tt/command.log" >&2; exit 1; }
+    cp "$FROM/spec/model/tt/jitter/loop_params_$rj_band.txt" "$work/loop_params.txt"
     source_note="noise and loop from the model bench at tt, signoff run"
     netlist="extracted ring"
 else
