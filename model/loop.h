@@ -13,8 +13,8 @@ constexpr int band_count = 64;
 constexpr std::array<double, 7> band_line_fractions{
     1.0 / 6, 1.0 / 4, 3.0 / 8, 1.0 / 2, 5.0 / 8, 3.0 / 4, 5.0 / 6};
 
-// a band's frequency against vctrl: the monotone cubic of Fritsch and Carlson through points of
-// rising vctrl, and straight lines beyond the end points. the constructor throws
+// a band's frequency against vctrl, the monotone cubic of Fritsch and Carlson through points of
+// rising vctrl and straight lines beyond the end points. the constructor throws
 // std::invalid_argument on fewer than three points, vctrl not rising, or a frequency that is
 // not positive
 class BandCurve {
@@ -63,7 +63,7 @@ struct Params {
     double hi_on_v = 0;
     double hi_off_v = 0;
 
-    // ring: a curve a band, and relative supply sensitivity
+    // ring, a curve a band and the relative supply sensitivity
     std::array<BandCurve, band_count> curves;
     std::vector<std::pair<int, double>> vcore_sensitivity; // band, (df/f)/dvcore in 1/V
 

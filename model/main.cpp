@@ -111,8 +111,8 @@ LockCase lock_case(const Params& p, int preset, double fref, double vcore, doubl
     return result;
 }
 
-// where a case starts: a preset and a reference, or a held-window edge of one band, reached
-// from a lock at the band's centre by a slow walk of the reference
+// a case starts from a preset and a reference, or from a held-window edge of one band, which a
+// slow walk of the reference reaches from a lock at the band's centre
 struct Start {
     std::string label;
     int preset = 0;
@@ -470,8 +470,8 @@ int cases(const Params& p, const ClockTree& tree)
     print("lock_vctrl_min_v", vctrl_min);
     print("lock_vctrl_max_v", vctrl_max);
 
-    // starts: the centre of the 50 MHz band, the extreme lock points, and both edges of the held
-    // window in the band with the least gain
+    // starts at the centre of the 50 MHz band, at the extreme lock points, and at both edges of
+    // the held window in the band with the least gain
     Loop centre_loop(p);
     auto at_50 = lock_case(p, 32, 50e6, p.vcore_v, matrix_duty, matrix_skew, centre_loop);
     if (!at_50.locked)
