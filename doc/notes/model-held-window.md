@@ -10,11 +10,11 @@ The band sweep settles every point. Each band runs as one transient, with vctrl 
 
 The droop, sample-skew and rail-drift cases also start from both edges of the held window, 0.01 of vdda inside `lo_on_v` and `hi_on_v`, in the band with the least Kvco over the window among those that run inside 704 to 896 MHz at both starts. Each start locks at the band's centre and walks the reference to the start in 200 steps at 0.05% of its frequency a microsecond. A start that lands in another band, steps the band, drops lock or slips on the way, or ends more than 0.004 of vdda from its target, counts in `held_start_misses`, which has a row of its own. Vcore rises the ring's frequency and vctrl rises to take it back, so the rail drift from the high edge starts at 1.71 V and ramps up first, and the one from the low edge starts at 1.89 V and ramps down first. Each ramp thus pushes vctrl out through its own edge, and TRACK must step the band at once. The other direction from an edge would first carry vctrl across the window, as the 800 MHz case already does. In band 28 at tt the high-edge start with vcore at 1.71 V needs a 41.4 MHz reference, below the 44 MHz of the specification, because the ring runs about 9% slower there.
 
-The loop bench keeps its own sweep of one band, seven points after 300 ns and 200 ns more a point.
+The loop bench keeps its own sweep of one band, seven points after 300 ns and 200 ns more a point. With the new band table and curve lines its model_agreement at tt reads 5.61% (`signoff sim signoff/elkdroopclock.toml loop --corner tt -j 1` on commit 9e93565, extracted ring, 572 s of CPU).
 
 ## Run time
 
-At tt the sweeps dominate. About 460 points of 40 ns and 17 periods each, at 50 steps a period, come to about 1.3 million time steps. `signoff sim signoff/elkdroopclock.toml model --corner tt -j 1` on the tree of commit a3033ea, with the extracted ring, took 1738 s of user CPU and 13 s of system time (29 CPU-minutes) in 8 min 48 s of wall time. The first pass took about 4 min 50 s of wall time on four cores, the second, 20 bands, about 3 minutes, and the noise bench and the cases about a minute. The same bench at tt, 125 C, 1.71 V took 1427 s of user CPU in 7 min 38 s. Both are well over the plan's 12 CPU-minutes a corner. The bench's `minutes` is 30.
+At tt the sweeps dominate. About 460 points of 40 ns and 17 periods each, at 50 steps a period, come to about 1.3 million time steps. `signoff sim signoff/elkdroopclock.toml model --corner tt -j 1` on the tree of commit a3033ea, with the extracted ring, took 1738 s of user CPU and 13 s of system time (29 CPU-minutes) in 8 min 48 s of wall time. The first pass took about 4 min 50 s of wall time on four cores, the second, 20 bands, about 3 minutes, and the noise bench and the cases about a minute. The same bench at tt, 125 C, 1.71 V (`--at temp=125 --at vdd=1.71 --at vcore=1.71`, commit d9aa8a0) took 1460 s of user CPU and 10 s of system time in 7 min 41 s. Both are well over the plan's 12 CPU-minutes a corner. The settle takes about two thirds of each point's time. The serving bands' points at vdda/6, vdda/2 and 5/6 of vdda are read in both passes, and div16, which only the centre band's divider delay needs, runs in every band. The bench's `minutes` is 30.
 
 At tt, -40 C, 1.71 V the operating point fails gmin and source stepping, as in the ring bench there (ring-held-window.md), and ngspice falls back to a pseudo-transient start. Later transients of one run usually start from the last solution and converge at once, but in each part some bands fail again, and each such start took 6 to 17 minutes of CPU. `signoff sim signoff/elkdroopclock.toml model --corner tt --at temp=-40 --at vdd=1.71 --at vcore=1.71 -j 1` on commit a111a30 had finished 8 of the 64 bands of the first pass after 18 minutes of wall time and 4421 s of CPU, and was stopped there without figures. At that rate the point would take several hours.
 
@@ -32,10 +32,10 @@ All figures come from the model on block figures of the extracted ring and the s
 | random jitter | 4.96 ps, band 25, 0.407 V | 4.13 ps, band 16, 0.578 V |
 | lock misses | 0 of 441 | 0 of 441 |
 | edge band, least Kvco | band 28, 11.9 MHz/V | band 21, 13.2 MHz/V |
-| droop slips (centre, held edges) | 1 (0, 1 at the low edge) | 2 (0, 1 at the low edge) |
+| droop slips | 1, at the low held edge | 2, at the lowest lock point and the low held edge |
 | droop searches, skew misses, held start misses | 0, 0 of 18, 0 | 0, 0 of 18, 0 |
 | rail drift drops, slips | 0, 0 | 0, 0 |
 
-The tt column is the run of commit a3033ea above. The 125 C column comes from the same command with `--at temp=125 --at vdd=1.71 --at vcore=1.71` on that commit, whose cases stopped on the check of the curve spacing, because the sweep prints vctrl to six digits. Commit a111a30 allows for that, and its `elkmodel cases` was then run on that run's parameter file and clock tree. The jitter figures at 125 C are from the run itself.
+The tt column is the run of commit a3033ea above, and the 125 C column the run of commit d9aa8a0. An earlier run at 125 C on commit a3033ea stopped in its cases on the check of the curve spacing, because the sweep prints vctrl to six digits, and commit a111a30 allows for that.
 
 The least bandwidth misses the 1 MHz row at both points, at the bottom of the held window, where the fine legs of this ring add little gain. The loop's gain at the lock points alone still reads 1.32 MHz or more.
