@@ -48,9 +48,10 @@ sweep_parts() {
     done
 }
 
-# every point settles for 40 ns, five time constants of the header's bias, and is read as the
-# mean of at least 16 periods, so the table needs no scaling to a band run after 300 ns
-settle=40e-9
+# every point settles for 24 ns, three time constants of the header's bias, and is read as the
+# mean of at least 16 periods, so the table needs no scaling to a band run after 300 ns. the
+# fine pass steps vctrl by a sixteenth of vdda, after which 5% of a small bias shift is left
+settle=24e-9
 
 # every band at the ends and middle of the control window, with the supply windows
 sweep_parts sweep 0 63 1 1/6 1/2 5/6
@@ -63,14 +64,14 @@ block_figures sweep "$centre"
 cat "$run/blocks.txt" "$run/bands_coarse.txt" > "$run/params_coarse.txt"
 
 # the bands that run inside 704 to 896 MHz over the held window, and one more on either side,
-# again at every sixteenth of vdda across it
+# again at every sixteenth of vdda from 3/16 to 13/16; their ends stay those of the first pass
 "$model" serving-bands "$run/params_coarse.txt" > "$run/serving.txt" || fail "serving bands"
 read -r first last < <(awk 'NR == 1 { first = $1 } { last = $1 } END { if (NR) print first, last }' "$run/serving.txt") || true
 [[ "${first:-}" =~ ^[0-9]+$ && "${last:-}" =~ ^[0-9]+$ ]] || fail "no band serves 704 to 896 MHz in the held window"
 first=$(( first > 0 ? first - 1 : 0 ))
 last=$(( last < 63 ? last + 1 : 63 ))
 echo "serving bands $first to $last" >&2
-sweep_parts fine "$first" "$last" 0 1/6 3/16 4/16 5/16 6/16 7/16 8/16 9/16 10/16 11/16 12/16 13/16 5/6
+sweep_parts fine "$first" "$last" 0 3/16 4/16 5/16 6/16 7/16 8/16 9/16 10/16 11/16 12/16 13/16
 "$model" band-table 16 "$vcore" "$run/sweep_vcore.txt" "$run/sweep_windows.txt" "$run/sweep" \
     "$run/fine_windows.txt" "$run/fine" > "$run/bands.txt" || fail "band table"
 

@@ -763,8 +763,17 @@ int band_table(long periods, double vcore, const std::string& vcore_windows,
     for (const auto& [windows, prefix] : sweeps) {
         waves.push_back(Sweep{prefix, {}});
         measured.push_back(sweep_points(windows, waves.back(), vcore, periods));
-        for (const auto& [band, list] : measured.back())
-            table[band] = list;
+        // a later sweep's point replaces an earlier one at the same vctrl
+        for (const auto& [band, list] : measured.back()) {
+            auto& points = table[band];
+            for (auto point : list) {
+                points.erase(std::remove_if(points.begin(), points.end(),
+                                            [&](const auto& old) { return std::abs(old.first - point.first) < 1e-4; }),
+                             points.end());
+                points.push_back(point);
+            }
+            std::sort(points.begin(), points.end());
+        }
     }
 
     for (const auto& [band, list] : table) {
