@@ -105,6 +105,9 @@ while read -r band vctrl loop_file; do
     fi
 done < "$run/jitter/points.txt"
 
+# bandwidth and phase margin at every judged point of the held window, for the datasheet's plot
+"$model" held "$params" "$run/held_points.txt" > "$run/held.txt" || fail "held window"
+
 # the model's cases
 "$model" cases "$params" "$clock_tree" > "$run/cases.txt" 2> "$run/cases.log" || { cat "$run/cases.log" >&2; fail "model cases"; }
 cat "$run/cases.log" >&2

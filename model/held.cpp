@@ -77,6 +77,8 @@ HeldFigures judge_held(const Params& p)
             bool flat = std::abs(loop.kvco_hz_per_v) < 1e3;
             if (!flat)
                 result = analyse(loop);
+            figures.rows.push_back({band, v, loop.kvco_hz_per_v, result.bandwidth_hz,
+                                    flat ? NAN : result.phase_margin_deg});
             HeldPoint point{band, v, loop.kvco_hz_per_v, result.bandwidth_hz};
             if (figures.points == 0 || point.value < figures.bw_min.value)
                 figures.bw_min = point;

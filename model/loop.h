@@ -201,8 +201,14 @@ struct HeldPoint {
     double value = 0;
 };
 
+struct HeldRow {
+    int band = 0;
+    double vctrl_v = 0, kvco_hz_per_v = 0, bandwidth_hz = 0, phase_margin_deg = 0;
+};
+
 struct HeldFigures {
     long points = 0;
+    std::vector<HeldRow> rows;
     double vctrl_min_v = 0, vctrl_max_v = 0;
     HeldPoint bw_min, bw_max, pm_min; // bandwidth in Hz, phase margin in degrees
 };

@@ -359,9 +359,20 @@ void print_held(const HeldFigures& held)
     print("held_points", held.points);
 }
 
-int held(const Params& p)
+int held(const Params& p, const std::string& table_path)
 {
     auto figures = judge_held(p);
+    if (!table_path.empty()) {
+        FILE* table = std::fopen(table_path.c_str(), "w");
+        if (!table)
+            throw std::runtime_error("cannot write " + table_path);
+        std::fprintf(table, "# band vctrl_v kvco_mhz_per_v bandwidth_mhz phase_margin_deg\n");
+        for (const auto& row : figures.rows)
+            std::fprintf(table, "%d %.5f %.3f %.4f %.2f\n", row.band, row.vctrl_v, row.kvco_hz_per_v / 1e6,
+                         row.bandwidth_hz / 1e6, row.phase_margin_deg);
+        if (std::fclose(table) != 0)
+            throw std::runtime_error("cannot write " + table_path);
+    }
     Worst bw_min, bw_max, pm_min;
     bw_min.take(figures.bw_min, true);
     bw_max.take(figures.bw_max, false);
@@ -825,7 +836,7 @@ double arg_number(const char* text)
 int usage()
 {
     std::fprintf(stderr, "usage: elkmodel cases PARAMS CLOCK_TREE\n"
-                         "       elkmodel held PARAMS\n"
+                         "       elkmodel held PARAMS [TABLE]\n"
                          "       elkmodel serving-bands PARAMS\n"
                          "       elkmodel loop-params PARAMS DIR\n"
                          "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
@@ -845,8 +856,8 @@ int main(int argc, char** argv)
     try {
         if (command == "cases" && argc == 4)
             return cases(read_params(argv[2]), read_clock_tree(argv[3]));
-        if (command == "held" && argc == 3)
-            return held(read_params(argv[2]));
+        if (command == "held" && (argc == 3 || argc == 4))
+            return held(read_params(argv[2]), argc == 4 ? argv[3] : "");
         if (command == "serving-bands" && argc == 3) {
             for (int band : serving_bands(read_params(argv[2])))
                 std::printf("%d\n", band);
