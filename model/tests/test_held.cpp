@@ -81,6 +81,10 @@ void constant_gain()
     near(held.pm_min.value, 90, 0.01, "constant gain: first-order phase margin");
     near(held.bw_min.kvco_hz_per_v, -40e6, 1, "constant gain: Kvco where the least falls");
     check(held.bw_min.band == 20, "constant gain: the band judged");
+    check(long(held.rows.size()) == held.points, "constant gain: one table row a judged point");
+    near(held.rows.front().bandwidth_hz, want, 1e-4 * want, "constant gain: the table's bandwidth");
+    near(held.rows.back().phase_margin_deg, 90, 0.01, "constant gain: the table's phase margin");
+    check(held.rows.front().vctrl_v < held.rows.back().vctrl_v, "constant gain: the table runs up in vctrl");
 
     // every grid point of the window, both edges included, no coarser than vdda/64
     auto grid = held_grid(p);
