@@ -122,9 +122,11 @@ struct Start {
     bool at_edge() const { return band >= 0; }
 };
 
-// the edge starts sit a hundredth of vdda inside lo's or hi's assert level, beyond the ripple,
-// and the reference walks there at 0.05% of its frequency a microsecond
-constexpr double edge_inset = 0.01;
+// the edge starts sit two hundredths of vdda inside lo's or hi's assert level, beyond the
+// ripple, which reached lo at ff from one hundredth, and the reference walks there at 0.05% of
+// its frequency a microsecond
+constexpr double edge_inset = 0.02;
+constexpr double ref_min_hz = 44e6, ref_max_hz = 56e6;
 constexpr double edge_tolerance = 0.004;
 constexpr double walk_rate_per_s = 0.0005 / 1e-6;
 constexpr int walk_steps = 200;
@@ -267,6 +269,25 @@ struct DriftCase {
 };
 
 // locked with vcore at one end of 1.71 to 1.89 V, then vcore to the other end over 50 us and back
+// at the rail's far end the least-gain band can need a reference outside 44 to 56 MHz at the
+// edge, so the drift starts from the nearest band whose edge reference lies inside
+Start drift_edge(const Params& p, Start edge, double vcore)
+{
+    int step = 0;
+    while (edge.band >= 0 && edge.band < band_count) {
+        double fref = p.ring_freq(edge.band, edge.edge_v, vcore) / 16;
+        if (fref >= ref_min_hz && fref <= ref_max_hz)
+            return edge;
+        int toward = fref < ref_min_hz ? -1 : 1;
+        if (step == -toward)
+            break;
+        step = toward;
+        edge.band += step;
+    }
+    throw std::runtime_error("no band reaches the " + edge.label + " at " + std::to_string(vcore)
+                             + " V of vcore with a reference of 44 to 56 MHz");
+}
+
 DriftCase rail_drift(const Params& p, const Start& start, double skew, double from_v, double to_v)
 {
     Loop drift(p);
@@ -524,10 +545,9 @@ int cases(const Params& p, const ClockTree& tree)
     double vctrl_per_vcore = -p.vcore_relative(least) / p.ring_slope(least, p.vdda_v / 2);
     bool up_raises = vctrl_per_vcore > 0;
     auto drift = rail_drift(p, Start{"800 MHz", 32, 50e6}, matrix_skew, 1.71, 1.89);
-    auto drift_low = up_raises ? rail_drift(p, low_edge, matrix_skew, 1.89, 1.71)
-                               : rail_drift(p, low_edge, matrix_skew, 1.71, 1.89);
-    auto drift_high = up_raises ? rail_drift(p, high_edge, matrix_skew, 1.71, 1.89)
-                                : rail_drift(p, high_edge, matrix_skew, 1.89, 1.71);
+    double low_from = up_raises ? 1.89 : 1.71, high_from = up_raises ? 1.71 : 1.89;
+    auto drift_low = rail_drift(p, drift_edge(p, low_edge, low_from), matrix_skew, low_from, 1.71 + 1.89 - low_from);
+    auto drift_high = rail_drift(p, drift_edge(p, high_edge, high_from), matrix_skew, high_from, 1.71 + 1.89 - high_from);
     long drift_drops = 0, drift_slips = 0, drift_steps = 0;
     bool drift_locked = true;
     for (const DriftCase* result : {&drift, &drift_low, &drift_high}) {
