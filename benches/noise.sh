@@ -74,8 +74,11 @@ ring_nodes() {
     ' "$SIGNOFF_NETLIST"
 }
 mapfile -t nodes < <(ring_nodes)
+# a loop, not grep -q on a pipe, whose early exit under pipefail failed the check at random
+declare -A present
+for node in "${nodes[@]}"; do present[$node]=1; done
 for n in n1 n2 n3; do
-    printf '%s\n' "${nodes[@]}" | grep -qx "$n" || fail "the ring has no node $n"
+    [ -n "${present[$n]:-}" ] || fail "the ring has no node $n"
 done
 (( ${#nodes[@]} < 400 )) || fail "too many ring nodes (${#nodes[@]})"
 
