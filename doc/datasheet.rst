@@ -83,7 +83,7 @@ The loop is carried over from a student loop built on a 0.5 um, 5 V process near
      - two RC sections of res_high_po and cap_mim_m3_1 on chip
      - the detector's ripple at twice the reference sets the spurs, and the cluster offers no external part
    * - VCO I, whose curve is linear only from 1.5 to 2.5 V of input, its gain not managed (section 3.6)
-     - fine slices on a base slice and the two largest bank bits, each in staggered step and clip legs, and band steps from vwin and the logic that keep the lock point inside the guarded window
+     - fine slices on a base slice and bank bits 2 to 5, each a clip leg on a native switch whose capacitance grows with vctrl across the whole held window, and band steps from vwin and the logic that keep the lock point inside it
      - a type I loop's bandwidth is proportional to the oscillator gain
    * - VCO supply given no role
      - ring and output buffer on vcore, with a header bias that follows the PMOS threshold
@@ -164,11 +164,16 @@ Windows
    * - guarded window
      - 0.25 to 0.75 of vdda
      - where lock points are held, set by vwin's thresholds and the logic's band steps
+   * - held window
+     - lo_on_v to hi_on_v, about 0.22 to 0.77 of vdda
+     - where TRACK leaves a lock point alone. Drift in temperature or vcore moves a lock point anywhere inside it, so the loop's gain is judged over all of it
    * - band centre
      - vdda/2
      - where vctrl rests with hold high, and where the band search measures each band
 
 With hold high the detector passes the divided clock alone, so vctrl settles at vdda/2. After the search hold falls and the loop pulls in from the chosen band's centre. The plan sizes the fine tuning for at least 1.8% of frequency on each side of the band centre inside the guarded window, which is half the largest band step plus the 0.52% step of the search's count.
+
+vwin's lo asserts as vctrl falls through lo_on_v and hi as it rises through hi_on_v, and only then does TRACK step the band. Between those assert levels a lock point stays where the reference, the temperature and vcore put it. The held window is therefore a little wider than the guarded window, and bandwidth_min, bandwidth_max, phase_margin and random_jitter are judged over all of it in every band that serves 704 to 896 MHz (Loop model).
 
 Filter
 ~~~~~~
@@ -205,12 +210,51 @@ Loop transfer
 
 Here Ra is the detector's output resistance plus R1, τ the divider delay and N = 16. Kvco is the slope of the band's curve at the lock point in Hz/V. The bandwidth is the -3 dB frequency of N L/(1 + L), and the phase margin is read where \|L\| = 1. By the plan's hand calculation the closed loop reaches 1.0 MHz at 24 MHz/V with Kpd 0.544 V/rad and 4.0 MHz at 66 MHz/V with Kpd 0.602 V/rad, and the plan holds Kvco in the guarded window at 62 MHz/V or less.
 
-The loop is designed from the gain of the extracted ring. The model bench measures each band's curve on the extracted ring at every corner. When the ring was first drawn, Kvco at the lock points of its cases spanned 36.7 to 62.7 MHz/V at tt, 24.4 to 58.2 at ss and 25.5 to 52.5 at ff, and the filter drawn for the schematic gave a closed-loop bandwidth of 1.22 to 3.37 MHz and a phase margin of 50.2 degrees or more over the three corners (clean-clone run of commit 32f5798). That is inside the rows, so the filter was kept. The rows bandwidth_min, bandwidth_max and phase_margin under Measured figures give the figures of the run recorded there.
+The loop is designed from the gain of the extracted ring over the held window. The model bench measures each serving band's curve at every sixteenth of vdda with the ring settled at each point, and linearises the loop on a grid of vdda/64 across the held window wherever the band runs inside 704 to 896 MHz. With the native clip legs the closed-loop bandwidth stays between 1.54 and 3.06 MHz and the phase margin at 55.6 degrees or more at tt, ss, ff and both crossings (model on block figures of the extracted ring, clean-clone CI run of commit 2b28398). The least bandwidth falls at the held window's low edge at ss and ff, 125 C, and at its high edge at tt, ff and ss, -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Bandwidth (MHz)
+     - Least at
+     - Phase margin (deg)
+     - Random jitter (ps)
+   * - tt, 27 C, 1.8 V
+     - 1.82 to 2.83
+     - band 27, 1.392 V
+     - 61.6
+     - 1.99
+   * - ss, 125 C, 1.71 V
+     - 1.60 to 2.76
+     - band 11, 0.371 V
+     - 56.5
+     - 2.22
+   * - ff, -40 C, 1.89 V
+     - 1.55 to 2.57
+     - band 59, 1.458 V
+     - 68.1
+     - 1.96
+   * - ss, -40 C, 1.71 V
+     - 2.05 to 3.06
+     - band 14, 1.319 V
+     - 55.6
+     - 1.76
+   * - ff, 125 C, 1.71 V
+     - 1.54 to 2.63
+     - band 35, 0.382 V
+     - 66.6
+     - 2.27
+
+.. figure:: plots/bandwidth_held.png
+   :width: 80%
+
+   Closed-loop bandwidth at every judged point of the held window, all serving bands, at tt, ss and ff. Model on block figures of the extracted ring, model bench in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
 
 .. figure:: plots/lock_tt.png
    :width: 80%
 
-   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by ``make plots`` with FROM set to that run.
+   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
 
 Blocks
 ------
@@ -349,7 +393,7 @@ A diode-connected pfet_01v8 (0.42/0.3 um) from vdda to vbp carries the current o
 ring
 ~~~~
 
-Three inverters under a pfet_01v8 header (800/0.3 um) whose gate is vbp. Each pull-up is an 8/0.35 um pfet_01v8_lvt in parallel with a 48/0.3 um pfet_01v8, and each pull-down a 16/0.3 um nfet_01v8_lvt. Every ring node carries a fixed MIM, a 6-bit binary MIM bank switched to vss by nfet_01v8 on b0 to b5, and fine slices on a base slice and on bits 4 and 5. A two-inverter tap buffer drives ck. Ring and bias below describes the bank, the fine slices and the layout.
+Three inverters under a pfet_01v8 header (800/0.3 um) whose gate is vbp. Each pull-up is a 10/0.35 um pfet_01v8_lvt in parallel with a 44/0.3 um pfet_01v8, and each pull-down a 16/0.3 um nfet_01v8_lvt. Every ring node carries a fixed MIM, a 6-bit binary MIM bank switched to vss by nfet_01v8 on b0 to b5, and fine slices on a base slice and on bits 2 to 5. A two-inverter tap buffer drives ck. Ring and bias below describes the bank, the fine slices and the layout.
 
 .. list-table::
    :header-rows: 1
@@ -482,24 +526,54 @@ Bank and fine slices
 
 The bank's six bits hold 1, 2, 4, 8, 16 and 32 units on each node, each MIM in series with an nfet_01v8 switch sized for an on-resistance times capacitance under 20 ps. A higher code adds capacitance, so code 0 is the fastest band and code 63 the slowest. The fixed MIM (6.5 um square on each node) sets the fast end of the bank, so that band 0 at ss with vctrl at vdda/6 stays above 896 MHz on the extracted ring (row osc_high). It was 8.465 um in the schematic, which kept 10% of range above 896 MHz before the ring was drawn, and was reduced when the drawn ring ran at 0.83 of its bare schematic (design note *Ring: range of the extracted ring*).
 
-Each fine slice has two legs with vctrl on their gates. The step leg is a MIM on the ring node whose far plate an nfet_01v8_lvt (0.42/0.5 um) joins to the bit's plate, and it comes in over about 0.3 V of vctrl near the middle of the window. At 0.15 um the same leg came in between about 3/8 and 1/2 of vdda and raised Kvco to 73 MHz/V at tt (design note *Ring: shape of the fine tuning curve*). The clip leg puts a long nfet_01v8_lvt (2 um) on the ring node with its MIM below, so the MIM charges to vctrl less a threshold and the leg adds capacitance steadily from about 1/4 of vdda up. The step leg holds about 1% and the clip leg about 1.5% of the slice's share of the node. The base slice's legs return to vss, and those of bits 4 and 5 to the bit's plate, so they act only while the bit is set. Bits 0 to 3 carry no slice, because their legs would fall under the smallest MIM, and in bands where those bits are set the fine range is up to about a quarter smaller (design note *Ring: fine slices on the smallest bank bits*).
+Each fine slice is one clip leg: a native nfet_03v3_nvt, 0.7 um long, from the ring node to an island, with vctrl on its gate, and a MIM from the island to the slice's plate. The native threshold is -0.25 to 0 V over the corners, so the switch conducts while the node is below about vctrl plus 0.1 to 0.2 V, the island follows the node over that part of each cycle, and the capacitance that the leg adds grows with vctrl from the bottom of the held window at every corner. The threshold moves the curve but not its slope. The legs on lvt switches that the ring carried before added nothing below an lvt threshold of 0.39 to 0.57 V, so band 32 at tt fell to 5 to 10 MHz/V near 0.22 of vdda (design note *Ring: gain over the held window*). The switches are 0.7 um long because the kit's 0.5 to 0.6 um native bins give NaN noise in .noise at -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - Native switch W (um), L 0.7 um
+     - MIM side (um)
+     - MIM's far plate
+   * - base
+     - 4.37
+     - 2.73
+     - vss
+   * - bit 5
+     - 5.61
+     - 3.41
+     - bit 5's plate
+   * - bit 4
+     - 2.86
+     - 2.41
+     - bit 4's plate
+   * - bit 3
+     - 1.38
+     - 1.66
+     - bit 3's plate
+   * - bit 2
+     - 0.66
+     - 1.13
+     - bit 2's plate
+
+The legs on a bit's plate act only while the bit is set, so the fine group keeps about the same share of each band's capacitance. The sizes were chosen by the product of Kpd and Kvco over the held window in the serving bands at tt, ss, ff and both crossings, against about 13 and 40 V/rad times MHz/V, where the loop reaches 1 and 4 MHz (design note *Ring: gain over the held window*). On the drawn ring the ring bench reads the held window's gain as 26 to 53 MHz/V at tt and 28 to 54 MHz/V at ss, and at least 2.3% of fine range from vdda/2 to each held edge (extracted, ``signoff sim`` of the ring bench at tt and at ss).
 
 .. figure:: plots/ring_tuning_tt.png
    :width: 80%
 
-   Frequency of the 64 bands at the seven vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by ``make plots`` with FROM set to that run.
+   Frequency of the 64 bands at the nine vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
 
 Layout
 ~~~~~~
 
 layout/ring.py draws the ring from plain shapes with klayout.db, and ``make gds`` writes build/gds/ring.gds. The cell measures 92.3 by 88.8 um (8196 um2, ``signoff run signoff/ring.toml``). Three identical slices, one for each ring node, sit side by side at a 29.5 um pitch. Each slice holds its inverter above a column of MIMs, with the bank switches to the left of the column and the fine legs to the right. The header's 80 fingers run along the top, and the tap buffer sits to the right of the third inverter. The ring nodes n1, n2 and n3 run as equal-length metal2 tracks between vss shields, so every node sees the same wire and the same neighbours, and every bank bit has the same plate tab and via pattern, so the steps stay binary. Ports are labelled on metal in the top cell: b0 to b5, vctrl, vbp, vcore and vss on the left edge and ck on the right.
 
-Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF (``signoff extract`` of the drawing before the fixed MIM was re-centred).
+Each fine leg sits to the right of its bank MIM, its native switch drawn in thick oxide with the kit's native marker (design note *Ring: native clip legs drawn*). Each MIM of 2 um or more is reached by one 0.5 um metal4 stripe along its top edge, because Magic counts metal4 over a MIM's top plate as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*). Extracted with capacitance only, each ring node carries about 64 fF of wiring (30 fF of it to vss) and vr about 180 fF (``signoff extract`` of the drawing before the fixed MIM was re-centred).
 
 .. figure:: plots/ring_layout.png
    :width: 60%
 
-   The ring as drawn by layout/ring.py, 92.3 by 88.8 um, pictured by ``make layout-png`` from layout/ring.py as of commit 32f5798 (picture committed with commit 7592843).
+   The ring as drawn by layout/ring.py, 92.3 by 88.8 um, pictured by ``make layout-png`` from layout/ring.py as of commit 2b28398.
 
 signoff/ring.toml judges the drawing alone: DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and the row osc_high on Magic's extracted netlist with bias, div16, outdiv and outbuf as schematic (benches/ring_ends.sp). Every bench of signoff/elkdroopclock.toml simulates the extracted ring, with its fingers merged into multi-finger devices except the inverters' (design note *Ring: fingers in the extracted netlist*).
 
@@ -593,7 +667,7 @@ The static drops below come from scratch runs of bias, ring and div16 in the des
 
 The inverters' share is highest at ss and -40 C, where the regular-threshold part of the pull-ups has the least overdrive. That part is kept because an all-lvt ring spread 2.21 to 1 in speed from ff at -40 C to ss at 125 C, which would need a bank span near 3.1 and band steps of about 3%. The mixed pull-ups spread 1.96 to 1 (design note *Ring: speed spread of an all-lvt ring*, scratch runs at half the present widths, schematic).
 
-The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the step legs lengthened to 0.5 um (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*).
+The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the fine legs replaced. The native legs raised the stretch at ss, -40 C, 1.71 V from 14.97 to 15.04%, because a smaller swing keeps each leg's MIM on its node for more of the cycle, so the lvt share of each pull-up was widened from 8 to 10 um and the regular share narrowed from 48 to 44 um. The stretch there fell to 14.45% (design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*).
 
 Control logic
 -------------
@@ -951,7 +1025,7 @@ The loop model is an event-driven C++ simulator built around the Verilated contr
    * - filter
      - the ladder driven by u through Ra = Rpd + R1, advanced in closed form between events (two real poles)
    * - ring
-     - f = F_b(vctrl) (1 + S_b (vcore - vcore0)), with F_b a monotone cubic through the band's seven points (1/6 to 5/6 of vdda), linear beyond them, and S_b the band's supply sensitivity (df/f per volt) interpolated between measured codes
+     - f = F_b(vctrl) (1 + S_b (vcore - vcore0)), with F_b a monotone cubic through the band's measured points, linear beyond them, and S_b the band's supply sensitivity (df/f per volt) interpolated between measured codes
    * - ring phase
      - the integral of f along the exact vctrl trajectory, a ring edge at every whole cycle, found by Gauss-Legendre sub-steps and a root find
    * - dividers
@@ -968,9 +1042,9 @@ The filter's state obeys
    C_1 \dot v_1 = \frac{u - v_1}{R_a} - \frac{v_1 - v_2}{R_2}, \qquad
    C_2 \dot v_2 = \frac{v_1 - v_2}{R_2}, \qquad v_{ctrl} = v_2
 
-and the linearised loop at a lock point is L(s) of the Loop section with Kpd = (pd_high_v - pd_low_v)/π and Kvco the slope of the band's curve at the lock point's vctrl. Bandwidth and phase margin are computed from L(s) at every lock point that the cases reach.
+and the linearised loop at a lock point is L(s) of the Loop section with Kpd = (pd_high_v - pd_low_v)/π and Kvco the slope of the band's curve at the lock point's vctrl. Bandwidth and phase margin are computed from L(s) at every point of a vdda/64 grid across the held window, from lo_on_v to hi_on_v, in every band whose curve runs inside 704 to 896 MHz there, and at every lock point that the cases reach. The worst of each is printed with its band, vctrl and Kvco, and a serving band whose measured points lie more than vdda/16 apart inside the held window is refused.
 
-The model testbench takes its parameters from block simulations at the same corner: the 64 bands at the seven control points, the supply sensitivity at vdda/2 from vcore and 90 mV below it for a set of bands spread over the bank, the detector's levels and output resistance loaded by the filter, the filter's AC transfer loaded by vwin and by the stopped ring, fitted to R1, C1, R2 and C2, the divider delays, and vwin's thresholds from a slow ramp. Its cases are these.
+The model testbench takes its parameters from block simulations at the same corner: the 64 bands at vdda/6, vdda/2 and 5/6 of vdda, and the bands that serve 704 to 896 MHz in the held window, with one more on either side, again at every sixteenth of vdda from 3/16 to 13/16, each band in one transient with vctrl stepped from a stiff source and every point read as the mean of at least 16 ring periods after 24 ns (three time constants of the header's bias), the supply sensitivity at vdda/2 from vcore and 90 mV below it for a set of bands spread over the bank, the detector's levels and output resistance loaded by the filter, the filter's AC transfer loaded by vwin and by the stopped ring, fitted to R1, C1, R2 and C2, the divider delays, and vwin's thresholds from a slow ramp. Its cases are these.
 
 .. list-table::
    :header-rows: 1
@@ -980,16 +1054,20 @@ The model testbench takes its parameters from block simulations at the same corn
      - Case
    * - lock_cases, lock_misses, lock_time_max_us
      - presets 0, 8 to 56 and 63 against 44 to 56 MHz in 0.25 MHz steps, 45% reference duty. A case counts as locked when the flag is set within 30 us and then holds for 2 us with no slip.
-   * - bw_min_mhz, bw_max_mhz, pm_min_deg
-     - the linearised loop at every lock point reached
+   * - bw_min_mhz, bw_max_mhz, pm_min_deg, each with its band, vctrl and Kvco
+     - the linearised loop over the held window in every serving band, and at every lock point reached
+   * - rj_ps, rj_band, rj_vctrl_v
+     - the jitter estimate at the 800 MHz point of every band that reaches 800 MHz inside the held window, the worst of them
    * - kvco_lock_min_mhz_per_v, kvco_lock_max_mhz_per_v, lock_phase_min_deg, lock_phase_max_deg, lock_vctrl_min_v, lock_vctrl_max_v
      - oscillator gain, detector phase (folded into 0 to 180 degrees) and vctrl at those lock points
    * - droop_slips, droop_slips_centre, droop_searches, droop_relock_max_us, droop_relocked
-     - a 90 mV, 100 ns droop with 2 ns edges at the centre of the 50 MHz band and at the lock points of lowest and highest vctrl
+     - a 90 mV, 100 ns droop with 2 ns edges at the centre of the 50 MHz band, at the lock points of lowest and highest vctrl, and at both edges of the held window in the serving band of least gain
+   * - held_start_misses
+     - the starts at the held window's edges, 0.02 of vdda inside lo_on_v and hi_on_v, each reached by locking at the band's centre and walking the reference in 200 steps of 0.05% a microsecond. A start that steps the band, drops lock, slips or ends more than 0.004 of vdda from its target counts
    * - rail_drift_lock_drops, rail_drift_slips, rail_drift_band_steps, rail_drift_locked
-     - locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us
+     - locked at 800 MHz with vcore at 1.71 V, then vcore ramped to 1.89 V over 50 us and back over 50 us, and the same ramp from the held window's edges, from 1.71 V up at the high edge and from 1.89 V down at the low edge, so that each ramp pushes vctrl out through its own edge, each in the band of least gain or, where that band needs a reference outside 44 to 56 MHz at the start, the nearest band that does not
    * - skew_cases, skew_misses
-     - the lock points of lowest and highest vctrl, locked from the matrix's preset and reference with 45% and 55% reference duty and held for 256 reference cycles, and the rail drift, each at the least and the greatest sample skew
+     - the lock points of lowest and highest vctrl and the held window's edges, each with 45% and 55% reference duty and held for 256 reference cycles, and the rail drift, each at the least and the greatest sample skew
 
 The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. The routed logic gives a skew of 0.086 to 0.435 ns over the flow's slow and fast corners (flow/clock_tree.txt, written by the flow bench), and the row sample_skew_misses holds it under Measured figures. Before the flow was built, a provisional -0.5 to +1.5 ns held every skew case at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348), and on those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
 
@@ -1011,7 +1089,7 @@ with W the ISF-weighted white term and E(f) the flicker term, each device's flic
 .. figure:: plots/phase_noise_tt.png
    :width: 80%
 
-   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the model bench at tt (1.82 ps rms). Model bench at tt on the extracted ring in the clean-clone CI run of commit 0188741, drawn by doc/plots/make_phase_noise.sh with FROM set to that run.
+   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the worst jitter point over the held window at tt (band 22, 1.99 ps rms). Model bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by doc/plots/make_phase_noise.sh with FROM set to that run.
 
 Verification
 ------------
@@ -1040,7 +1118,7 @@ Verification
      - the project's vwin rows
    * - model
      - the block simulations above, the noise estimate, then the loop model's cases
-     - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips, droop_searches and sample_skew_misses
+     - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips, droop_searches, sample_skew_misses, held_edge_starts and the bandwidth and phase margin rows at both crossings
    * - loop
      - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
@@ -1097,7 +1175,7 @@ Rows at one corner, at a crossing, of a bench that runs at no corner, and goals,
 Rows that stay unmet
 --------------------
 
-The rows and budgets below stayed unmet in the clean-clone CI run of commit 0188741, as in that of commit 32f5798, and no attempt recorded so far has met them within the specification's limits. Each stands in signoff/pending with every recorded attempt and its figure. The figure of the run above is in the tables, and the best recorded figure is given here with the run that made it.
+The stretch row and the budgets below stayed unmet in the clean-clone CI run of commit 2b28398. Each stands in signoff/pending with every recorded attempt and its figure.
 
 .. list-table::
    :header-rows: 1
@@ -1105,49 +1183,35 @@ The rows and budgets below stayed unmet in the clean-clone CI run of commit 0188
 
    * - Row or budget
      - Limit
-     - Best recorded figure
+     - Figure
      - Where it is missed
-   * - band_overlap (row)
-     - 15 MHz min
-     - 13.3 MHz at ss (attempt 3, scratch run of bias, ring and div16, schematic, not taken)
-     - ss only, between the slowest bands near 345 MHz
    * - droop_no_slip (stretch row)
      - 0 slips
-     - no slip at tt and ff, and none at the band centre at ss (model bench, clean-clone CI run of commit 0188741); no slip at any corner with the drawn low base leg (model bench, commit 7ee2050, not taken)
-     - the lowest guarded lock point at ss
-   * - guarded fine range (budget)
-     - 1.8% min
-     - 1.93, 2.24 and 1.83% at tt, ss and ff with the drawn low base leg (ring bench, extracted, commit 7ee2050), not taken because the model bench then missed bandwidth_max at ff (Ring budgets below)
-     - every corner
-   * - greatest Kvco in the guarded window (budget)
-     - 62 MHz/V max
-     - 61.7, 60.0 and 62.6 MHz/V at tt, ss and ff with the drawn low base leg (ring bench, extracted, commit 7ee2050, not taken); 63.2 MHz/V at tt in the clean-clone CI run of commit 0188741
-     - tt
+     - 1 slip at tt, 2 at ss, 1 at ff, 3 at ss, -40 C, 1.71 V and 1 at ff, 125 C, 1.71 V (model bench)
+     - the held window's low edge in the band of least gain at every corner and crossing, and at ss also the band centre or the lowest lock point
    * - largest step between serving bands (budget)
      - 2.5% max
-     - 2.44% at ss with the bank as first drawn (attempt 1, ring bench, schematic), not taken because of 11 lock misses at ff
+     - 2.73% at ss on the drawn ring with the native legs (ring bench); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
      - ss
-
-band_overlap
-~~~~~~~~~~~~
-
-The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency. 15 MHz is 1.7% of 896 MHz but 4.3% of the slowest bands near 345 MHz at ss, and at 125 C with slow edges the fine legs add little below 3/8 of vdda. The bands that serve 704 to 896 MHz overlap by more than 15 MHz at every corner, and the row is met at tt, ff and both crossings. The codes that miss at ss are the slowest ones, and the same codes serve 704 MHz at ff (bands 38 to 63 serve at ff, design note *Ring: corners and crossings*). Their fine capacitance is the same at every corner, so more of it would raise the gain where they serve, which is already at the budget of 62 MHz/V. Three attempts raised the overlap at ss from 8.3 MHz (first ring, bit slices 50% larger) through 11.3 MHz (two-leg slices) to 13.3 MHz (a clip leg at the smallest MIM on bit 3), all on the schematic. The third was not taken, because the same leg adds gain in the bands where bit 3 is set, where Kvco at ff was already 61.5 MHz/V.
+   * - CPU time of a whole CI run (budget)
+     - 200 CPU-minutes
+     - 243.5 CPU-minutes (clean-clone CI run of commit 2b28398), with the model bench at 17 to 27 CPU-minutes a point at five points and once more for a fault
+     - the model bench's settled sweeps
 
 droop_no_slip
 ~~~~~~~~~~~~~
 
-A droop of 90 mV moves the detector's phase by the stretch integrated over the droop, and the loop can add speed only up to the fold of the detector's characteristic. At a lock point at 0.25 of vdda the fold is 36 degrees away and the loop can add only 0.57% of speed, so a 100 ns droop slips unless the stretch is under 2.4%, below the 3% that the row droop_stretch requires. Near the band centre the limit is about 6.3%. The droop rows hold the stretch between 3 and 15%, so the two rows cannot both hold at the worst guarded lock point. The model's droop cases run at the band centre and at the lock points of lowest and highest vctrl that its lock cases reach, so whether a corner slips depends on how near the fold those points lie. No droop starts a band search (droop_searches), the band stays, and the lock flag returns 1.6 to 1.8 us after the droop, because the lock criteria need two 32-cycle windows and 64 cycles of steady phase pattern (design note *Model: lock after a core-rail droop*).
+A droop of 90 mV moves the detector's phase by the stretch integrated over the droop, and the loop can add speed only up to the fold of the detector's characteristic. At a lock point at 0.25 of vdda the fold is 36 degrees away and the loop can add only 0.57% of speed, so a 100 ns droop slips unless the stretch is under 2.4%, below the 3% that the row droop_stretch requires. Near the band centre the limit is about 6.3%. The droop rows hold the stretch between 3 and 15%, so the two rows cannot both hold at the held window's low edge, where the model's droop cases now start at every corner. No droop starts a band search (droop_searches), the band stays or steps once, and the lock flag returns within about 3 us of the droop, because the lock criteria need two 32-cycle windows and 64 cycles of steady phase pattern (design note *Model: lock after a core-rail droop*).
+
+Band overlap
+~~~~~~~~~~~~
+
+The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency, so the slowest bands at ss are the hardest. With the lvt legs, which added little below 3/8 of vdda when hot, it stopped at 9.8 MHz at ss between bands 62 and 63. The native legs add capacitance from the bottom of the window, and the drawn ring gives 16.7 MHz at ss (ring bench at ss, extracted), with the bandwidth rows met over the held window at every corner and crossing. Earlier attempts and their figures are in the design note *Ring: gain over the held window*.
 
 Ring budgets
 ~~~~~~~~~~~~
 
-The guarded fine range and the greatest Kvco trade against each other. No pair or triple of the step and clip legs that were tried reached more than about 2.0% of fine range on each side at 62 MHz/V (design note *Ring: shape of the fine tuning curve*), and the drawn ring's wiring (about 64 fF on each node) carries no fine slice, so the extracted ring's fine range is a smaller fraction of its frequency than the schematic's. Step legs at 0.15 um gave the widest fine range (1.82% at ss and 1.76% at ff) but peaked at 73 MHz/V at tt. At 0.5 um the schematic peaked at 65.6 MHz/V at tt, with a least fine range of 1.62 to 1.72% over the corners (CI run of commit 3151b6b).
-
-A third, low leg on each base slice (a 1.5 um MIM behind a wide nfet_01v8_lvt, 4.5/0.5 um, to vss) adds capacitance between 1/4 and 3/8 of vdda, where the other legs add little. Drawn and extracted, it met the fine range at every corner (1.93, 2.24 and 1.83% at tt, ss and ff) with Kvco of 61.7, 60.0 and 62.6 MHz/V in the ring testbench (commit 7ee2050). The model testbench at ff then put bandwidth_max at 4.10 MHz, at a lock point where its 64-band sweep reads 74.8 MHz/V against about 50 MHz/V in the ring testbench, because the sweep reads each point before the plates behind the legs have settled. A row that the model misses cannot be taken, so the low leg was reverted, and both budgets stay open until the model's sweep settles (design note *Ring: shape of the fine tuning curve*, and model_band_settling in signoff/pending).
-
-The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The bank as first drawn kept the step at 2.44% but left 11 lock misses at ff.
-
-None of the three budgets is a row. The rows that they protect hold in the run above: lock_misses is 0 at every corner, so every reference from 44 to 56 MHz is reached, and bandwidth_min, bandwidth_max and phase_margin hold.
+The plan's budgets of 1.8% guarded fine range and 62 MHz/V of greatest Kvco in the guarded window were set to protect lock_misses and bandwidth_max. With the native legs the ring bench reads at least 2.1% of fine range on either side of every serving band's centre and at most 61.4 MHz/V over the corners and crossings (ring bench, extracted), and bandwidth_max is now judged over the whole held window, so both budgets left the pending list. The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The guarded fine range covers more than half of the largest step at every corner, and lock_misses and the rail-drift rows hold.
 
 Fault tests
 -----------
@@ -1172,7 +1236,7 @@ Each fault is a patch that is applied to a copy of the project and whose first l
      - in the configuration, built with make model
    * - wide_fine_slices
      - every fine leg's MIM drawn and netlisted with twice its side
-     - bandwidth_max (model)
+     - bandwidth_max_ss_cold (model at ss, -40 C, 1.71 V, where the legs' gain is greatest)
      - in the configuration, built with make -B extracted
    * - bank_via
      - the via2 between bit 3's switch and its MIM on n2 left out of the drawing

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. A second reading of the plan followed, and the first landing was reviewed in turn. The reviewers worked concrete cases by hand and reported only faults they could show. Each table keeps the case, its severity, the fix, the test or run that covers it, and its status.
 
-A finding has passed when every row, case and fault that covers it held in the clean-clone CI run of commit 0188741 (``signoff run`` of both configurations in signoff/, extracted ring). An open finding stands in ``signoff/pending`` under the key given, with its figures and attempts.
+A finding has passed when every row, case and fault that covers it held in the clean-clone CI run of commit 2b28398 (``signoff run`` of both configurations in signoff/, extracted ring). An open finding stands in ``signoff/pending`` under the key given, with its figures and attempts.
 
 First review
 ------------
@@ -29,19 +29,19 @@ First review
      - serious
      - Kvco 30 to 55 MHz/V at every lock point (since set by T9). Filter sections at 10 to 12 MHz with R2 at least 3 R1.
      - Model rows bandwidth_min, bandwidth_max and phase_margin (``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``), computed from the closed-loop transfer at every lock point reached, met at every corner.
-     - passed, with the model's band curves open (``model_band_settling``)
+     - passed, over the held window on settled band curves
    * - R3
      - One fixed fine group over a 2.5 to 1 bank gives a 3.3 to 1 spread of Kvco.
      - serious
      - Six-bit bank with steps of 2.5% or less, and fine slices in the bank's ratio on a base slice and on bits 4 and 5. Bits 0 to 3 carry none, because their legs would fall under the smallest MIM.
      - Ring bench (``kvco_centre_min``, ``kvco_centre_max``, ``fine_range_min_pct``, ``guard_fine_min_pct`` in the guarded window, and ``serving_step_max_pct``), printed without a row. Model bandwidth rows as for R2.
-     - open (``ring_guard_fine_range``, ``ring_guard_kvco``, ``ring_serving_step``), bandwidth rows passed
+     - open (``ring_serving_step``), guarded fine range, Kvco and bandwidth rows passed
    * - R4
      - A regular NMOS fine switch is below threshold at the bottom of the control window at ff and -40 C, so Kvco collapses there.
      - serious
      - nfet_01v8_lvt fine switches.
      - Ring bench at ff (``kvco_window_min``, and ``guard_kvco_min_mhz_v`` in the guarded window), printed without a row. Row band_overlap.
-     - passed at ff, with band_overlap open at ss (``elkdroopclock:spec:band_overlap``)
+     - passed
    * - R5
      - The search keeps the band bracketing the target, whose reach ends just short of it. Its 32-cycle windows still read 32, so locked is set while the output slips.
      - serious
@@ -180,8 +180,8 @@ The first landing was read as a design review of its netlists, benches and wavef
      - In the bands that serve 704 to 896 MHz, Kvco between vdda/6 and 5 vdda/18 was 7.1 MHz/V at tt, 14.4 at ss and 3.5 at ff, so a lock point that drifts there has a bandwidth near 0.12 MHz.
      - serious
      - A guarded window of 0.25 to 0.75 vdda held by the logic through vwin. Fine slices in staggered legs so Kvco stays in budget inside it.
-     - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct`` over the serving bands, printed without a row; the fine range and the greatest Kvco miss the budget and stand in ``signoff/pending`` (``ring_guard_fine_range``, ``ring_guard_kvco``). vwin threshold rows as for T4. Model rows bandwidth_min, bandwidth_max and phase_margin (see R2).
-     - open (``ring_guard_fine_range``, ``ring_guard_kvco``), vwin and bandwidth rows passed
+     - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct`` over the serving bands, printed without a row, and both budgets met with the native legs. vwin threshold rows as for T4. Model rows bandwidth_min, bandwidth_max and phase_margin (see R2).
+     - passed
    * - T4
      - A draft took the guard edges from (div, div8, div4) sampled at clk_ref. A sample inside the ripple at the 011 to 100 boundary misreads by up to four sectors on every cycle, and the reference's duty and the sampling delay move the edges, so the low edge can fall under vdda/6.
      - serious
@@ -217,7 +217,7 @@ The first landing was read as a design review of its netlists, benches and wavef
      - minor
      - Kvco at most 62 MHz/V, and at least what a 1.8% guarded fine range needs (30 MHz/V at 704 MHz, 38 at 896 MHz).
      - Ring bench figures ``guard_kvco_min_mhz_v``, ``guard_kvco_max_mhz_v`` and ``guard_fine_min_pct``, printed without a row. Model figures ``kvco_lock_min_mhz_per_v`` and ``kvco_lock_max_mhz_per_v``. Rows bandwidth_min and bandwidth_max (see R2).
-     - open (``ring_guard_kvco``, ``ring_guard_fine_range``), bandwidth rows passed
+     - passed
    * - T10
      - The search's first trials run the ring at up to about 1.07 GHz at ff, so div4 reaches 268 MHz.
      - minor
@@ -257,25 +257,25 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - serious
      - Judge bandwidth, phase margin and random jitter at every control voltage of the held window in every serving band, on settled curves. Native clip legs, whose capacitance grows with vctrl from the bottom of the window, in place of the lvt step and clip legs (design note *Ring: gain over the held window*).
      - Ring bench figures ``held_kvco_min``, ``held_kvco_max``, ``held_fine_fast_pct`` and ``held_fine_slow_pct``, printed without a row. Model rows bandwidth_min, bandwidth_max, phase_margin and random_jitter over the held window.
-     - open: the ring bench prints the held window; the legs and the model's held-window judgement are not in the tree yet
+     - passed at tt, ss, ff and both crossings (bandwidth 1.54 to 3.06 MHz, phase margin 55.6 degrees or more, random jitter 2.27 ps or less)
    * - U2
      - The droop, sample-skew and rail-drift cases start where the gain is highest.
      - serious
      - Start them from both edges of the held window in the serving band with the least gain, and at band centre.
-     - Rows droop_searches, sample_skew_misses, rail_drift_lock_drops, rail_drift_slips and the stretch row droop_no_slip.
-     - open
+     - Rows droop_searches, sample_skew_misses, rail_drift_lock_drops, rail_drift_slips, held_edge_starts and the stretch row droop_no_slip.
+     - passed, with the stretch row droop_no_slip missed at the held window's low edge at every corner but ff (``stretch_droop_no_slip``)
    * - U3
      - band_overlap at ss was given up against the plan's 62 MHz/V budget rather than against the bandwidth rows.
      - serious
      - Retry with the legs of U1 against the bandwidth rows.
      - Row band_overlap at every corner and crossing.
-     - open (``band_overlap``)
+     - passed (16.7 MHz at ss)
    * - U4
      - The model's band curves are read before the ring settles, and its divider delay wraps by one ring period at ss.
      - serious
      - Settled band curves, and a delay that pairs each ring edge with the divider edge it causes.
      - Row model_agreement at every corner; a meas test of a delay over one period.
-     - open (``model_band_settling``)
+     - open: the band curves are settled, the divider delay still wraps at ss
    * - U5
      - The logic bench runs on parameter sets made from the ring before it was drawn.
      - minor
@@ -287,13 +287,13 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - serious
      - Sweep every band only at the window's ends, the serving bands finely and settled, once a band in one transient; faults on the shortest bench that moves their row.
      - CI's wall and CPU time in the closing note.
-     - open: the settled sweeps are not in the tree; the present benches ran in 19.0 minutes and 98.9 CPU-minutes (clean-clone run of commit d8dd51d)
+     - open: the settled sweeps are in, the crossings target is not; CI took 241 to 250 CPU-minutes in the clean-clone runs of commits 73b32cf and fc80622, over 200 (``ci_cpu_budget``)
    * - U7
      - The band tables read one ring period a point, before the ring has settled, which puts a lock point near the window's low edge 30% off in the model.
      - serious
      - Read each point as the mean of many periods after settling.
      - Row model_agreement at a lock point near the held window's low edge.
-     - open (``model_band_settling``)
+     - open: every point is the mean of at least 16 periods after 24 ns of settling; model_agreement near the low edge is not run
    * - U8
      - The rails apart and passives skewed are neither rows nor listed, and the model keeps one gain for every vcore.
      - serious
@@ -305,4 +305,4 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - minor
      - Keep at least 1.8% of fine range from vdda/2 to each assert level.
      - Ring bench figures ``held_fine_fast_pct`` and ``held_fine_slow_pct``.
-     - open: printed, 1.58% on the fast side at tt on the present ring (``signoff sim`` of the ring bench, extracted)
+     - passed: 2.3% or more on either side at every corner and crossing run (ring bench, extracted)

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # remakes ring_tuning_tt.png and lock_tt.png from fresh typical-corner runs
 # of the ring and loop benches, or with FROM=build/signoff/NAME from the
-# typical-corner runs of a whole signoff run; needs gnuplot. both benches hold
+# typical-corner runs of a whole signoff run, which also gives
+# bandwidth_held.png from the model bench at tt, ss and ff; needs gnuplot. both benches hold
 # the extracted ring, so the titles say so; NETLIST names another source.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
@@ -55,4 +56,28 @@ set grid
 set key off
 plot "build/lock_vctrl.txt" using 1:2 with lines lw 1 lc rgb "#204080"
 PLOT
+# bandwidth over the held window at the three corners, from a whole signoff run only
+if [ -n "${FROM:-}" ]; then
+    for corner in tt ss ff; do
+        held=$FROM/spec/model/$corner/held_points.txt
+        [ -s "$held" ] || { echo "plots: $held is missing" >&2; exit 1; }
+        grep -v '^#' "$held" > build/held_$corner.txt
+    done
+    gnuplot <<PLOT
+set terminal pngcairo size 640,480 font ",10"
+set output "$out/bandwidth_held.png"
+set title "bandwidth over the held window, serving bands (model, $netlist)"
+set xlabel "vctrl (V)"
+set ylabel "bandwidth (MHz)"
+set grid
+set yrange [0:5]
+set key top left
+set arrow 1 from graph 0, first 1 to graph 1, first 1 nohead dt 2 lc rgb "#c03030"
+set arrow 2 from graph 0, first 4 to graph 1, first 4 nohead dt 2 lc rgb "#c03030"
+plot "build/held_tt.txt" using 2:4 with points pt 7 ps 0.3 lc rgb "#204080" title "tt", \
+     "build/held_ss.txt" using 2:4 with points pt 7 ps 0.3 lc rgb "#c06020" title "ss", \
+     "build/held_ff.txt" using 2:4 with points pt 7 ps 0.3 lc rgb "#208040" title "ff"
+PLOT
+    echo "plots: $out/bandwidth_held.png"
+fi
 echo "plots: $out/ring_tuning_tt.png $out/lock_tt.png"

@@ -15,44 +15,58 @@ The loop model (model/) wraps the Verilated logic in an event-driven model of th
 
 ## Results
 
-Every figure below comes from one whole signoff run on a clean clone of commit d8dd51d, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` (SIGNOFF OPEN, only band_overlap at ss fails, and it stands in `signoff/pending`) and `signoff run signoff/ring.toml` (SIGNOFF PASS), in 19.0 minutes on 8 cores and 98.9 CPU-minutes (`/usr/bin/time` of `.ci/run` and its children). The clean-clone run of commit 0188741, with the same netlists and model, gave the same figures. The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench's band curves are read before the ring's bias settles at each point, which can put its Kvco at a lock point off by up to about a third (design note *Model: band curves measured before the bias settles*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin and its schematic margin, and `signoff/pending` every row that is still open.
+Every figure below comes from one whole signoff run on a clean clone of commit 2b28398, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` and `signoff run signoff/ring.toml`, both SIGNOFF PASS, in 36.2 minutes on 8 cores and 243.5 CPU-minutes (`/usr/bin/time` of `.ci/run` and its children), over the plan's 200 CPU-minutes (`ci_cpu_budget` in `signoff/pending`). The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). Bandwidth, phase margin and random jitter are judged over the whole held window, from vwin's lo assert level to hi's, in every band that serves 704 to 896 MHz, on band curves read with the ring settled at every sixteenth of vdda (design note *Model: the loop judged over the held window*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin, and `signoff/pending` every figure that is still open.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
-| lowest frequency in the window (MHz) | 704 max | 480.2 | 343.5 | 677.0 | ring, extracted |
-| highest frequency in the window (MHz) | 896 min | 1301.6 | 969.9 | 1746.8 | ring, extracted |
-| highest frequency, ring alone with its loads (MHz) | 896 min | 1303.5 | 971.3 | 1748.3 | ring configuration, Magic's extracted netlist |
-| least overlap of adjacent bands (MHz) | 15 min | 18.8 | 9.8 (missed) | 30.6 | ring, extracted |
-| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.22 | 9.95 | 9.60 | droop, extracted |
-| duty at divide-by-1, 16 mismatch samples (%) | 45 to 55 | 48.6 to 51.0 | 49.0 to 52.3 | 48.4 to 50.6 | duty, extracted |
+| lowest frequency in the window (MHz) | 704 max | 473.8 | 334.4 | 676.1 | ring, extracted |
+| highest frequency in the window (MHz) | 896 min | 1282.8 | 951.3 | 1729.4 | ring, extracted |
+| highest frequency, ring alone with its loads (MHz) | 896 min | 1285.4 | 953.3 | 1732.3 | ring configuration, Magic's extracted netlist |
+| least overlap of adjacent bands (MHz) | 15 min | 24.1 | 16.7 | 34.7 | ring, extracted |
+| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.06 | 10.05 | 9.39 | droop, extracted |
+| duty at divide-by-1, 16 mismatch samples, least (%) | 45 min | 48.7 | 48.7 | 48.6 | duty, extracted |
+| duty at divide-by-1, 16 mismatch samples, greatest (%) | 55 max | 50.7 | 51.5 | 50.4 | duty, extracted |
 | lock on transistors | 1 | 1 | 1 | 1 | loop, extracted |
-| spur at 50 MHz offset (dBc) | -32 max | -49.5 | -60.0 | -50.0 | loop, extracted |
-| spur at 100 MHz offset (dBc) | -32 max | -49.4 | -61.0 | -52.4 | loop, extracted |
-| power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.27 | | | loop, extracted |
-| model against transistors after a phase step (%) | 20 max | 5.61 | 10.6 | 8.80 | loop, extracted and model |
-| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.28 | 10.13 | 10.26 | model |
+| spur at 50 MHz offset (dBc) | -32 max | -53.6 | -56.6 | -49.1 | loop, extracted |
+| spur at 100 MHz offset (dBc) | -32 max | -50.5 | -57.1 | -48.4 | loop, extracted |
+| power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.30 |  |  | loop, extracted |
+| model against transistors after a phase step (%) | 20 max | 2.25 | 7.88 | 6.19 | loop, extracted and model |
+| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.09 | 9.98 | 10.38 | model |
 | lock misses over 441 cases | 0 max | 0 | 0 | 0 | model |
-| closed-loop bandwidth, least (MHz) | 1 min | 2.02 | 1.22 | 1.30 | model |
-| closed-loop bandwidth, greatest (MHz) | 4 max | 3.37 | 2.90 | 3.06 | model |
-| phase margin, least (deg) | 45 min | 52.5 | 50.2 | 61.4 | model |
-| random jitter, 10 kHz to 25 MHz (ps rms) | 12 max | 1.82 | 2.41 | 1.55 | model, estimate |
-| random jitter at tt (ps rms, stretch row) | 9 max, tt | 1.82 | | | model, estimate |
-| slips through a 90 mV, 100 ns droop (stretch row) | 0 max | 0 | 1 (missed) | 0 | model |
-| logic bench failures | 0 max | 0 | | | logic, model |
-| calibration failure flagged | 1 min | 1 | | | logic, model |
-| unknown outputs after reset | 0 max | 0 | | | logic, Icarus |
+| closed-loop bandwidth over the held window, least (MHz) | 1 min | 1.82 | 1.60 | 1.55 | model |
+| closed-loop bandwidth over the held window, greatest (MHz) | 4 max | 2.83 | 2.76 | 2.57 | model |
+| phase margin over the held window, least (deg) | 45 min | 61.6 | 56.5 | 68.1 | model |
+| random jitter, 10 kHz to 25 MHz, worst over the held window (ps rms) | 12 max | 1.99 | 2.22 | 1.96 | model, estimate |
+| random jitter at tt (ps rms, stretch row) | 9 max, tt | 1.99 |  |  | model, estimate |
+| slips through a 90 mV, 100 ns droop (stretch row) | 0 max | 1 | 2 | 1 | model |
+| edge starts not reached | 0 max | 0 | 0 | 0 | model |
 | skew cases that lose lock with the routed sample skew | 0 max | 0 | 0 | 0 | model, flow's clock tree |
-| route violations of the logic | 0 max | 0 | | | flow, routed logic |
-| antenna violations of the logic | 0 max | 0 | | | flow, routed logic |
-| setup slack at the slow corner (ns) | 0 min | 0.343 | | | flow, routed logic |
-| hold slack at the slow corner (ns) | 0 min | 0.132 | | | flow, routed logic |
-| setup slack at the fast corner (ns) | 0 min | 0.812 | | | flow, routed logic |
-| hold slack at the fast corner (ns) | 0 min | 0.063 | | | flow, routed logic |
-| derate in the timing (%) | 5 min | 5.0 | | | flow, routed logic |
-| logic power (mW) | 20 max, tt | 1.57 | | | flow, routed logic, estimate |
-| total power, analog blocks and logic (mW) | 20 max, tt | 7.84 | | | goal of the loop's and the flow's power |
+| logic bench failures | 0 max | 0 |  |  | logic, model |
+| calibration failure flagged | 1 min | 1 |  |  | logic, model |
+| band searches started by a droop | 0 max | 0 | 0 | 0 | model |
+| slips in the rail drift | 0 max | 0 | 0 | 0 | model |
+| unknown outputs after reset | 0 max | 0 |  |  | logic, Icarus |
+| route violations of the logic | 0 max | 0 |  |  | flow, routed logic |
+| antenna violations of the logic | 0 max | 0 |  |  | flow, routed logic |
+| setup slack at the slow corner (ns) | 0 min | 0.343 |  |  | flow, routed logic |
+| hold slack at the slow corner (ns) | 0 min | 0.132 |  |  | flow, routed logic |
+| setup slack at the fast corner (ns) | 0 min | 0.812 |  |  | flow, routed logic |
+| hold slack at the fast corner (ns) | 0 min | 0.063 |  |  | flow, routed logic |
+| derate in the timing (%) | 5 min | 5.0 |  |  | flow, routed logic |
+| logic power (mW) | 20 max, tt | 1.57 |  |  | flow, routed logic, estimate |
+| total power, analog blocks and logic (mW) | 20 max, tt | 7.87 | | | goal of the loop's and the flow's power |
 
-The ring configuration also passed DRC (KLayout deck and Magic, no violation) and LVS on the drawn ring, 92.3 by 88.8 um (8196 um2). The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The logic's figures come from the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff, -40 C, 1.95 V, the kit's Liberty), and its power is an estimate at the typical corner with a stated input activity.
+| crossing row | limit | ss, -40 C, 1.71 V | ff, 125 C, 1.71 V | bench, source |
+|---|---|---|---|---|
+| lowest frequency in the window (MHz) | 704 max | 359.6 | 503.6 | ring, extracted |
+| highest frequency in the window (MHz) | 986 / 896 min | 1063.9 | 1251.8 | ring, extracted |
+| least overlap of adjacent bands (MHz) | 15 min | 18.9 | 24.9 | ring, extracted |
+| period stretch, 90 mV droop (%) | 3 to 15 | 14.45 | 9.29 | droop, extracted |
+| closed-loop bandwidth, least (MHz) | 1 min | 2.05 | 1.54 | model |
+| closed-loop bandwidth, greatest (MHz) | 4 max | 3.06 | 2.63 | model |
+| phase margin, least (deg) | 45 min | 55.6 | 66.6 | model |
+
+The ring configuration passed DRC (KLayout deck and Magic, no violation) and LVS on the drawn ring, 92.3 by 88.8 um (8196 um2), with native clip legs on the base slice and bits 2 to 5. The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The logic's figures come from the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff, -40 C, 1.95 V, the kit's Liberty), and its power is an estimate at the typical corner with a stated input activity.
 
 ## Sign-off
 

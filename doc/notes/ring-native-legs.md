@@ -44,6 +44,6 @@ The ring bench of the main configuration ran as `signoff sim signoff/elkdroopclo
 
 Over the held window the least and greatest gain now differ by about 2 to 1 at both points, against more than 14 to 1 with the lvt legs, and no band reads a reversed slope.
 
-## Not run
+## Later runs
 
-The ring bench at ss, ff and the crossings, and the model, loop, droop and duty benches, have not run on the drawn native legs. The wide_fine_slices patch was checked to apply and, on a patched copy, to build and to pass DRC and LVS (`signoff run signoff/ring.toml --only drc,lvs,pex`). Its effect on bandwidth_max in the model bench was not run.
+The droop stretch at ss, -40 C, 1.71 V then read 15.04%, over the project's ceiling, and the pull-ups were changed to bring it back (design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*). Every bench of the main configuration then ran on the drawn ring in the clean-clone CI run of commit 2b28398, whose figures are in the datasheet.
