@@ -1,4 +1,5 @@
 #include "loop.h"
+#include "check.h"
 #include "throws.h"
 
 #include <cmath>
@@ -10,25 +11,7 @@ using namespace elk;
 
 namespace {
 
-int passed = 0, failed = 0;
 constexpr double pi = 3.14159265358979323846;
-
-void check(bool ok, const std::string& what)
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s\n", what.c_str());
-}
-
-void near(double got, double want, double tolerance, const std::string& what)
-{
-    char text[160];
-    std::snprintf(text, sizeof text, ": got %.9g, want %.9g", got, want);
-    check(std::abs(got - want) <= tolerance, what + text);
-}
 
 // a filter far above the loop and no delay, so the loop is first order and its closed-loop
 // bandwidth is Kpd Kvco / N exactly

@@ -1,4 +1,5 @@
 #include "loop.h"
+#include "check.h"
 #include "throws.h"
 
 #include <cmath>
@@ -9,18 +10,6 @@
 using namespace elk;
 
 namespace {
-
-int passed = 0, failed = 0;
-
-void check(bool ok, const std::string& what)
-{
-    if (ok) {
-        ++passed;
-        return;
-    }
-    ++failed;
-    std::printf("FAIL %s\n", what.c_str());
-}
 
 // bands 1.8% apart around 800 MHz, fine range of 8% over the window
 Params bands()
