@@ -556,7 +556,7 @@ Each fine slice is one clip leg: a native nfet_03v3_nvt, 0.7 um long, from the r
      - 1.13
      - bit 2's plate
 
-The legs on a bit's plate act only while the bit is set, so the fine group keeps about the same share of each band's capacitance. The sizes were chosen by the product of Kpd and Kvco over the held window in the serving bands at tt, ss, ff and both crossings, against about 13 and 40 V/rad times MHz/V, where the loop reaches 1 and 4 MHz (design note *Ring: gain over the held window*). On the drawn ring the ring bench reads the held window's gain as 26 to 53 MHz/V at tt and 28 to 54 MHz/V at ss, and at least 2.3% of fine range from vdda/2 to each held edge (extracted, ``signoff sim`` of the ring bench at tt and at ss).
+The legs on a bit's plate act only while the bit is set, so the fine group keeps about the same share of each band's capacitance. The sizes were chosen by the product of Kpd and Kvco over the held window in the serving bands at tt, ss, ff and both crossings, against about 13 and 40 V/rad times MHz/V, where the loop reaches 1 and 4 MHz (design note *Ring: gain over the held window*). On the drawn ring the ring bench reads the held window's gain as 24 to 54 MHz/V at tt and 28 to 54 MHz/V at ss, and at least 2.46% of fine range from vdda/2 to each held edge (ring bench on the extracted ring, clean-clone CI run of commit 2b28398).
 
 .. figure:: plots/ring_tuning_tt.png
    :width: 80%
@@ -667,7 +667,7 @@ The static drops below come from scratch runs of bias, ring and div16 in the des
 
 The inverters' share is highest at ss and -40 C, where the regular-threshold part of the pull-ups has the least overdrive. That part is kept because an all-lvt ring spread 2.21 to 1 in speed from ff at -40 C to ss at 125 C, which would need a bank span near 3.1 and band steps of about 3%. The mixed pull-ups spread 1.96 to 1 (design note *Ring: speed spread of an all-lvt ring*, scratch runs at half the present widths, schematic).
 
-The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the fine legs replaced. The native legs raised the stretch at ss, -40 C, 1.71 V from 14.97 to 15.04%, because a smaller swing keeps each leg's MIM on its node for more of the cycle, so the lvt share of each pull-up was widened from 8 to 10 um and the regular share narrowed from 48 to 44 um. The stretch there fell to 14.45% (design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*).
+The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the fine legs replaced. The native legs raised the stretch at ss, -40 C, 1.71 V from 14.97 to 15.04%, because a smaller swing keeps each leg's MIM on its node for more of the cycle, so the lvt share of each pull-up was widened from 8 to 10 um and the regular share narrowed from 48 to 44 um. The stretch there fell to 14.45% (droop bench on the extracted ring, clean-clone CI run of commit 2b28398, and design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*).
 
 Control logic
 -------------
@@ -1191,7 +1191,7 @@ The stretch row and the budgets below stayed unmet in the clean-clone CI run of 
      - the held window's low edge in the band of least gain at every corner and crossing, and at ss also the band centre or the lowest lock point
    * - largest step between serving bands (budget)
      - 2.5% max
-     - 2.73% at ss on the drawn ring with the native legs (ring bench); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
+     - 2.73% at ss on the drawn ring with the native legs (ring bench, extracted, clean-clone CI run of commit 2b28398); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
      - ss
    * - CPU time of a whole CI run (budget)
      - 200 CPU-minutes
@@ -1206,12 +1206,12 @@ A droop of 90 mV moves the detector's phase by the stretch integrated over the d
 Band overlap
 ~~~~~~~~~~~~
 
-The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency, so the slowest bands at ss are the hardest. With the lvt legs, which added little below 3/8 of vdda when hot, it stopped at 9.8 MHz at ss between bands 62 and 63. The native legs add capacitance from the bottom of the window, and the drawn ring gives 16.7 MHz at ss (ring bench at ss, extracted), with the bandwidth rows met over the held window at every corner and crossing. Earlier attempts and their figures are in the design note *Ring: gain over the held window*.
+The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency, so the slowest bands at ss are the hardest. With the lvt legs, which added little below 3/8 of vdda when hot, it stopped at 9.8 MHz at ss between bands 62 and 63. The native legs add capacitance from the bottom of the window, and the drawn ring gives 16.7 MHz at ss (ring bench on the extracted ring, clean-clone CI run of commit 2b28398), with the bandwidth rows met over the held window at every corner and crossing. Earlier attempts and their figures are in the design note *Ring: gain over the held window*.
 
 Ring budgets
 ~~~~~~~~~~~~
 
-The plan's budgets of 1.8% guarded fine range and 62 MHz/V of greatest Kvco in the guarded window were set to protect lock_misses and bandwidth_max. With the native legs the ring bench reads at least 2.1% of fine range on either side of every serving band's centre and at most 61.4 MHz/V over the corners and crossings (ring bench, extracted), and bandwidth_max is now judged over the whole held window, so both budgets left the pending list. The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The guarded fine range covers more than half of the largest step at every corner, and lock_misses and the rail-drift rows hold.
+The plan's budgets of 1.8% guarded fine range and 62 MHz/V of greatest Kvco in the guarded window were set to protect lock_misses and bandwidth_max. With the native legs the ring bench reads at least 2.1% of fine range on either side of every serving band's centre and at most 61.4 MHz/V over the corners and crossings (ring bench on a scaled copy of the extracted netlist with the present pull-ups, design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*), and bandwidth_max is now judged over the whole held window, so both budgets left the pending list. The largest serving step follows from the bank's span. The bank was drawn 6% larger so that band 63 reaches 704 MHz inside the guarded window at ff, which raises every step (design note *Ring: the slowest band at ff ended above 704 MHz inside the guarded window*). The guarded fine range covers more than half of the largest step at every corner, and lock_misses and the rail-drift rows hold.
 
 Fault tests
 -----------
