@@ -94,43 +94,62 @@ BandCurve band_line_curve(double vdda_v, const std::array<double, 7>& hz)
     return BandCurve(volts, std::vector<double>(hz.begin(), hz.end()));
 }
 
-double Params::vcore_relative(int band) const
+namespace {
+
+int checked_band(const Params& p, int band)
 {
-    if (vcore_sensitivity.empty())
-        throw std::runtime_error("no vcore sensitivity in the parameters");
-    auto table = vcore_sensitivity;
-    std::sort(table.begin(), table.end());
-    if (band <= table.front().first)
-        return table.front().second;
-    if (band >= table.back().first)
-        return table.back().second;
-    for (size_t k = 0; k + 1 < table.size(); ++k) {
-        auto [b0, s0] = table[k];
-        auto [b1, s1] = table[k + 1];
-        if (band <= b1)
-            return s0 + (s1 - s0) * (band - b0) / double(b1 - b0);
-    }
-    return table.back().second;
+    band = std::clamp(band, 0, band_count - 1);
+    if (!p.has_band(band))
+        throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
+    return band;
+}
+
+// position of vcore between the two curve levels, zero with one level
+double level_fraction(const Params& p, double vcore_v)
+{
+    if (!p.two_levels())
+        return 0;
+    return (vcore_v - p.curve_vcore_low_v) / (p.curve_vcore_high_v - p.curve_vcore_low_v);
+}
+
 }
 
 double Params::ring_freq(int band, double vctrl_v, double vcore_now) const
 {
-    band = std::clamp(band, 0, band_count - 1);
-    if (!has_band(band))
-        throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
+    band = checked_band(*this, band);
     double f = curves[band].value(vctrl_v);
-    f *= 1 + vcore_relative(band) * (vcore_now - vcore_v);
+    if (two_levels())
+        f += level_fraction(*this, vcore_now) * (curves_high[band].value(vctrl_v) - f);
 
     // keep the ring running if a table is extrapolated far outside its window
     return std::max(f, 1e6);
 }
 
-double Params::ring_slope(int band, double vctrl_v) const
+double Params::ring_slope(int band, double vctrl_v, double vcore_now) const
 {
-    band = std::clamp(band, 0, band_count - 1);
-    if (!has_band(band))
-        throw std::runtime_error("band " + std::to_string(band) + " is not in the parameters");
-    return curves[band].slope(vctrl_v);
+    band = checked_band(*this, band);
+    double slope = curves[band].slope(vctrl_v);
+    if (two_levels())
+        slope += level_fraction(*this, vcore_now) * (curves_high[band].slope(vctrl_v) - slope);
+    return slope;
+}
+
+double Params::vcore_slope(int band, double vctrl_v) const
+{
+    band = checked_band(*this, band);
+    if (!two_levels())
+        throw std::runtime_error("the parameters hold band curves at one vcore only");
+    return (curves_high[band].value(vctrl_v) - curves[band].value(vctrl_v)) / (curve_vcore_high_v - curve_vcore_low_v);
+}
+
+std::vector<double> Params::rail_grid() const
+{
+    if (!two_levels())
+        return {vcore_v};
+    std::vector<double> grid;
+    for (int k = 0; k <= rail_grid_steps; ++k)
+        grid.push_back(rail_low_v + (rail_high_v - rail_low_v) * k / rail_grid_steps);
+    return grid;
 }
 
 double Exponentials::at(double tau) const

@@ -13,19 +13,25 @@ bool serves(double hz)
     return hz >= serve_low_hz && hz <= serve_high_hz;
 }
 
-// a judged band must be measured across the whole window, finely
+// a judged band must be measured across the whole window, finely, at every vcore level
 void check_fine(const Params& p, int band)
 {
-    const auto& volts = p.curves[band].volts();
     // sweep windows print vctrl to six digits
     double spacing = p.vdda_v / fine_points_per_vdda * (1 + 1e-3);
     std::string name = "band " + std::to_string(band);
-    if (volts.front() > p.lo_on_v || volts.back() < p.hi_on_v)
-        throw std::runtime_error(name + " serves inside the held window, but its curve does not span the window");
-    for (size_t k = 0; k + 1 < volts.size(); ++k)
-        if (volts[k + 1] > p.lo_on_v && volts[k] < p.hi_on_v && volts[k + 1] - volts[k] > spacing)
-            throw std::runtime_error(name + " serves inside the held window, but its curve has points "
-                                     + std::to_string(volts[k + 1] - volts[k]) + " V apart there");
+    for (const auto* curves : {&p.curves, &p.curves_high}) {
+        if (curves == &p.curves_high && !p.two_levels())
+            break;
+        const auto& volts = (*curves)[band].volts();
+        std::string level = curves == &p.curves ? " (lower vcore)" : " (higher vcore)";
+        if (volts.front() > p.lo_on_v || volts.back() < p.hi_on_v)
+            throw std::runtime_error(name + " serves inside the held window, but its curve" + level
+                                     + " does not span the window");
+        for (size_t k = 0; k + 1 < volts.size(); ++k)
+            if (volts[k + 1] > p.lo_on_v && volts[k] < p.hi_on_v && volts[k + 1] - volts[k] > spacing)
+                throw std::runtime_error(name + " serves inside the held window, but its curve" + level + " has points "
+                                         + std::to_string(volts[k + 1] - volts[k]) + " V apart there");
+    }
 }
 
 }
@@ -46,15 +52,17 @@ std::vector<double> held_grid(const Params& p)
 std::vector<int> serving_bands(const Params& p)
 {
     auto grid = held_grid(p);
+    auto rails = p.rail_grid();
     std::vector<int> bands;
     for (int band = 0; band < band_count; ++band) {
         if (!p.has_band(band))
             continue;
-        for (double v : grid)
-            if (serves(p.ring_freq(band, v, p.vcore_v))) {
-                bands.push_back(band);
-                break;
-            }
+        bool any = false;
+        for (double vcore : rails)
+            for (double v : grid)
+                any = any || serves(p.ring_freq(band, v, vcore));
+        if (any)
+            bands.push_back(band);
     }
     return bands;
 }
@@ -65,21 +73,23 @@ HeldFigures judge_held(const Params& p)
     HeldFigures figures;
     figures.vctrl_min_v = p.lo_on_v;
     figures.vctrl_max_v = p.hi_on_v;
+    auto rails = p.rail_grid();
     for (int band : serving_bands(p)) {
         check_fine(p, band);
+        for (double vcore : rails)
         for (double v : grid) {
-            if (!serves(p.ring_freq(band, v, p.vcore_v)))
+            if (!serves(p.ring_freq(band, v, vcore)))
                 continue;
-            auto loop = linearise(p, band, v);
+            auto loop = linearise(p, band, v, vcore);
 
             // a flat curve gives no loop at all, which reads as zero bandwidth
             LoopFigures result;
             bool flat = std::abs(loop.kvco_hz_per_v) < 1e3;
             if (!flat)
                 result = analyse(loop);
-            figures.rows.push_back({band, v, loop.kvco_hz_per_v, result.bandwidth_hz,
+            figures.rows.push_back({band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz,
                                     flat ? NAN : result.phase_margin_deg});
-            HeldPoint point{band, v, loop.kvco_hz_per_v, result.bandwidth_hz};
+            HeldPoint point{band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz};
             if (figures.points == 0 || point.value < figures.bw_min.value)
                 figures.bw_min = point;
             if (figures.points == 0 || point.value > figures.bw_max.value)
@@ -96,7 +106,7 @@ HeldFigures judge_held(const Params& p)
     return figures;
 }
 
-std::vector<std::pair<int, double>> held_crossings(const Params& p, double freq_hz)
+std::vector<std::pair<int, double>> held_crossings(const Params& p, double freq_hz, double vcore_v)
 {
     held_grid(p);
     std::vector<std::pair<int, double>> crossings;
@@ -104,11 +114,11 @@ std::vector<std::pair<int, double>> held_crossings(const Params& p, double freq_
         if (!p.has_band(band))
             continue;
         double a = p.lo_on_v, b = p.hi_on_v;
-        double fa = p.ring_freq(band, a, p.vcore_v) - freq_hz, fb = p.ring_freq(band, b, p.vcore_v) - freq_hz;
+        double fa = p.ring_freq(band, a, vcore_v) - freq_hz, fb = p.ring_freq(band, b, vcore_v) - freq_hz;
         if (fa * fb > 0)
             continue;
         for (int k = 0; k < 60; ++k) {
-            double m = (a + b) / 2, fm = p.ring_freq(band, m, p.vcore_v) - freq_hz;
+            double m = (a + b) / 2, fm = p.ring_freq(band, m, vcore_v) - freq_hz;
             if ((fm > 0) == (fa > 0)) {
                 a = m;
                 fa = fm;

@@ -55,11 +55,11 @@ double first_crossing(Test above, double f_low, double f_high)
 
 }
 
-LinearLoop linearise(const Params& params, int band, double vctrl_v)
+LinearLoop linearise(const Params& params, int band, double vctrl_v, double vcore_v)
 {
     LinearLoop loop;
     loop.kpd_v_per_rad = (params.pd_high_v - params.pd_low_v) / pi;
-    loop.kvco_hz_per_v = params.ring_slope(band, vctrl_v);
+    loop.kvco_hz_per_v = params.ring_slope(band, vctrl_v, vcore_v);
     loop.rpd_ohm = params.rpd_ohm;
     loop.r1_ohm = params.r1_ohm;
     loop.c1_f = params.c1_f;

@@ -63,16 +63,32 @@ struct Params {
     double hi_on_v = 0;
     double hi_off_v = 0;
 
-    // ring, a curve a band and the relative supply sensitivity
+    // ring, a curve a band at each of two vcore levels, straight between them in vcore. with the
+    // levels equal the curves hold at one vcore only, and vcore is then ignored
+    double curve_vcore_low_v = 0;
+    double curve_vcore_high_v = 0;
     std::array<BandCurve, band_count> curves;
-    std::vector<std::pair<int, double>> vcore_sensitivity; // band, (df/f)/dvcore in 1/V
+    std::array<BandCurve, band_count> curves_high;
 
-    bool has_band(int band) const { return band >= 0 && band < band_count && !curves[band].empty(); }
+    bool two_levels() const { return curve_vcore_high_v > curve_vcore_low_v; }
+    bool has_band(int band) const
+    {
+        return band >= 0 && band < band_count && !curves[band].empty() && (!two_levels() || !curves_high[band].empty());
+    }
 
     double ring_freq(int band, double vctrl_v, double vcore_v) const;
-    double ring_slope(int band, double vctrl_v) const; // df/dvctrl in Hz/V at nominal vcore
-    double vcore_relative(int band) const;
+    double ring_slope(int band, double vctrl_v, double vcore_v) const; // df/dvctrl in Hz/V
+    double vcore_slope(int band, double vctrl_v) const;                // df/dvcore in Hz/V
+
+    // vcore levels where a held window is judged: the specification's rail range with two levels,
+    // the corner's vcore with one
+    std::vector<double> rail_grid() const;
 };
+
+// the core rail's range, where the band curves are measured
+constexpr double rail_low_v = 1.71;
+constexpr double rail_high_v = 1.89;
+constexpr int rail_grid_steps = 6;
 
 Params read_params(const std::string& path);
 
@@ -179,7 +195,7 @@ struct LoopFigures {
     double crossover_hz = 0;
 };
 
-LinearLoop linearise(const Params& params, int band, double vctrl_v);
+LinearLoop linearise(const Params& params, int band, double vctrl_v, double vcore_v);
 
 // time from a phase sample to the nearest clk_div edge, from the divider's rise phase after
 // the reference rise; clk_div has 50% duty
@@ -187,8 +203,9 @@ double sample_edge_gap(double phase_deg, double fref_hz, double ref_duty, double
 LoopFigures analyse(const LinearLoop& loop);
 
 // the held window runs from lo's assert level to hi's, where TRACK leaves a lock point alone.
-// every band is judged there on a grid of vdda/64 wherever it runs inside the output range, and
-// its curve must have points no more than vdda/16 apart across the window
+// every band is judged there on a grid of vdda/64 and at every rail level of rail_grid wherever
+// it runs inside the output range, and its curves must have points no more than vdda/16 apart
+// across the window
 constexpr double serve_low_hz = 704e6;
 constexpr double serve_high_hz = 896e6;
 constexpr int held_grid_per_vdda = 64;
@@ -197,13 +214,14 @@ constexpr int fine_points_per_vdda = 16;
 struct HeldPoint {
     int band = -1;
     double vctrl_v = 0;
+    double vcore_v = 0;
     double kvco_hz_per_v = 0;
     double value = 0;
 };
 
 struct HeldRow {
     int band = 0;
-    double vctrl_v = 0, kvco_hz_per_v = 0, bandwidth_hz = 0, phase_margin_deg = 0;
+    double vctrl_v = 0, vcore_v = 0, kvco_hz_per_v = 0, bandwidth_hz = 0, phase_margin_deg = 0;
 };
 
 struct HeldFigures {
@@ -218,6 +236,6 @@ std::vector<int> serving_bands(const Params& params);
 HeldFigures judge_held(const Params& params);
 
 // band and vctrl inside the held window where each band that reaches freq_hz there runs at it
-std::vector<std::pair<int, double>> held_crossings(const Params& params, double freq_hz);
+std::vector<std::pair<int, double>> held_crossings(const Params& params, double freq_hz, double vcore_v);
 
 }

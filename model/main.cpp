@@ -163,7 +163,7 @@ LockCase start_lock(const Params& p, const Start& start, double vcore, double re
     loop.run_for(walk_settle_s);
     double vctrl = settled_vctrl(loop, 50);
     if (std::abs(vctrl - start.edge_v) > edge_tolerance * p.vdda_v / 2) {
-        fref += p.ring_slope(start.band, vctrl) * (start.edge_v - vctrl) / 16;
+        fref += p.ring_slope(start.band, vctrl, vcore) * (start.edge_v - vctrl) / 16;
         loop.set_reference(fref, ref_duty);
         loop.run_for(walk_settle_s);
         vctrl = settled_vctrl(loop, 50);
@@ -336,7 +336,7 @@ int least_gain_band(const Params& p)
             continue;
         double kvco = inf;
         for (double v : held_grid(p))
-            kvco = std::min(kvco, std::abs(p.ring_slope(band, v)));
+            kvco = std::min(kvco, std::abs(p.ring_slope(band, v, p.vcore_v)));
         if (kvco < best_kvco) {
             best_kvco = kvco;
             best = band;
@@ -352,23 +352,28 @@ int least_gain_band(const Params& p)
 struct Worst {
     double value = NAN;
     int band = -1;
-    double vctrl_v = 0, kvco_hz_per_v = 0;
-    void take(double candidate, int at_band, double at_vctrl, double kvco, bool least)
+    double vctrl_v = 0, vcore_v = 0, kvco_hz_per_v = 0;
+    void take(double candidate, int at_band, double at_vctrl, double at_vcore, double kvco, bool least)
     {
         if (std::isnan(value) || (least ? candidate < value : candidate > value)) {
             value = candidate;
             band = at_band;
             vctrl_v = at_vctrl;
+            vcore_v = at_vcore;
             kvco_hz_per_v = kvco;
         }
     }
-    void take(const HeldPoint& point, bool least) { take(point.value, point.band, point.vctrl_v, point.kvco_hz_per_v, least); }
+    void take(const HeldPoint& point, bool least)
+    {
+        take(point.value, point.band, point.vctrl_v, point.vcore_v, point.kvco_hz_per_v, least);
+    }
     void print_as(const std::string& name, double scale) const
     {
         print(name, value * scale);
         auto stem = name.substr(0, name.rfind('_'));
         print(stem + "_band", band);
         print(stem + "_vctrl_v", vctrl_v);
+        print(stem + "_vcore_v", vcore_v);
         print(stem + "_kvco_mhz_per_v", std::abs(kvco_hz_per_v) / 1e6);
     }
 };
@@ -387,10 +392,10 @@ int held(const Params& p, const std::string& table_path)
         FILE* table = std::fopen(table_path.c_str(), "w");
         if (!table)
             throw std::runtime_error("cannot write " + table_path);
-        std::fprintf(table, "# band vctrl_v kvco_mhz_per_v bandwidth_mhz phase_margin_deg\n");
+        std::fprintf(table, "# band vctrl_v kvco_mhz_per_v bandwidth_mhz phase_margin_deg vcore_v\n");
         for (const auto& row : figures.rows)
-            std::fprintf(table, "%d %.5f %.3f %.4f %.2f\n", row.band, row.vctrl_v, row.kvco_hz_per_v / 1e6,
-                         row.bandwidth_hz / 1e6, row.phase_margin_deg);
+            std::fprintf(table, "%d %.5f %.3f %.4f %.2f %.3f\n", row.band, row.vctrl_v, row.kvco_hz_per_v / 1e6,
+                         row.bandwidth_hz / 1e6, row.phase_margin_deg, row.vcore_v);
         if (std::fclose(table) != 0)
             throw std::runtime_error("cannot write " + table_path);
     }
@@ -451,7 +456,7 @@ int cases(const Params& p, const ClockTree& tree)
             continue;
         }
         lock_time_max = std::max(lock_time_max, result.lock_time_us);
-        auto loop = linearise(p, result.band, result.vctrl);
+        auto loop = linearise(p, result.band, result.vctrl, p.vcore_v);
         auto figures = analyse(loop);
         auto where = [&](const char* what, double value) {
             std::fprintf(stderr, "%s %.4g: preset %d, %.2f MHz, band %d, vctrl %.3f V, Kvco %.1f MHz/V\n", what, value,
@@ -461,9 +466,9 @@ int cases(const Params& p, const ClockTree& tree)
             where("least bandwidth at a lock point (MHz)", figures.bandwidth_hz / 1e6);
         if (std::isnan(lock_bw_max.value) || figures.bandwidth_hz > lock_bw_max.value)
             where("greatest bandwidth at a lock point (MHz)", figures.bandwidth_hz / 1e6);
-        lock_bw_min.take(figures.bandwidth_hz, result.band, result.vctrl, loop.kvco_hz_per_v, true);
-        lock_bw_max.take(figures.bandwidth_hz, result.band, result.vctrl, loop.kvco_hz_per_v, false);
-        lock_pm_min.take(figures.phase_margin_deg, result.band, result.vctrl, loop.kvco_hz_per_v, true);
+        lock_bw_min.take(figures.bandwidth_hz, result.band, result.vctrl, p.vcore_v, loop.kvco_hz_per_v, true);
+        lock_bw_max.take(figures.bandwidth_hz, result.band, result.vctrl, p.vcore_v, loop.kvco_hz_per_v, false);
+        lock_pm_min.take(figures.phase_margin_deg, result.band, result.vctrl, p.vcore_v, loop.kvco_hz_per_v, true);
         kvco_min = std::min(kvco_min, std::abs(loop.kvco_hz_per_v));
         kvco_max = std::max(kvco_max, std::abs(loop.kvco_hz_per_v));
         phase_min = std::min(phase_min, result.phase_deg);
@@ -542,7 +547,7 @@ int cases(const Params& p, const ClockTree& tree)
 
     // rail drift at 800 MHz from 1.71 V, and from each edge toward which the first ramp pushes
     // vctrl, so that the band steps come at once
-    double vctrl_per_vcore = -p.vcore_relative(least) / p.ring_slope(least, p.vdda_v / 2);
+    double vctrl_per_vcore = -p.vcore_slope(least, p.vdda_v / 2) / p.ring_slope(least, p.vdda_v / 2, p.vcore_v);
     bool up_raises = vctrl_per_vcore > 0;
     auto drift = rail_drift(p, Start{"800 MHz", 32, 50e6}, matrix_skew, 1.71, 1.89);
     double low_from = up_raises ? 1.89 : 1.71, high_from = up_raises ? 1.71 : 1.89;
@@ -592,20 +597,26 @@ int cases(const Params& p, const ClockTree& tree)
 }
 
 // the linearised loop at the 800 MHz point of every band that reaches it inside the held
-// window, a file a band in DIR for the jitter estimate
+// window, at both ends of the rail range and at the corner's vcore, a file a point in DIR for
+// the jitter estimate
 int loop_params(const Params& p, const std::string& dir)
 {
-    auto crossings = held_crossings(p, 800e6);
-    if (crossings.empty())
-        throw std::runtime_error("no band reaches 800 MHz inside the held window");
-    for (auto [band, vctrl] : crossings) {
-        auto linear = linearise(p, band, vctrl);
-        std::string path = dir + "/loop_params_" + std::to_string(band) + ".txt";
+    std::vector<double> rails{p.vcore_v};
+    if (p.two_levels())
+        rails = {rail_low_v, p.vcore_v, rail_high_v};
+    long points = 0;
+    for (double vcore : rails)
+    for (auto [band, vctrl] : held_crossings(p, 800e6, vcore)) {
+        ++points;
+        auto linear = linearise(p, band, vctrl, vcore);
+        char name[64];
+        std::snprintf(name, sizeof name, "/loop_params_%d_%.3f.txt", band, vcore);
+        std::string path = dir + name;
         FILE* out = std::fopen(path.c_str(), "w");
         if (!out)
             throw std::runtime_error(path + ": cannot write");
         auto put = [&](const char* name, double value) { std::fprintf(out, "%s = %.6g\n", name, value); };
-        std::fprintf(out, "# 800 MHz point: band %d, vctrl %.4f V\n", band, vctrl);
+        std::fprintf(out, "# 800 MHz point: band %d, vctrl %.4f V, vcore %.3f V\n", band, vctrl, vcore);
         put("kpd_v_per_rad", linear.kpd_v_per_rad);
         put("kvco_hz_per_v", std::abs(linear.kvco_hz_per_v));
         put("r1_ohm", linear.r1_ohm);
@@ -620,8 +631,10 @@ int loop_params(const Params& p, const std::string& dir)
         put("vdda_v", p.vdda_v);
         if (std::fclose(out) != 0)
             throw std::runtime_error(path + ": cannot write");
-        std::printf("%d %.6f %s\n", band, vctrl, path.c_str());
+        std::printf("%d %.6f %.3f %s\n", band, vctrl, vcore, path.c_str());
     }
+    if (points == 0)
+        throw std::runtime_error("no band reaches 800 MHz inside the held window");
     return 0;
 }
 
@@ -768,83 +781,113 @@ struct Sweep {
     }
 };
 
-using Points = std::map<int, std::vector<std::pair<double, double>>>;
+// points of one band at one vcore level, vctrl and mean frequency
+using Curve = std::vector<std::pair<double, double>>;
+using Level = std::map<int, Curve>;
 
-// vctrl and mean frequency of every window of a sweep, in the sweep's order
-Points sweep_points(const std::string& windows_path, Sweep& sweep, double vcore, long periods)
-{
-    Points points;
-    for (const auto& row : read_rows(windows_path, 4)) {
-        int band = int(row[0]);
-        points[band].push_back({row[1], window_freq(sweep.ck(band), vcore / 2, row[2], row[3], periods)});
-    }
-    if (points.empty())
-        throw std::runtime_error(windows_path + ": no window");
-    return points;
-}
+// vcore levels are told apart to a millivolt
+long level_key(double vcore_v) { return std::lround(vcore_v * 1e3); }
 
-// curve lines from one or more sweeps, a later sweep's points standing in for an earlier one's in
-// the bands that it holds, and supply sensitivities from the first sweep's windows at lower vcore
-int band_table(long periods, double vcore, const std::string& vcore_windows,
-               const std::vector<std::pair<std::string, std::string>>& sweeps)
+// curve lines from one or more sweeps, a later sweep's point standing in for an earlier one's at
+// the same band, vcore and vctrl. with two vcore levels every band needs a curve at the lower one;
+// a band with too few points at the higher one gets the lower curve scaled by its own ratio of the
+// two at a shared vctrl, or by the ratio interpolated between the nearest bands that have one
+int band_table(long periods, const std::vector<std::pair<std::string, std::string>>& sweeps)
 {
-    std::vector<Sweep> waves;
-    std::vector<Points> measured;
-    Points table;
+    std::map<long, Level> levels;
     for (const auto& [windows, prefix] : sweeps) {
-        waves.push_back(Sweep{prefix, {}});
-        measured.push_back(sweep_points(windows, waves.back(), vcore, periods));
-        // a later sweep's point replaces an earlier one at the same vctrl
-        for (const auto& [band, list] : measured.back()) {
-            auto& points = table[band];
-            for (auto point : list) {
-                points.erase(std::remove_if(points.begin(), points.end(),
-                                            [&](const auto& old) { return std::abs(old.first - point.first) < 1e-4; }),
-                             points.end());
-                points.push_back(point);
-            }
+        Sweep sweep{prefix, {}};
+        for (const auto& row : read_rows(windows, 5)) {
+            int band = int(row[0]);
+            double vctrl = row[1], vcore = row[2];
+            if (band < 0 || band >= band_count || !(vcore > 0))
+                throw std::runtime_error(windows + ": band " + std::to_string(band) + " at " + std::to_string(vcore)
+                                         + " V of vcore is out of range");
+            double f = window_freq(sweep.ck(band), vcore / 2, row[3], row[4], periods);
+            auto& points = levels[level_key(vcore)][band];
+            points.erase(std::remove_if(points.begin(), points.end(),
+                                        [&](const auto& old) { return std::abs(old.first - vctrl) < 1e-4; }),
+                         points.end());
+            points.push_back({vctrl, f});
             std::sort(points.begin(), points.end());
         }
     }
+    if (levels.empty())
+        throw std::runtime_error("band table: no window");
+    if (levels.size() > 2)
+        throw std::runtime_error("band table: windows at " + std::to_string(levels.size()) + " vcore levels, not one or two");
 
-    for (const auto& [band, list] : table) {
+    auto print_curve = [](const char* kind, int band, const Curve& points) {
         std::vector<double> volts, hz;
-        for (auto [v, f] : list) {
+        for (auto [v, f] : points) {
             volts.push_back(v);
             hz.push_back(f);
         }
         try {
             BandCurve check(volts, hz);
         } catch (const std::invalid_argument& error) {
-            throw std::runtime_error("band " + std::to_string(band) + ": " + error.what());
+            throw std::runtime_error(std::string(kind) + " of band " + std::to_string(band) + ": " + error.what());
         }
-        std::printf("curve %d", band);
-        for (auto [v, f] : list)
+        std::printf("%s %d", kind, band);
+        for (auto [v, f] : points)
             std::printf(" %.6f %.7e", v, f);
         std::printf("\n");
-    }
+    };
 
-    // supply sensitivity is a ratio of two windows at one vctrl in the first sweep
-    int supplies = 0;
-    for (const auto& row : read_rows(vcore_windows, 5)) {
-        int band = int(row[0]);
-        double vctrl = row[1], low = row[2];
-        auto list = measured.front().find(band);
-        if (list == measured.front().end())
-            throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " is not in the first sweep");
-        double centre = 0;
-        for (auto [v, f] : list->second)
-            if (std::abs(v - vctrl) < 1e-4)
-                centre = f;
-        if (!(centre > 0))
-            throw std::runtime_error(vcore_windows + ": band " + std::to_string(band) + " has no point at "
-                                     + std::to_string(vctrl) + " V at full vcore");
-        double f = window_freq(waves.front().ck(band), low / 2, row[3], row[4], periods);
-        std::printf("vcore_sens %d %.5f\n", band, (centre - f) / (centre * (vcore - low)));
-        ++supplies;
+    const Level& low = levels.begin()->second;
+    if (levels.size() == 1) {
+        for (const auto& [band, points] : low)
+            print_curve("curve", band, points);
+        return 0;
     }
-    if (supplies == 0)
-        throw std::runtime_error(vcore_windows + ": no supply window");
+    const Level& high = levels.rbegin()->second;
+    std::printf("curve_vcore_low_v = %.3f\n", levels.begin()->first / 1e3);
+    std::printf("curve_vcore_high_v = %.3f\n", levels.rbegin()->first / 1e3);
+
+    // ratio of the higher level to the lower at the shared vctrl nearest the middle of each band's
+    // lower curve
+    std::map<int, double> ratios;
+    for (const auto& [band, points] : high) {
+        auto lower = low.find(band);
+        if (lower == low.end())
+            throw std::runtime_error("band table: band " + std::to_string(band) + " has points at the higher vcore only");
+        double middle = (lower->second.front().first + lower->second.back().first) / 2, nearest = inf;
+        for (auto [v, f] : points)
+            for (auto [lv, lf] : lower->second)
+                if (std::abs(lv - v) < 1e-4 && std::abs(v - middle) < nearest) {
+                    nearest = std::abs(v - middle);
+                    ratios[band] = f / lf;
+                }
+    }
+    if (ratios.empty())
+        throw std::runtime_error("band table: no band has points at both vcore levels at one vctrl");
+    auto ratio_at = [&](int band) {
+        auto above = ratios.lower_bound(band);
+        if (above == ratios.end())
+            return ratios.rbegin()->second;
+        if (above->first == band || above == ratios.begin())
+            return above->second;
+        auto below = std::prev(above);
+        return below->second + (above->second - below->second) * (band - below->first) / double(above->first - below->first);
+    };
+
+    std::string derived;
+    for (const auto& [band, points] : low) {
+        print_curve("curve", band, points);
+        auto measured = high.find(band);
+        if (measured != high.end() && measured->second.size() >= BandCurve::least_points) {
+            print_curve("curve_high", band, measured->second);
+            continue;
+        }
+        Curve scaled;
+        double ratio = ratio_at(band);
+        for (auto [v, f] : points)
+            scaled.push_back({v, f * ratio});
+        print_curve("curve_high", band, scaled);
+        derived += " " + std::to_string(band);
+    }
+    if (!derived.empty())
+        std::printf("# curve_high scaled from the lower curve in bands%s\n", derived.c_str());
     return 0;
 }
 
@@ -861,7 +904,7 @@ int usage()
                          "       elkmodel loop-params PARAMS DIR\n"
                          "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
                          "       elkmodel fit-lpf AC_FILE\n"
-                         "       elkmodel band-table PERIODS VCORE VCORE_WINDOWS WINDOWS PREFIX [WINDOWS PREFIX]...\n"
+                         "       elkmodel band-table PERIODS WINDOWS PREFIX [WINDOWS PREFIX]...\n"
                          "       elkmodel divider-delay WAVE CK_LEVEL DIV_LEVEL FROM TO\n");
     return 2;
 }
@@ -897,11 +940,11 @@ int main(int argc, char** argv)
             print("fit_error_pct", fit.error_pct);
             return 0;
         }
-        if (command == "band-table" && argc >= 7 && argc % 2 == 1) {
+        if (command == "band-table" && argc >= 5 && argc % 2 == 1) {
             std::vector<std::pair<std::string, std::string>> sweeps;
-            for (int k = 5; k + 1 < argc; k += 2)
+            for (int k = 3; k + 1 < argc; k += 2)
                 sweeps.push_back({argv[k], argv[k + 1]});
-            return band_table(meas::parse_count(argv[2], "periods"), arg_number(argv[3]), argv[4], sweeps);
+            return band_table(meas::parse_count(argv[2], "periods"), sweeps);
         }
         if (command == "divider-delay" && argc == 7)
             return divider_delay(argv[2], arg_number(argv[3]), arg_number(argv[4]), arg_number(argv[5]),

@@ -78,8 +78,10 @@ Params read_params(const std::string& path)
         {"lo_on_v", &p.lo_on_v},     {"lo_off_v", &p.lo_off_v},
         {"hi_on_v", &p.hi_on_v},     {"hi_off_v", &p.hi_off_v},
     };
+    std::map<std::string, double*> levels{
+        {"curve_vcore_low_v", &p.curve_vcore_low_v}, {"curve_vcore_high_v", &p.curve_vcore_high_v}};
     std::set<std::string> seen;
-    std::set<int> bands, sensitivities;
+    std::set<int> bands, high_bands;
 
     // band lines wait for vdda_v, which may come after them
     struct FractionLine {
@@ -93,12 +95,14 @@ Params read_params(const std::string& path)
     int line = 0;
     while (next_fields(file, fields, line)) {
 
-        // band table, seven points at fixed fractions of vdda or points of its own
-        if (fields[0] == "band" || fields[0] == "curve") {
+        // band table, seven points at fixed fractions of vdda or points of its own, and curves at
+        // the higher vcore level
+        if (fields[0] == "band" || fields[0] == "curve" || fields[0] == "curve_high") {
             if (fields.size() < 2)
                 throw ParamError(path, line, "a " + fields[0] + " line needs a band code");
             int band = code(fields[1], path, line);
-            if (!bands.insert(band).second)
+            bool high = fields[0] == "curve_high";
+            if (!(high ? high_bands : bands).insert(band).second)
                 throw ParamError(path, line, "band " + fields[1] + " repeated");
             std::vector<double> values;
             for (size_t k = 2; k < fields.size(); ++k)
@@ -117,33 +121,26 @@ Params read_params(const std::string& path)
                 hz.push_back(values[k + 1]);
             }
             try {
-                p.curves[band] = BandCurve(volts, hz);
+                (high ? p.curves_high : p.curves)[band] = BandCurve(volts, hz);
             } catch (const std::invalid_argument& error) {
                 throw ParamError(path, line, error.what());
             }
             continue;
         }
 
-        // supply sensitivity
-        if (fields[0] == "vcore_sens") {
-            if (fields.size() != 3)
-                throw ParamError(path, line, "a vcore_sens line needs a code and a value");
-            int band = code(fields[1], path, line);
-            if (!sensitivities.insert(band).second)
-                throw ParamError(path, line, "vcore_sens for band " + fields[1] + " repeated");
-            p.vcore_sensitivity.push_back({band, number(fields[2], path, line)});
-            continue;
-        }
-
         // name = value
         if (fields.size() != 3 || fields[1] != "=")
             throw ParamError(path, line, "expected 'name = value'");
-        auto entry = scalars.find(fields[0]);
-        if (entry == scalars.end())
+        double* target = nullptr;
+        if (auto entry = scalars.find(fields[0]); entry != scalars.end())
+            target = entry->second;
+        else if (auto level = levels.find(fields[0]); level != levels.end())
+            target = level->second;
+        if (!target)
             throw ParamError(path, line, "unknown name '" + fields[0] + "'");
         if (!seen.insert(fields[0]).second)
             throw ParamError(path, line, "'" + fields[0] + "' repeated");
-        *entry->second = number(fields[2], path, line);
+        *target = number(fields[2], path, line);
     }
 
     for (const auto& [name, value] : scalars)
@@ -151,8 +148,18 @@ Params read_params(const std::string& path)
             throw std::runtime_error(path + ": '" + name + "' missing");
     if (bands.empty())
         throw std::runtime_error(path + ": no band line");
-    if (p.vcore_sensitivity.empty())
-        throw std::runtime_error(path + ": no vcore_sens line");
+
+    // curves at two vcore levels, or at one with neither level named
+    if (seen.count("curve_vcore_low_v") != seen.count("curve_vcore_high_v"))
+        throw std::runtime_error(path + ": curve_vcore_low_v and curve_vcore_high_v go together");
+    if (seen.count("curve_vcore_low_v")) {
+        if (!(p.curve_vcore_high_v > p.curve_vcore_low_v && p.curve_vcore_low_v > 0))
+            throw std::runtime_error(path + ": curve_vcore_high_v must lie above curve_vcore_low_v");
+        if (high_bands != bands)
+            throw std::runtime_error(path + ": every band needs a curve at each vcore level, and only those bands");
+    } else if (!high_bands.empty()) {
+        throw std::runtime_error(path + ": curve_high lines without curve_vcore_low_v and curve_vcore_high_v");
+    }
 
     // checks on values
     for (const char* name : {"vdda_v", "vcore_v", "r1_ohm", "c1_f", "r2_ohm", "c2_f"})

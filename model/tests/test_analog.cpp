@@ -34,7 +34,6 @@ Params linear_params(double kvco_hz_per_v)
     for (size_t k = 0; k < hz.size(); ++k)
         hz[k] = 800e6 + kvco_hz_per_v * (band_line_fractions[k] - 0.5) * 1.8;
     p.curves.fill(band_line_curve(1.8, hz));
-    p.vcore_sensitivity = {{0, 0.5}};
     return p;
 }
 
@@ -145,37 +144,35 @@ void params_file()
             table += " " + std::to_string(1e9 - 5e6 * band - 30e6 * k);
         table += "\n";
     }
-    std::string sens = "vcore_sens 0 0.6\nvcore_sens 40 0.8 # comment\n";
 
-    auto p = read_params(write("good.txt", "# header\n" + scalars + table + sens));
+    auto p = read_params(write("good.txt", "# header\n" + scalars + table + "# comment\n"));
     near(p.pd_high_v, 1.79, 1e-12, "params scalar");
     near(p.curves[63].hz()[6], 1e9 - 5e6 * 63 - 180e6, 1e-3, "params last band");
     near(p.curves[63].volts()[6], 1.5, 1e-12, "params band line at 5/6 of vdda");
-    near(p.vcore_relative(20), 0.7, 1e-12, "vcore sensitivity between entries");
-    near(p.vcore_relative(63), 0.8, 1e-12, "vcore sensitivity beyond the last entry");
+    near(p.ring_freq(20, 0.9, 1.71), p.ring_freq(20, 0.9, 1.89), 1e-3, "params: one vcore level ignores vcore");
+    check(throws([&] { p.vcore_slope(20, 0.9); }), "params: no vcore slope from one level");
 
     check(throws([&] { read_params(dir + "/absent.txt"); }), "params: missing file");
-    check(throws([&] { read_params(write("no_rpd.txt", scalars.substr(scalars.find("r1_ohm")) + table + sens)); }),
+    check(throws([&] { read_params(write("no_rpd.txt", scalars.substr(scalars.find("r1_ohm")) + table)); }),
           "params: missing entry");
-    check(throws([&] { read_params(write("garbled.txt", scalars + "c2_f = 2.4e-1x\n" + table + sens)); }),
+    check(throws([&] { read_params(write("garbled.txt", scalars + "c2_f = 2.4e-1x\n" + table)); }),
           "params: garbled value");
-    check(throws([&] { read_params(write("twice.txt", scalars + "rpd_ohm = 400\n" + table + sens)); }),
+    check(throws([&] { read_params(write("twice.txt", scalars + "rpd_ohm = 400\n" + table)); }),
           "params: repeated entry");
-    check(throws([&] { read_params(write("short.txt", scalars + table + "band 3 1e9 1e9\n" + sens)); }),
+    check(throws([&] { read_params(write("short.txt", scalars + table + "band 3 1e9 1e9\n")); }),
           "params: short band line");
-    auto partial = read_params(write("band63.txt", scalars + table.substr(0, table.rfind("band 63")) + sens));
+    auto partial = read_params(write("band63.txt", scalars + table.substr(0, table.rfind("band 63"))));
     check(throws([&] { partial.ring_freq(63, 0.9, 1.8); }), "params: a missing band fails where it is used");
     check(!throws([&] { partial.ring_freq(62, 0.9, 1.8); }), "params: the bands present still serve");
-    check(throws([&] { read_params(write("noband.txt", scalars + sens)); }), "params: no band at all");
-    check(throws([&] { read_params(write("nosens.txt", scalars + table)); }), "params: no vcore_sens");
+    check(throws([&] { read_params(write("noband.txt", scalars)); }), "params: no band at all");
     std::string swapped = scalars;
     swapped.replace(swapped.find("lo_on_v = 0.44"), 14, "lo_on_v = 0.48");
-    check(throws([&] { read_params(write("swapped.txt", swapped + table + sens)); }), "params: thresholds swapped");
+    check(throws([&] { read_params(write("swapped.txt", swapped + table)); }), "params: thresholds swapped");
 
     // curve lines beside band lines, and band lines before vdda_v
     std::string curve3 = "curve 63 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n";
     std::string no63 = table.substr(0, table.rfind("band 63"));
-    auto mixed = read_params(write("curve.txt", no63 + scalars + curve3 + sens));
+    auto mixed = read_params(write("curve.txt", no63 + scalars + curve3));
     near(mixed.ring_freq(63, 0.9, 1.8), 7.4e8, 1e-3, "params: curve line through its point");
     near(mixed.curves[62].volts()[0], 0.3, 1e-12, "params: band line read before vdda_v");
     auto message = [&](const std::string& name, const std::string& body) {
@@ -196,11 +193,47 @@ void params_file()
                                      std::pair{"curve 63 0.3 7.6e8 0.9 0 1.5 7.0e8\n", "a zero frequency"},
                                      std::pair{"curve 62 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n", "a band given twice"},
                                      std::pair{"curve 64 0.3 7.6e8 0.9 7.4e8 1.5 7.0e8\n", "a band out of range"}}) {
-        auto text = message("bad_curve.txt", lines + body + sens);
+        auto text = message("bad_curve.txt", lines + body);
         check(text.rfind(where, 0) == 0, std::string("params: curve line with ") + what + " names its line: " + text);
     }
-    check(throws([&] { read_params(write("bad_band.txt", scalars + "band 3 1e9 1e9 -1e9 1e9 1e9 1e9 1e9\n" + sens)); }),
+    check(throws([&] { read_params(write("bad_band.txt", scalars + "band 3 1e9 1e9 -1e9 1e9 1e9 1e9 1e9\n")); }),
           "params: band line with a negative frequency");
+
+    // curves at two vcore levels, straight between them
+    std::string levels = "curve_vcore_low_v = 1.71\ncurve_vcore_high_v = 1.89\n", high;
+    for (int band = 0; band < band_count; ++band) {
+        high += "curve_high " + std::to_string(band);
+        for (int k = 0; k < 3; ++k)
+            high += " " + std::to_string(0.3 + 0.6 * k) + " " + std::to_string(1.2e9 - 5e6 * band - 60e6 * k);
+        high += "\n";
+    }
+    auto two = read_params(write("two.txt", scalars + table + levels + high));
+    double low_at = 1e9 - 5e6 * 20 - 90e6, high_at = 1.2e9 - 5e6 * 20 - 60e6;
+    near(two.curves[20].value(0.9), low_at, 1e-3, "two levels: the lower curve at its point");
+    near(two.ring_freq(20, 0.9, 1.71), low_at, 1e-3, "two levels: the lower level");
+    near(two.ring_freq(20, 0.9, 1.89), high_at, 1e-3, "two levels: the higher level");
+    near(two.ring_freq(20, 0.9, 1.80), (low_at + high_at) / 2, 1e-3, "two levels: halfway between");
+    near(two.ring_freq(20, 0.9, 1.98), high_at + (high_at - low_at) / 2, 1e-3, "two levels: straight beyond the higher");
+    near(two.vcore_slope(20, 0.9), (high_at - low_at) / 0.18, 1e-3, "two levels: vcore slope");
+    near(two.ring_slope(20, 0.9, 1.89), two.curves_high[20].slope(0.9), 1e-3, "two levels: slope at the higher level");
+    near(two.ring_slope(20, 0.9, 1.80), (two.curves[20].slope(0.9) + two.curves_high[20].slope(0.9)) / 2, 1e-3,
+         "two levels: slope halfway between");
+    check(two.rail_grid().size() == size_t(rail_grid_steps + 1), "two levels: the rail grid");
+    near(two.rail_grid().front(), 1.71, 1e-12, "two levels: rail grid from 1.71 V");
+    near(two.rail_grid().back(), 1.89, 1e-12, "two levels: rail grid to 1.89 V");
+    check(p.rail_grid().size() == 1 && std::abs(p.rail_grid()[0] - 1.8) < 1e-12, "one level: the corner's vcore alone");
+
+    std::string high62 = high.substr(0, high.rfind("curve_high 63"));
+    check(throws([&] { read_params(write("high62.txt", scalars + table + levels + high62)); }),
+          "two levels: a band without its higher curve");
+    check(throws([&] { read_params(write("no_levels.txt", scalars + table + high)); }),
+          "two levels: higher curves without the levels");
+    check(throws([&] { read_params(write("one_level.txt", scalars + table + "curve_vcore_low_v = 1.71\n" + high)); }),
+          "two levels: one level named");
+    check(throws([&] { read_params(write("reversed_levels.txt", scalars + table + "curve_vcore_low_v = 1.89\ncurve_vcore_high_v = 1.71\n" + high)); }),
+          "two levels: levels reversed");
+    check(throws([&] { read_params(write("high_twice.txt", scalars + table + levels + high + "curve_high 3 0.3 1e9 0.9 9e8 1.5 8e8\n")); }),
+          "two levels: a higher curve given twice");
 }
 
 void run(Analog& analog, double until, const std::function<void(Event)>& each = {})
@@ -260,7 +293,7 @@ void linear_lock()
 {
     double kvco = -40e6;
     auto p = linear_params(kvco);
-    auto figures = analyse(linearise(p, 10, 0.9));
+    auto figures = analyse(linearise(p, 10, 0.9, 1.8));
 
     // a 1 kHz wide phase modulation at 1/10 and at 1 times the bandwidth
     for (double ratio : {0.1, 1.0}) {
@@ -317,7 +350,7 @@ void linear_lock()
           "phase margin of the test loop: " + std::to_string(figures.phase_margin_deg));
 
     // twice the gain, wider loop; the order of the two cannot swap
-    auto wider = analyse(linearise(linear_params(2 * kvco), 10, 0.9));
+    auto wider = analyse(linearise(linear_params(2 * kvco), 10, 0.9, 1.8));
     check(wider.bandwidth_hz > 1.5 * figures.bandwidth_hz, "bandwidth grows with Kvco");
     check(wider.phase_margin_deg < figures.phase_margin_deg, "phase margin falls with Kvco");
 }

@@ -26,7 +26,6 @@ Params first_order()
     p.c1_f = p.c2_f = 1e-15;
     p.div_delay_s = p.div4_delay_s = 0;
     p.lo_on_v = 0.4, p.lo_off_v = 0.5, p.hi_on_v = 1.4, p.hi_off_v = 1.3;
-    p.vcore_sensitivity = {{0, 0.5}};
     return p;
 }
 
@@ -153,10 +152,44 @@ void range_only()
 
     // 800 MHz points inside the window, and none in a band that misses it there
     p.curves[7] = two_slopes(20e6, 60e6, 0.9, 1.2, 800e6);
-    auto crossings = held_crossings(p, 800e6);
+    auto crossings = held_crossings(p, 800e6, p.vcore_v);
     check(crossings.size() == 1 && crossings[0].first == 7, "800 MHz point in band 7 alone");
     if (!crossings.empty())
         near(crossings[0].second, 1.2, 1e-6, "800 MHz point's vctrl");
+}
+
+// curves at two vcore levels: the gain is judged at every rail level, and a band that serves only
+// at the higher level is judged there
+void rail_levels()
+{
+    auto p = first_order();
+    p.curve_vcore_low_v = rail_low_v;
+    p.curve_vcore_high_v = rail_high_v;
+    p.curves[20] = two_slopes(40e6, 40e6, 0.9, 0.9, 800e6);
+    p.curves_high[20] = two_slopes(20e6, 20e6, 0.9, 0.9, 880e6);
+    p.curves[5] = two_slopes(30e6, 30e6, 0.9, 0.9, 600e6);
+    p.curves_high[5] = two_slopes(30e6, 30e6, 0.9, 0.9, 760e6);
+    check(serving_bands(p) == std::vector<int>{5, 20}, "rail levels: a band serving at the higher level alone");
+
+    auto held = judge_held(p);
+    near(held.bw_min.value, analytic_bandwidth(20e6), 1e-4 * analytic_bandwidth(20e6), "rail levels: least at the flatter level");
+    near(held.bw_min.vcore_v, rail_high_v, 1e-9, "rail levels: the least falls at 1.89 V");
+    near(held.bw_max.value, analytic_bandwidth(40e6), 1e-4 * analytic_bandwidth(40e6), "rail levels: greatest at the steeper level");
+    near(held.bw_max.vcore_v, rail_low_v, 1e-9, "rail levels: the greatest falls at 1.71 V");
+
+    // band 5 runs at 600 MHz at 1.71 V, so only its points from about 1.78 V of vcore are judged
+    bool low_judged = false, high_judged = false;
+    for (const auto& row : held.rows)
+        if (row.band == 5) {
+            low_judged = low_judged || row.vcore_v < 1.75;
+            high_judged = high_judged || row.vcore_v > 1.85;
+        }
+    check(high_judged && !low_judged, "rail levels: band 5 judged only where it serves");
+
+    // swapped levels give the extremes at the other ends
+    std::swap(p.curves[20], p.curves_high[20]);
+    auto swapped = judge_held(p);
+    near(swapped.bw_min.vcore_v, rail_low_v, 1e-9, "rail levels swapped: the least falls at 1.71 V");
 }
 
 void refused()
@@ -201,6 +234,7 @@ int main()
     constant_gain();
     worst_where();
     range_only();
+    rail_levels();
     refused();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;

@@ -33,7 +33,20 @@ Params bands()
             hz[k] = centre * (1 - 0.08 * (band_line_fractions[k] - 0.5));
         p.curves[band] = band_line_curve(p.vdda_v, hz);
     }
-    p.vcore_sensitivity = {{0, 0.7}};
+
+    // 0.7 of the frequency a volt of vcore, straight over the rail range
+    p.curve_vcore_low_v = rail_low_v;
+    p.curve_vcore_high_v = rail_high_v;
+    auto scaled = [](const BandCurve& curve, double factor) {
+        std::vector<double> hz;
+        for (double f : curve.hz())
+            hz.push_back(f * factor);
+        return BandCurve(curve.volts(), hz);
+    };
+    for (int band = 0; band < band_count; ++band) {
+        p.curves_high[band] = scaled(p.curves[band], 1 + 0.7 * (rail_high_v - p.vcore_v));
+        p.curves[band] = scaled(p.curves[band], 1 + 0.7 * (rail_low_v - p.vcore_v));
+    }
     return p;
 }
 
@@ -125,7 +138,7 @@ Params flat_bands()
     std::array<double, 7> hz{};
     hz.fill(800e6);
     p.curves.fill(band_line_curve(p.vdda_v, hz));
-    p.vcore_sensitivity = {{0, 0}};
+    p.curves_high = p.curves;
     return p;
 }
 
