@@ -22,62 +22,81 @@ params=$run/params.txt
 fail() { echo "model: $*" >&2; exit 1; }
 source "$root/benches/model_decks.sh"
 
-# ngspice runs of one band range FIRST to LAST of a pass, split into up to four parts side by
-# side, with the parts' window files joined in band order
+# ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to four parts
+# side by side, with the parts' window files joined in band order
 sweep_parts() {
-    local name=$1 first=$2 last=$3 supply=$4
+    local name=$1 first=$2 last=$3 mode=$4
     shift 4
-    local count=$((last - first + 1)) parts=4 part from to kind
+    local count=$((last - first + 1)) parts=4 part from to
     (( count < parts )) && parts=$count
     local pids=()
     for ((part = 0; part < parts; part++)); do
         from=$((first + count * part / parts))
         to=$((first + count * (part + 1) / parts - 1))
-        settled_sweep_deck "$name" "$from" "$to" "$part" "$settle" "$supply" "$@"
+        settled_sweep_deck "$name" "$from" "$to" "$part" "$settle" "$rail_low" "$rail_high" "$mode" "$@"
         ( spice "$name$part.sp" "$name$part.log" ) &
         pids+=($!)
     done
     for pid in "${pids[@]}"; do
         wait "$pid" || fail "a part of the $name sweep failed"
     done
-    for kind in windows vcore; do
-        {
-            head -n 1 "$run/${name}0_$kind.txt"
-            for ((part = 0; part < parts; part++)); do tail -n +2 "$run/$name${part}_$kind.txt"; done
-        } > "$run/${name}_$kind.txt"
-    done
+    {
+        head -n 1 "$run/${name}0_windows.txt"
+        for ((part = 0; part < parts; part++)); do tail -n +2 "$run/$name${part}_windows.txt"; done
+    } > "$run/${name}_windows.txt"
 }
 
-# every point settles for 24 ns, three time constants of the header's bias, and is read as the
-# mean of at least 16 periods, so the table needs no scaling to a band run after 300 ns. the
-# fine pass steps vctrl by a sixteenth of vdda, after which 5% of a small bias shift is left
+# frequency of every band at the corner's vcore and vdda/2, from a table's curve lines, whose
+# middle point is vdda/2, interpolated between the two vcore levels
+corner_freqs() {
+    awk -v c="$vcore" -v lo="$rail_low" -v hi="$rail_high" '
+        $1 == "curve" { low[$2] = $6 }
+        $1 == "curve_high" { high[$2] = $6 }
+        END { for (b in low) if (b in high) print b, low[b] + (c - lo) / (hi - lo) * (high[b] - low[b]) }' "$1"
+}
+
+# the core rail's range, where every band curve is measured; the model interpolates between
+rail_low=1.71
+rail_high=1.89
+
+# each band's first point settles 24 ns and four periods, three time constants of the header's
+# bias after the start; the later points need far less (see settled_sweep_deck)
 settle=24e-9
 
-# every band at the ends and middle of the control window, with the supply windows
-sweep_parts sweep 0 63 1 1/6 1/2 5/6
-"$model" band-table 16 "$vcore" "$run/sweep_vcore.txt" "$run/sweep_windows.txt" "$run/sweep" > "$run/bands_coarse.txt" \
-    || fail "band table"
-centre=$(awk '$1 == "curve" { d = $6 - 800e6; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $2 } } END { print code }' \
-    "$run/bands_coarse.txt")
+# the window comparator first, because its assert levels bound the held window
+window_deck
+spice window.sp window.log
+lo_on=$(lookup lo_on_v "$run/window.txt")
+hi_on=$(lookup hi_on_v "$run/window.txt")
+
+# every band at both held edges and vdda/2 at the lower rail, and every eighth band at vdda/2 at
+# the higher rail too, for the search, the serving set and the bands beside it
+mid=$(awk -v v="$vdd" 'BEGIN { printf "%.6f", v / 2 }')
+sweep_parts sweep 0 63 middle "$lo_on" "$mid" "$hi_on"
+"$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" > "$run/bands_coarse.txt" || fail "band table"
+centre=$(corner_freqs "$run/bands_coarse.txt" | awk '{ d = $2 - 800e6; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $1 } } END { print code }')
 [[ "$centre" =~ ^[0-9]+$ ]] || fail "no band near 800 MHz"
-block_figures sweep "$centre"
+block_figures "$centre"
 cat "$run/blocks.txt" "$run/bands_coarse.txt" > "$run/params_coarse.txt"
 
-# the bands that run inside 704 to 896 MHz over the held window, and one more on either side,
-# again at every sixteenth of vdda from 3/16 to 13/16; their ends stay those of the first pass
+# the bands that run inside 704 to 896 MHz over the held window anywhere in the rail range, at
+# both rails, from just outside one held edge to just outside the other in steps of at most
+# vdda/16
 "$model" serving-bands "$run/params_coarse.txt" > "$run/serving.txt" || fail "serving bands"
 read -r first last < <(awk 'NR == 1 { first = $1 } { last = $1 } END { if (NR) print first, last }' "$run/serving.txt") || true
 [[ "${first:-}" =~ ^[0-9]+$ && "${last:-}" =~ ^[0-9]+$ ]] || fail "no band serves 704 to 896 MHz in the held window"
-first=$(( first > 0 ? first - 1 : 0 ))
-last=$(( last < 63 ? last + 1 : 63 ))
 echo "serving bands $first to $last" >&2
-sweep_parts fine "$first" "$last" 0 3/16 4/16 5/16 6/16 7/16 8/16 9/16 10/16 11/16 12/16 13/16
-"$model" band-table 16 "$vcore" "$run/sweep_vcore.txt" "$run/sweep_windows.txt" "$run/sweep" \
-    "$run/fine_windows.txt" "$run/fine" > "$run/bands.txt" || fail "band table"
+read -r -a fine_points < <(awk -v a="$lo_on" -v b="$hi_on" -v v="$vdd" 'BEGIN {
+    a -= 0.001; b += 0.001; n = int((b - a) / (v / 16)) + 1
+    for (k = 0; k <= n; k++) printf "%.6f ", a + (b - a) * k / n
+    print "" }')
+sweep_parts fine "$first" "$last" every "${fine_points[@]}"
+"$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" "$run/fine_windows.txt" "$run/fine" > "$run/bands.txt" \
+    || fail "band table"
 
 {
     echo "# generated by benches/model.sh at corner $SIGNOFF_CORNER (vdda $vdd V, vcore $vcore V, ${SIGNOFF_TEMP:-?} C)"
-    echo "# spice/ring.spice $(sha1sum "$root/spice/ring.spice" | cut -c1-12), spice/bias.spice $(sha1sum "$root/spice/bias.spice" | cut -c1-12); filter and divider at band $centre; bands $first to $last at every sixteenth of vdda"
+    echo "# spice/ring.spice $(sha1sum "$root/spice/ring.spice" | cut -c1-12), spice/bias.spice $(sha1sum "$root/spice/bias.spice" | cut -c1-12); filter and divider at band $centre; bands $first to $last at both rails from the held window's low edge to its high edge"
     cat "$run/blocks.txt" "$run/bands.txt"
 } > "$params"
 echo "centre_band = $centre"
@@ -94,14 +113,15 @@ NOISE_BAND=$centre bash "$root/benches/noise.sh" "$run/noise"
 mkdir -p "$run/jitter"
 "$model" loop-params "$params" "$run/jitter" > "$run/jitter/points.txt" || fail "loop parameters"
 [ -s "$run/jitter/points.txt" ] || fail "no 800 MHz point in the held window"
-rj="" rj_band="" rj_vctrl=""
-while read -r band vctrl loop_file; do
-    "$jitter" "$run/noise/noise_params.txt" "$loop_file" "$run/jitter/psd_$band.txt" > "$run/jitter/jitter_$band.txt" \
-        || fail "jitter estimate at band $band"
-    value=$(lookup rj_ps "$run/jitter/jitter_$band.txt")
-    echo "jitter at band $band, vctrl $vctrl V: $value ps" >&2
+rj="" rj_band="" rj_vctrl="" rj_vcore=""
+while read -r band vctrl rail loop_file; do
+    point=${band}_$rail
+    "$jitter" "$run/noise/noise_params.txt" "$loop_file" "$run/jitter/psd_$point.txt" > "$run/jitter/jitter_$point.txt" \
+        || fail "jitter estimate at band $band, vcore $rail V"
+    value=$(lookup rj_ps "$run/jitter/jitter_$point.txt")
+    echo "jitter at band $band, vctrl $vctrl V, vcore $rail V: $value ps" >&2
     if [ -z "$rj" ] || awk -v a="$value" -v b="$rj" 'BEGIN { exit !(a > b) }'; then
-        rj=$value rj_band=$band rj_vctrl=$vctrl
+        rj=$value rj_band=$band rj_vctrl=$vctrl rj_vcore=$rail
     fi
 done < "$run/jitter/points.txt"
 
@@ -115,3 +135,4 @@ cat "$run/cases.txt"
 echo "rj_ps = $rj"
 echo "rj_band = $rj_band"
 echo "rj_vctrl_v = $rj_vctrl"
+echo "rj_vcore_v = $rj_vcore"

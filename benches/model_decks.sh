@@ -36,176 +36,50 @@ bank_sources() {
     done
 }
 
-# ring bands FIRST to LAST at the seven vctrl points, then for every eighth band
-# from FIRST and for LAST one window at vdda/2 and 90 mV less vcore. a band runs
-# 4 periods and SETTLE seconds to start, then 3 periods a point: most of a period
-# to settle and a window of at least two rising edges. writes NAME.sp,
-# NAME_BAND.txt, NAME_windows.txt and NAME_vcore.txt; with PART, NAMEPART.sp,
-# NAMEPART_windows.txt and NAMEPART_vcore.txt, so that parts run side by side.
-# with EXTRA, that many seconds more at each point let the bias settle to the
-# point's current.
-sweep_deck() {
-    local name=$1 first=$2 last=$3 settle=$4 part=${5:-} extra=${6:-0}
-    local deck=$name$part
-    cat > "$run/$deck.sp" <<DECK
-* ring bands at seven control points, with the bias and div16
-$(header)
-vdda vdda 0 {vdd}
-vcore vcore 0 pwl(0 {vcore} 1 {vcore})
-ven en_s 0 {vdd}
-ren en_s en 1k
-vctl vctrl_s 0 pwl(0 {vdd/2} 1 {vdd/2})
-rctl vctrl_s vctrl 1k
-$(for k in 0 1 2 3 4 5; do
-    echo "vb$k b${k}_s 0 {$(( ($first >> k) & 1 ))*vdd}"
-    echo "rb$k b${k}_s b$k 1k"
-done)
-.include "$root/benches/ring_path.spice"
-xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
-xdiv ck div div4 vdda 0 div16
-.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap
-option klu gmin=1e-10 rshunt=1e12
-
-* vectors made before the first run stay visible after every later run
-let vd = $vdd
-let vc = $vcore
-let vlow = vc - 0.09
-let q0 = vd*4/24
-let q1 = vd*6/24
-let q2 = vd*9/24
-let q3 = vd*12/24
-let q4 = vd*15/24
-let q5 = vd*18/24
-let q6 = vd*20/24
-
-* first period estimate, at the bottom of the window; 40 ns holds eight
-* periods after 5 ns down to 280 MHz, below the slowest band at ss
-alter @vctl[pwl] = [ 0 \$&q0 1 \$&q0 ]
-tran 20p 40n
-let tcycle = 0
-meas tran tcycle trig v(ck) val=$half_core td=5n rise=2 targ v(ck) val=$half_core td=5n rise=8
-set cycle = \$&tcycle
-setplot const
-destroy all
-let period = \$cycle/6
-echo "* band vctrl from to" > ${deck}_windows.txt
-echo "* band vcore from to" > ${deck}_vcore.txt
-
-let band = $first
-while band <= $last
-  let b0 = vd*(band - 2*floor(band/2))
-  let b1 = vd*(floor(band/2) - 2*floor(band/4))
-  let b2 = vd*(floor(band/4) - 2*floor(band/8))
-  let b3 = vd*(floor(band/8) - 2*floor(band/16))
-  let b4 = vd*(floor(band/16) - 2*floor(band/32))
-  let b5 = vd*floor(band/32)
-  alter vb0 dc = b0
-  alter vb1 dc = b1
-  alter vb2 dc = b2
-  alter vb3 dc = b3
-  alter vb4 dc = b4
-  alter vb5 dc = b5
-
-  let tp = period*1.04
-  let start = 4*tp + $settle
-  let hold = 3*tp + $extra
-  let edge = 20e-12
-  let s1 = start + hold
-  let s2 = start + 2*hold
-  let s3 = start + 3*hold
-  let s4 = start + 4*hold
-  let s5 = start + 5*hold
-  let s6 = start + 6*hold
-  let e1 = s1 + edge
-  let e2 = s2 + edge
-  let e3 = s3 + edge
-  let e4 = s4 + edge
-  let e5 = s5 + edge
-  let e6 = s6 + edge
-  let stop = start + 7*hold
-
-  let supply = 0
-  if (band - $first) - 8*floor((band - $first)/8) = 0
-    let supply = 1
-  end
-  if band = $last
-    let supply = 1
-  end
-  if supply = 1
-    let s7 = stop
-    let e7 = s7 + edge
-    let stop = stop + hold + tp
-    alter @vctl[pwl] = [ 0 \$&q0 \$&s1 \$&q0 \$&e1 \$&q1 \$&s2 \$&q1 \$&e2 \$&q2 \$&s3 \$&q2 \$&e3 \$&q3 \$&s4 \$&q3 \$&e4 \$&q4 \$&s5 \$&q4 \$&e5 \$&q5 \$&s6 \$&q5 \$&e6 \$&q6 \$&s7 \$&q6 \$&e7 \$&q3 ]
-    alter @vcore[pwl] = [ 0 \$&vc \$&s7 \$&vc \$&e7 \$&vlow ]
-  else
-    alter @vctl[pwl] = [ 0 \$&q0 \$&s1 \$&q0 \$&e1 \$&q1 \$&s2 \$&q1 \$&e2 \$&q2 \$&s3 \$&q2 \$&e3 \$&q3 \$&s4 \$&q3 \$&e4 \$&q4 \$&s5 \$&q4 \$&e5 \$&q5 \$&s6 \$&q5 \$&e6 \$&q6 ]
-    alter @vcore[pwl] = [ 0 \$&vc 1 \$&vc ]
-  end
-  let tstep = tp/50
-  tran \$&tstep \$&stop
-
-  set file = ${name}_{\$&band}.txt
-  wrdata \$file v(ck) v(div) v(div4)
-$(for k in 0 1 2 3 4 5 6; do
-    echo "  let from = start + $k*hold + 0.8*tp + $extra"
-    echo "  let to = start + $((k + 1))*hold"
-    echo "  echo \"\$&band \$&q$k \$&from \$&to\" >> ${deck}_windows.txt"
-done)
-  if supply = 1
-    let to = stop
-    let from = stop - hold
-    echo "\$&band \$&q3 \$&vlow \$&from \$&to" >> ${deck}_vcore.txt
-  end
-
-  * the slowest point sizes the next band
-  let tcycle = 0
-  meas tran tcycle trig v(ck) val=$half_core td=\$&s6 rise=1 targ v(ck) val=$half_core td=\$&s6 rise=2
-  set cycle = \$&tcycle
-  setplot const
-  destroy all
-  let period = \$cycle
-  let band = band + 1
-end
-quit
-.endc
-.end
-DECK
-}
-
-# ring bands FIRST to LAST, one transient a band, with vctrl stepped from a stiff source
-# through the given fractions of vdda, rising. each point waits SETTLE seconds for the
-# header's bias and is then read over 17 periods, sized from the same point of the band
-# before, so that its window holds at least 16 whole periods. with SUPPLY set to 1, every
-# eighth band from FIRST and LAST end with one more point at vdda/2 and 90 mV less vcore.
-# writes NAMEPART.sp, NAME_BAND.txt, NAMEPART_windows.txt (band vctrl from to) and
-# NAMEPART_vcore.txt (band vctrl vcore from to).
+# ring bands FIRST to LAST, one transient a band, with vctrl stepped from a stiff source through
+# the given control voltages, rising, at vcore LOW. with HIGH a second level, MODE "every" reads
+# the same points again falling at HIGH, and MODE "middle" reads every eighth band from FIRST and
+# LAST once more at HIGH and vdda/2 (MODE "one" keeps to LOW). a band starts with SETTLE seconds
+# and four periods, each later point waits POINT_SETTLE (8 ns unless set) after its vctrl step
+# and 40 ns after a vcore step, and is read over at least 8 whole periods sized from the same
+# point of the band before. the tap drives div16's input buffer
+# alone, which times the ring as the whole divider does. writes NAMEPART.sp, NAME_BAND.txt and
+# NAMEPART_windows.txt (band vctrl vcore from to).
 settled_sweep_deck() {
-    local name=$1 first=$2 last=$3 part=$4 settle=$5 supply=$6
-    shift 6
-    local fractions=("$@")
-    local n=${#fractions[@]} deck=$name$part k
+    local name=$1 first=$2 last=$3 part=$4 settle=$5 low=$6 high=$7 mode=$8
+    shift 8
+    local volts=("$@") deck=$name$part
+    local n=${#volts[@]} k
+    [[ "$mode" =~ ^(one|every|middle)$ ]] || fail "sweep mode '$mode'"
+
+    # points of a band: index, vctrl, vcore; the middle point is the last one in middle mode
+    local point_v=() point_c=()
+    for ((k = 0; k < n; k++)); do point_v+=("${volts[$k]}"); point_c+=("$low"); done
+    if [ "$mode" = every ]; then
+        for ((k = n - 1; k >= 0; k--)); do point_v+=("${volts[$k]}"); point_c+=("$high"); done
+    elif [ "$mode" = middle ]; then
+        point_v+=("$(awk -v v="$vdd" 'BEGIN { printf "%.6f", v / 2 }')"); point_c+=("$high")
+    fi
+    local m=${#point_v[@]} always=${#point_v[@]}
+    [ "$mode" = middle ] && always=$((m - 1))
+
     cat > "$run/$deck.sp" <<DECK
-* ring bands at settled control points, with the bias and div16
+* ring bands at settled control points and two vcore levels
 $(header)
 vdda vdda 0 {vdd}
-vcore vcore 0 pwl(0 {vcore} 1 {vcore})
+vcore vcore 0 pwl(0 $low 1 $low)
 ven en_s 0 {vdd}
 ren en_s en 1k
-vctl vctrl 0 pwl(0 {vdd/2} 1 {vdd/2})
+vctl vctrl 0 pwl(0 ${volts[0]} 1 ${volts[0]})
 $(for k in 0 1 2 3 4 5; do
-    echo "vb$k b${k}_s 0 {$(( ($first >> k) & 1 ))*vdd}"
+    echo "vb$k b${k}_s 0 {$(( (first >> k) & 1 ))*vdd}"
     echo "rb$k b${k}_s b$k 1k"
 done)
 .include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
-xdiv ck div div4 vdda 0 div16
-.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
+xdivin ck ckd vdda 0 div16_input
+cdiv_ckd ckd 0 7f
+.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)=$low v(xpath.xring.n3)=0
 
 .control
 set num_threads=1
@@ -215,37 +89,35 @@ option method=trap
 option klu gmin=1e-10 rshunt=1e12
 
 * vectors made before the first run stay visible after every later run
-let vd = $vdd
-let vc = $vcore
-let vlow = vc - 0.09
-let vmid = vd/2
 let settle = $settle
+let point_settle = ${POINT_SETTLE:-8e-9}
+let rail_settle = 40e-9
 let edge = 20e-12
-$(for k in "${!fractions[@]}"; do echo "let q$k = vd*${fractions[$k]}"; done)
+let rail_edge = 1e-9
+$(for ((k = 0; k < m; k++)); do echo "let v$k = ${point_v[$k]}"; echo "let c$k = ${point_c[$k]}"; done)
 
 * first period estimate, at the lowest point of the first band, where the ring runs
 * fastest; 40 ns holds eight periods after 5 ns down to 280 MHz
-alter @vctl[pwl] = [ 0 \$&q0 1 \$&q0 ]
+alter @vctl[pwl] = [ 0 \$&v0 1 \$&v0 ]
 tran 20p 40n
 let tcycle = 0
-meas tran tcycle trig v(ck) val=$half_core td=5n rise=2 targ v(ck) val=$half_core td=5n rise=8
+meas tran tcycle trig v(ck) val=$(awk -v c="$low" 'BEGIN { print c / 2 }') td=5n rise=2 targ v(ck) val=$(awk -v c="$low" 'BEGIN { print c / 2 }') td=5n rise=8
 set cycle = \$&tcycle
 setplot const
 destroy all
 
 * the first band's higher points run slower by up to its fine range
-$(for k in "${!fractions[@]}"; do echo "let p$k = \$cycle/6*1.15"; done)
-echo "* band vctrl from to" > ${deck}_windows.txt
-echo "* band vctrl vcore from to" > ${deck}_vcore.txt
+$(for ((k = 0; k < m; k++)); do echo "let p$k = \$cycle/6*1.15"; done)
+echo "* band vctrl vcore from to" > ${deck}_windows.txt
 
 let band = $first
 while band <= $last
-  let b0 = vd*(band - 2*floor(band/2))
-  let b1 = vd*(floor(band/2) - 2*floor(band/4))
-  let b2 = vd*(floor(band/4) - 2*floor(band/8))
-  let b3 = vd*(floor(band/8) - 2*floor(band/16))
-  let b4 = vd*(floor(band/16) - 2*floor(band/32))
-  let b5 = vd*floor(band/32)
+  let b0 = $vdd*(band - 2*floor(band/2))
+  let b1 = $vdd*(floor(band/2) - 2*floor(band/4))
+  let b2 = $vdd*(floor(band/4) - 2*floor(band/8))
+  let b3 = $vdd*(floor(band/8) - 2*floor(band/16))
+  let b4 = $vdd*(floor(band/16) - 2*floor(band/32))
+  let b5 = $vdd*floor(band/32)
   alter vb0 dc = b0
   alter vb1 dc = b1
   alter vb2 dc = b2
@@ -253,70 +125,80 @@ while band <= $last
   alter vb4 dc = b4
   alter vb5 dc = b5
 
+  let count = $always
+  if $([ "$mode" = middle ] && echo 1 || echo 0) = 1
+    if (band - $first) - 8*floor((band - $first)/8) = 0
+      let count = $m
+    end
+    if band = $last
+      let count = $m
+    end
+  end
+
+$(if [ "$mode" = middle ]; then
+    echo "  * the point at the higher vcore runs faster than the slowest point below it"
+    echo "  let p$((m - 1)) = p0"
+    for ((k = 1; k < always; k++)); do
+        echo "  if p$k > p$((m - 1))"
+        echo "    let p$((m - 1)) = p$k"
+        echo "  end"
+    done
+fi)
+
   * the first point also lets the ring start from its initial state
   let f0 = settle + 4*p0
-  let w0 = f0 + 17*p0
-$(for ((k = 1; k < n; k++)); do
-    echo "  let s$k = w$((k - 1))"
-    echo "  let e$k = s$k + edge"
-    echo "  let f$k = e$k + settle"
-    echo "  let w$k = f$k + 17*p$k"
+  let w0 = f0 + 9*p0
+$(for ((k = 1; k < m; k++)); do
+    if [ "${point_c[$k]}" != "${point_c[$((k - 1))]}" ]; then
+        echo "  let s$k = w$((k - 1))"
+        echo "  let e$k = s$k + rail_edge"
+        echo "  let f$k = e$k + rail_settle"
+    else
+        echo "  let s$k = w$((k - 1))"
+        echo "  let e$k = s$k + edge"
+        echo "  let f$k = e$k + point_settle"
+    fi
+    echo "  let w$k = f$k + 9*p$k"
 done)
-  let stop = w$((n - 1))
+  let stop = w$((always - 1))
   let pmin = p0
-  let pmax = p0
-$(for ((k = 1; k < n; k++)); do
+$(for ((k = 1; k < always; k++)); do
     echo "  if p$k < pmin"
     echo "    let pmin = p$k"
     echo "  end"
-    echo "  if p$k > pmax"
-    echo "    let pmax = p$k"
-    echo "  end"
 done)
-
-  let supply = 0
-  if $supply = 1
-    if (band - $first) - 8*floor((band - $first)/8) = 0
-      let supply = 1
-    end
-    if band = $last
-      let supply = 1
-    end
+  if count = $m
+    let stop = w$((m - 1))
+$(for ((k = always; k < m; k++)); do
+    echo "    if p$k < pmin"
+    echo "      let pmin = p$k"
+    echo "    end"
+done)
   end
-  if supply = 1
-    * 90 mV less vcore slows the ring by up to about a tenth
-    let sv = stop
-    let ev = sv + edge
-    let fv = ev + settle
-    let wv = fv + 17*pmax*1.15
-    let stop = wv
-    alter @vctl[pwl] = [ 0 \$&q0$(for ((k = 1; k < n; k++)); do printf ' $&s%d $&q%d $&e%d $&q%d' $k $((k - 1)) $k $k; done) \$&sv \$&q$((n - 1)) \$&ev \$&vmid ]
-    alter @vcore[pwl] = [ 0 \$&vc \$&sv \$&vc \$&ev \$&vlow ]
-  else
-    alter @vctl[pwl] = [ 0 \$&q0$(for ((k = 1; k < n; k++)); do printf ' $&s%d $&q%d $&e%d $&q%d' $k $((k - 1)) $k $k; done) ]
-    alter @vcore[pwl] = [ 0 \$&vc 1 \$&vc ]
-  end
+  alter @vctl[pwl] = [ 0 \$&v0$(for ((k = 1; k < m; k++)); do printf ' $&s%d $&v%d $&e%d $&v%d' $k $((k - 1)) $k $k; done) ]
+  alter @vcore[pwl] = [ 0 \$&c0$(for ((k = 1; k < m; k++)); do printf ' $&s%d $&c%d $&e%d $&c%d' $k $((k - 1)) $k $k; done) ]
   let tstep = pmin/50
   tran \$&tstep \$&stop
 
   set file = ${name}_{\$&band}.txt
-  wrdata \$file v(ck) v(div) v(div4)
-$(for ((k = 0; k < n; k++)); do
-    echo "  echo \"\$&band \$&q$k \$&f$k \$&w$k\" >> ${deck}_windows.txt"
-done)
-  if supply = 1
-    echo "\$&band \$&vmid \$&vlow \$&fv \$&wv" >> ${deck}_vcore.txt
-  end
-
-  * each point sizes the same point of the next band, which runs up to a few percent slower
-$(for ((k = 0; k < n; k++)); do
+  wrdata \$file v(ck)
+$(for ((k = 0; k < m; k++)); do
+    [ "$k" -ge "$always" ] && echo "  if count = $m"
+    echo "  echo \"\$&band \$&v$k \$&c$k \$&f$k \$&w$k\" >> ${deck}_windows.txt"
     echo "  let m$k = 0"
-    echo "  meas tran m$k trig v(ck) val=$half_core td=\$&f$k rise=1 targ v(ck) val=$half_core td=\$&f$k rise=17"
+    echo "  meas tran m$k trig v(ck) val=$(awk -v c="${point_c[$k]}" 'BEGIN { print c / 2 }') td=\$&f$k rise=1 targ v(ck) val=$(awk -v c="${point_c[$k]}" 'BEGIN { print c / 2 }') td=\$&f$k rise=9"
     echo "  set measured$k = \$&m$k"
+    [ "$k" -ge "$always" ] && echo "  end"
 done)
   setplot const
   destroy all
-$(for ((k = 0; k < n; k++)); do echo "  let p$k = \$measured$k/16*1.05"; done)
+
+  * each point sizes the same point of the next band, which runs up to a few percent slower
+$(for ((k = 0; k < m; k++)); do
+    [ "$k" -ge "$always" ] && echo "  if count = $m"
+    echo "  let p$k = \$measured$k/8*1.05"
+    [ "$k" -ge "$always" ] && echo "  end"
+done)
   let band = band + 1
 end
 quit
@@ -433,23 +315,48 @@ quit
 DECK
 }
 
-# every figure of a parameter file but the band table, with the filter load and
-# the divider delay taken at BAND from the sweep NAME; writes blocks.txt
+# the divider's delay at BAND and vdda/2, the ring's tap driving the whole div16
+delay_deck() {
+    cat > "$run/delay.sp" <<DECK
+* divider delay at one band
+$(header)
+vdda vdda 0 {vdd}
+vcore vcore 0 {vcore}
+ven en 0 {vdd}
+vctl vctrl 0 {vdd/2}
+$(bank_sources "$1")
+.include "$root/benches/ring_path.spice"
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
+xdiv ck div div4 vdda 0 div16
+.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option klu gmin=1e-10 rshunt=1e12
+tran 25p 120n
+wrdata delay_wave.txt v(ck) v(div) v(div4)
+quit
+.endc
+.end
+DECK
+}
+
+# every figure of a parameter file but the band table, with the filter load and the divider
+# delay taken at BAND; writes blocks.txt
 block_figures() {
-    local name=$1 band=$2 model=$root/build/bin/elkmodel window
-    # the delay comes modulo a ring period, which moves no edge of the model
-    window=$(awk -v b="$band" '$1 == b { if (from == "") from = $3; to = $4 } END { if (from != "") print from, to }' \
-        "$run/${name}_windows.txt")
-    [ -n "$window" ] || fail "no sweep windows for band $band"
-    "$model" divider-delay "$run/${name}_$band.txt" "$half_core" "$half" $window > "$run/delay.txt" \
+    local band=$1
+    delay_deck "$band"
+    spice delay.sp delay.log
+    "$model" divider-delay "$run/delay_wave.txt" "$half_core" "$half" 40e-9 120e-9 > "$run/delay.txt" \
         || fail "divider delay"
     detector_deck
     spice detector.sp detector.log
     filter_deck "$band"
     spice filter.sp filter.log
     "$model" fit-lpf "$run/filter_ac.txt" > "$run/filter.txt" || fail "filter fit"
-    window_deck
-    spice window.sp window.log
+    [ -s "$run/window.txt" ] || { window_deck; spice window.sp window.log; }
     {
         echo "vdda_v = $vdd"
         echo "vcore_v = $vcore"

@@ -637,7 +637,7 @@ fi
 # parameters for build/bin/jitter
 {
     echo "# random-jitter estimate from the ring's impulse sensitivity and .noise, not from a noisy transient"
-    echo "# corner ${SIGNOFF_CORNER:-unknown}, schematic"
+    echo "# corner ${SIGNOFF_CORNER:-unknown}, ring $(grep -q '^\* ring, extracted' "$SIGNOFF_NETLIST" && echo extracted || echo schematic)"
     echo "temp_k = $(awk -v t="$SIGNOFF_TEMP" 'BEGIN { printf "%.2f", t + 273.15 }')"
     echo "ring_band = $band"
     echo "ring_freq_hz = $f0"

@@ -788,8 +788,8 @@ using Level = std::map<int, Curve>;
 // vcore levels are told apart to a millivolt
 long level_key(double vcore_v) { return std::lround(vcore_v * 1e3); }
 
-// curve lines from one or more sweeps, a later sweep's point standing in for an earlier one's at
-// the same band, vcore and vctrl. with two vcore levels every band needs a curve at the lower one;
+// curve lines from one or more sweeps, a later sweep's points standing in for all of an earlier
+// one's at the same band and vcore. with two vcore levels every band needs a curve at the lower one;
 // a band with too few points at the higher one gets the lower curve scaled by its own ratio of the
 // two at a shared vctrl, or by the ratio interpolated between the nearest bands that have one
 int band_table(long periods, const std::vector<std::pair<std::string, std::string>>& sweeps)
@@ -797,20 +797,24 @@ int band_table(long periods, const std::vector<std::pair<std::string, std::strin
     std::map<long, Level> levels;
     for (const auto& [windows, prefix] : sweeps) {
         Sweep sweep{prefix, {}};
+        std::map<long, Level> taken;
         for (const auto& row : read_rows(windows, 5)) {
             int band = int(row[0]);
             double vctrl = row[1], vcore = row[2];
             if (band < 0 || band >= band_count || !(vcore > 0))
                 throw std::runtime_error(windows + ": band " + std::to_string(band) + " at " + std::to_string(vcore)
                                          + " V of vcore is out of range");
-            double f = window_freq(sweep.ck(band), vcore / 2, row[3], row[4], periods);
-            auto& points = levels[level_key(vcore)][band];
-            points.erase(std::remove_if(points.begin(), points.end(),
-                                        [&](const auto& old) { return std::abs(old.first - vctrl) < 1e-4; }),
-                         points.end());
-            points.push_back({vctrl, f});
+            auto& points = taken[level_key(vcore)][band];
+            for (const auto& old : points)
+                if (std::abs(old.first - vctrl) < 1e-4)
+                    throw std::runtime_error(windows + ": band " + std::to_string(band) + " read twice at "
+                                             + std::to_string(vctrl) + " V");
+            points.push_back({vctrl, window_freq(sweep.ck(band), vcore / 2, row[3], row[4], periods)});
             std::sort(points.begin(), points.end());
         }
+        for (auto& [key, bands] : taken)
+            for (auto& [band, points] : bands)
+                levels[key][band] = std::move(points);
     }
     if (levels.empty())
         throw std::runtime_error("band table: no window");

@@ -18,8 +18,9 @@ if [ -n "${FROM:-}" ]; then
     cp "$FROM/spec/model/tt/noise/noise_params.txt" "$work/noise/noise_params.txt"
     # the loop of the band whose 800 MHz point gave the worst jitter
     rj_band=$(awk '$1 == "rj_band" && $2 == "=" { print $3 }' "$FROM/spec/model/tt/command.log")
-    [ -n "$rj_band" ] || { echo "phase noise plot: no rj_band in $FROM/spec/model/tt/command.log" >&2; exit 1; }
-    cp "$FROM/spec/model/tt/jitter/loop_params_$rj_band.txt" "$work/loop_params.txt"
+    rj_vcore=$(awk '$1 == "rj_vcore_v" && $2 == "=" { print $3 }' "$FROM/spec/model/tt/command.log")
+    [ -n "$rj_band" ] && [ -n "$rj_vcore" ] || { echo "phase noise plot: no rj_band or rj_vcore_v in $FROM/spec/model/tt/command.log" >&2; exit 1; }
+    cp "$FROM/spec/model/tt/jitter/loop_params_${rj_band}_$rj_vcore.txt" "$work/loop_params.txt"
     source_note="noise and loop from the model bench at tt, signoff run"
     netlist="extracted ring"
 else

@@ -66,7 +66,7 @@ if [ -n "${FROM:-}" ]; then
     gnuplot <<PLOT
 set terminal pngcairo size 640,480 font ",10"
 set output "$out/bandwidth_held.png"
-set title "bandwidth over the held window, serving bands (model, $netlist)"
+set title "bandwidth over the held window at vcore 1.71 to 1.89 V, serving bands (model, $netlist)"
 set xlabel "vctrl (V)"
 set ylabel "bandwidth (MHz)"
 set grid
