@@ -19,9 +19,23 @@ const char* usage =
     "  meas lock FILE REF DIV LEVEL NCYCLES\n"
     "  meas lock_time FILE ENABLE LOCKED LEVEL\n"
     "  meas mean FILE SIGNAL FROM TO\n"
+    "  meas delay FILE SIGNAL LEVEL SIGNAL LEVEL RULE [SIGNAL LEVEL RULE]... [FROM TO]\n"
     "  meas bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO [HELD_FROM HELD_TO]]\n";
 
 struct Usage {};
+
+ChainStage stage(const Waveform& wave, double level, const std::string& rule)
+{
+    if (rule == "rise")
+        return toggle(wave, level, Edge::rising);
+    if (rule == "fall")
+        return toggle(wave, level, Edge::falling);
+    if (rule == "buffer")
+        return buffer(wave, level);
+    if (rule == "invert")
+        return buffer(wave, level, true);
+    throw Error("RULE must be rise, fall, buffer or invert, not '" + rule + "'");
+}
 
 Figures dispatch(const std::vector<std::string>& args)
 {
@@ -72,6 +86,14 @@ Figures dispatch(const std::vector<std::string>& args)
     if (command == "mean" && count == 5) {
         Waveform wave = signal(2);
         return mean(wave, window(3));
+    }
+    if (command == "delay" && count >= 7 && (count % 3 == 0 || count % 3 == 1)) {
+        Table table = read_wrdata(args[1]);
+        size_t stop = count % 3 == 0 ? count - 2 : count;
+        std::vector<ChainStage> chain{{column(table, args[2]), number(3, "LEVEL")}};
+        for (size_t i = 4; i < stop; i += 3)
+            chain.push_back(stage(column(table, args[i]), number(i + 1, "LEVEL"), args[i + 2]));
+        return delay(chain, window(stop));
     }
     if (command == "bands" && count == 2)
         return bands(read_band_table(args[1]));

@@ -247,6 +247,141 @@ Figures mean(const Waveform& wave, const Window& window)
     return {{"mean", area / (window.to - window.from)}};
 }
 
+namespace {
+
+struct EdgeList {
+    std::vector<double> time;
+    std::vector<Edge> kind;
+};
+
+EdgeList all_edges(const Waveform& wave, double level)
+{
+    auto found = crossings(wave, level);
+    std::vector<std::pair<double, Edge>> merged;
+    for (double t : found.rising)
+        merged.push_back({t, Edge::rising});
+    for (double t : found.falling)
+        merged.push_back({t, Edge::falling});
+    std::sort(merged.begin(), merged.end());
+
+    EdgeList list;
+    for (const auto& [t, kind] : merged) {
+        list.time.push_back(t);
+        list.kind.push_back(kind);
+    }
+    return list;
+}
+
+std::string edge_name(Edge edge)
+{
+    return edge == Edge::rising ? "rising" : "falling";
+}
+
+std::string seconds(double t)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g s", t);
+    return text;
+}
+
+}
+
+ChainStage toggle(const Waveform& wave, double level, Edge clock)
+{
+    return {wave, level, clock, clock};
+}
+
+ChainStage buffer(const Waveform& wave, double level, bool inverting)
+{
+    if (inverting)
+        return {wave, level, Edge::falling, Edge::rising};
+    return {wave, level, Edge::rising, Edge::falling};
+}
+
+ChainDelay chain_delay(const std::vector<ChainStage>& chain, const Window& window)
+{
+    check_window(window);
+    if (chain.size() < 2)
+        throw Error("a delay chain needs a source and at least one stage");
+    size_t count = chain.size();
+    std::vector<EdgeList> edges;
+    for (const auto& stage : chain)
+        edges.push_back(all_edges(stage.wave, stage.level));
+
+    // last signal's edges in the window
+    const auto& times = edges.back().time;
+    size_t first = std::lower_bound(times.begin(), times.end(), window.from) - times.begin();
+    size_t end = std::upper_bound(times.begin(), times.end(), window.to) - times.begin();
+    if (end < first + 2)
+        throw Error(chain.back().wave.name + ": " + std::to_string(end > first ? end - first : 0)
+                    + " edges in the window, need 2");
+
+    // pair back to the source, one stage at a time
+    std::vector<size_t> low(count), high(count);
+    std::vector<std::vector<size_t>> cause(count);
+    low.back() = first;
+    high.back() = end - 1;
+    for (size_t k = count - 1; k >= 1; --k) {
+        const ChainStage& stage = chain[k];
+        const EdgeList& out = edges[k];
+        const EdgeList& in = edges[k - 1];
+        const std::string& before = chain[k - 1].wave.name;
+
+        for (size_t i = low[k]; i <= high[k]; ++i) {
+            Edge wanted = out.kind[i] == Edge::rising ? stage.rise_from : stage.fall_from;
+            size_t j = std::lower_bound(in.time.begin(), in.time.end(), out.time[i]) - in.time.begin();
+            while (j > 0 && in.kind[j - 1] != wanted)
+                --j;
+            if (j == 0)
+                throw Error(stage.wave.name + ": no " + edge_name(wanted) + " edge of " + before
+                            + " before its edge at " + seconds(out.time[i]));
+            cause[k].push_back(j - 1);
+        }
+
+        // a lost count, a glitch or a wrong order skips a clocking edge or uses one twice
+        auto clocking = [&](size_t j) { return in.kind[j] == stage.rise_from || in.kind[j] == stage.fall_from; };
+        for (size_t i = 1; i < cause[k].size(); ++i) {
+            size_t next = cause[k][i - 1] + 1;
+            while (next < in.kind.size() && !clocking(next))
+                ++next;
+            if (cause[k][i] != next)
+                throw Error(stage.wave.name + ": edges at " + seconds(out.time[low[k] + i - 1]) + " and "
+                            + seconds(out.time[low[k] + i]) + " do not follow consecutive "
+                            + (stage.rise_from == stage.fall_from ? edge_name(stage.rise_from) + " " : "")
+                            + "edges of " + before);
+        }
+        low[k - 1] = cause[k].front();
+        high[k - 1] = cause[k].back();
+    }
+
+    ChainDelay result;
+    result.edges = end - first;
+    result.stage_s.assign(count - 1, 0);
+    for (size_t i = first; i < end; ++i) {
+        size_t index = i;
+        for (size_t k = count - 1; k >= 1; --k) {
+            size_t from = cause[k][index - low[k]];
+            result.stage_s[k - 1] += edges[k].time[index] - edges[k - 1].time[from];
+            index = from;
+        }
+    }
+    for (double& stage : result.stage_s) {
+        stage /= result.edges;
+        result.total_s += stage;
+    }
+    return result;
+}
+
+Figures delay(const std::vector<ChainStage>& chain, const Window& window)
+{
+    auto result = chain_delay(chain, window);
+    Figures figures{{"delay_ps", 1e12 * result.total_s},
+                    {"delay_edges", static_cast<double>(result.edges)}};
+    for (size_t k = 0; k < result.stage_s.size(); ++k)
+        figures.push_back({"delay_stage" + std::to_string(k + 1) + "_ps", 1e12 * result.stage_s[k]});
+    return figures;
+}
+
 std::vector<BandPoint> read_band_table(const std::string& path)
 {
     std::ifstream file(path);

@@ -25,6 +25,27 @@ struct HeldWindow {
     double vctrl_from, vctrl_to;
 };
 
+enum class Edge { rising, falling };
+
+// one signal of a clock chain, with the edges of the signal before it that make its own
+// rising and falling edges (ignored for the first signal)
+struct ChainStage {
+    Waveform wave;
+    double level;
+    Edge rise_from = Edge::rising;
+    Edge fall_from = Edge::falling;
+};
+
+struct ChainDelay {
+    double total_s = 0;
+    std::vector<double> stage_s;
+    size_t edges = 0;
+};
+
+ChainStage toggle(const Waveform& wave, double level, Edge clock);
+ChainStage buffer(const Waveform& wave, double level, bool inverting = false);
+ChainDelay chain_delay(const std::vector<ChainStage>& chain, const Window& window);
+
 Figures period(const Waveform& wave, double level, const Window& window);
 Figures duty(const Waveform& wave, double level, const Window& window);
 Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
@@ -33,6 +54,7 @@ Figures spur(const Waveform& wave, double level, double fref, const Window& wind
 Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles);
 Figures lock_time(const Waveform& enable, const Waveform& locked, double level);
 Figures mean(const Waveform& wave, const Window& window);
+Figures delay(const std::vector<ChainStage>& chain, const Window& window);
 
 std::vector<BandPoint> read_band_table(const std::string& path);
 Figures bands(const std::vector<BandPoint>& points);

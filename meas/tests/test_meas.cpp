@@ -676,6 +676,143 @@ void test_lock_time()
     expect_fail("lock_time too few arguments", meas({"lock_time", file, "v(en)", "v(held)"}));
 }
 
+struct Delays {
+    double rise, fall;
+};
+
+// toggles on every rising edge of INPUT but the SKIPth, starting low
+Clock toggled(const std::string& name, const Clock& input, Delays delay, int skip = -1)
+{
+    Clock clock{name, {}, {}};
+    bool high = false;
+    for (size_t m = 0; m < input.rising.size(); ++m) {
+        if (static_cast<int>(m) == skip)
+            continue;
+        double t = input.rising[m];
+        if (high)
+            clock.falling.push_back(t + delay.fall);
+        else
+            clock.rising.push_back(t + delay.rise);
+        high = !high;
+    }
+    return clock;
+}
+
+Clock followed(const std::string& name, const Clock& input, Delays delay)
+{
+    Clock clock{name, {}, {}};
+    for (double t : input.rising)
+        clock.rising.push_back(t + delay.rise);
+    for (double t : input.falling)
+        clock.falling.push_back(t + delay.fall);
+    return clock;
+}
+
+// an 800 MHz ring and div16 behind it: four toggles, div after the last and div4 after the second
+std::string write_divider(const std::string& file, const std::vector<Delays>& toggles, Delays div,
+                          Delays div4, std::uint64_t seed, int skip_q3 = -1)
+{
+    std::vector<Clock> clocks = {cycles("v(ck)", 0.3e-9, repeat(1.25e-9, 50, 100))};
+    for (size_t k = 0; k < toggles.size(); ++k)
+        clocks.push_back(toggled("v(xdiv.q" + std::to_string(k + 1) + ")", clocks.back(), toggles[k],
+                                 k == 2 ? skip_q3 : -1));
+    clocks.push_back(followed("v(div)", clocks[4], div));
+    clocks.push_back(followed("v(div4)", clocks[2], div4));
+    return write_clocks(file, clocks, 127e-9, seed);
+}
+
+void test_delay()
+{
+    auto chain = [](const std::string& file, std::vector<std::string> stages,
+                    const std::vector<std::string>& window = {"20e-9", "120e-9"}) {
+        std::vector<std::string> args = {"delay", file, "v(ck)", "0.9"};
+        for (const auto& stage : stages) {
+            auto space = stage.find(' ');
+            args.insert(args.end(), {stage.substr(0, space), "0.9", stage.substr(space + 1)});
+        }
+        args.insert(args.end(), window.begin(), window.end());
+        return meas(args);
+    };
+    const std::vector<std::string> div = {"v(xdiv.q1) rise", "v(xdiv.q2) rise", "v(xdiv.q3) rise",
+                                          "v(xdiv.q4) rise", "v(div) buffer"};
+    const std::vector<std::string> div4 = {"v(xdiv.q1) rise", "v(xdiv.q2) rise", "v(div4) buffer"};
+
+    // q1 to q3 are traced through their rising edges only, q4, div and div4 through both.
+    // the latest ring rise before each div edge would read 1.51 - 1.25 = 0.26 ns
+    std::string slow = write_divider("divider_slow.txt", {{0.42e-9, 0.38e-9}, {0.35e-9, 0.31e-9},
+                                                          {0.33e-9, 0.29e-9}, {0.30e-9, 0.36e-9}},
+                                     {0.09e-9, 0.07e-9}, {0.12e-9, 0.10e-9}, 12);
+    auto result = chain(slow, div);
+    expect_near("delay beyond a ring period", result, "delay_ps", 1510, 0.05);
+    expect_near("delay beyond a ring period", result, "delay_edges", 10, 0);
+    expect_near("delay beyond a ring period", result, "delay_stage1_ps", 420, 0.05);
+    expect_near("delay beyond a ring period", result, "delay_stage2_ps", 350, 0.05);
+    expect_near("delay beyond a ring period", result, "delay_stage3_ps", 330, 0.05);
+    expect_near("delay beyond a ring period", result, "delay_stage4_ps", 330, 0.05);
+    expect_near("delay beyond a ring period", result, "delay_stage5_ps", 80, 0.05);
+    result = chain(slow, div4);
+    expect_near("delay div4 beyond", result, "delay_ps", 860, 0.05);
+    expect_near("delay div4 beyond", result, "delay_edges", 40, 0);
+    expect_near("delay div4 beyond", result, "delay_stage2_ps", 330, 0.05);
+
+    std::string fast = write_divider("divider_fast.txt", {{0.12e-9, 0.10e-9}, {0.15e-9, 0.13e-9},
+                                                          {0.20e-9, 0.18e-9}, {0.10e-9, 0.14e-9}},
+                                     {0.05e-9, 0.03e-9}, {0.06e-9, 0.04e-9}, 13);
+    result = chain(fast, div);
+    expect_near("delay within a ring period", result, "delay_ps", 630, 0.05);
+    expect_near("delay within a ring period", result, "delay_stage1_ps", 120, 0.05);
+    expect_near("delay within a ring period", result, "delay_stage3_ps", 200, 0.05);
+    expect_near("delay within a ring period", result, "delay_stage4_ps", 120, 0.05);
+    expect_near("delay div4 within", chain(fast, div4), "delay_ps", 310, 0.05);
+    // 51 rises and 50 falls of q1 over the whole record
+    expect_near("delay without a window",
+                meas({"delay", fast, "v(ck)", "0.9", "v(xdiv.q1)", "0.9", "rise"}), "delay_ps",
+                (51 * 120 + 50 * 100) / 101.0, 0.05);
+
+    // a wrong edge or order must not pass for the true delay
+    auto wrong = [&](const std::string& name, const Result& got, double want) {
+        double value = got.figure("delay_ps");
+        record(got.code != 0 || std::abs(value - want) > 100, name,
+               "delay_ps = " + std::to_string(value) + ", the true delay");
+    };
+    wrong("delay first stage on falling edges",
+          chain(slow, {"v(xdiv.q1) fall", "v(xdiv.q2) rise", "v(xdiv.q3) rise", "v(xdiv.q4) rise",
+                       "v(div) buffer"}),
+          1510);
+    wrong("delay inverted driver",
+          chain(slow, {"v(xdiv.q1) rise", "v(xdiv.q2) rise", "v(xdiv.q3) rise", "v(xdiv.q4) rise",
+                       "v(div) invert"}),
+          1510);
+    wrong("delay q3 on falling edges", chain(fast, {"v(xdiv.q1) rise", "v(xdiv.q2) rise",
+                                                    "v(xdiv.q3) fall", "v(xdiv.q4) rise", "v(div) buffer"}),
+          630);
+    expect_fail("delay q1 and q2 swapped",
+                chain(slow, {"v(xdiv.q2) rise", "v(xdiv.q1) rise", "v(xdiv.q3) rise",
+                             "v(xdiv.q4) rise", "v(div) buffer"}));
+    expect_fail("delay q3 and q4 swapped",
+                chain(fast, {"v(xdiv.q1) rise", "v(xdiv.q2) rise", "v(xdiv.q4) rise",
+                             "v(xdiv.q3) rise", "v(div) buffer"}));
+    expect_fail("delay ring straight to div", chain(slow, {"v(div) rise"}));
+
+    std::string lossy = write_divider("divider_lossy.txt", {{0.42e-9, 0.38e-9}, {0.35e-9, 0.31e-9},
+                                                            {0.33e-9, 0.29e-9}, {0.30e-9, 0.36e-9}},
+                                      {0.09e-9, 0.07e-9}, {0.12e-9, 0.10e-9}, 14, 12);
+    expect_fail("delay q3 lost count", chain(lossy, div));
+    expect_near("delay lost count after the window", chain(lossy, div, {"20e-9", "60e-9"}),
+                "delay_ps", 1510, 0.05);
+
+    expect_fail("delay one div edge", chain(slow, div, {"20e-9", "25e-9"}));
+    expect_fail("delay no div edge", chain(slow, div, {"0", "1e-9"}));
+    expect_fail("delay reversed window", chain(slow, div, {"120e-9", "20e-9"}));
+    expect_fail("delay missing stage column",
+                chain(slow, {"v(xdiv.q1) rise", "v(xdiv.q2) rise", "v(xdiv.q3) rise",
+                             "v(xdiv.q5) rise", "v(div) buffer"}));
+    expect_fail("delay unknown rule", chain(slow, {"v(xdiv.q1) toggle"}));
+    expect_fail("delay garbled level", meas({"delay", slow, "v(ck)", "0.9", "v(div)", "O.9", "buffer"}));
+    expect_fail("delay source alone", meas({"delay", slow, "v(ck)", "0.9"}));
+    expect_fail("delay stage without rule", meas({"delay", slow, "v(ck)", "0.9", "v(div)", "0.9"}));
+}
+
 void test_bad_input()
 {
     auto file = [](const std::string& name) { return (cases / name).string(); };
@@ -693,6 +830,7 @@ void test_bad_input()
         {"lock", "v(ck)", "v(ck)", "0.9", "2"},
         {"lock_time", "v(ck)", "v(ck)", "0.9"},
         {"mean", "v(ck)", "1e-9", "3e-9"},
+        {"delay", "v(ck)", "0.9", "v(ck)", "0.9", "rise"},
     };
     for (const auto& command : commands) {
         for (const std::string name : {"missing.txt", "garbled.txt", "short_line.txt",
@@ -741,6 +879,7 @@ int main(int argc, char** argv)
     test_bands();
     test_band_guard();
     test_band_held();
+    test_delay();
     test_bad_input();
 
     fs::remove_all(scratch);

@@ -24,6 +24,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 | `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
 | `lock_time FILE ENABLE LOCKED LEVEL` | `locked`, `lock_drops`, `lock_time_us` |
 | `mean FILE SIGNAL FROM TO` | `mean` |
+| `delay FILE SIGNAL LEVEL SIGNAL LEVEL RULE [SIGNAL LEVEL RULE]... [FROM TO]` | `delay_ps`, `delay_edges`, `delay_stage<N>_ps` |
 | `bands TABLE [GUARD_FROM GUARD_TO F_FROM F_TO [HELD_FROM HELD_TO]]` | see below |
 
 ## Definitions
@@ -43,6 +44,19 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 **lock_time** takes the start at the first rising edge of ENABLE and the lock at the last rising edge of LOCKED after it. `locked` is 1 when LOCKED ends high and has not fallen since that edge, and only then is `lock_time_us` printed, as the time from start to lock in microseconds. `lock_drops` counts the falling edges of LOCKED after the start. A flag that was already high at the start and never rises again is not a lock. The command fails when ENABLE never rises.
 
 **mean** is the trapezoidal time average over [FROM, TO], interpolating the signal at both ends. The window must lie inside the simulated time.
+
+**delay** follows a clock through a chain of stages, such as a ring tap and the divider behind it. The first SIGNAL is the source. Each later SIGNAL is a stage driven by the one before it, crossed at its own LEVEL, and its RULE names the edges of the driving signal that make the stage's edges.
+
+| RULE | A rising edge of the stage comes from | A falling edge comes from |
+|---|---|---|
+| `rise` | a rising edge | a rising edge |
+| `fall` | a falling edge | a falling edge |
+| `buffer` | a rising edge | a falling edge |
+| `invert` | a falling edge | a rising edge |
+
+Every edge of the last stage inside the window is paired with the latest edge of the driving signal that the rule allows, that edge with its own cause one stage further back, and so on to the source. `delay_ps` is the mean time from the source edge to the last stage's edge, and `delay_stage<N>_ps` is the mean share of the N-th stage after the source, so the stage figures add up to `delay_ps`. `delay_edges` is the number of last-stage edges used. Only these must lie inside the window, and the edges traced from them may lie before FROM.
+
+The pairing is right while each stage's own delay is below the spacing of the edges that clock it, which doubles at every stage of a binary divider. A chain delay longer than the source's period is therefore read in full, where pairing the output directly with the latest source edge would give it modulo that period. Over the traced span, consecutive edges of a stage must come from consecutive clocking edges of the signal before it, and the command fails otherwise, as for a lost count, a glitch or stages given in the wrong order. A wrong rule can still pass with a delay that is off by part of a period, so the rules must follow the circuit. The command also fails on fewer than two edges of the last stage inside the window and on an edge with no clocking edge before it.
 
 ## Band table
 
