@@ -60,7 +60,7 @@ sweep_parts sweep 0 63 1 1/6 1/2 5/6
 centre=$(awk '$1 == "curve" { d = $6 - 800e6; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $2 } } END { print code }' \
     "$run/bands_coarse.txt")
 [[ "$centre" =~ ^[0-9]+$ ]] || fail "no band near 800 MHz"
-block_figures sweep "$centre"
+block_figures "$centre"
 cat "$run/blocks.txt" "$run/bands_coarse.txt" > "$run/params_coarse.txt"
 
 # the bands that run inside 704 to 896 MHz over the held window, and one more on either side,

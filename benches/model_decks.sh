@@ -433,15 +433,49 @@ quit
 DECK
 }
 
-# every figure of a parameter file but the band table, with the filter load and
-# the divider delay taken at BAND from the sweep NAME; writes blocks.txt
+# the ring alone at BAND with vctrl held at vdda/2, driving div16, whose stage outputs are
+# written for the divider delay. 60 ns let the bias and the divider settle, and the window
+# from 60 to 180 ns holds four div periods down to a 530 MHz ring. writes delay.sp and
+# delay_window.txt (from to)
+delay_deck() {
+    local band=$1 from=60e-9 to=180e-9
+    cat > "$run/delay.sp" <<DECK
+* divider delay from the ring tap through every div16 stage
+$(header)
+vdda vdda 0 {vdd}
+vcore vcore 0 {vcore}
+ven en 0 {vdd}
+vctl vctrl 0 {vdd/2}
+$(bank_sources "$band")
+.include "$root/benches/ring_path.spice"
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
+xdiv ck div div4 vdda 0 div16
+.ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option klu gmin=1e-10 rshunt=1e12
+* a 25 ps step read the delay 7 ps long at tt, 10 ps reads within 1 ps of 5 ps
+tran 10p $to
+wrdata delay_wave.txt v(ck) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div) v(div4)
+quit
+.endc
+.end
+DECK
+    echo "$from $to" > "$run/delay_window.txt"
+}
+
+# every figure of a parameter file but the band table, with the filter load and the
+# divider delay taken at BAND; writes blocks.txt
 block_figures() {
-    local name=$1 band=$2 model=$root/build/bin/elkmodel window
-    # the delay comes modulo a ring period, which moves no edge of the model
-    window=$(awk -v b="$band" '$1 == b { if (from == "") from = $3; to = $4 } END { if (from != "") print from, to }' \
-        "$run/${name}_windows.txt")
-    [ -n "$window" ] || fail "no sweep windows for band $band"
-    "$model" divider-delay "$run/${name}_$band.txt" "$half_core" "$half" $window > "$run/delay.txt" \
+    local band=$1 model=$root/build/bin/elkmodel from to name
+    delay_deck "$band"
+    spice delay.sp delay.log
+    read -r from to < "$run/delay_window.txt"
+    "$model" divider-delay "$run/delay_wave.txt" xdiv "$half_core" "$half" "$from" "$to" > "$run/delay.txt" \
         || fail "divider delay"
     detector_deck
     spice detector.sp detector.log

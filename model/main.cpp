@@ -694,26 +694,28 @@ int step(const Params& p, int band, const std::string& wave_path, double closing
     return 0;
 }
 
-int divider_delay(const std::string& wave_path, double ck_level, double div_level, double from, double to)
+// div16's stages each toggle on the rising edge of the one before, and its div and div4 drivers
+// are two inverters each
+int divider_delay(const std::string& wave_path, const std::string& divider, double ck_level, double div_level,
+                  double from, double to)
 {
     auto table = meas::read_wrdata(wave_path);
-    auto ck = meas::crossings(meas::column(table, "v(ck)"), ck_level).rising;
-    for (const char* name : {"v(div)", "v(div4)"}) {
-        auto out = meas::crossings(meas::column(table, name), div_level);
-        std::vector<double> edges = out.rising;
-        edges.insert(edges.end(), out.falling.begin(), out.falling.end());
-        double sum = 0;
-        int count = 0;
-        for (double edge : meas::inside(edges, meas::Window{from, to})) {
-            auto before = std::lower_bound(ck.begin(), ck.end(), edge);
-            if (before == ck.begin())
-                continue;
-            sum += edge - *(before - 1);
-            ++count;
-        }
-        if (count < 2)
-            throw std::runtime_error(std::string(name) + ": too few edges for the delay");
-        print(std::string(name) == "v(div)" ? "div_delay_s" : "div4_delay_s", sum / count);
+    auto node = [&](const std::string& name) { return meas::column(table, "v(" + divider + "." + name + ")"); };
+    std::vector<meas::ChainStage> chain = {{meas::column(table, "v(ck)"), ck_level}};
+    for (const char* name : {"q1", "q2", "q3", "q4"})
+        chain.push_back(meas::toggle(node(name), div_level, meas::Edge::rising));
+
+    std::vector<meas::ChainStage> div = chain;
+    div.push_back(meas::buffer(meas::column(table, "v(div)"), div_level));
+    std::vector<meas::ChainStage> div4(chain.begin(), chain.begin() + 3);
+    div4.push_back(meas::buffer(meas::column(table, "v(div4)"), div_level));
+
+    for (auto [name, stages] : {std::pair{"div_delay_s", div}, {"div4_delay_s", div4}}) {
+        auto delay = meas::chain_delay(stages, meas::Window{from, to});
+        if (delay.edges < 8)
+            throw std::runtime_error(stages.back().wave.name + ": " + std::to_string(delay.edges)
+                                     + " edges in the window, fewer than four periods");
+        print(name, delay.total_s);
     }
     return 0;
 }
@@ -862,7 +864,7 @@ int usage()
                          "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
                          "       elkmodel fit-lpf AC_FILE\n"
                          "       elkmodel band-table PERIODS VCORE VCORE_WINDOWS WINDOWS PREFIX [WINDOWS PREFIX]...\n"
-                         "       elkmodel divider-delay WAVE CK_LEVEL DIV_LEVEL FROM TO\n");
+                         "       elkmodel divider-delay WAVE DIVIDER CK_LEVEL DIV_LEVEL FROM TO\n");
     return 2;
 }
 
@@ -903,9 +905,9 @@ int main(int argc, char** argv)
                 sweeps.push_back({argv[k], argv[k + 1]});
             return band_table(meas::parse_count(argv[2], "periods"), arg_number(argv[3]), argv[4], sweeps);
         }
-        if (command == "divider-delay" && argc == 7)
-            return divider_delay(argv[2], arg_number(argv[3]), arg_number(argv[4]), arg_number(argv[5]),
-                                 arg_number(argv[6]));
+        if (command == "divider-delay" && argc == 8)
+            return divider_delay(argv[2], argv[3], arg_number(argv[4]), arg_number(argv[5]), arg_number(argv[6]),
+                                 arg_number(argv[7]));
     } catch (const std::exception& error) {
         std::fprintf(stderr, "elkmodel: %s\n", error.what());
         return 1;
