@@ -315,41 +315,49 @@ quit
 DECK
 }
 
-# the divider's delay at BAND and vdda/2, the ring's tap driving the whole div16
+# the ring alone at BAND with vctrl held at vdda/2, driving div16, whose stage outputs are
+# written for the divider delay. 20 ns let the bias and the divider settle, and the window
+# from 20 to 110 ns holds four div periods down to a 711 MHz ring, below the band nearest
+# 800 MHz at vdda/2 that is timed here. writes delay.sp and delay_window.txt (from to)
 delay_deck() {
+    local band=$1 from=20e-9 to=110e-9
     cat > "$run/delay.sp" <<DECK
-* divider delay at one band
+* divider delay from the ring tap through every div16 stage
 $(header)
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
 ven en 0 {vdd}
 vctl vctrl 0 {vdd/2}
-$(bank_sources "$1")
+$(bank_sources "$band")
 .include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
 option klu gmin=1e-10 rshunt=1e12
-tran 25p 120n
-wrdata delay_wave.txt v(ck) v(div) v(div4)
+* a 25 ps step read the delay 7 ps long at tt, 10 ps reads within 1 ps of 5 ps
+tran 10p $to
+wrdata delay_wave.txt v(ck) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div) v(div4)
 quit
 .endc
 .end
 DECK
+    echo "$from $to" > "$run/delay_window.txt"
 }
 
-# every figure of a parameter file but the band table, with the filter load and the divider
-# delay taken at BAND; writes blocks.txt
+# every figure of a parameter file but the band table, with the filter load and the
+# divider delay taken at BAND; writes blocks.txt
 block_figures() {
-    local band=$1
+    local band=$1 from to name
     delay_deck "$band"
     spice delay.sp delay.log
-    "$model" divider-delay "$run/delay_wave.txt" "$half_core" "$half" 40e-9 120e-9 > "$run/delay.txt" \
+    read -r from to < "$run/delay_window.txt"
+    "$model" divider-delay "$run/delay_wave.txt" xdiv "$half_core" "$half" "$from" "$to" > "$run/delay.txt" \
         || fail "divider delay"
     detector_deck
     spice detector.sp detector.log
