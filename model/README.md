@@ -8,7 +8,7 @@ The model is an event-driven simulator of the whole loop, built around the Veril
 |---|---|
 | detector | output at `pd_high_v` while ref XOR div is true and at `pd_low_v` otherwise, through `rpd_ohm`; hold forces the ref input low |
 | filter | ladder of R1, C1, R2, C2 driven through `rpd_ohm`, advanced in closed form between events (two real poles) |
-| ring | frequency interpolated from the band's curve (monotone cubic through its points, linear beyond them), scaled by the band's supply sensitivity |
+| ring | frequency interpolated from the band's curves (monotone cubic through the points of each, linear beyond them), straight in vcore between the curve at 1.71 V and the curve at 1.89 V |
 | ring phase | integral of the frequency along the exact vctrl trajectory, solved for each ring edge by Gauss-Legendre sub-steps and a root find |
 | dividers | div toggles every 8 ring edges and div4 every 2, each after its measured delay |
 | window comparator | lo and hi set and cleared at their own thresholds, so the measured hysteresis is kept |
@@ -49,22 +49,21 @@ A parameter file holds every figure of one corner. Blank lines and text after `#
 | `lo_on_v`, `lo_off_v` | lo is asserted when vctrl falls below `lo_on_v` and released above `lo_off_v` |
 | `hi_on_v`, `hi_off_v` | hi is asserted when vctrl rises above `hi_on_v` and released below `hi_off_v` |
 
-The band table has one line for each code that was measured, in either of two forms:
+The band table has one line for each code that was measured at the lower vcore level, in either of two forms, and with two levels one `curve_high` line for each of the same codes at the higher level:
 
 ```
 band CODE F1 F2 F3 F4 F5 F6 F7
 curve CODE V1 F1 V2 F2 ... VN FN
+curve_high CODE V1 F1 V2 F2 ... VN FN
+curve_vcore_low_v = 1.71
+curve_vcore_high_v = 1.89
 ```
 
-In a `band` line F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. A `curve` line gives its own points, vctrl in volts and frequency in Hz, at least three of them, with vctrl rising. The model bench writes `curve` lines for all 64 codes, with points every sixteenth of vdda across the held window in the bands that serve 704 to 896 MHz and three points elsewhere. The loop bench writes only the code that its search found, and the logic bench's parameter sets are in the older `band` form. Its cases refuse a table with fewer than 64 codes, and using a code that is not in the table is an error. Supply sensitivity is given for one or more codes:
+In a `band` line F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. A `curve` or `curve_high` line gives its own points, vctrl in volts and frequency in Hz, at least three of them, with vctrl rising. The frequency at any vcore is the straight line through the band's two curves at that vctrl, extended beyond the levels, and Kvco is the same line through their slopes. Without the two level entries there must be no `curve_high` line, the curves hold at `vcore_v` alone and vcore is ignored, which only the loop bench's one-band table uses.
 
-```
-vcore_sens CODE VALUE
-```
+The model bench writes both levels for all 64 codes. The bands that serve 704 to 896 MHz somewhere in the held window at some vcore from 1.71 to 1.89 V have points no more than vdda/16 apart from just below `lo_on_v` to just above `hi_on_v` at both levels. Every other band has three points at the lower level (`lo_on_v`, vdda/2 and `hi_on_v`), and its higher curve is the lower one scaled by the ratio of the two levels at vdda/2, measured in every eighth band and interpolated between them. A comment line names those bands. Its cases refuse a table with fewer than 64 codes, and using a code that is not in the table is an error.
 
-VALUE is (df/f)/dvcore in 1/V, taken at vctrl = vdda/2 from vcore and 90 mV below it. Codes between two entries are interpolated linearly, and codes beyond the outermost entries take the nearest one. The model scales the whole curve of a band by 1 + VALUE (vcore - `vcore_v`).
-
-`read_params` throws, naming the file and line, on a missing, repeated, unknown or garbled entry, a band given twice, a `band` line with other than seven positive frequencies, a `curve` line with fewer than three points, an odd count of numbers, vctrl that does not rise or a frequency that is not positive, a file with no band or no `vcore_sens` line, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
+`read_params` throws, naming the file and line, on a missing, repeated, unknown or garbled entry, a band given twice at one level, a `band` line with other than seven positive frequencies, a curve line with fewer than three points, an odd count of numbers, vctrl that does not rise or a frequency that is not positive, a file with no band line, one level entry without the other, levels out of order, a band without its curve at both levels, `curve_high` lines without the levels, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
 
 ## Programs
 
@@ -74,20 +73,18 @@ VALUE is (df/f)/dvcore in 1/V, taken at vctrl = vdda/2 from vcore and 90 mV belo
 |---|---|
 | `elkmodel cases PARAMS CLOCK_TREE` | the figures of the model bench (below) |
 | `elkmodel held PARAMS` | bandwidth and phase margin over the held window (below), without the cases |
-| `elkmodel serving-bands PARAMS` | the codes that run inside 704 to 896 MHz somewhere in the held window |
-| `elkmodel loop-params PARAMS DIR` | the linearised loop at the 800 MHz point of every band that reaches it inside the held window, one file a band in DIR in the form that `jitter` reads, and a line `BAND VCTRL FILE` for each |
+| `elkmodel serving-bands PARAMS` | the codes that run inside 704 to 896 MHz somewhere in the held window at some vcore of the rail grid |
+| `elkmodel loop-params PARAMS DIR` | the linearised loop at the 800 MHz point of every band that reaches it inside the held window, at vcore 1.71 V, the corner's vcore and 1.89 V, one file a point in DIR in the form that `jitter` reads, and a line `BAND VCTRL VCORE FILE` for each |
 | `elkmodel step PARAMS BAND WAVE [OUT]` | the model from the start of a transistor run (`v(ref_clk)`, `v(div_clk)`, `v(vctrl)`) with the logic bypassed, and `step_error_pct` |
 | `elkmodel fit-lpf AC_FILE` | R1, C1, R2, C2 fitted to the filter's transfer and input impedance, and the rms misfit |
-| `elkmodel band-table PERIODS VCORE VCORE_WINDOWS WINDOWS PREFIX [WINDOWS PREFIX]...` | `curve` and `vcore_sens` lines from the ring sweeps' windows, each point the mean frequency over at least PERIODS whole periods; a later sweep's points replace an earlier one's in the bands it holds |
-| `elkmodel divider-delay WAVE CK_LEVEL DIV_LEVEL FROM TO` | mean delay from a ring rise to each div and div4 edge |
+| `elkmodel band-table PERIODS WINDOWS PREFIX [WINDOWS PREFIX]...` | the band table from the ring sweeps' windows, each point the mean frequency over at least PERIODS whole periods; a later sweep's points at one level replace all of an earlier one's in the bands it holds there |
+| `elkmodel divider-delay WAVE DIVIDER CK_LEVEL DIV_LEVEL FROM TO` | mean delay from the ring rise that causes each div and div4 edge, traced through every stage of the divider instance DIVIDER |
 
-A window file has lines `BAND VCTRL FROM TO`, and the wave of each band is PREFIX_BAND.txt. The supply windows, `BAND VCTRL VCORE FROM TO`, lie in the first sweep's waves and are compared with that sweep's point at the same vctrl.
-
-The divider delay is taken from the nearest earlier ring rise, so it is known only modulo a ring period. That shifts no edge of the model in steady state.
+A window file has lines `BAND VCTRL VCORE FROM TO`, the level of each point read from its vcore to the millivolt, and the wave of each band is PREFIX_BAND.txt. With one or two levels the table has one or two curves a band, and more levels are an error.
 
 ## Held window
 
-TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to hi's (`hi_on_v`), and drift in temperature or vcore moves it across that range after the search. `judge_held` therefore linearises the loop at every vctrl of a grid no coarser than vdda/64 from `lo_on_v` to `hi_on_v`, both included, in every band whose curve runs inside 704 to 896 MHz there, and keeps the least and greatest bandwidth and the least phase margin with the band, vctrl and Kvco where each falls. A band judged must have curve points across the whole window no more than vdda/16 apart, so that a three-point curve is never judged. A held window that is empty, or one in which no point is judged, is an error.
+TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to hi's (`hi_on_v`), and drift in temperature or vcore moves it across that range after the search. `judge_held` therefore linearises the loop at every vctrl of a grid no coarser than vdda/64 from `lo_on_v` to `hi_on_v`, both included, and at every vcore from 1.71 to 1.89 V in steps of 30 mV (the corner's vcore alone for a table of one level), in every band that runs inside 704 to 896 MHz there, and keeps the least and greatest bandwidth and the least phase margin with the band, vctrl, vcore and Kvco where each falls. A band judged must have points across the whole window no more than vdda/16 apart at both levels, so that a scaled three-point curve is never judged. A held window that is empty, or one in which no point is judged, is an error.
 
 ## Cases
 
