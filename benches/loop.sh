@@ -138,13 +138,17 @@ window_deck
 spice window.sp window.log
 target=$(awk -v a="$(lookup lo_on_v "$run/window.txt")" -v b="$(lookup hi_on_v "$run/window.txt")" \
     'BEGIN { printf "%.6f", a + (b - a) / 16 }')
+# near the low edge the target itself is a point, in place of any within 50 mV of it
 read -r -a curve_points < <(awk -v v="$vdd" -v t="$target" -v edge=$([ "$mode" = edge ] && echo 1 || echo 0) 'BEGIN {
     n = split("4 6 9 12 15 18 20", k)
     for (i = 1; i <= n; i++) {
         p = v * k[i] / 24
-        if (edge && t < p && (i == 1 || t > v * k[i - 1] / 24) && p - t > 0.01 && (i == 1 || t - v * k[i - 1] / 24 > 0.01))
+        if (edge && !done && p > t) {
             printf "%.6f ", t
-        printf "%.6f ", p
+            done = 1
+        }
+        if (!edge || (p - t > 0.05 || t - p > 0.05))
+            printf "%.6f ", p
     }
     print ""
 }')
@@ -172,6 +176,34 @@ for k in 0 1 2 3 4 5; do
     bank+="vb$k b$k 0 {$(( (band >> k) & 1 ))*vdd}"$'\n'
 done
 
+# the whole top at the search's lock point; near the low edge only the loop itself, because
+# outdiv and outbuf sit behind the ring's tap buffer and are most of the devices that switch
+if [ "$mode" = centre ]; then
+    top="xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore 0 elkdroopclock
+cload clk_out 0 100f
+.ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
+$(ring_start xtop.xpath.xring)"
+    probes="v(ref_clk) v(div_clk) v(clk_out) v(vctrl) v(xtop.xlf.mid) i(vdda) i(vcore)"
+else
+    top="xrx ref_in ref_clk vdda 0 ref_rx
+xpd ref_clk div_clk hold pd_out vdda 0 xor_pd
+xlf pd_out vctrl 0 lpf
+.include \"$root/benches/ring_path.spice\"
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
+xdiv ck div_clk div4 vdda 0 div16
+xwin vctrl en lo hi vdda 0 vwin
+cw_ref ref_clk 0 4f
+cw_div div_clk 0 4f
+cw_pd pd_out 0 3f
+cw_vctrl vctrl 0 5f
+cw_div4 div4 0 6f
+cw_lo lo 0 4f
+cw_hi hi 0 4f
+.ic v(vctrl)={vdd/2} v(xlf.mid)={vdd/2}
+$(ring_start xpath.xring)"
+    probes="v(ref_clk) v(div_clk) v(vctrl) v(xlf.mid)"
+fi
+
 cat > "$run/loop.sp" <<DECK
 * elkdroopclock closed loop
 .include "$SIGNOFF_HEADER"
@@ -187,16 +219,13 @@ $bank
 vref ref_source 0 pulse(0 {vdd} 305n 200p 200p {0.45/$fref - 200p} {1/$fref})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
-xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore 0 elkdroopclock
-cload clk_out 0 100f
-.ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
-$(ring_start xtop.xpath.xring)
+$top
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 25p 2u 0 25p
-wrdata loop.txt v(ref_clk) v(div_clk) v(clk_out) v(vctrl) v(xtop.xlf.mid) i(vdda) i(vcore)
+wrdata loop.txt $probes
 .endc
 .end
 DECK
