@@ -1,0 +1,28 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+
+# schematics of the library cells, as signoff reads them
+schematics=$(python3 -c '
+import sys, tomllib
+with open(sys.argv[1], "rb") as stream:
+    library = tomllib.load(stream)["library"]
+print(" ".join(library["schematic"].format(cell=cell) for cell in library["cells"]))
+' signoff/elkdroopclock.toml) || { echo "netlist_hashes: no [library] cells in signoff/elkdroopclock.toml" >&2; exit 1; }
+[ -n "$schematics" ] || { echo "netlist_hashes: no [library] cells in signoff/elkdroopclock.toml" >&2; exit 1; }
+
+read -r -a files <<< "$schematics"
+
+# the extracted ring is drawn by ring.py and merged by merge_fingers.py, so both stand for it
+files+=(spice/elkdroopclock.spice benches/ring_path.spice layout/ring.py layout/merge_fingers.py)
+
+line="# netlists"
+for file in "${files[@]}"; do
+    [ -f "$file" ] || { echo "netlist_hashes: $file is missing" >&2; exit 1; }
+    hash=$(sha1sum "$file" | cut -c1-12)
+    [[ "$hash" =~ ^[0-9a-f]{12}$ ]] || { echo "netlist_hashes: no hash of $file" >&2; exit 1; }
+    line+=" $file $hash"
+done
+echo "$line"
