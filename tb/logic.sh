@@ -20,6 +20,31 @@ echo "logic: netlist holds ${cells[*]}"
 for set in "${sets[@]}"; do
     [ -r "$set" ] || { echo "logic: $set is missing; make model-params writes it" >&2; exit 1; }
 done
+
+# every set must come from the netlists in the tree
+tree=$(bash "$root/benches/netlist_hashes.sh") || { echo "logic: no netlist hashes of the tree" >&2; exit 1; }
+for set in "${sets[@]}"; do
+    made=$(grep -m 1 '^# netlists ' "$set" || true)
+    [ -n "$made" ] || { echo "logic: $set names no netlists; make model-params writes it anew" >&2; exit 1; }
+    [ "$made" = "$tree" ] && continue
+    read -r -a current <<< "${tree#\# netlists }"
+    read -r -a listed <<< "${made#\# netlists }"
+    for ((i = 0; i + 1 < ${#current[@]}; i += 2)); do
+        file=${current[i]} hash=none
+        for ((j = 0; j + 1 < ${#listed[@]}; j += 2)); do
+            [ "${listed[j]}" = "$file" ] && hash=${listed[j + 1]}
+        done
+        if [ "$hash" = none ]; then
+            echo "logic: $set names no $file" >&2
+        elif [ "$hash" != "${current[i + 1]}" ]; then
+            echo "logic: $set was made from $file $hash, the tree holds ${current[i + 1]}" >&2
+        fi
+    done
+    echo "logic: $set was made from other netlists; make model-params writes it anew" >&2
+    exit 1
+done
+echo "logic: parameter sets made from the tree's netlists"
+
 [ -f "$library" ] || { echo "logic: $library is missing; run make model" >&2; exit 1; }
 for source in "$root"/rtl/*.sv; do
     [ "$library" -nt "$source" ] || { echo "logic: $library is older than $source; run make model" >&2; exit 1; }
