@@ -86,3 +86,24 @@ ck came from a pulse source with 60 ps edges behind 200 ohm, div was loaded by a
 | every run (tt and the four crossings) | 64 | 16 | 4 | 100 MHz, 500 MHz, 1.1 GHz, 1.5 GHz, 2.0 GHz |
 
 The fastest ring in the README's table is 1.86 GHz (ff), so div and div4 divide correctly over the ring's whole range at every crossing.
+
+## Ring, model and loop at the crossings
+
+`make crossings` runs the ring, model and loop benches at six points that CI does not run. They sit in signoff/crossings/crossings.toml, which includes signoff/elkdroopclock.toml whole and adds two corners with the passives skewed against the devices. It lies outside signoff/*.toml, so `make signoff` never runs it. The ring is the extracted one, as in CI, and the other cells are their schematics.
+
+| point | corner | temperature | vdda | vcore | res and cap |
+|---|---|---|---|---|---|
+| rails_apart_core_high | tt | 27 C | 1.71 V | 1.89 V | typical |
+| rails_apart_core_low | tt | 27 C | 1.89 V | 1.71 V | typical |
+| ff_rc_high_27c | ff_rc_high (ff) | 27 C | 1.71 V | 1.71 V | high |
+| ff_rc_high_125c | ff_rc_high (ff) | 125 C | 1.71 V | 1.71 V | high |
+| ss_rc_low_27c | ss_rc_low (ss) | 27 C | 1.71 V | 1.71 V | low |
+| ss_rc_low_125c | ss_rc_low (ss) | 125 C | 1.71 V | 1.71 V | low |
+
+Every run is one `signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --at temp=T --at vdd=V --at vcore=V`. All three settings must be given. `--at` replaces only the keys that it names in each row's own at table, so with vdd and vcore alone the ring and model benches also run at -40 C and at 125 C for the rows of the ss and ff crossings, and with temp alone they add a point at 1.71 V.
+
+The 18 runs go four at a time (`make -k -j4`), and each model run starts up to four ngspice processes of its own. A run that fails is recorded with its exit status, and the others go on. Each run leaves its log in build/crossings/POINT/BENCH.log, with its CPU and wall time, and its run folder beside it. doc/tables/make_crossings.py then writes build/crossings/results.md, which holds one line a point with the ring, model and loop figures that the rows judge, every run with its time or its reason for failing, and every row that signoff judged. A figure that a run did not give reads "missing".
+
+Each miss, and each failed run, is written to signoff/pending under a key of the project's own (crossings/POINT/ROW or crossings/POINT/BENCH), in place of the rows of the same runs from an earlier pass. A row that names other corners or conditions is judged at every crossing, because --corner and --at apply to every row. Its misses are listed in results.md apart from the others and are not written to signoff/pending (osc_high_ss_cold, for example, asks 986 MHz at ss, -40 C alone).
+
+A part of the set runs with `make crossings CROSSING_POINTS="rails_apart_core_high ff_rc_high_125c" CROSSING_BENCHES=ring`.
