@@ -185,23 +185,26 @@ cload clk_out 0 100f
 $(ring_start xtop.xpath.xring)"
     probes="v(ref_clk) v(div_clk) v(clk_out) v(vctrl) v(xtop.xlf.mid) i(vdda) i(vcore)"
 else
-    top="xrx ref_in ref_clk vdda 0 ref_rx
-xpd ref_clk div_clk hold pd_out vdda 0 xor_pd
-xlf pd_out vctrl 0 lpf
+    top=".subckt loop_alone ref_in b0 b1 b2 b3 b4 b5 hold en ref_clk div_clk vctrl vdda vcore vss
+xrx ref_in ref_clk vdda vss ref_rx
+xpd ref_clk div_clk hold pd_out vdda vss xor_pd
+xlf pd_out vctrl vss lpf
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss ring_path
+xdiv ck div_clk div4 vdda vss div16
+xwin vctrl en lo hi vdda vss vwin
+cw_ref ref_clk vss 4f
+cw_div div_clk vss 4f
+cw_pd pd_out vss 3f
+cw_vctrl vctrl vss 5f
+cw_div4 div4 vss 6f
+cw_lo lo vss 4f
+cw_hi hi vss 4f
+.ends
 .include \"$root/benches/ring_path.spice\"
-xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
-xdiv ck div_clk div4 vdda 0 div16
-xwin vctrl en lo hi vdda 0 vwin
-cw_ref ref_clk 0 4f
-cw_div div_clk 0 4f
-cw_pd pd_out 0 3f
-cw_vctrl vctrl 0 5f
-cw_div4 div4 0 6f
-cw_lo lo 0 4f
-cw_hi hi 0 4f
-.ic v(vctrl)={vdd/2} v(xlf.mid)={vdd/2}
-$(ring_start xpath.xring)"
-    probes="v(ref_clk) v(div_clk) v(vctrl) v(xlf.mid)"
+xtop ref_in b0 b1 b2 b3 b4 b5 hold en ref_clk div_clk vctrl vdda vcore 0 loop_alone
+.ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
+$(ring_start xtop.xpath.xring)"
+    probes="v(ref_clk) v(div_clk) v(vctrl) v(xtop.xlf.mid)"
 fi
 
 cat > "$run/loop.sp" <<DECK
