@@ -40,7 +40,7 @@ bank_sources() {
 # the given control voltages, rising, at vcore LOW. with HIGH a second level, MODE "every" reads
 # the same points again falling at HIGH, and MODE "middle" reads every eighth band from FIRST and
 # LAST once more at HIGH and vdda/2 (MODE "one" keeps to LOW). a band starts with SETTLE seconds
-# and four periods, each later point waits POINT_SETTLE (8 ns unless set) after its vctrl step
+# and four periods, each later point waits POINT_SETTLE (4 ns unless set) after its vctrl step
 # and 40 ns after a vcore step, and is read over at least 8 whole periods sized from the same
 # point of the band before. the tap drives div16's input buffer
 # alone, which times the ring as the whole divider does. writes NAMEPART.sp, NAME_BAND.txt and
@@ -90,7 +90,7 @@ option klu gmin=1e-10 rshunt=1e12
 
 * vectors made before the first run stay visible after every later run
 let settle = $settle
-let point_settle = ${POINT_SETTLE:-8e-9}
+let point_settle = ${POINT_SETTLE:-4e-9}
 let rail_settle = 40e-9
 let edge = 20e-12
 let rail_edge = 1e-9

@@ -13,7 +13,7 @@ To keep the bench's time, the sweeps were changed as well.
 | change | reason |
 |---|---|
 | the tap drives div16's input buffer alone, not the whole divider | same period within 0.001% at eleven points of band 24 at tt, 26% less CPU |
-| 8 ns after each vctrl step in place of 24 ns | after a vctrl step of vdda/16 the fast part of the bias settles with about 2 ns; what is left is the start-up creep of the off bank plates, which 24 ns did not remove either |
+| 4 ns after each vctrl step in place of 24 ns | after a vctrl step of vdda/16 the fast part of the bias settles with about 2 ns (35 ppm of the frequency at tt, band 14); what is left is the start-up creep of the off bank plates, about 3.5 ppm a nanosecond at 150 ns, which 24 ns did not remove either |
 | 40 ns after the step from 1.71 to 1.89 V | the vcore step settles with about 15 ns at ss, -40 C |
 | every point the mean of at least 8 whole periods, not 16 | the halves of 16-period windows agree within 0.006% |
 | the serving bands at ten to eleven points from 1 mV below lo's assert level to 1 mV above hi's, no more than vdda/16 apart, at both rails | the held window and nothing outside it |
