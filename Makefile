@@ -45,12 +45,18 @@ crossing_ff_rc_high_27c := --corner ff_rc_high --at temp=27 --at vdd=1.71 --at v
 crossing_ff_rc_high_125c := --corner ff_rc_high --at temp=125 --at vdd=1.71 --at vcore=1.71
 crossing_ss_rc_low_27c := --corner ss_rc_low --at temp=27 --at vdd=1.71 --at vcore=1.71
 crossing_ss_rc_low_125c := --corner ss_rc_low --at temp=125 --at vdd=1.71 --at vcore=1.71
-CROSSING_RUNS = $(foreach point,$(CROSSING_POINTS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(point)/$(bench).log))
+# the loop bench alone at CI's own crossings, whose ring and model runs are CI's
+CROSSING_LOOP_POINTS ?= ss_cold ff_hot
+crossing_ss_cold := --corner ss --at temp=-40 --at vdd=1.71 --at vcore=1.71
+crossing_ff_hot := --corner ff --at temp=125 --at vdd=1.71 --at vcore=1.71
+CROSSING_RUNS = $(foreach point,$(CROSSING_POINTS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(point)/$(bench).log)) \
+	$(foreach point,$(CROSSING_LOOP_POINTS),build/crossings/$(point)/loop.log)
 
 crossings: meas model extracted
 	rm -rf build/crossings
 	@mkdir -p build/crossings
-	@for point in $(CROSSING_POINTS); do for bench in $(CROSSING_BENCHES); do echo "$$point $$bench"; done; done > build/crossings/runs.txt
+	@{ for point in $(CROSSING_POINTS); do for bench in $(CROSSING_BENCHES); do echo "$$point $$bench"; done; done; \
+	   for point in $(CROSSING_LOOP_POINTS); do echo "$$point loop"; done; } > build/crossings/runs.txt
 	-$(MAKE) -k -j4 $(CROSSING_RUNS)
 	python3 doc/tables/make_crossings.py table build/crossings > build/crossings/results.md
 	python3 doc/tables/make_crossings.py pending build/crossings signoff/pending
