@@ -22,6 +22,18 @@ lookup() {
     echo "$value"
 }
 
+# a transient's control block up to its first command
+control_start() {
+    cat <<DECK
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option klu gmin=1e-10 rshunt=1e12
+DECK
+}
+
 header() {
     cat <<DECK
 .include "$SIGNOFF_HEADER"
@@ -81,12 +93,7 @@ xdivin ck ckd vdda 0 div16_input
 cdiv_ckd ckd 0 7f
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)=$low v(xpath.xring.n3)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap
-option klu gmin=1e-10 rshunt=1e12
+$(control_start)
 
 * vectors made before the first run stay visible after every later run
 let settle = $settle
@@ -334,12 +341,7 @@ xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
 
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap
-option klu gmin=1e-10 rshunt=1e12
+$(control_start)
 * a 25 ps step read the delay 7 ps long at tt, 10 ps reads within 1 ps of 5 ps
 tran 10p $to
 wrdata delay_wave.txt v(ck) v(xdiv.q1) v(xdiv.q2) v(xdiv.q3) v(xdiv.q4) v(div) v(div4)
