@@ -519,7 +519,6 @@ Params test_bank(bool falling, int fastest_band)
     p.vcore_v = 1.8;
     p.lo_on_v = 0.45;
     p.hi_on_v = 1.35;
-    p.vcore_sensitivity = {{0, 0.0}};
     for (int band = 0; band < elk::band_count; ++band) {
         std::array<double, 7> hz{};
         for (size_t k = 0; k < hz.size(); ++k) {
