@@ -35,6 +35,7 @@ SOURCES = {
     (MAIN, "droop"): "droop, extracted",
     (MAIN, "duty"): "duty, extracted",
     (MAIN, "loop"): "loop, extracted",
+    (MAIN, "loop_edge"): "loop without the output path, extracted",
     (MAIN, "model"): "model",
     (MAIN, "outdiv"): "outdiv, schematic",
     (MAIN, "vwin"): "vwin, schematic",
