@@ -72,6 +72,12 @@ let held_high = 0.78
 let plow = vd*held_low
 let phigh = vd*held_high
 
+* served range in Hz, and the room left on either side of it when a band's
+* ends, read over two periods here, decide whether it can serve
+let serve_low = 704e6
+let serve_high = 896e6
+let serve_margin = 0.02
+
 * first period estimate, band 0 at the top of the window, its slowest point.
 * 15 ns after start-up hold eight rising edges of a ring as slow as 550 MHz.
 alter @vctl[pwl] = [ 0 $&p20 1 $&p20 ]
@@ -86,6 +92,9 @@ if $cycle > 0
   echo "* band vctrl from to file" > ring_windows.txt
   echo "* vdda $&vd" >> ring_windows.txt
   echo "* held $&held_low $&held_high" >> ring_windows.txt
+  let serve_low_mhz = serve_low/1e6
+  let serve_high_mhz = serve_high/1e6
+  echo "* served $&serve_low_mhz $&serve_high_mhz" >> ring_windows.txt
 else
   echo "ring: no period estimate from band 0"
   let last = -1
@@ -158,21 +167,40 @@ while band <= last
   let tcycle = 0
   meas tran tcycle trig v(ck) val=0.8 td=$&s20 rise=1 targ v(ck) val=0.8 td=$&s20 rise=3
   set cycle = $&tcycle
+
+  * two periods at the fastest point, for the served-range test below
+  let fast_from = start + 0.8*tp
+  let tfast = 0
+  meas tran tfast trig v(ck) val=0.8 td=$&fast_from rise=1 targ v(ck) val=0.8 td=$&fast_from rise=3
+  set fast = $&tfast
   setplot const
   destroy all
 
   * the low edge gets its own run from an operating point there, read as the
   * first point is. after the step down from 5/6 of vdda it still read 2 MHz
   * slow four cycles later, below the point at 1/4 of vdda.
-  alter @vctl[pwl] = [ 0 $&plow 1 $&plow ]
-  let tstop = start + hold
-  tran $&tstep $&tstop
-  set file = ring_{$&band}_low.txt
-  wrdata $file v(ck)
-  let from = start + 0.8*tp
-  echo "$&band $&plow $&from $&tstop $file" >> ring_windows.txt
-  setplot const
-  destroy all
+  * only the held figures of the serving bands read it, so a band whose
+  * fastest point lies below the served range, or whose slowest lies above
+  * it, by more than the margin skips the run.
+  let f_top = 1e12
+  let f_bottom = 0
+  if $fast > 0
+    let f_top = 2/$fast
+  end
+  if $cycle > 0
+    let f_bottom = 2/$cycle
+  end
+  if f_top*(1 + serve_margin) >= serve_low and f_bottom <= serve_high*(1 + serve_margin)
+    alter @vctl[pwl] = [ 0 $&plow 1 $&plow ]
+    let tstop = start + hold
+    tran $&tstep $&tstop
+    set file = ring_{$&band}_low.txt
+    wrdata $file v(ck)
+    let from = start + 0.8*tp
+    echo "$&band $&plow $&from $&tstop $file" >> ring_windows.txt
+    setplot const
+    destroy all
+  end
 
   if $cycle > 0
     let period = $cycle/2

@@ -17,15 +17,18 @@ while read -r band vctrl from to file; do
   echo "$band $vctrl $freq" >> ring_table.txt
 done < ring_windows.txt
 
-# guarded window at 1/4 and 3/4 of vdda and the held window from the deck, over
-# the bands that reach 704 to 896 MHz
+# guarded window at 1/4 and 3/4 of vdda, and the held window and served range
+# from the deck
 vdda=$(awk '$1 == "*" && $2 == "vdda" {print $3}' ring_windows.txt)
 [ -n "$vdda" ] || { echo "no vdda in ring_windows.txt" >&2; exit 1; }
 held_low=$(awk '$1 == "*" && $2 == "held" && NF == 4 {print $3}' ring_windows.txt)
 held_high=$(awk '$1 == "*" && $2 == "held" && NF == 4 {print $4}' ring_windows.txt)
 [ -n "$held_low" ] && [ -n "$held_high" ] || { echo "no held window in ring_windows.txt" >&2; exit 1; }
+served_low=$(awk '$1 == "*" && $2 == "served" && NF == 4 {print $3}' ring_windows.txt)
+served_high=$(awk '$1 == "*" && $2 == "served" && NF == 4 {print $4}' ring_windows.txt)
+[ -n "$served_low" ] && [ -n "$served_high" ] || { echo "no served range in ring_windows.txt" >&2; exit 1; }
 guard_from=$(awk -v v="$vdda" 'BEGIN {printf "%.9g", v/4}')
 guard_to=$(awk -v v="$vdda" 'BEGIN {printf "%.9g", 3*v/4}')
 held_from=$(awk -v v="$vdda" -v f="$held_low" 'BEGIN {printf "%.9g", v*f}')
 held_to=$(awk -v v="$vdda" -v f="$held_high" 'BEGIN {printf "%.9g", v*f}')
-"$meas" bands ring_table.txt "$guard_from" "$guard_to" 704 896 "$held_from" "$held_to"
+"$meas" bands ring_table.txt "$guard_from" "$guard_to" "$served_low" "$served_high" "$held_from" "$held_to"
