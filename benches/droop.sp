@@ -79,10 +79,18 @@ while high - low > 1
   alter vb3 dc = v3
   alter vb4 dc = v4
   alter vb5 dc = v5
-  * 16 ns holds five rising edges of the slowest band at ss
-  tran 25p 16n
-  let tcycle = 0
-  meas tran tcycle trig v(ck) val=0.8 rise=3 targ v(ck) val=0.8 rise=5
+  * a band of two periods under 2.5 ns rises for the fifth time by about 6 ns,
+  * so one that has not done so by 9 ns is slow and needs no measure
+  tran 25p 9n
+  let count = length(time)
+  let last = count - 1
+  let before = count - 2
+  let up = v(ck) gt 0.8
+  let rises = floor(mean(up[1,last] gt up[0,before])*last + 0.5)
+  let tcycle = 1
+  if rises >= 5
+    meas tran tcycle trig v(ck) val=0.8 rise=3 targ v(ck) val=0.8 rise=5
+  end
   set cycle = $&tcycle
   setplot const
   destroy all
