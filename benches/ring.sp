@@ -1,10 +1,6 @@
-ring bands with the bias and div16's input buffer
+ring bands with the bias and div16
 
 .include spice/elkdroopclock.spice
-
-* for div16_input. signoff drops the file's div16 and keeps the buffer, so the
-* deck needs no copy of its own
-.include spice/div16.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -31,11 +27,7 @@ rb5 b5_s b5 1k
 .include benches/ring_path.spice
 
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
-
-* div16's input buffer alone, its first stage's clock gates and wire on ckd.
-* the stages behind the buffer switch at every step and do not move the ring.
-xdiv ck ckd vdda 0 div16_input
-cw_ckd ckd 0 7f
+xdiv ck div div4 vdda 0 div16
 
 * the ring's only dc point is unstable, so start it off balance
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
