@@ -2,10 +2,6 @@ duty at divide-by-1 through outdiv and outbuf
 
 .include spice/elkdroopclock.spice
 
-* for div16_input. signoff drops the file's div16 and keeps the buffer, so the
-* deck needs no copy of its own
-.include spice/div16.spice
-
 * supplies
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
@@ -33,11 +29,7 @@ vb5 b5_s 0 0
 rb5 b5_s b5 1k
 
 xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
-
-* div16's input buffer alone, its first stage's clock gates and wire on ckd.
-* the stages behind the buffer switch at every step and do not move the ring.
-xdiv ck ckd vdda 0 div16_input
-cw_ckd ckd 0 7f
+xdiv ck div div4 vdda 0 div16
 cload clk_out 0 100f
 
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
