@@ -38,14 +38,17 @@ Neither time step is finer than its figures need. Scratch runs of the outdiv dec
 
 ## Time-outs
 
-Each bench's minutes are about three times its slowest point, rounded up.
+A time-out counts wall time, and in CI every bench shares the eight cores with the model bench's four sweep parts, so a run there takes about twice its CPU time (the loop bench at tt took 585 s of wall for 553 s of CPU beside other runs, and 1331 s for 695 s when six runs shared the machine). Each bench's minutes are therefore about six times its slowest point's CPU, rounded up.
 
 | bench | slowest point | CPU there (s) | minutes |
 |---|---|---|---|
-| ring | ff | 318.0 | 16 |
-| droop | ff | 21.1 | 1 |
-| duty | ff, sample 1 | 38.9 | 2 |
-| outdiv | ss | 33.7 | 2 |
-| vwin | ff | 40.9 | 2 |
+| ring | ff | 318.0 | 30 |
+| droop | ff | 21.1 | 3 |
+| duty | ff, sample 1 | 38.9 | 4 |
+| outdiv | ss | 33.7 | 4 |
+| vwin | ff | 40.9 | 4 |
+| model | ff | 1094 | 45 |
+| loop | rails apart, vcore 1.89 V | 695 | 45 |
+| loop_edge | tt | 304 | 30 |
 
 The duty sample was timed by running its deck from the run folder with ngspice alone. outdiv took 28.2 s at tt and 32.2 s at ff, and vwin 39.7 s at tt and 38.2 s at ss.

@@ -54,4 +54,4 @@ The gain figures scatter further. At tt held_kvco_min read 24.37 MHz/V with the 
 
 ## Time-out
 
-The bench's minutes are 16, about three times its slowest point above (ff, 318 s).
+The bench's minutes are 30, about six times its slowest point above (ff, 318 s), because a time-out counts wall time on a shared machine (doc/notes/block-bench-time.md).
