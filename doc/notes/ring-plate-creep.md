@@ -95,7 +95,7 @@ The loop bench's own band curve reads each point over one period. At tt in band 
 
 The plates' level shifts a band's curve without changing its slope. From the operating point against started plates, band 23 at tt read 41.36 against 41.40 MHz/V between vdda/6 and 5/6 of vdda, band 6 at ss, 125 C 43.61 against 43.68 MHz/V and band 49 at ff, -40 C 38.29 against 38.32 MHz/V. The fast end of the range (band 0 at vdda/6) reads 0.14%, 0.11% and 0.12% lower from the operating point at tt, ss and ff (1283.93 against 1285.73 MHz at tt).
 
-In the chip the plates reach their level only slowly after a bit is cleared. A plate is left at vss wherever its node is at that moment, so its low starts anywhere from 0 to about -1.5 V, and a low under about -0.4 V is pulled up to there by the switch within a cycle. In scratch runs at tt from band 15 to band 16 at 150 ns, the plates of bits 0 to 3 landed at -0.40 to -0.42 V on n1 and n2 and at -0.05 to -0.07 V on n3, and the frequency was 0.103% under the band started at its plates' level 50 ns after the change and 0.063% under it 1.75 us after. At ss, 125 C from band 7 to band 8 the figures were 0.075% and 0.041%. By the calculation above, the rest of the recovery takes about 0.1 ms at 125 C, about 10 ms at tt and more than a second at -40 C. The loop follows it with vctrl, which moves by the frequency error over the gain (0.1% is about 20 mV at 41 MHz/V in band 23 at tt).
+In the chip the plates reach their level only slowly after a bit is cleared. A plate is left at vss wherever its node is at that moment, so its low starts anywhere from 0 to about -1.5 V, and a low under about -0.4 V is pulled up to there by the switch within a cycle. In scratch runs at tt from band 15 to band 16 at 150 ns, the plates of bits 0 to 3 landed at -0.40 to -0.42 V on n1 and n2 and at -0.05 to -0.07 V on n3, and the frequency was 0.103% under the band started at its plates' level 50 ns after the change and 0.063% under it 1.75 us after. At ss, 125 C from band 7 to band 8 the figures were 0.075% and 0.041%, and at ff, -40 C from band 47 to band 48 they were 0.063% and 0.038%. By the calculation above, the rest of the recovery takes about 0.1 ms at 125 C, about 10 ms at tt and more than a second at -40 C. The loop follows it with vctrl, which moves by the frequency error over the gain (0.1% is about 20 mV at 41 MHz/V in band 23 at tt).
 
 ## Still open
 
