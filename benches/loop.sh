@@ -132,7 +132,8 @@ fi
 # the bias settles for 300 ns under the ring's load before the first point, as it has in the
 # loop, and 200 ns more at each point. with 3 periods a point the ff curve ran 0.3% slow of the
 # ring locked in the loop, and with 40 ns the extracted ring's lock point at ss sat 23 mV under
-# the transistors', which were still creeping up at 2 us
+# the transistors', which were still creeping up at 2 us as the clear bits' plates charged
+# (doc/notes/ring-plate-creep.md)
 vcore=$SIGNOFF_VCORE
 window_deck
 spice window.sp window.log
