@@ -25,7 +25,7 @@ Operating range
    * - Output (clk_out)
      - the ring clock divided by 1, 2 or 4 (176 to 896 MHz), into 100 fF
 
-The design is judged at three corners. The ring's range and band overlap are also judged at two crossings of the specification's ranges, slow devices cold at low supply and fast devices hot at low supply.
+The design is judged at three corners. The ring's range and band overlap are also judged at two crossings of the specification's ranges, slow devices cold at low supply and fast devices hot at low supply. Further points, with the two rails apart and the passives skewed against the devices, are run outside CI by ``make crossings`` (Verification).
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The loop is carried over from a student loop built on a 0.5 um, 5 V process near
 Analog top
 ----------
 
-The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, with the ports vctrl, b0 to b5, en, s0, s1, ck, clk_out, vdda, vcore and vss in that order, and the droop, duty and loop testbenches and the ring configuration's testbench drive it with div16 as the ring's second load. The band, hold, enable and select inputs are static logic levels from the control logic's outputs. The pins below are in the order of the subcircuit's line.
+The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, with the ports vctrl, b0 to b5, en, s0, s1, ck, clk_out, vdda, vcore and vss in that order, and the duty and loop testbenches and the ring configuration's testbench drive it with div16 as the ring's second load. The droop testbench loads the ring's tap with div16's input buffer alone. The band, hold, enable and select inputs are static logic levels from the control logic's outputs. The pins below are in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +173,7 @@ Windows
 
 With hold high the detector passes the divided clock alone, so vctrl settles at vdda/2. After the search hold falls and the loop pulls in from the chosen band's centre. The plan sizes the fine tuning for at least 1.8% of frequency on each side of the band centre inside the guarded window, which is half the largest band step plus the 0.52% step of the search's count.
 
-vwin's lo asserts as vctrl falls through lo_on_v and hi as it rises through hi_on_v, and only then does TRACK step the band. Between those assert levels a lock point stays where the reference, the temperature and vcore put it. The held window is therefore a little wider than the guarded window, and bandwidth_min, bandwidth_max, phase_margin and random_jitter are judged over all of it in every band that serves 704 to 896 MHz (Loop model).
+vwin's lo asserts as vctrl falls through lo_on_v and hi as it rises through hi_on_v, and only then does TRACK step the band. Between those assert levels a lock point stays where the reference, the temperature and vcore put it. The held window is therefore a little wider than the guarded window. bandwidth_min, bandwidth_max and phase_margin are judged over all of it and over the whole range of vcore, in every band that serves 704 to 896 MHz there, and random_jitter at every 800 MHz point inside it (Loop model).
 
 Filter
 ~~~~~~
@@ -210,7 +210,7 @@ Loop transfer
 
 Here Ra is the detector's output resistance plus R1, τ the divider delay and N = 16. Kvco is the slope of the band's curve at the lock point in Hz/V. The bandwidth is the -3 dB frequency of N L/(1 + L), and the phase margin is read where \|L\| = 1. By the plan's hand calculation the closed loop reaches 1.0 MHz at 24 MHz/V with Kpd 0.544 V/rad and 4.0 MHz at 66 MHz/V with Kpd 0.602 V/rad, and the plan holds Kvco in the guarded window at 62 MHz/V or less.
 
-The loop is designed from the gain of the extracted ring over the held window. The model bench measures each serving band's curve at every sixteenth of vdda with the ring settled at each point, and linearises the loop on a grid of vdda/64 across the held window wherever the band runs inside 704 to 896 MHz. With the native clip legs the closed-loop bandwidth stays between 1.54 and 3.06 MHz and the phase margin at 55.6 degrees or more at tt, ss, ff and both crossings (model on block figures of the extracted ring, clean-clone CI run of commit 2b28398). The least bandwidth falls at the held window's low edge at ss and ff, 125 C, and at its high edge at tt, ff and ss, -40 C.
+The loop is designed from the gain of the extracted ring over the held window. The model bench measures each serving band's curve over the held window at both ends of the vcore range, and linearises the loop on a grid over that window and that range wherever the band runs inside 704 to 896 MHz (Loop model). With the native clip legs the closed-loop bandwidth stays between 1.54 and 3.06 MHz and the phase margin at 55.6 degrees or more at tt, ss, ff and both crossings (model on block figures of the extracted ring, clean-clone CI run of commit 2b28398). The least bandwidth falls at the held window's low edge at ss and ff, 125 C, and at its high edge at tt, ff and ss, -40 C.
 
 .. list-table::
    :header-rows: 1
@@ -1025,7 +1025,7 @@ The loop model is an event-driven C++ simulator built around the Verilated contr
    * - filter
      - the ladder driven by u through Ra = Rpd + R1, advanced in closed form between events (two real poles)
    * - ring
-     - f = F_b(vctrl) (1 + S_b (vcore - vcore0)), with F_b a monotone cubic through the band's measured points, linear beyond them, and S_b the band's supply sensitivity (df/f per volt) interpolated between measured codes
+     - f = F_L(vctrl) + (F_H(vctrl) - F_L(vctrl)) (vcore - V_L)/(V_H - V_L), the straight line in vcore through the band's curves F_L and F_H measured at the lower and higher vcore levels V_L = 1.71 V and V_H = 1.89 V, each curve a monotone cubic through its points and linear beyond them. The line is extended beyond the levels, as in a droop, and Kvco is the same line through the two curves' slopes
    * - ring phase
      - the integral of f along the exact vctrl trajectory, a ring edge at every whole cycle, found by Gauss-Legendre sub-steps and a root find
    * - dividers
@@ -1042,9 +1042,16 @@ The filter's state obeys
    C_1 \dot v_1 = \frac{u - v_1}{R_a} - \frac{v_1 - v_2}{R_2}, \qquad
    C_2 \dot v_2 = \frac{v_1 - v_2}{R_2}, \qquad v_{ctrl} = v_2
 
-and the linearised loop at a lock point is L(s) of the Loop section with Kpd = (pd_high_v - pd_low_v)/π and Kvco the slope of the band's curve at the lock point's vctrl. Bandwidth and phase margin are computed from L(s) at every point of a vdda/64 grid across the held window, from lo_on_v to hi_on_v, in every band whose curve runs inside 704 to 896 MHz there, and at every lock point that the cases reach. The worst of each is printed with its band, vctrl and Kvco, and a serving band whose measured points lie more than vdda/16 apart inside the held window is refused.
+and the linearised loop at a lock point is L(s) of the Loop section with Kpd = (pd_high_v - pd_low_v)/π and Kvco the slope of the band's curve at the lock point's vctrl and vcore. Bandwidth and phase margin are computed from L(s) at every point of a vdda/64 grid across the held window, from lo_on_v to hi_on_v, at every vcore from V_L to V_H in 30 mV steps, in every band whose frequency lies inside 704 to 896 MHz at that point, and at every lock point that the cases reach. The worst of each is printed with its band, vctrl, vcore and Kvco. A band judged over the held window must have points across it at both levels as close as the fine pass below takes them, so that a scaled curve is never judged, and the model refuses a table in which it has not.
 
-The model testbench takes its parameters from block simulations at the same corner: the 64 bands at vdda/6, vdda/2 and 5/6 of vdda, and the bands that serve 704 to 896 MHz in the held window, with one more on either side, again at every sixteenth of vdda from 3/16 to 13/16, each band in one transient with vctrl stepped from a stiff source and every point read as the mean of at least 16 ring periods after 24 ns (three time constants of the header's bias), the supply sensitivity at vdda/2 from vcore and 90 mV below it for a set of bands spread over the bank, the detector's levels and output resistance loaded by the filter, the filter's AC transfer loaded by vwin and by the stopped ring, fitted to R1, C1, R2 and C2, the divider delays, and vwin's thresholds from a slow ramp. Its cases are these.
+The model testbench takes its parameters from block simulations at the same corner. vwin's thresholds come first, from a slow ramp, because lo_on_v and hi_on_v bound the held window. The band curves come from two passes of ring sweeps at the corner's vdda:
+
+- a coarse pass of every band at lo_on_v, vdda/2 and hi_on_v at the lower level, in which bands no more than eight codes apart, 0 and 63 among them, are read once more at vdda/2 at the higher level
+- a fine pass of the serving bands, those that run inside 704 to 896 MHz somewhere in the held window at some vcore of the grid above, at equally spaced points from 1 mV below lo_on_v to 1 mV above hi_on_v, no more than vdda/16 apart, at both levels
+
+Each band runs in one transient with vctrl stepped from a stiff source and the ring's tap loaded by div16's input buffer alone. The first point of a band is read after 24 ns (three time constants of the header's bias) and four periods, every later point 4 ns after its vctrl step or 40 ns after a step between the levels, and every point is the mean of at least 8 whole periods. The fine pass's points replace all of the coarse pass's points of a band at the same vcore. A band outside the fine pass keeps its three points at the lower level, and its curve at the higher level is the lower one scaled by the ratio of the two levels at vdda/2, interpolated between the bands where that ratio was measured.
+
+The other figures are taken at the centre band, the band nearest 800 MHz at vdda/2 and the corner's vcore. They are the detector's levels and output resistance loaded by the filter, the filter's AC transfer loaded by vwin and by the stopped ring, fitted to R1, C1, R2 and C2, and the divider delays. The delays come from a deck of their own, in which the ring at the centre band drives the whole div16 with vctrl at vdda/2, run at a 10 ps step and read from 20 to 110 ns. Each delay of div and div4 is traced from the ring's rising edge through every toggle stage of div16 with the chain delay of meas (``meas delay``), so that a delay longer than one ring period is read in full and not modulo that period. The measure fails when the consecutive edges of a stage do not come from consecutive clocking edges of the stage before it. The model testbench's cases are these.
 
 .. list-table::
    :header-rows: 1
@@ -1054,10 +1061,10 @@ The model testbench takes its parameters from block simulations at the same corn
      - Case
    * - lock_cases, lock_misses, lock_time_max_us
      - presets 0, 8 to 56 and 63 against 44 to 56 MHz in 0.25 MHz steps, 45% reference duty. A case counts as locked when the flag is set within 30 us and then holds for 2 us with no slip.
-   * - bw_min_mhz, bw_max_mhz, pm_min_deg, each with its band, vctrl and Kvco
-     - the linearised loop over the held window in every serving band, and at every lock point reached
-   * - rj_ps, rj_band, rj_vctrl_v
-     - the jitter estimate at the 800 MHz point of every band that reaches 800 MHz inside the held window, the worst of them
+   * - bw_min_mhz, bw_max_mhz, pm_min_deg, each with its band, vctrl, vcore and Kvco
+     - the linearised loop over the held window and the vcore grid in every serving band, and at every lock point reached
+   * - rj_ps, rj_band, rj_vctrl_v, rj_vcore_v
+     - the jitter estimate at the 800 MHz point of every band that reaches 800 MHz inside the held window, at both vcore levels and at the corner's vcore, the worst of them
    * - kvco_lock_min_mhz_per_v, kvco_lock_max_mhz_per_v, lock_phase_min_deg, lock_phase_max_deg, lock_vctrl_min_v, lock_vctrl_max_v
      - oscillator gain, detector phase (folded into 0 to 180 degrees) and vctrl at those lock points
    * - droop_slips, droop_slips_centre, droop_searches, droop_relock_max_us, droop_relocked
@@ -1071,9 +1078,11 @@ The model testbench takes its parameters from block simulations at the same corn
 
 The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. The routed logic gives a skew of 0.086 to 0.435 ns over the flow's slow and fast corners (flow/clock_tree.txt, written by the flow bench), and the row sample_skew_misses holds it under Measured figures. Before the flow was built, a provisional -0.5 to +1.5 ns held every skew case at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348), and on those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
 
-The model is compared with the transistors in the loop testbench. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
+The model is compared with the transistors in the loop testbench. The testbench measures its band's curve on the model testbench's sweep deck at the corner's vcore alone, at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, with the ring settled for 300 ns before the first point and 200 ns at each later one, and takes the other figures at that band as the model testbench does. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
 
-The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model, which the model testbench wrote at tt, ss and ff. Each set names the ring and bias netlists that it was measured on.
+The testbench loop_edge repeats the comparison at tt in band 32 near the held window's low edge, where the ring's gain is least. Its reference is set from the band's curve so that the loop locks a sixteenth of the held window above lo_on_v, and that vctrl is itself a point of the curve, in place of any point within 50 mV of it. Its loop leaves out outdiv and outbuf, which sit behind the ring's tap buffer, and its figure is the row model_agreement_low_edge.
+
+The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model. ``make model-params`` writes them from the model testbench at tt, ss and ff, each at its corner's own point. Each set carries a line ``# netlists FILE HASH ...`` from benches/netlist_hashes.sh, with a short SHA-1 of every library cell's schematic, of spice/elkdroopclock.spice and benches/ring_path.spice, and of layout/ring.py and layout/merge_fingers.py, which stand for the extracted ring. The logic testbench fails on a set whose line differs from the tree's and names each file that changed.
 
 Random jitter
 -------------
