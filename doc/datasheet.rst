@@ -1111,10 +1111,10 @@ Verification
      - What it runs
      - Rows
    * - ring
-     - bias, extracted ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at nine vctrl points (1/6, 0.22, 1/4, 3/8, 1/2, 5/8, 3/4, 0.78 and 5/6 of vdda, the held window's edges among them), 50 steps a ring cycle, with the gain and fine range over the held window printed for the bands that serve 704 to 896 MHz
+     - bias, extracted ring and div16 (outdiv and outbuf, behind the tap buffer, are left to the loop, droop and duty testbenches), every band at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda and at the held window's high edge (0.78 of vdda), and at its low edge (0.22 of vdda) in a run of its own wherever the band's ends come within 2% of 704 to 896 MHz, 50 steps a ring cycle, with the gain and fine range over the held window printed for the bands that serve 704 to 896 MHz
      - osc_low, osc_high, band_overlap, and the project's range and overlap rows at both crossings
    * - droop
-     - clock_path at divide-by-1 into 100 fF, vcore falling 90 mV in 2 ns
+     - clock_path at divide-by-1 into 100 fF with div16's input buffer on the tap, in the fastest band at or below 800 MHz at vdda/2, found by bisection with runs of 9 ns (a band without five rising edges by then counted slow), vcore falling 90 mV in 2 ns
      - droop_stretch, and the project's rows droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot
    * - duty
      - clock_path at divide-by-1, the bands nearest 896 MHz at vdda/6 and 704 MHz at 5 vdda/6, 16 mismatch samples a corner
@@ -1129,19 +1129,26 @@ Verification
      - the block simulations above, the noise estimate, then the loop model's cases
      - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips, droop_searches, sample_skew_misses, held_edge_starts and the bandwidth and phase margin rows at both crossings
    * - loop
-     - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start
+     - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start on that band's own curve
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
+   * - loop_edge
+     - at tt only, the loop without outdiv and outbuf in band 32, locked a sixteenth of the held window above lo_on_v, then the model from the same start
+     - model_agreement_low_edge
    * - ring (signoff/ring.toml)
      - clock_path with Magic's extracted ring and the other blocks as schematic, div16 as second load and 100 fF on clk_out, band 0 at vdda/6
      - osc_high of the ring alone, with DRC and LVS of the drawing
    * - logic
-     - the lock test in Icarus, the logic's cases on the model at each committed parameter set, and the reset test in Icarus
+     - the check that every committed parameter set was made from the tree's netlists, the lock test in Icarus, the logic's cases on the model at each set, and the reset test in Icarus
      - logic_bench, calibration_failure_flagged, logic_reset
    * - flow
      - the control logic through the stock OpenROAD flow at the slow and fast corners, then its power at tt on the routed design
      - logic_power and the flow rows
 
 The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted.
+
+Every bench starts the ring from an operating point, which leaves the plates of the clear bank bits away from the level at which they float in the chip. They approach it over about 0.1 ms at 125 C, 10 ms at 27 C and more than a second at -40 C, and the ring bench reads a band with bits clear up to about 0.14% slow (band 0 at tt, scratch runs on the extracted ring). The benches do not correct this, and the design note *Ring: creep of the off bank plates* gives the levels and a start that removes it.
+
+Each bench's time-out is set from the CPU time of its slowest point, with room for the wall time that a run takes while CI shares the machine among the benches (design note *Droop, duty, outdiv and vwin benches: run time*).
 
 The make targets below build the parts and run single benches. ``make check`` runs everything that CI runs.
 
@@ -1156,7 +1163,7 @@ The make targets below build the parts and run single benches. ``make check`` ru
    * - ``make loop``
      - the closed loop on transistors at tt, printing its figures (locked, spurs, power, model agreement)
    * - ``make test``
-     - the tests of the measurement code, the model, the margins table and the finger merge
+     - the tests of the measurement code (the chain delay among them), the model, the margins and crossings tables and the finger merge
    * - ``make gds``
      - the ring's GDS in build/gds from layout/ring.py (``make layout-png`` also redraws doc/plots/ring_layout.png)
    * - ``make extracted``
@@ -1164,7 +1171,9 @@ The make targets below build the parts and run single benches. ``make check`` ru
    * - ``make logic``
      - the logic bench: the Icarus lock and reset tests and the logic's cases on the model
    * - ``make model-params``
-     - the model bench at tt, ss and ff, whose block figures become tests/cases/model/params_*.txt for the logic bench
+     - the model bench at the points of tt, ss and ff, run side by side, whose block figures and netlist hashes become tests/cases/model/params_*.txt for the logic bench
+   * - ``make crossings``
+     - outside CI, the ring, model and loop benches with vdda at 1.71 V and vcore at 1.89 V and the reverse (tt, 27 C), and with ff devices on high passives and ss devices on low, each at 27 and 125 C and 1.71 V (signoff/crossings/crossings.toml), and the loop bench also at ss, -40 C, 1.71 V and ff, 125 C, 1.71 V, four runs at a time. doc/tables/make_crossings.py writes build/crossings/results.md and puts each failed run and each miss in signoff/pending, except the misses of rows meant for other conditions, which results.md lists apart. CROSSING_POINTS and CROSSING_BENCHES choose a part of the set
    * - ``make margins MARGINS_RUN="..."``
      - the tables under Measured figures (doc/margins.rst) from the whole signoff run in build/signoff, named by MARGINS_RUN
    * - ``make plots``
