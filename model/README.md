@@ -90,7 +90,7 @@ TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to h
 
 Each lock case starts with rst_n and pg high and en low, writes the preset band, raises en and runs until the lock flag is set, for at most 30 us. The flag must then hold for 2 us with no slip, so a lock on a wrong count or a slipping phase is a miss. Lock time is measured by `meas::lock_time` on the model's record of en and locked. The reference has 45% duty in every case but the skew cases.
 
-The held edges are starts a hundredth of vdda inside `lo_on_v` and `hi_on_v`, so that the ripple on vctrl does not set lo or hi, in the band with the least Kvco over the held window among those that run inside 704 to 896 MHz at both starts. Each locks at the band's centre, walks the reference in 200 equal steps at 0.05% of its frequency a microsecond to where the band's curve puts the start, settles for 4 us and corrects once on the curve's slope if vctrl is more than 0.002 vdda off. A start that locks in another band, steps the band, drops lock or slips during the walk, or ends more than 0.004 vdda from its target, is counted in `held_start_misses` and, for a skew case, in `skew_misses`. The rail drift from an edge ramps vcore first in the direction that pushes vctrl out through that edge, so that TRACK must step the band at once, and then back.
+The held edges are starts 0.02 of vdda inside `lo_on_v` and `hi_on_v`, so that the ripple on vctrl does not set lo or hi, in the band with the least Kvco over the held window among those that run inside 704 to 896 MHz at both starts. Each locks at the band's centre, walks the reference in 200 equal steps at 0.05% of its frequency a microsecond to where the band's curve puts the start, settles for 4 us and corrects once on the curve's slope if vctrl is more than 0.002 vdda off. A start that locks in another band, steps the band, drops lock or slips during the walk, or ends more than 0.004 vdda from its target, is counted in `held_start_misses` and, for a skew case, in `skew_misses`. The rail drift from an edge ramps vcore first in the direction that pushes vctrl out through that edge, so that TRACK must step the band at once, and then back.
 
 Which end of the skew moves a sample nearer a clk_div edge depends on the lock phase and the duty, so the lock matrix, the droop cases and the rail drift run at `sample_skew_max_ns`, and the skew cases take both ends of the skew. Sixteen of them lock from the matrix's preset and reference at its lock points of lowest and highest vctrl and from the two held edges, with 45% and 55% duty, and must then keep the flag with no drop or slip for 256 reference cycles. Because the band search runs in every case, a case can settle in the next band rather than at the matrix's lock point, and the stderr line gives the band and vctrl that it reached. The other two are the rail drift at each end of the skew, which must end locked with no drop or slip. The rail drift is the case that can fail, because its band steps sweep the lock phase over the guarded window. A steady lock reads the same phase pattern at every cycle even with a sample picoseconds from a clk_div edge, since the model has no jitter and no flop aperture.
 

@@ -38,7 +38,7 @@ Neither time step is finer than its figures need. Scratch runs of the outdiv dec
 
 ## Time-outs
 
-A time-out counts wall time, and in CI every bench shares the eight cores with the model bench's four sweep parts, so a run there takes about twice its CPU time (the loop bench at tt took 585 s of wall for 553 s of CPU beside other runs, and 1331 s for 695 s when six runs shared the machine). Each bench's minutes are therefore about six times its slowest point's CPU, rounded up.
+A time-out counts wall time, and in CI every bench shares the eight cores with the model bench's four sweep parts, so a run there takes about twice its CPU time (the loop bench at tt took 585 s of wall for 553 s of CPU beside other runs, and 1331 s for 695 s when six runs shared the machine). Each block bench's minutes are therefore about six times its slowest point's CPU, rounded up, and the model and loop benches' about two and a half to four times, because their runs are longer than the others' and overlap them less.
 
 | bench | slowest point | CPU there (s) | minutes |
 |---|---|---|---|
