@@ -107,3 +107,48 @@ The 18 runs go four at a time (`make -k -j4`), and each model run starts up to f
 Each miss, and each failed run, is written to signoff/pending under a key of the project's own (crossings/POINT/ROW or crossings/POINT/BENCH), in place of the rows of the same runs from an earlier pass. A row that names other corners or conditions is judged at every crossing, because --corner and --at apply to every row. Its misses are listed in results.md apart from the others and are not written to signoff/pending (osc_high_ss_cold, for example, asks 986 MHz at ss, -40 C alone).
 
 A part of the set runs with `make crossings CROSSING_POINTS="rails_apart_core_high ff_rc_high_125c" CROSSING_BENCHES=ring`.
+
+
+## Results
+
+The set was run once on the tree of commit 1c67c19, with the ring extracted and the other cells schematic, in runs of `make crossings` (the loop runs at ff_rc_high_125c and ss_rc_low_27c ran a second time because the first pass read benches/loop.sh while it was being edited, and stopped with a shell error). ss_cold and ff_hot are CI's own crossings, where only the loop bench runs here, so their ring and model figures read "missing" and come from CI. doc/tables/make_crossings.py wrote the tables below.
+
+| point | conditions | f_low_mhz | f_high_mhz | overlap_min_mhz | bw_min_mhz | bw_max_mhz | pm_min_deg | rj_ps | lock_misses | droop_slips | skew_misses | rail_drift_lock_drops | rail_drift_slips | held_start_misses | locked | step_error_pct | spur_50_dbc | power_mw |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rails_apart_core_high | tt, 27 C, vdda 1.71 V, vcore 1.89 V, res and cap typical | 518.51 | 1390 | 23.775 | 1.5175 | 2.9587 | 60.49 | 2.1932 | 0 | 1 missed | 0 | 0 | 0 | 0 | 1 | 3.3207 | -53.474 | 7.3891 |
+| rails_apart_core_low | tt, 27 C, vdda 1.89 V, vcore 1.71 V, res and cap typical | 427.68 | 1169.5 | 23.822 | 1.8144 | 3.2382 | 58.589 | 2.0362 | 0 | 1 missed | 0 | 0 | 0 | 0 | 1 | 6.6174 | -49.535 | 5.323 |
+| ff_rc_high_27c | ff_rc_high, 27 C, vdda 1.71 V, vcore 1.71 V, res and cap high | 433.7 | 1267.5 | 21.95 | 1.6457 | 2.8105 | 56.011 | 2.2845 | 0 | 1 missed | 0 | 0 | 0 | 0 | 1 | 3.9139 | -58.898 | 5.7401 |
+| ff_rc_high_125c | ff_rc_high, 125 C, vdda 1.71 V, vcore 1.71 V, res and cap high | 411.88 | 1175.8 | 20.419 | 1.5151 | 2.7349 | 55.403 | 2.604 | 0 | 1 missed | 0 | 0 | 0 | 0 | 1 | 5.9449 | -58.433 | 5.6337 |
+| ss_rc_low_27c | ss_rc_low, 27 C, vdda 1.71 V, vcore 1.71 V, res and cap low | 426.52 | 1078.7 | 22.096 | 1.5078 | 2.8841 | 66.205 | 2.1085 | 0 | 2 missed | 0 | 0 | 0 | 0 | 1 | 5.9259 | -47.916 | 4.754 |
+| ss_rc_low_125c | ss_rc_low, 125 C, vdda 1.71 V, vcore 1.71 V, res and cap low | 409.56 | 1013.6 | 20.725 | 1.342 | 2.7677 | 66.139 | 2.6573 | 0 | 1 missed | 0 | 0 | 0 | 0 | 1 | 16.886 | -50.143 | 4.6807 |
+| ss_cold | ss, -40 C, vdda 1.71 V, vcore 1.71 V, res and cap high | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | 1 | 5.9364 | -55.271 | 4.8058 |
+| ff_hot | ff, 125 C, vdda 1.71 V, vcore 1.71 V, res and cap low | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | missing | 1 | 11.85 | -50.316 | 5.6532 |
+
+Every row met at every point but the stretch row droop_no_slip, which slips once or twice at the held window's low edge, as at the corners (signoff/pending, stretch_droop_no_slip and one crossings row a point). model_agreement is 16.9% at ss with passives low, 125 C, the point nearest its 20% limit, and 11.9% at ff, 125 C, 1.71 V, where the review read 24.6% on the one-vcore model.
+
+| point | bench | result | CPU (min) | wall (min) |
+|---|---|---|---|---|
+| rails_apart_core_high | ring | every row met | 3.8 | 3.8 |
+| rails_apart_core_high | model | 1 rows missed | 15.6 | 14.5 |
+| rails_apart_core_high | loop | every row met | 11.6 | 22.2 |
+| rails_apart_core_low | ring | every row met | 3.8 | 3.8 |
+| rails_apart_core_low | model | 1 rows missed | 15.4 | 14.7 |
+| rails_apart_core_low | loop | every row met | 9.7 | 10.8 |
+| ff_rc_high_27c | ring | every row met | 3.6 | 3.5 |
+| ff_rc_high_27c | model | 1 rows missed | 12.4 | 5.4 |
+| ff_rc_high_27c | loop | every row met | 10.2 | 10.2 |
+| ff_rc_high_125c | ring | every row met | 4.0 | 4.0 |
+| ff_rc_high_125c | model | 1 rows missed | 10.5 | 3.7 |
+| ff_rc_high_125c | loop | every row met | 9.0 | 9.0 |
+| ss_rc_low_27c | ring | every row met | 3.7 | 3.7 |
+| ss_rc_low_27c | model | 1 rows missed | 13.8 | 4.6 |
+| ss_rc_low_27c | loop | every row met | 8.8 | 8.7 |
+| ss_rc_low_125c | ring | every row met | 3.6 | 3.6 |
+| ss_rc_low_125c | model | 1 rows missed | 11.0 | 3.7 |
+| ss_rc_low_125c | loop | every row met | 9.7 | 9.7 |
+| ss_cold | loop | every row met | 10.0 | 10.0 |
+| ff_hot | loop | every row met | 8.8 | 8.8 |
+
+CPU time of the 20 timed runs: 179.0 minutes.
+
+The 20 runs took 179.0 CPU-minutes.
