@@ -149,6 +149,4 @@ Every row met at every point but the stretch row droop_no_slip, which slips once
 | ss_cold | loop | every row met | 10.0 | 10.0 |
 | ff_hot | loop | every row met | 8.8 | 8.8 |
 
-CPU time of the 20 timed runs: 179.0 minutes.
-
 The 20 runs took 179.0 CPU-minutes.
