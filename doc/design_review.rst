@@ -275,7 +275,7 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - serious
      - Settled band curves, and a delay that pairs each ring edge with the divider edge it causes.
      - Row model_agreement at every corner; a meas test of a delay over one period.
-     - passed: the divider delay is traced through every div16 stage (1.46 ns at ss, above one ring period, against 0.19 ns wrapped), with meas tests of a chain longer and shorter than a period; model_agreement at every corner and crossing run is in the closing CI run and doc/notes/crossings.md
+     - passed: the divider delay is traced through every div16 stage (1.46 ns at ss in the clean-clone CI run of commit 1fc0cd7, above one ring period, where the old measure read 0.19 ns), with meas tests of a chain longer and shorter than a period; model_agreement 2.69 to 8.16% at the corners in that run and 3.3 to 16.9% at the crossings (doc/notes/crossings.md)
    * - U5
      - The logic bench runs on parameter sets made from the ring before it was drawn.
      - minor
@@ -287,13 +287,13 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - serious
      - Sweep every band only at the window's ends, the serving bands finely and settled, once a band in one transient; faults on the shortest bench that moves their row.
      - CI's wall and CPU time in the closing note.
-     - see the closing CI run in doc/margins.rst and signoff/pending; the crossings target is ``make crossings``
+     - passed: the clean-clone CI run of commit 1fc0cd7 took 24.3 minutes on 8 cores and 150.4 CPU-minutes; the crossings run in ``make crossings`` (179 CPU-minutes, doc/notes/crossings.md)
    * - U7
      - The band tables read one ring period a point, before the ring has settled, which puts a lock point near the window's low edge 30% off in the model.
      - serious
      - Read each point as the mean of many periods after settling.
      - Row model_agreement at a lock point near the held window's low edge.
-     - passed: row model_agreement_low_edge (band 32 locked a sixteenth of the held window above its low edge at tt) read 2.52% in a scratch run; the slow creep of the clear bits' plates after a start is described in doc/notes/ring-plate-creep.md and not cured in the benches
+     - passed: row model_agreement_low_edge (band 32 locked a sixteenth of the held window above its low edge at tt), 2.52% in the clean-clone CI run of commit 1fc0cd7, and model_agreement 2.69, 8.16 and 6.49% at tt, ss and ff there and 3.3 to 16.9% at the crossings of make crossings; the slow creep of the clear bits' plates after a start is described in doc/notes/ring-plate-creep.md and not cured in the benches
    * - U8
      - The rails apart and passives skewed are neither rows nor listed, and the model keeps one gain for every vcore.
      - serious
