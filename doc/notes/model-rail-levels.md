@@ -23,6 +23,6 @@ The divider delay is now measured in a deck of its own (doc/notes/model-divider-
 
 ## Figures
 
-Model bench at tt on the extracted ring (scratch `signoff sim signoff/elkdroopclock.toml model --corner tt --at temp=27 --at vdd=1.8 --at vcore=1.8` on the working branch): serving bands 10 to 39 across the rail range against 15 to 33 at 1.8 V alone, bandwidth 1.75 MHz (band 35 at 1.89 V) to 3.11 MHz (band 12 at 1.71 V), phase margin 59.4 degrees or more, rail drift from 1.71 to 1.89 V across ten bands with no drop or slip, 13 CPU-minutes for the whole bench. At ss (125 C, 1.71 V) the same bench gave 1.47 to 2.79 MHz and 55.6 degrees in 11.3 CPU-minutes. The figures of the closing CI run are in the datasheet.
+Model bench at tt on the extracted ring (scratch `signoff sim signoff/elkdroopclock.toml model --corner tt --at temp=27 --at vdd=1.8 --at vcore=1.8` on the working branch): serving bands 10 to 39 across the rail range against 15 to 33 at 1.8 V alone, bandwidth 1.75 MHz (band 35 at 1.89 V) to 3.11 MHz (band 12 at 1.71 V), phase margin 59.4 degrees or more, rail drift from 1.71 to 1.89 V across ten bands with no drop or slip, 13 CPU-minutes for the whole bench. At ss (125 C, 1.71 V) the same bench gave 1.47 to 2.79 MHz and 55.6 degrees in 11.3 CPU-minutes. Those runs waited 8 ns after each vctrl step. In the clean-clone CI run of commit 1fc0cd7, with 4 ns, the held window gave 1.72 to 3.10 MHz at tt, 1.40 to 2.85 MHz at ss, 1.64 to 3.01 MHz at ff, 1.90 to 3.05 MHz at ss, -40 C, 1.71 V and 1.21 to 2.63 MHz at ff, 125 C, 1.71 V, with 55.0 degrees of phase margin or more, and the whole CI run took 150.4 CPU-minutes.
 
 A first run kept the coarse pass's points at the held window's edges next to the fine pass's points 1 mV outside them. Two readings 1 mV apart, each good to about 0.01%, made local slopes of 0 and 142 MHz/V at the window's edges, and the bench reported bandwidths of 0 and 6.3 MHz. A later pass's points now replace all of an earlier pass's points in a band at that vcore.
