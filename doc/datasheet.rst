@@ -197,7 +197,7 @@ Filter
      - 0.24 pF
      - cap_mim_m3_1, 10.8 um square
 
-Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance adds to R1 (440 ohm at tt, 604 at ss and 335 at ff, model bench in the clean-clone CI run of commit 0993be8, schematic). The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
+Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance adds to R1 (440 ohm at tt, 604 at ss and 335 at ff, model bench in the clean-clone CI run of commit 1fc0cd7, schematic). The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
 
 Loop transfer
 ~~~~~~~~~~~~~
@@ -210,51 +210,51 @@ Loop transfer
 
 Here Ra is the detector's output resistance plus R1, τ the divider delay and N = 16. Kvco is the slope of the band's curve at the lock point in Hz/V. The bandwidth is the -3 dB frequency of N L/(1 + L), and the phase margin is read where \|L\| = 1. By the plan's hand calculation the closed loop reaches 1.0 MHz at 24 MHz/V with Kpd 0.544 V/rad and 4.0 MHz at 66 MHz/V with Kpd 0.602 V/rad, and the plan holds Kvco in the guarded window at 62 MHz/V or less.
 
-The loop is designed from the gain of the extracted ring over the held window. The model bench measures each serving band's curve over the held window at both ends of the vcore range, and linearises the loop on a grid over that window and that range wherever the band runs inside 704 to 896 MHz (Loop model). With the native clip legs the closed-loop bandwidth stays between 1.54 and 3.06 MHz and the phase margin at 55.6 degrees or more at tt, ss, ff and both crossings (model on block figures of the extracted ring, clean-clone CI run of commit 2b28398). The least bandwidth falls at the held window's low edge at ss and ff, 125 C, and at its high edge at tt, ff and ss, -40 C.
+The loop is designed from the gain of the extracted ring over the held window. The model bench measures each serving band's curve over the held window at both ends of the vcore range, and linearises the loop on a grid over that window and that range wherever the band runs inside 704 to 896 MHz (Loop model). With the native clip legs the closed-loop bandwidth stays between 1.21 and 3.10 MHz and the phase margin at 55.0 degrees or more at tt, ss, ff and both crossings, with vcore anywhere from 1.71 to 1.89 V (model on block figures of the extracted ring, clean-clone CI run of commit 1fc0cd7). The least bandwidth falls at vcore 1.89 V at every point. It lies within one vdda/64 step of the held window's low edge at ss and ff, 125 C, and of its high edge at ff and ss, -40 C. At tt it falls at 0.783 V in band 38, which serves 704 to 896 MHz only at 1.89 V. The greatest bandwidth and the least phase margin fall together at 1.71 V, or 1.74 V at ss, -40 C.
 
 .. list-table::
    :header-rows: 1
 
    * - Point
      - Bandwidth (MHz)
-     - Least at
+     - Least at (band, vctrl, vcore)
      - Phase margin (deg)
      - Random jitter (ps)
    * - tt, 27 C, 1.8 V
-     - 1.82 to 2.83
-     - band 27, 1.392 V
-     - 61.6
-     - 1.99
+     - 1.72 to 3.10
+     - band 38, 0.783 V, 1.89 V
+     - 59.5
+     - 2.11
    * - ss, 125 C, 1.71 V
-     - 1.60 to 2.76
-     - band 11, 0.371 V
-     - 56.5
-     - 2.22
+     - 1.40 to 2.85
+     - band 22, 0.371 V, 1.89 V
+     - 55.0
+     - 2.35
    * - ff, -40 C, 1.89 V
-     - 1.55 to 2.57
-     - band 59, 1.458 V
-     - 68.1
-     - 1.96
+     - 1.64 to 3.01
+     - band 59, 1.429 V, 1.89 V
+     - 65.5
+     - 1.94
    * - ss, -40 C, 1.71 V
-     - 2.05 to 3.06
-     - band 14, 1.319 V
-     - 55.6
-     - 1.76
+     - 1.90 to 3.05
+     - band 26, 1.293 V, 1.89 V
+     - 55.3
+     - 1.87
    * - ff, 125 C, 1.71 V
-     - 1.54 to 2.63
-     - band 35, 0.382 V
+     - 1.21 to 2.63
+     - band 46, 0.408 V, 1.89 V
      - 66.6
-     - 2.27
+     - 2.47
 
 .. figure:: plots/bandwidth_held.png
    :width: 80%
 
-   Closed-loop bandwidth at every judged point of the held window, all serving bands, at tt, ss and ff. Model on block figures of the extracted ring, model bench in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
+   Closed-loop bandwidth at every judged point of the held window, at every vcore level from 1.71 to 1.89 V and in every band that serves 704 to 896 MHz there, at tt, ss and ff. Model on block figures of the extracted ring, model bench in the clean-clone CI run of commit 1fc0cd7, drawn by ``make plots`` with FROM set to that run.
 
 .. figure:: plots/lock_tt.png
    :width: 80%
 
-   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
+   vctrl of the transistor loop at tt, from the band that a search at vdda/2 finds, with hold released at 300 ns. Loop bench at tt on the extracted ring in the clean-clone CI run of commit 1fc0cd7, drawn by ``make plots`` with FROM set to that run.
 
 Blocks
 ------
@@ -556,12 +556,12 @@ Each fine slice is one clip leg: a native nfet_03v3_nvt, 0.7 um long, from the r
      - 1.13
      - bit 2's plate
 
-The legs on a bit's plate act only while the bit is set, so the fine group keeps about the same share of each band's capacitance. The sizes were chosen by the product of Kpd and Kvco over the held window in the serving bands at tt, ss, ff and both crossings, against about 13 and 40 V/rad times MHz/V, where the loop reaches 1 and 4 MHz (design note *Ring: gain over the held window*). On the drawn ring the ring bench reads the held window's gain as 24 to 54 MHz/V at tt and 28 to 54 MHz/V at ss, and at least 2.46% of fine range from vdda/2 to each held edge (ring bench on the extracted ring, clean-clone CI run of commit 2b28398).
+The legs on a bit's plate act only while the bit is set, so the fine group keeps about the same share of each band's capacitance. The sizes were chosen by the product of Kpd and Kvco over the held window in the serving bands at tt, ss, ff and both crossings, against about 13 and 40 V/rad times MHz/V, where the loop reaches 1 and 4 MHz (design note *Ring: gain over the held window*). On the drawn ring the ring bench reads the held window's gain as 24 to 54 MHz/V at tt and 28 to 54 MHz/V at ss, and at least 2.46% of fine range from vdda/2 to each held edge (ring bench on the extracted ring, clean-clone CI run of commit 1fc0cd7).
 
 .. figure:: plots/ring_tuning_tt.png
    :width: 80%
 
-   Frequency of the 64 bands at the nine vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by ``make plots`` with FROM set to that run.
+   Frequency of the 64 bands at the nine vctrl points at tt, with 704 to 896 MHz shaded and the guarded window dashed. Ring bench at tt on the extracted ring in the clean-clone CI run of commit 1fc0cd7, drawn by ``make plots`` with FROM set to that run.
 
 Layout
 ~~~~~~
@@ -667,7 +667,7 @@ The static drops below come from scratch runs of bias, ring and div16 in the des
 
 The inverters' share is highest at ss and -40 C, where the regular-threshold part of the pull-ups has the least overdrive. That part is kept because an all-lvt ring spread 2.21 to 1 in speed from ff at -40 C to ss at 125 C, which would need a bank span near 3.1 and band steps of about 3%. The mixed pull-ups spread 1.96 to 1 (design note *Ring: speed spread of an all-lvt ring*, scratch runs at half the present widths, schematic).
 
-The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the fine legs replaced. The native legs raised the stretch at ss, -40 C, 1.71 V from 14.97 to 15.04%, because a smaller swing keeps each leg's MIM on its node for more of the cycle, so the lvt share of each pull-up was widened from 8 to 10 um and the regular share narrowed from 48 to 44 um. The stretch there fell to 14.45% (droop bench on the extracted ring, clean-clone CI run of commit 2b28398, and design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*).
+The droop testbench's stretch runs about 1.1 times the static drop. The specification asks for a stretch of 3% or more, and the stretch is held at 15% or less because the band steps in TRACK follow a slow rail change only up to that rate. With the extracted ring the droop testbench's stretch at the three corners and both crossings is given by the rows droop_stretch, droop_stretch_ceiling, droop_stretch_ss_cold and droop_stretch_ff_hot under Measured figures, and it is greatest at ss, -40 C, 1.71 V, nearest the ceiling. The static drops above were measured before the bank and its switches were enlarged by 6%, the fixed MIM reduced by 3% and the fine legs replaced. The native legs raised the stretch at ss, -40 C, 1.71 V from 14.97 to 15.04%, because a smaller swing keeps each leg's MIM on its node for more of the cycle, so the lvt share of each pull-up was widened from 8 to 10 um and the regular share narrowed from 48 to 44 um. The stretch there fell to 14.45% (droop bench on the extracted ring, clean-clone CI run of commit 1fc0cd7, and design note *Ring: droop stretch at ss, -40 C, 1.71 V with the native legs*).
 
 Control logic
 -------------
@@ -983,7 +983,7 @@ The figures below come from the flow bench (``signoff sim signoff/elkdroopclock.
      - 20 max
      - 1.571
 
-The worst setup path is the div4 counter's carry into its top bit at the slow corner (design note *Flow: the div4 counter missed 270 MHz at the slow corner*), and the worst hold path is the removal check of a reset release in the clk_div domain at the fast corner. With the analog blocks' 6.27 mW (loop bench at tt on the extracted ring, in the measured figures below), the IP draws 7.84 mW at tt against the 20 mW goal. The routed block is 164 by 164 um with 12,163 um2 of cells (47% of the core), and one run of the flow takes 6.9 minutes and 10.4 CPU-minutes on two threads.
+The worst setup path is the div4 counter's carry into its top bit at the slow corner (design note *Flow: the div4 counter missed 270 MHz at the slow corner*), and the worst hold path is the removal check of a reset release in the clk_div domain at the fast corner. With the analog blocks' 6.30 mW (loop bench at tt on the extracted ring, clean-clone CI run of commit 1fc0cd7), the IP draws 7.87 mW at tt against the 20 mW goal. The routed block is 164 by 164 um with 12,163 um2 of cells (47% of the core), and one run of the flow takes 6.9 minutes and 10.4 CPU-minutes on two threads.
 
 The clock tree figures at the sampling flops are the ones flow/clock_tree.txt holds for the loop model. Insertion is the clk_ref arrival at the flop's clock pin, and arrival is clk_div's arrival at the phase-pattern samplers' D pins, both from their ports, early and late with the derate. The sample skew is the insertion minus the arrival, so a positive value means that the flop samples clk_div later than the detector sees the reference edge. The count skew is the spread over the ten count samplers of each bit's arrival from its div4 edge minus its sampler's insertion, and the file keeps the worse corner's. The flow bench fails when these figures move more than 5 ps from the committed file.
 
@@ -1098,7 +1098,7 @@ with W the ISF-weighted white term and E(f) the flicker term, each device's flic
 .. figure:: plots/phase_noise_tt.png
    :width: 80%
 
-   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the worst jitter point over the held window at tt (band 22, 1.99 ps rms). Model bench at tt on the extracted ring in the clean-clone CI run of commit 2b28398, drawn by doc/plots/make_phase_noise.sh with FROM set to that run.
+   Output phase noise by source at 800 MHz and tt, an estimate from the ring's impulse sensitivity and .noise with the loop of the worst jitter point over the held window at tt (band 27 at vcore 1.89 V, 2.11 ps rms). Model bench at tt on the extracted ring in the clean-clone CI run of commit 1fc0cd7, drawn by doc/plots/make_phase_noise.sh with FROM set to that run.
 
 Verification
 ------------
@@ -1190,10 +1190,119 @@ Rows at one corner, at a crossing, of a bench that runs at no corner, and goals,
 
 .. include:: margins.rst
 
+Crossings of make crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs the ring, model and loop benches outside CI at six further points, with the two rails apart and with the passives skewed against the devices, and the loop bench also at CI's two crossings. The figures below come from its runs on the tree of commit 1c67c19 (doc/notes/crossings.md), with the ring extracted and the other blocks as schematic. Frequencies and overlap are the ring bench's, bandwidth, phase margin and random jitter the model bench's over the held window, and model_agreement the loop bench's. At ss, -40 C, 1.71 V and ff, 125 C, 1.71 V only the loop bench ran, and the ring and model figures there are the crossing rows above. Every row met at every point except the stretch row droop_no_slip, which slipped twice at ss_rc_low_27c and once at each of the other five points where the model bench ran.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Conditions
+     - Lowest frequency (MHz)
+     - Highest frequency (MHz)
+     - Least overlap (MHz)
+     - Least bandwidth (MHz)
+     - Greatest bandwidth (MHz)
+     - Least phase margin (deg)
+     - Random jitter (ps rms)
+     - model_agreement (%)
+   * - Limit
+     -
+     - 704 max
+     - 896 min
+     - 15 min
+     - 1 min
+     - 4 max
+     - 45 min
+     - 12 max
+     - 20 max
+   * - rails_apart_core_high
+     - tt, 27 C, vdda 1.71 V, vcore 1.89 V
+     - 518.5
+     - 1390.0
+     - 23.78
+     - 1.52
+     - 2.96
+     - 60.5
+     - 2.19
+     - 3.32
+   * - rails_apart_core_low
+     - tt, 27 C, vdda 1.89 V, vcore 1.71 V
+     - 427.7
+     - 1169.5
+     - 23.82
+     - 1.81
+     - 3.24
+     - 58.6
+     - 2.04
+     - 6.62
+   * - ff_rc_high_27c
+     - ff, res and cap high, 27 C, 1.71 V
+     - 433.7
+     - 1267.5
+     - 21.95
+     - 1.65
+     - 2.81
+     - 56.0
+     - 2.28
+     - 3.91
+   * - ff_rc_high_125c
+     - ff, res and cap high, 125 C, 1.71 V
+     - 411.9
+     - 1175.8
+     - 20.42
+     - 1.52
+     - 2.73
+     - 55.4
+     - 2.60
+     - 5.94
+   * - ss_rc_low_27c
+     - ss, res and cap low, 27 C, 1.71 V
+     - 426.5
+     - 1078.7
+     - 22.10
+     - 1.51
+     - 2.88
+     - 66.2
+     - 2.11
+     - 5.93
+   * - ss_rc_low_125c
+     - ss, res and cap low, 125 C, 1.71 V
+     - 409.6
+     - 1013.6
+     - 20.73
+     - 1.34
+     - 2.77
+     - 66.1
+     - 2.66
+     - 16.9
+   * - ss_cold
+     - ss, -40 C, 1.71 V
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 5.94
+   * - ff_hot
+     - ff, 125 C, 1.71 V
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - not run
+     - 11.9
+
 Rows that stay unmet
 --------------------
 
-The stretch row and the budgets below stayed unmet in the clean-clone CI run of commit 2b28398. Each stands in signoff/pending with every recorded attempt and its figure.
+The stretch row and the budget below stayed unmet in the clean-clone CI run of commit 1fc0cd7. Each stands in signoff/pending with every recorded attempt and its figure. The plan's budget for a whole CI run, 30 minutes on 8 cores and 200 CPU-minutes, was met in the same run, which took 24.3 minutes and 150.4 CPU-minutes (user 148.5 and system 1.8 minutes by /usr/bin/time of .ci/run), so the budget left the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -1205,16 +1314,12 @@ The stretch row and the budgets below stayed unmet in the clean-clone CI run of 
      - Where it is missed
    * - droop_no_slip (stretch row)
      - 0 slips
-     - 1 slip at tt, 2 at ss, 1 at ff, 3 at ss, -40 C, 1.71 V and 1 at ff, 125 C, 1.71 V (model bench)
-     - the held window's low edge in the band of least gain at every corner and crossing, and at ss also the band centre or the lowest lock point
+     - 1 slip at tt, 2 at ss, 1 at ff, 5 at ss, -40 C, 1.71 V and 1 at ff, 125 C, 1.71 V (model bench, clean-clone CI run of commit 1fc0cd7), and 1 or 2 at each of the six points of ``make crossings``
+     - the held window's low edge in the band of least gain at every corner and crossing, at ss also the lowest lock point, and at ss, -40 C, 1.71 V also the band centre (3 slips) and the lowest lock point
    * - largest step between serving bands (budget)
      - 2.5% max
-     - 2.73% at ss on the drawn ring with the native legs (ring bench, extracted, clean-clone CI run of commit 2b28398); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
+     - 2.73% at ss and 2.61% at ss, -40 C, 1.71 V on the drawn ring with the native legs (ring bench, extracted, clean-clone CI run of commit 1fc0cd7); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
      - ss
-   * - CPU time of a whole CI run (budget)
-     - 200 CPU-minutes
-     - 243.5 CPU-minutes (clean-clone CI run of commit 2b28398), with the model bench at 17 to 27 CPU-minutes a point at five points and once more for a fault
-     - the model bench's settled sweeps
 
 droop_no_slip
 ~~~~~~~~~~~~~
@@ -1224,7 +1329,7 @@ A droop of 90 mV moves the detector's phase by the stretch integrated over the d
 Band overlap
 ~~~~~~~~~~~~
 
-The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency, so the slowest bands at ss are the hardest. With the lvt legs, which added little below 3/8 of vdda when hot, it stopped at 9.8 MHz at ss between bands 62 and 63. The native legs add capacitance from the bottom of the window, and the drawn ring gives 16.7 MHz at ss (ring bench on the extracted ring, clean-clone CI run of commit 2b28398), with the bandwidth rows met over the held window at every corner and crossing. Earlier attempts and their figures are in the design note *Ring: gain over the held window*.
+The row asks for 15 MHz between every pair of adjacent bands, a fixed figure in MHz, while the bank's steps and the fine range are fractions of frequency, so the slowest bands at ss are the hardest. With the lvt legs, which added little below 3/8 of vdda when hot, it stopped at 9.8 MHz at ss between bands 62 and 63. The native legs add capacitance from the bottom of the window, and the drawn ring gives 16.7 MHz at ss (ring bench on the extracted ring, clean-clone CI run of commit 1fc0cd7), with the bandwidth rows met over the held window at every corner and crossing. Earlier attempts and their figures are in the design note *Ring: gain over the held window*.
 
 Ring budgets
 ~~~~~~~~~~~~
@@ -1234,29 +1339,34 @@ The plan's budgets of 1.8% guarded fine range and 62 MHz/V of greatest Kvco in t
 Fault tests
 -----------
 
-Each fault is a patch that is applied to a copy of the project and whose first lines say that it is a deliberate test bug.
+Each fault is a patch that is applied to a copy of the project and whose first lines say that it is a deliberate test bug. The figure is the one that failed its row in the clean-clone CI run of commit 1fc0cd7.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 42 20 20
+   :widths: 16 34 18 16 16
 
    * - Fault
      - Change
      - Row that must fail
+     - Figure
      - State
    * - ring_on_vdda
      - the ring moved from vcore to vdda inside clock_path
      - droop_stretch
+     - 0.22% at ff (0.22 to 0.81% at the three corners), against 3% min
      - in the configuration
    * - search_sign
      - the search's count comparison reversed, so a slow trial keeps its bit
      - logic_bench
+     - 90 failures, against 0 max
      - in the configuration, built with make model
    * - wide_fine_slices
      - every fine leg's MIM drawn and netlisted with twice its side
      - bandwidth_max_ss_cold (model at ss, -40 C, 1.71 V, where the legs' gain is greatest)
+     - 4.83 MHz, against 4 max
      - in the configuration, built with make -B extracted
    * - bank_via
      - the via2 between bit 3's switch and its MIM on n2 left out of the drawing
      - the ring's LVS (signoff/ring.toml)
+     - 50 nets in the layout against 49 in the schematic
      - in the configuration, built with make -B gds
