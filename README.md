@@ -15,7 +15,7 @@ The loop model (model/) wraps the Verilated logic in an event-driven model of th
 
 ## Results
 
-Every figure below comes from one whole signoff run on a clean clone of commit 2b28398, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` and `signoff run signoff/ring.toml`, both SIGNOFF PASS, in 36.2 minutes on 8 cores and 243.5 CPU-minutes (`/usr/bin/time` of `.ci/run` and its children), over the plan's 200 CPU-minutes (`ci_cpu_budget` in `signoff/pending`). The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). Bandwidth, phase margin and random jitter are judged over the whole held window, from vwin's lo assert level to hi's, in every band that serves 704 to 896 MHz, on band curves read with the ring settled at every sixteenth of vdda (design note *Model: the loop judged over the held window*). Rows that are measured once (power, the logic's rows and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin, and `signoff/pending` every figure that is still open.
+Every figure below comes from the clean-clone CI run of commit 1fc0cd7, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` and `signoff run signoff/ring.toml`, both SIGNOFF PASS, in 24.3 minutes on 8 cores and 150.4 CPU-minutes (user 148.5 and system 1.8 minutes by `/usr/bin/time` of `.ci/run` and its children, and 150 busy CPU-minutes of the whole machine from /proc/stat). That is inside the plan's 30 minutes and 200 CPU-minutes. The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench reads each band's curve at vcore 1.71 and 1.89 V. Bandwidth and phase margin are judged over the whole held window, from vwin's lo assert level to hi's, at every vcore from 1.71 to 1.89 V, in every band that serves 704 to 896 MHz there, and random jitter at every 800 MHz point inside that window (design note *Model: one gain for every vcore*). Rows that are measured once (power, the logic's rows, the low-edge model agreement and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin, and `signoff/pending` every figure that is still open.
 
 | row | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
@@ -23,21 +23,22 @@ Every figure below comes from one whole signoff run on a clean clone of commit 2
 | highest frequency in the window (MHz) | 896 min | 1282.8 | 951.3 | 1729.4 | ring, extracted |
 | highest frequency, ring alone with its loads (MHz) | 896 min | 1285.4 | 953.3 | 1732.3 | ring configuration, Magic's extracted netlist |
 | least overlap of adjacent bands (MHz) | 15 min | 24.1 | 16.7 | 34.7 | ring, extracted |
-| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.06 | 10.05 | 9.39 | droop, extracted |
+| period stretch, 90 mV droop in 2 ns (%) | 3 min | 10.06 | 10.05 | 9.36 | droop, extracted |
 | duty at divide-by-1, 16 mismatch samples, least (%) | 45 min | 48.7 | 48.7 | 48.6 | duty, extracted |
 | duty at divide-by-1, 16 mismatch samples, greatest (%) | 55 max | 50.7 | 51.5 | 50.4 | duty, extracted |
 | lock on transistors | 1 | 1 | 1 | 1 | loop, extracted |
 | spur at 50 MHz offset (dBc) | -32 max | -53.6 | -56.6 | -49.1 | loop, extracted |
 | spur at 100 MHz offset (dBc) | -32 max | -50.5 | -57.1 | -48.4 | loop, extracted |
 | power at 800 MHz, divide-by-1, 100 fF (mW) | 20 max, tt | 6.30 |  |  | loop, extracted |
-| model against transistors after a phase step (%) | 20 max | 2.25 | 7.88 | 6.19 | loop, extracted and model |
-| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 10.09 | 9.98 | 10.38 | model |
+| model against transistors after a phase step (%) | 20 max | 2.69 | 8.16 | 6.49 | loop, extracted and model |
+| model against transistors, band 32 near the held window's low edge (%) | 20 max, tt | 2.52 |  |  | loop_edge, loop without the output path, extracted and model |
+| lock time, presets 0 to 63, 44 to 56 MHz (us) | 15 max | 9.72 | 10.32 | 9.71 | model |
 | lock misses over 441 cases | 0 max | 0 | 0 | 0 | model |
-| closed-loop bandwidth over the held window, least (MHz) | 1 min | 1.82 | 1.60 | 1.55 | model |
-| closed-loop bandwidth over the held window, greatest (MHz) | 4 max | 2.83 | 2.76 | 2.57 | model |
-| phase margin over the held window, least (deg) | 45 min | 61.6 | 56.5 | 68.1 | model |
-| random jitter, 10 kHz to 25 MHz, worst over the held window (ps rms) | 12 max | 1.99 | 2.22 | 1.96 | model, estimate |
-| random jitter at tt (ps rms, stretch row) | 9 max, tt | 1.99 |  |  | model, estimate |
+| closed-loop bandwidth over the held window, least (MHz) | 1 min | 1.72 | 1.40 | 1.64 | model |
+| closed-loop bandwidth over the held window, greatest (MHz) | 4 max | 3.10 | 2.85 | 3.01 | model |
+| phase margin over the held window, least (deg) | 45 min | 59.5 | 55.0 | 65.5 | model |
+| random jitter, 10 kHz to 25 MHz, worst over the held window (ps rms) | 12 max | 2.11 | 2.35 | 1.94 | model, estimate |
+| random jitter at tt (ps rms, stretch row) | 9 max, tt | 2.11 |  |  | model, estimate |
 | slips through a 90 mV, 100 ns droop (stretch row) | 0 max | 1 | 2 | 1 | model |
 | edge starts not reached | 0 max | 0 | 0 | 0 | model |
 | skew cases that lose lock with the routed sample skew | 0 max | 0 | 0 | 0 | model, flow's clock tree |
@@ -62,11 +63,11 @@ Every figure below comes from one whole signoff run on a clean clone of commit 2
 | highest frequency in the window (MHz) | 986 / 896 min | 1063.9 | 1251.8 | ring, extracted |
 | least overlap of adjacent bands (MHz) | 15 min | 18.9 | 24.9 | ring, extracted |
 | period stretch, 90 mV droop (%) | 3 to 15 | 14.45 | 9.29 | droop, extracted |
-| closed-loop bandwidth, least (MHz) | 1 min | 2.05 | 1.54 | model |
-| closed-loop bandwidth, greatest (MHz) | 4 max | 3.06 | 2.63 | model |
-| phase margin, least (deg) | 45 min | 55.6 | 66.6 | model |
+| closed-loop bandwidth, least (MHz) | 1 min | 1.90 | 1.21 | model |
+| closed-loop bandwidth, greatest (MHz) | 4 max | 3.05 | 2.63 | model |
+| phase margin, least (deg) | 45 min | 55.3 | 66.6 | model |
 
-The ring configuration passed DRC (KLayout deck and Magic, no violation) and LVS on the drawn ring, 92.3 by 88.8 um (8196 um2), with native clip legs on the base slice and bits 2 to 5. The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The logic's figures come from the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff, -40 C, 1.95 V, the kit's Liberty), and its power is an estimate at the typical corner with a stated input activity.
+The ring configuration passed DRC (KLayout deck and Magic, no violation) and LVS on the drawn ring, 92.3 by 88.8 um (8196 um2), with native clip legs on the base slice and bits 2 to 5. The faults ring_on_vdda, search_sign and wide_fine_slices were each caught by their rows in the same run, and bank_via by the ring configuration's LVS. The logic's figures come from the stock OpenROAD flow on sky130hd (slow corner ss, 100 C, 1.60 V and fast corner ff, -40 C, 1.95 V, the kit's Liberty), and its power is an estimate at the typical corner with a stated input activity. The points that CI does not run, with the two rails apart and the passives skewed against the devices, are run by `make crossings` and recorded in doc/notes/crossings.md, where every row met except the stretch row droop_no_slip.
 
 ## Sign-off
 
