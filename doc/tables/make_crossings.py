@@ -5,7 +5,8 @@ import math
 import os
 import re
 import sys
-import tomllib
+
+from config_files import ConfigError, config_parts
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CONFIG = "signoff/crossings/crossings.toml"
@@ -27,26 +28,12 @@ def fail(message):
     sys.exit(1)
 
 
-def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"{path}: {error}")
-
-
 def configuration(root, name):
     """Rows by name and corners by name, from the configuration and every file that it includes."""
-    parts = []
-
-    def read(path):
-        entry = load(os.path.join(root, path))
-        included = entry.get("include", [])
-        for other in [included] if isinstance(included, str) else included:
-            read(other)
-        parts.append(entry)
-
-    read(name)
+    try:
+        parts = config_parts(root, name)
+    except ConfigError as error:
+        fail(str(error))
     rows, corners = {}, {}
     for part in parts:
         for entry in part.get("spec", []):

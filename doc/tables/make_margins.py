@@ -16,7 +16,8 @@ import json
 import os
 import re
 import sys
-import tomllib
+
+from config_files import ConfigError, config_parts
 
 MAIN = "elkdroopclock"
 CORNERS = ["tt", "ss", "ff"]
@@ -127,14 +128,6 @@ class Budget(Row):
                                 "figure": f"ring.{name}"}, CORNERS, {})
 
 
-def load(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        fail(f"{path}: {error}")
-
-
 def configurations(root):
     """{config: {row key: Row}}, in the order of each configuration's files."""
     found = {}
@@ -142,10 +135,10 @@ def configurations(root):
         if path.endswith(".limits.toml"):
             continue
         config = os.path.basename(path)[:-len(".toml")]
-        own = load(path)
-        included = own.get("include", [])
-        parts = [load(os.path.join(root, name)) for name in ([included] if isinstance(included, str) else included)]
-        parts.append(own)
+        try:
+            parts = config_parts(root, os.path.relpath(path, root))
+        except ConfigError as error:
+            fail(str(error))
         corners = [corner["name"] for part in parts for corner in part.get("corner", [])]
         benches = {bench["name"]: bench for part in parts for bench in part.get("bench", [])}
         rows = {}
