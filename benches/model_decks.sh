@@ -353,7 +353,8 @@ DECK
 }
 
 # every figure of a parameter file but the band table, with the filter load and the
-# divider delay taken at BAND; writes blocks.txt
+# divider delay taken at BAND and the window thresholds that the caller measured first
+# (window.txt); writes blocks.txt
 block_figures() {
     local band=$1 from to name
     delay_deck "$band"
@@ -366,7 +367,6 @@ block_figures() {
     filter_deck "$band"
     spice filter.sp filter.log
     "$model" fit-lpf "$run/filter_ac.txt" > "$run/filter.txt" || fail "filter fit"
-    [ -s "$run/window.txt" ] || { window_deck; spice window.sp window.log; }
     {
         echo "vdda_v = $vdd"
         echo "vcore_v = $vcore"

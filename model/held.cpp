@@ -76,28 +76,29 @@ HeldFigures judge_held(const Params& p)
     auto rails = p.rail_grid();
     for (int band : serving_bands(p)) {
         check_fine(p, band);
-        for (double vcore : rails)
-        for (double v : grid) {
-            if (!serves(p.ring_freq(band, v, vcore)))
-                continue;
-            auto loop = linearise(p, band, v, vcore);
+        for (double vcore : rails) {
+            for (double v : grid) {
+                if (!serves(p.ring_freq(band, v, vcore)))
+                    continue;
+                auto loop = linearise(p, band, v, vcore);
 
-            // a flat curve gives no loop at all, which reads as zero bandwidth
-            LoopFigures result;
-            bool flat = std::abs(loop.kvco_hz_per_v) < 1e3;
-            if (!flat)
-                result = analyse(loop);
-            figures.rows.push_back({band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz,
-                                    flat ? NAN : result.phase_margin_deg});
-            HeldPoint point{band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz};
-            if (figures.points == 0 || point.value < figures.bw_min.value)
-                figures.bw_min = point;
-            if (figures.points == 0 || point.value > figures.bw_max.value)
-                figures.bw_max = point;
-            point.value = result.phase_margin_deg;
-            if (!flat && (figures.pm_min.band < 0 || point.value < figures.pm_min.value))
-                figures.pm_min = point;
-            ++figures.points;
+                // a flat curve gives no loop at all, which reads as zero bandwidth
+                LoopFigures result;
+                bool flat = std::abs(loop.kvco_hz_per_v) < 1e3;
+                if (!flat)
+                    result = analyse(loop);
+                figures.rows.push_back({band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz,
+                                        flat ? NAN : result.phase_margin_deg});
+                HeldPoint point{band, v, vcore, loop.kvco_hz_per_v, result.bandwidth_hz};
+                if (figures.points == 0 || point.value < figures.bw_min.value)
+                    figures.bw_min = point;
+                if (figures.points == 0 || point.value > figures.bw_max.value)
+                    figures.bw_max = point;
+                point.value = result.phase_margin_deg;
+                if (!flat && (figures.pm_min.band < 0 || point.value < figures.pm_min.value))
+                    figures.pm_min = point;
+                ++figures.points;
+            }
         }
     }
     if (figures.points == 0)

@@ -601,37 +601,41 @@ int cases(const Params& p, const ClockTree& tree)
 // the jitter estimate
 int loop_params(const Params& p, const std::string& dir)
 {
+    // the corner's vcore is one of the rail ends at ss and ff, and is then taken once
     std::vector<double> rails{p.vcore_v};
     if (p.two_levels())
-        rails = {rail_low_v, p.vcore_v, rail_high_v};
+        for (double end : {rail_low_v, rail_high_v})
+            if (std::abs(end - p.vcore_v) > 1e-6)
+                rails.push_back(end);
     long points = 0;
-    for (double vcore : rails)
-    for (auto [band, vctrl] : held_crossings(p, 800e6, vcore)) {
-        ++points;
-        auto linear = linearise(p, band, vctrl, vcore);
-        char name[64];
-        std::snprintf(name, sizeof name, "/loop_params_%d_%.3f.txt", band, vcore);
-        std::string path = dir + name;
-        FILE* out = std::fopen(path.c_str(), "w");
-        if (!out)
-            throw std::runtime_error(path + ": cannot write");
-        auto put = [&](const char* name, double value) { std::fprintf(out, "%s = %.6g\n", name, value); };
-        std::fprintf(out, "# 800 MHz point: band %d, vctrl %.4f V, vcore %.3f V\n", band, vctrl, vcore);
-        put("kpd_v_per_rad", linear.kpd_v_per_rad);
-        put("kvco_hz_per_v", std::abs(linear.kvco_hz_per_v));
-        put("r1_ohm", linear.r1_ohm);
-        put("c1_f", linear.c1_f);
-        put("r2_ohm", linear.r2_ohm);
-        put("c2_f", linear.c2_f);
-        put("rpd_ohm", linear.rpd_ohm);
-        put("n_div", linear.n_div);
-        put("fref_hz", 50e6);
-        put("fout_hz", 800e6);
-        put("divider_delay_s", linear.delay_s);
-        put("vdda_v", p.vdda_v);
-        if (std::fclose(out) != 0)
-            throw std::runtime_error(path + ": cannot write");
-        std::printf("%d %.6f %.3f %s\n", band, vctrl, vcore, path.c_str());
+    for (double vcore : rails) {
+        for (auto [band, vctrl] : held_crossings(p, 800e6, vcore)) {
+            ++points;
+            auto linear = linearise(p, band, vctrl, vcore);
+            char name[64];
+            std::snprintf(name, sizeof name, "/loop_params_%d_%.3f.txt", band, vcore);
+            std::string path = dir + name;
+            FILE* out = std::fopen(path.c_str(), "w");
+            if (!out)
+                throw std::runtime_error(path + ": cannot write");
+            auto put = [&](const char* name, double value) { std::fprintf(out, "%s = %.6g\n", name, value); };
+            std::fprintf(out, "# 800 MHz point: band %d, vctrl %.4f V, vcore %.3f V\n", band, vctrl, vcore);
+            put("kpd_v_per_rad", linear.kpd_v_per_rad);
+            put("kvco_hz_per_v", std::abs(linear.kvco_hz_per_v));
+            put("r1_ohm", linear.r1_ohm);
+            put("c1_f", linear.c1_f);
+            put("r2_ohm", linear.r2_ohm);
+            put("c2_f", linear.c2_f);
+            put("rpd_ohm", linear.rpd_ohm);
+            put("n_div", linear.n_div);
+            put("fref_hz", 50e6);
+            put("fout_hz", 800e6);
+            put("divider_delay_s", linear.delay_s);
+            put("vdda_v", p.vdda_v);
+            if (std::fclose(out) != 0)
+                throw std::runtime_error(path + ": cannot write");
+            std::printf("%d %.6f %.3f %s\n", band, vctrl, vcore, path.c_str());
+        }
     }
     if (points == 0)
         throw std::runtime_error("no band reaches 800 MHz inside the held window");
