@@ -80,11 +80,12 @@ signoff: meas model gds extracted
 
 check: test rtl-lint signoff
 
-gds: build/gds/ring.gds
+DRAWN := ring lpf bias xor_pd ref_rx vwin
+gds: $(foreach block,$(DRAWN),build/gds/$(block).gds)
 
-build/gds/ring.gds: layout/ring.py
+build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p build/gds
-	$(PYTHON_EXE) layout/ring.py $@
+	$(PYTHON_EXE) layout/$*.py $@
 
 # the ring's fingers merged where that leaves its figures as they were: the inverters'
 # fingers stay apart, because merged they ran the ring 2% fast at ss
