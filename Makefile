@@ -69,14 +69,24 @@ build/crossings/%.log:
 	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/crossings/crossings.toml $(notdir $*) $(crossing_$(notdir $(@D))) -j 1 --out build/crossings/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
 	@mv $@.part $@
 
-# every configuration, whole; OPEN passes, FAIL and ERROR stop here
+# every configuration, whole and side by side, the main one first because
+# its loop and model benches set the wall time; OPEN passes, FAIL and ERROR fail here
+SIDE_CONFIGS := $(filter-out signoff/elkdroopclock.toml,$(CONFIGS))
 signoff: meas model gds extracted
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@set -u; failed=0; pids=""; \
+	$(SIGNOFF) run signoff/elkdroopclock.toml > build/logs/elkdroopclock.log 2>&1 & pids="$$!"; \
+	for config in $(SIDE_CONFIGS); do \
+		$(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || failed=1; done; \
+	for config in signoff/elkdroopclock.toml $(SIDE_CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$failed
 
 check: test rtl-lint signoff
 
@@ -95,13 +105,15 @@ build/extracted/ring_merged.spice: build/gds/ring.gds layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/ring.toml ring
 	python3 layout/merge_fingers.py build/extracted/ring.spice $@ n1 n2 n3
 
-# margins table of the datasheet from a whole signoff run (every configuration), beside the schematic's
+# margins table of the datasheet from a whole signoff run (every configuration), beside the
+# schematic's and those of the run with the ring alone drawn
 MARGINS_FROM ?= build/signoff
 margins:
 	test -n "$(MARGINS_RUN)" || { echo "margins: name the run in MARGINS_RUN" >&2; exit 1; }
 	@mkdir -p build
 	python3 doc/tables/make_margins.py collect $(MARGINS_FROM) "$(MARGINS_RUN)" > build/extracted.csv
-	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv build/extracted.csv > build/margins.rst
+	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv "Ring drawn=doc/tables/ring_drawn_1fc0cd7.csv" \
+		build/extracted.csv > build/margins.rst
 	mv build/extracted.csv doc/tables/extracted.csv
 	mv build/margins.rst doc/margins.rst
 

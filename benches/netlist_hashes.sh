@@ -15,8 +15,17 @@ print(" ".join(library["schematic"].format(cell=cell) for cell in library["cells
 
 read -r -a files <<< "$schematics"
 
-# the extracted ring is drawn by ring.py and merged by merge_fingers.py, so both stand for it
-files+=(spice/elkdroopclock.spice benches/ring_path.spice layout/ring.py layout/merge_fingers.py)
+# a drawn cell is extracted from the script that draws it, so the script and the shared device
+# primitives stand for it; the ring's fingers are merged by merge_fingers.py
+drawn=$(python3 -c '
+import sys, tomllib
+with open(sys.argv[1], "rb") as stream:
+    cells = tomllib.load(stream).get("cell", [])
+print(" ".join("layout/" + cell["name"] + ".py" for cell in cells if cell.get("layout")))
+' signoff/elkdroopclock.toml) || { echo "netlist_hashes: cannot read the drawn cells of signoff/elkdroopclock.toml" >&2; exit 1; }
+[ -n "$drawn" ] || { echo "netlist_hashes: no drawn cell in signoff/elkdroopclock.toml" >&2; exit 1; }
+read -r -a scripts <<< "$drawn"
+files+=(spice/elkdroopclock.spice benches/ring_path.spice layout/devices.py "${scripts[@]}" layout/merge_fingers.py)
 
 line="# netlists"
 for file in "${files[@]}"; do

@@ -146,6 +146,28 @@ class Table(unittest.TestCase):
         self.assertEqual(every["spur_50mhz"][5], "not run")
         self.assertEqual(every["osc_high (ring configuration)"][5], "not collected")
 
+    def test_labelled_steps_in_order(self):
+        older = os.path.join(self.scratch.name, "older.csv")
+        with open(older, "w") as handle:
+            handle.write("# collected by doc/tables/make_margins.py from older run\n"
+                         "row,corner,value,unit\nosc_high,tt,900,MHz\n")
+        newer = os.path.join(self.scratch.name, "newer.csv")
+        with open(newer, "w") as handle:
+            handle.write("# collected by doc/tables/make_margins.py from newer run\n"
+                         "row,corner,value,unit\nosc_high,tt,910,MHz\nosc_high,ss,899,MHz\n")
+        for steps, expected in (([older, f"Ring drawn={newer}"], ["-16", "4", "3"]),
+                                ([f"Ring drawn={newer}", older], ["-16", "3", "4"])):
+            result = run("table", *steps, self.path)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            every = tables(result.stdout)["Rows at every corner"]
+            self.assertEqual(every["osc_high"][4:7], expected)
+            header = every["Row"]
+            self.assertEqual(header[4:7], ["Margin", *[("Ring drawn" if "=" in step else "Schematic") + " margin"
+                                                        for step in steps]])
+        self.assertIn("Schematic margins: older run. Ring drawn margins: newer run.",
+                      run("table", older, f"Ring drawn={newer}", self.path).stdout)
+        self.assertNotEqual(run("table", f"={newer}", self.path).returncode, 0)
+
     def test_foreign_or_stale_file_fails(self):
         foreign = os.path.join(self.scratch.name, "foreign.csv")
         with open(foreign, "w") as handle:
