@@ -8,6 +8,7 @@ LAYERS = {
     "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "hvi": (75, 20), "hvntm": (125, 20), "areaid_le": (81, 60),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 PIN, TEXT = 16, 5
 MERGED = ("nwell", "nsdm", "psdm", "lvtn")
@@ -175,3 +176,41 @@ def gate_vias(c, gate, y):
     start = x1 + 0.16 + down((x2 - x1 - 0.32 - (count - 1) * 0.6) / 2)
     for i in range(count):
         c.via1(start + i * 0.6, y)
+
+
+def res(c, x, y, width, length, vertical=True):
+    """res_high_po body of the given width and length between two 2.08 um heads, poly from
+    (x, y). length is the drawn polyres length, which Magic extracts as l. Returns the two
+    heads' metal1 pads, the one at (x, y) first. Units of 0.69 um side by side go at a pitch
+    of 1.2 um, where their rpm merges and their npc keeps its spacing."""
+    total = length + 4.16
+
+    def put(name, a1, b1, a2, b2):
+        if vertical:
+            c.box(name, x + b1, y + a1, x + b2, y + a2)
+        else:
+            c.box(name, x + a1, y + b1, x + a2, y + b2)
+
+    put("poly", 0, 0, total, width)
+    put("polyres", 2.08, 0, total - 2.08, width)
+    put("psdm", -0.11, -0.11, total + 0.11, width + 0.11)
+    put("npc", -0.095, -0.095, total + 0.095, width + 0.095)
+    side = max(0.2, down((1.27 - width) / 2 + 0.0049))
+    put("rpm", -0.2, -side, total + 0.2, width + side)
+
+    # 0.19 x 2.0 slots at each end, reaching the polyres edge
+    middle = width / 2
+    pads = []
+    for start in (0.0, total - 2.16):
+        put("licon", start + 0.08, middle - 0.095, start + 2.08, middle + 0.095)
+        put("li", start, middle - 0.175, start + 2.16, middle + 0.175)
+        a1, a2 = start + 0.08, start + 2.08
+        if vertical:
+            c.cuts("mcon", x + middle - 0.085, y + a1, x + middle + 0.085, y + a2, 0.17, 0.19)
+            pad = (x + middle - 0.145, y + start + 0.035, x + middle + 0.145, y + start + 2.125)
+        else:
+            c.cuts("mcon", x + a1, y + middle - 0.085, x + a2, y + middle + 0.085, 0.17, 0.19)
+            pad = (x + start + 0.035, y + middle - 0.145, x + start + 2.125, y + middle + 0.145)
+        c.box("m1", *pad)
+        pads.append(pad)
+    return pads
