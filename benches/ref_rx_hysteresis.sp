@@ -1,6 +1,4 @@
-ref_rx hysteresis: slow triangle through 50 ohm, xor_pd's reference gate as load
-
-.include spice/ref_rx.spice
+ref_rx hysteresis: slow triangle through 50 ohm, the drawn detector's ref input as load
 
 vdda vdda 0 {vdd}
 vhold hold 0 0
@@ -11,13 +9,9 @@ rsource source in 50
 
 xrx in ref vdda 0 ref_rx
 
-* xor_pd's reference inverter and the nor gate it drives, hold low, sizes as in spice/xor_pd.spice
-xrip ref_b ref vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrin ref_b ref 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrgp1 rgm ref_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrgp2 a hold rgm vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrgn1 a ref_b 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrgn2 a hold 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* detector as load, hold and fb low
+vfb fb 0 0
+xpd ref fb hold pd_out vdda 0 xor_pd
 
 .control
 set num_threads=1
@@ -44,6 +38,7 @@ if rising_at > 0.1u and rising_at < 1.1u and falling_at > 1.1u and falling_at < 
   echo "hysteresis_mv = $&hysteresis_mv"
 else
   echo "ref_rx_hysteresis: the output did not cross vdda/2 once each way"
+  quit 1
 end
 quit
 .endc

@@ -1,8 +1,5 @@
 xor_pd held: filtered output against vdda/2 with fb from a div16 output stage and the lpf as load
 
-.include spice/ref_rx.spice
-.include spice/lpf.spice
-
 vdda vdda 0 {vdd}
 vhold hold 0 {vdd}
 
@@ -60,6 +57,7 @@ if supply > 0 & source > 0 & early > 0 & late > 0
   echo "fb_offset_mv = $&source_mv"
 else
   echo "xor_pd_hold: a measure failed, no figure"
+  quit 1
 end
 quit
 .endc

@@ -13,19 +13,19 @@ The outline is 5.20 x 7.55 um (39.26 um2), with its origin at the lower left cor
 
 ## Bench
 
-benches/ref_rx_hysteresis.sp drives the extracted receiver through 50 ohm with a triangle from 0 to vdd and back, 1 us each way. The load is the reference inverter of xor_pd and the NOR gate that it drives, with hold low, written in the deck as kit devices of the same sizes as spice/xor_pd.spice. Listing xor_pd as a cell with no layout was tried first, but signoff then judges the row as met only on the schematic and fails it. The thresholds are the input voltages at which the output crosses vdda/2 in each direction, printed as rising_threshold_mv and falling_threshold_mv.
+benches/ref_rx_hysteresis.sp drives the extracted receiver through 50 ohm with a triangle from 0 to vdd and back, 1 us each way. The load is the drawn detector, listed as a cell with its layout in signoff/ref_rx.toml and simulated extracted, with hold and fb low and out left open. The thresholds are the input voltages at which the output crosses vdda/2 in each direction, printed as rising_threshold_mv and falling_threshold_mv. Every crossing is checked before the figures are printed, and the deck exits with an error when one is missing. A corner takes about 7 s of CPU (ngspice alone).
 
 ## Results
 
-Extracted layout, final `signoff run signoff/ref_rx.toml` (SIGNOFF PASS), with the specification's limit of 100 mV:
+Extracted receiver and detector, `signoff run signoff/ref_rx.toml` (SIGNOFF PASS), with the specification's limit of 100 mV:
 
 | corner | rising threshold (mV) | falling threshold (mV) | hysteresis (mV) |
 |---|---|---|---|
-| tt, 1.8 V, 27 C | 1049.6 | 769.8 | 279.8 |
+| tt, 1.8 V, 27 C | 1049.7 | 769.8 | 279.9 |
 | ss, 1.71 V, 125 C | 1006.7 | 799.4 | 207.3 |
-| ff, 1.89 V, -40 C | 1086.9 | 772.8 | 314.1 |
+| ff, 1.89 V, -40 C | 1086.9 | 772.8 | 314.2 |
 
-The same bench was run once outside CI at the crossings with `signoff sim` on the extracted layout. It gave 438.4 mV at ss, -40 C, 1.71 V and 182.4 mV at ff, 125 C, 1.71 V. On the schematic, with xor_pd's schematic as load, it gave 277.5, 205.2 and 311.1 mV at tt, ss and ff.
+The previous form of the bench loaded the receiver with the detector's reference inverter and NOR gate rebuilt from kit devices at the sizes of spice/xor_pd.spice. Its `signoff run signoff/ref_rx.toml` gave 279.8, 207.3 and 314.1 mV at tt, ss and ff, within 0.07 mV of the drawn load, so the detector's wiring adds too little to move the thresholds. That bench was also run once at the crossings with `signoff sim` on the extracted receiver, giving 438.4 mV at ss, -40 C, 1.71 V and 182.4 mV at ff, 125 C, 1.71 V. On the schematic, with xor_pd's schematic as load, it gave 277.5, 205.2 and 311.1 mV at tt, ss and ff.
 
 ## First DRC run
 

@@ -4,21 +4,19 @@ With hold high the reference gate holds a low, so out follows fb and the lpf set
 
 ## Bench
 
-benches/xor_pd_hold.sp drives fb through two kit inverters sized like div16's output stage (xpmid/xnmid, xpout/xnout), from a 50 MHz stimulus with 100 ps edges and exactly 10 ns high time at mid-rail. ref comes from ref_rx, driven by a 50 MHz pad pulse with 1 ns edges through 50 ohm. out is loaded by the lpf with the estimated top-level wires. The filter starts at vdda/2 and runs 300 ns, and vctrl is then averaged over two blocks of five whole 20 ns cycles. The bench prints the distance (hold_offset_mv), the signed offset (hold_offset_signed_mv), the difference between the two blocks (hold_drift_mv, under 4 uV in every run of this deck) and the offset of fb alone (fb_offset_mv).
-
-ref_rx and lpf are included by the deck. When they were listed as cells with no layout, the spec check judged the row as schematic only and failed it, even with the detector extracted.
+benches/xor_pd_hold.sp drives fb through two kit inverters sized like div16's output stage (xpmid/xnmid, xpout/xnout), from a 50 MHz stimulus with 100 ps edges and exactly 10 ns high time at mid-rail. div16 is not drawn, so its stage stays built from kit devices. ref comes from the drawn ref_rx, driven by a 50 MHz pad pulse with 1 ns edges through 50 ohm, and out is loaded by the drawn lpf with the estimated top-level wires. signoff/xor_pd.toml lists both as cells with their layouts, so the detector and both neighbours are simulated extracted. The filter starts at vdda/2 and runs 300 ns, and vctrl is then averaged over two blocks of five whole 20 ns cycles. The bench prints the distance (hold_offset_mv), the signed offset (hold_offset_signed_mv), the difference between the two blocks (hold_drift_mv, under 4 uV in every run of this deck) and the offset of fb alone (fb_offset_mv). The deck exits with an error when a measure fails. A corner takes 25 to 32 s of CPU (ngspice alone).
 
 vwin on vctrl was tried as extra load at tt (schematic). It moved the figure from 1.3408 to 1.3402 mV and took the run from 21 to 54 s, so it was left out. Its gates draw no DC current from vctrl.
 
 ## Results
 
-| corner | schematic (mV) | extracted (mV) | fb alone, extracted (mV) |
-|---|---|---|---|
-| tt | +1.34 | +1.61 | -0.20 |
-| ss | +3.96 | +5.44 | -0.45 |
-| ff | -0.02 | -0.37 | -0.11 |
+| corner | schematic (mV) | extracted detector, schematic neighbours (mV) | extracted detector and neighbours (mV) | fb alone (mV) |
+|---|---|---|---|---|
+| tt | +1.34 | +1.61 | +2.00 | -0.20 |
+| ss | +3.96 | +5.44 | +5.89 | -0.45 |
+| ff | -0.02 | -0.37 | -0.05 | -0.11 |
 
-Schematic figures are from `signoff sim signoff/xor_pd.toml xor_pd --schematic` at each corner, extracted figures from `signoff run signoff/xor_pd.toml`. The extracted detector was also run once at the crossings with `signoff sim`, giving -0.20 mV at ss, -40 C, 1.71 V and +4.18 mV at ff, 125 C, 1.71 V.
+The last two columns are from `signoff run signoff/xor_pd.toml` (SIGNOFF PASS), with the present bench and with its previous form, which pulled ref_rx and lpf in by including their schematics. The schematic figures are from `signoff sim signoff/xor_pd.toml xor_pd --schematic` at each corner with the previous form. The drawn neighbours move the figure by +0.32 to +0.45 mV at every corner, which the runs do not split between the receiver and the filter. The extracted detector with schematic neighbours was also run once at the crossings with `signoff sim`, giving -0.20 mV at ss, -40 C, 1.71 V and +4.18 mV at ff, 125 C, 1.71 V.
 
 Offsets well under a millivolt are real here, so the bench lists hold_offset_mv in as_printed. Without it the run at ss, -40 C was refused as a figure that seemed to lack its unit's prefix.
 
