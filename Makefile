@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted margins crossings
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted margins crossings loop-edge-points
 
 all: meas
 
@@ -27,7 +27,7 @@ model: meas
 params_point_tt := --corner tt --at temp=27 --at vdd=1.8 --at vcore=1.8
 params_point_ss := --corner ss --at temp=125 --at vdd=1.71 --at vcore=1.71
 params_point_ff := --corner ff --at temp=-40 --at vdd=1.89 --at vcore=1.89
-model-params: model extracted
+model-params: model gds extracted
 	@mkdir -p tests/cases/model
 	@$(foreach corner,tt ss ff,$(SIGNOFF) sim signoff/elkdroopclock.toml model $(params_point_$(corner)) --out build/signoff/params_$(corner) > /dev/null 2>&1 & ) wait
 	@$(foreach corner,tt ss ff,params=$$(ls build/signoff/params_$(corner)/spec/model/*/params.txt 2> /dev/null | head -1); \
@@ -52,7 +52,7 @@ crossing_ff_hot := --corner ff --at temp=125 --at vdd=1.71 --at vcore=1.71
 CROSSING_RUNS = $(foreach point,$(CROSSING_POINTS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(point)/$(bench).log)) \
 	$(foreach point,$(CROSSING_LOOP_POINTS),build/crossings/$(point)/loop.log)
 
-crossings: meas model extracted
+crossings: meas model gds extracted
 	rm -rf build/crossings
 	@mkdir -p build/crossings
 	@{ for point in $(CROSSING_POINTS); do for bench in $(CROSSING_BENCHES); do echo "$$point $$bench"; done; done; \
@@ -67,6 +67,29 @@ build/crossings/%.log:
 	@mkdir -p $(@D)
 	@test -n "$(crossing_$(notdir $(@D)))" || { echo "crossings: no point named $(notdir $(@D))" >&2; exit 1; }
 	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/crossings/crossings.toml $(notdir $*) $(crossing_$(notdir $(@D))) -j 1 --out build/crossings/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
+	@mv $@.part $@
+
+# the low-edge loop bench at ss, ff and CI's two crossings, side by side, each point given whole
+EDGE_POINTS ?= ss ff ss_cold ff_hot
+EDGE_JOBS ?= 4
+edge_ss := --corner ss
+edge_ff := --corner ff
+edge_ss_cold := $(crossing_ss_cold)
+edge_ff_hot := $(crossing_ff_hot)
+EDGE_RUNS = $(foreach point,$(EDGE_POINTS),build/loop_edge/$(point)/loop_edge.log)
+
+loop-edge-points: meas model gds extracted
+	rm -rf build/loop_edge
+	@mkdir -p build/loop_edge
+	@for point in $(EDGE_POINTS); do echo "$$point loop_edge"; done > build/loop_edge/runs.txt
+	-$(MAKE) -k -j$(EDGE_JOBS) $(EDGE_RUNS)
+	python3 doc/tables/make_loop_edge.py build/loop_edge > build/loop_edge/results.md
+	@echo "loop-edge-points: build/loop_edge/results.md"
+
+build/loop_edge/%.log:
+	@mkdir -p $(@D)
+	@test -n "$(edge_$(notdir $(@D)))" || { echo "loop-edge-points: no point named $(notdir $(@D))" >&2; exit 1; }
+	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/elkdroopclock.toml loop_edge $(edge_$(notdir $(@D))) -j 1 --out build/loop_edge/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
 	@mv $@.part $@
 
 # every configuration, whole and side by side, the main one first because
@@ -121,10 +144,10 @@ layout-png:
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds --png doc/plots/ring_layout.png
 
-loop: meas extracted
+loop: meas model gds extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml loop --corner tt
 
-plots: meas
+plots: meas model gds extracted
 	bash doc/plots/make_plots.sh
 
 rtl-lint:
@@ -133,7 +156,7 @@ rtl-lint:
 logic-reset:
 	bash tb/reset.sh
 
-logic: model extracted
+logic: model gds extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml logic --corner tt
 
 # the control logic through the stock OpenROAD flow, and the clock tree figures that the model reads

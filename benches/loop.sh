@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # closed loop on transistors from a band searched at the window centre, then the
-# model from the same start. with "edge", band 32 instead, with the reference set so that
-# the loop locks a sixteenth of the held window above its low edge, and no spur or power
+# model from the same start. with "edge", the band of least gain a sixteenth of the held
+# window above its low edge, with the reference set so that the loop locks there, and no
+# spur or power
 set -euo pipefail
 
 mode=${1:-centre}
@@ -46,6 +47,7 @@ bits() {
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", v / 2 }')
 half_core=$(awk -v v="$SIGNOFF_VCORE" 'BEGIN { printf "%.4f", v / 2 }')
+vcore=$SIGNOFF_VCORE
 
 # the ring starts from an asymmetric state, never from its unstable point
 ring_start() {
@@ -68,23 +70,25 @@ set_code() {
     done
 }
 
-if [ "$mode" = centre ]; then
-# band search: successive approximation at vctrl = vdda/2, as with hold high,
-# ending on the nearer of the last two codes
-cat > "$run/search.sp" <<DECK
-* band search at the window centre
+# band search: successive approximation at vctrl VCTRL for the slowest code that still runs at
+# TARGET or above. with "nearer" it ends on whichever of that code and the next is nearer TARGET.
+# writes NAME.txt: "band CODE" and "edges CODE F(CODE) NEXT F(NEXT)" before that choice
+search_deck() {
+    local name=$1 vctrl=$2 target=$3 nearer=$4
+    cat > "$run/$name.sp" <<DECK
+* band search at a fixed control voltage
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "$root/spice/elkdroopclock.spice"
 $(sources)
-vctrl vctrl 0 {vdd/2}
+vctrl vctrl 0 $vctrl
 xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
 xdiv ck div div4 vdda 0 div16
 cload clk_out 0 100f
 $(ring_start xpath.xring)
 .control
 set num_threads=1
-let target = 16*$fref
+let target = $target
 * vectors made before the first run stay visible after every later run
 let code = 0
 let bit = 32
@@ -110,22 +114,68 @@ if next > 63
 end
 $(set_code next)
 $(trial_lines)
-echo "edges $&code $&fcode $&next $&f"
-if abs(f - target) < abs(fcode - target)
-  let code = next
+echo "edges $&code $&fcode $&next $&f" > $name.txt
+if $nearer = 1
+  if abs(f - target) < abs(fcode - target)
+    let code = next
+  end
 end
-echo "band $&code" > band.txt
+echo "band $&code" >> $name.txt
 .endc
 .end
 DECK
-spice search.sp search.log
-band=$(awk '/^band/ { print $2 }' "$run/band.txt")
-[[ "$band" =~ ^[0-9]+$ ]] || { echo "loop: band search gave no code" >&2; exit 1; }
-echo "band search: code $band" >&2
+}
 
+# the window comparator first, because its assert levels place the edge target
+window_deck
+spice window.sp window.log
+lo_on=$(lookup lo_on_v "$run/window.txt")
+hi_on=$(lookup hi_on_v "$run/window.txt")
+target=$(awk -v a="$lo_on" -v b="$hi_on" 'BEGIN { printf "%.6f", a + (b - a) / 16 }')
+
+if [ "$mode" = centre ]; then
+    search_deck search "{vdd/2}" "16*$fref" 1
+    spice search.sp search.log
+    band=$(awk '/^band/ { print $2 }' "$run/search.txt")
+    [[ "$band" =~ ^[0-9]+$ ]] || fail "band search gave no code"
+    echo "band search: code $band" >&2
+    delay_band=$band
 else
-    # the case of the third review: band 32 locked near the held window's low edge at tt
-    band=32
+    # the bands whose frequency at the target lies in 16 times 44 to 56 MHz, one band wider at
+    # each end, because the searches read the ring unsettled
+    search_deck fast "$target" 896e6 0
+    search_deck slow "$target" 704e6 0
+    spice fast.sp fast.log
+    spice slow.sp slow.log
+    read -r _ first _ _ _ < <(grep '^edges' "$run/fast.txt") || fail "no edges line in fast.txt"
+    read -r _ code fcode last _ < <(grep '^edges' "$run/slow.txt") || fail "no edges line in slow.txt"
+    [[ "$first" =~ ^[0-9]+$ && "$last" =~ ^[0-9]+$ ]] || fail "the range searches gave no codes"
+    awk -v f="$fcode" 'BEGIN { exit !(f >= 704e6) }' || fail "band $code runs under 704 MHz at $target V"
+
+    # each candidate at the low edge, the target and as far above it, settled as the model bench
+    # settles its sweeps; the least slope across the three points picks the band. the divider
+    # delay is timed in the candidate nearest 800 MHz instead, as the model bench times it,
+    # because the delay deck needs 711 MHz at vdda/2 and the least-gain band can run slower
+    upper=$(awk -v a="$lo_on" -v t="$target" 'BEGIN { printf "%.6f", 2 * t - a }')
+    settled_sweep_deck select "$first" "$last" "" 24e-9 "$vcore" "$vcore" one "$lo_on" "$target" "$upper"
+    spice select.sp select.log
+    "$model" band-table 8 "$run/select_windows.txt" "$run/select" > "$run/select_bands.txt" || fail "candidate table"
+    read -r band kvco candidates delay_band < <(awk -v lo="$lo_on" -v up="$upper" '
+        $1 == "curve" && $6 >= 704e6 && $6 <= 896e6 {
+            n++
+            gain = ($4 - $8) / (up - lo) / 1e6
+            if (gain < 0) gain = -gain
+            if (best == "" || gain < best) { best = gain; band = $2 }
+            d = $6 - 800e6
+            if (d < 0) d = -d
+            if (near == "" || d < near) { near = d; centre = $2 }
+        }
+        END { if (n) printf "%d %.4f %d %d\n", band, best, n, centre }' "$run/select_bands.txt") \
+        || fail "no candidate runs at 704 to 896 MHz at $target V"
+    [[ "$band" =~ ^[0-9]+$ ]] || fail "no candidate runs at 704 to 896 MHz at $target V"
+    echo "edge_kvco_mhz_v = $kvco"
+    echo "edge_candidates = $candidates"
+    echo "edge_delay_band = $delay_band"
 fi
 
 # the model's figures for the searched band only, on a curve of its own at the corner's vcore.
@@ -134,11 +184,6 @@ fi
 # ring locked in the loop, and with 40 ns the extracted ring's lock point at ss sat 23 mV under
 # the transistors', which were still creeping up at 2 us as the clear bits' plates charged
 # (doc/notes/ring-plate-creep.md)
-vcore=$SIGNOFF_VCORE
-window_deck
-spice window.sp window.log
-target=$(awk -v a="$(lookup lo_on_v "$run/window.txt")" -v b="$(lookup hi_on_v "$run/window.txt")" \
-    'BEGIN { printf "%.6f", a + (b - a) / 16 }')
 # near the low edge the target itself is a point, in place of any within 50 mV of it
 read -r -a curve_points < <(awk -v v="$vdd" -v t="$target" -v edge=$([ "$mode" = edge ] && echo 1 || echo 0) 'BEGIN {
     n = split("4 6 9 12 15 18 20", k)
@@ -156,7 +201,7 @@ read -r -a curve_points < <(awk -v v="$vdd" -v t="$target" -v edge=$([ "$mode" =
 POINT_SETTLE=200e-9 settled_sweep_deck sweep "$band" "$band" "" 300e-9 "$vcore" "$vcore" one "${curve_points[@]}"
 spice sweep.sp sweep.log
 "$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" > "$run/bands.txt" || fail "band table"
-block_figures "$band"
+block_figures "$band" "$delay_band"
 {
     echo "# generated by benches/loop.sh at corner ${SIGNOFF_CORNER:-?} for band $band alone"
     cat "$run/blocks.txt" "$run/bands.txt"
@@ -165,6 +210,8 @@ block_figures "$band"
 if [ "$mode" = edge ]; then
     fref=$(awk -v t="$target" '$1 == "curve" { for (k = 3; k < NF; k += 2) if ($k == t) print $(k + 1) / 16 }' "$run/bands.txt")
     [ -n "$fref" ] || fail "no curve point at the edge target $target V"
+    awk -v f="$fref" 'BEGIN { exit !(f >= 44e6 && f <= 56e6) }' \
+        || fail "band $band needs a $fref Hz reference at $target V, outside 44 to 56 MHz"
     echo "edge_target_v = $target"
     echo "edge_fref_mhz = $(awk -v f="$fref" 'BEGIN { print f / 1e6 }')"
 fi
@@ -208,7 +255,10 @@ $(ring_start xtop.xpath.xring)"
     probes="v(ref_clk) v(div_clk) v(vctrl) v(xtop.xlf.mid)"
 fi
 
-cat > "$run/loop.sp" <<DECK
+# NAME.sp: the loop for STOP seconds with the reference's first rise at DELAY, written to NAME.txt
+loop_deck() {
+    local name=$1 stop=$2 delay=$3
+    cat > "$run/$name.sp" <<DECK
 * elkdroopclock closed loop
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
@@ -220,7 +270,7 @@ vhold hold 0 pwl(0 {vdd} 300n {vdd} 300.2n 0)
 vs0 s0 0 0
 vs1 s1 0 0
 $bank
-vref ref_source 0 pulse(0 {vdd} 305n 200p 200p {0.45/$fref - 200p} {1/$fref})
+vref ref_source 0 pulse(0 {vdd} $delay 200p 200p {0.45/$fref - 200p} {1/$fref})
 rref ref_source ref_in 50
 cpad ref_in 0 1p
 $top
@@ -228,11 +278,38 @@ $top
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 25p 2u 0 25p
-wrdata loop.txt $probes
+tran 25p $stop 0 25p
+wrdata $name.txt $probes
 .endc
 .end
 DECK
+}
+
+# near the low edge the lock point lies about 40 degrees from the detector's fold, and from an
+# arbitrary divider phase the capture crossed it, with the model and the transistors slipping at
+# different times. the hold phase is therefore run first, and the reference's first rise placed
+# so that the divider follows it by 0.725 of a period, where a 45% reference gives vdda/2 at the
+# detector as the filter holds
+ref_delay=305n
+if [ "$mode" = edge ]; then
+    loop_deck hold 300n 1
+    spice hold.sp hold.log
+    ref_delay=$(awk -v level="$half" -v fref="$fref" '
+        NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(div_clk)") c = i; next }
+        c && previous != "" && previous < level && $c >= level {
+            rises[n++] = t + (level - previous) / ($c - previous) * ($1 - t)
+        }
+        { t = $1; previous = c ? $c : "" }
+        END {
+            if (n < 3) exit 1
+            period = (rises[n - 1] - rises[n - 3]) / 2
+            k = 0
+            while (rises[n - 1] + k * period - 0.725 / fref < 305e-9) k++
+            printf "%.6e\n", rises[n - 1] + k * period - 0.725 / fref
+        }' "$run/hold.txt") || fail "fewer than three divider rises while hold is high"
+    echo "edge_ref_delay_ns = $(awk -v d="$ref_delay" 'BEGIN { print d * 1e9 }')"
+fi
+loop_deck loop 2u "$ref_delay"
 spice loop.sp loop.log
 
 # figures, from the measurement code
@@ -243,7 +320,8 @@ if [ "$mode" = edge ]; then
     "$model" step "$run/params.txt" "$band" "$wave" 300e-9 "$run/step_compare.txt" || fail "model step"
     exit 0
 fi
-"$meas" spur "$wave" "v(clk_out)" "$half_core" "$fref" 1e-6 2e-6
+# the spurs of the worst of the windows of ten divider cycles, and their spread
+"$meas" spur_windows "$wave" "v(clk_out)" "$half_core" "$fref" 1e-6 2e-6 "v(div_clk)" "$half" 10
 idda=$("$meas" mean "$wave" "i(vdda)" 1e-6 2e-6 | awk '$1 == "mean" { print $3 }')
 icore=$("$meas" mean "$wave" "i(vcore)" 1e-6 2e-6 | awk '$1 == "mean" { print $3 }')
 [ -n "$idda" ] && [ -n "$icore" ] || { echo "loop: no supply current" >&2; exit 1; }

@@ -353,11 +353,11 @@ DECK
 }
 
 # every figure of a parameter file but the band table, with the filter load and the
-# divider delay taken at BAND and the window thresholds that the caller measured first
-# (window.txt); writes blocks.txt
+# divider delay taken at BAND (the delay at DELAY_BAND when given) and the window thresholds
+# that the caller measured first (window.txt); writes blocks.txt
 block_figures() {
-    local band=$1 from to name
-    delay_deck "$band"
+    local band=$1 delay_band=${2:-$1} from to name
+    delay_deck "$delay_band"
     spice delay.sp delay.log
     read -r from to < "$run/delay_window.txt"
     "$model" divider-delay "$run/delay_wave.txt" xdiv "$half_core" "$half" "$from" "$to" > "$run/delay.txt" \

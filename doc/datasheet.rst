@@ -1080,7 +1080,7 @@ The phase-pattern flops of the routed logic see clk_ref later than the detector 
 
 The model is compared with the transistors in the loop testbench. The testbench measures its band's curve on the model testbench's sweep deck at the corner's vcore alone, at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, with the ring settled for 300 ns before the first point and 200 ns at each later one, and takes the other figures at that band as the model testbench does. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
 
-The testbench loop_edge repeats the comparison at tt in band 32 near the held window's low edge, where the ring's gain is least. Its reference is set from the band's curve so that the loop locks a sixteenth of the held window above lo_on_v, and that vctrl is itself a point of the curve, in place of any point within 50 mV of it. Its loop leaves out outdiv and outbuf, which sit behind the ring's tap buffer, and its figure is the row model_agreement_low_edge.
+The testbench loop_edge repeats the comparison near the held window's low edge, where the ring's gain is least. Its target is a sixteenth of the held window above lo_on_v. Two band searches at the target find the bands that run there at 704 to 896 MHz, each is read settled at lo_on_v, at the target and as far above it, and the band with the least slope across those points is taken. The reference is set from that band's curve so that the loop locks at the target, which is itself a point of the curve in place of any point within 50 mV of it, so the reference always lies inside 44 to 56 MHz. The divider delay is timed in the candidate nearest 800 MHz, because the delay deck needs a faster ring at vdda/2 than the slowest bands give. The hold phase is run first, and the reference's first rise is placed so that the divider follows it by 0.725 of a period, where the detector gives vdda/2 as the filter holds. From an arbitrary phase the capture could cross the detector's fold, which lies about 40 degrees from a lock point at the low edge. Its loop leaves out outdiv and outbuf, which sit behind the ring's tap buffer, and its figure is the row model_agreement_low_edge, judged at tt. ``make loop-edge-points`` runs it at ss, ff and both crossings.
 
 The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model. ``make model-params`` writes them from the model testbench at tt, ss and ff, each at its corner's own point. Each set carries a line ``# netlists FILE HASH ...`` from benches/netlist_hashes.sh, with a short SHA-1 of every library cell's schematic, of spice/elkdroopclock.spice and benches/ring_path.spice, and of layout/ring.py and layout/merge_fingers.py, which stand for the extracted ring. The logic testbench fails on a set whose line differs from the tree's and names each file that changed.
 
@@ -1129,10 +1129,10 @@ Verification
      - the block simulations above, the noise estimate, then the loop model's cases
      - lock_time, lock_misses, bandwidth_min, bandwidth_max, phase_margin, random_jitter, droop_no_slip, random_jitter_typical, and the project's rows rail_drift_lock_drops, rail_drift_slips, droop_searches, sample_skew_misses, held_edge_starts and the bandwidth and phase margin rows at both crossings
    * - loop
-     - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start on that band's own curve
+     - the transistor loop for 2 us from the band that a search at vdda/2 finds, hold released at 300 ns, a 45% reference through 50 ohm and 1 pF, then the model from the same start on that band's own curve. Each spur is the worst of four windows of ten divider cycles from 1 to 2 us, and the spread over them is printed beside it (spur_50_spread_db, spur_100_spread_db)
      - lock_transistors_typical, lock_transistors, spur_50mhz, spur_100mhz, power, model_agreement
    * - loop_edge
-     - at tt only, the loop without outdiv and outbuf in band 32, locked a sixteenth of the held window above lo_on_v, then the model from the same start
+     - at tt, the loop without outdiv and outbuf in the band of least gain a sixteenth of the held window above lo_on_v, locked there, then the model from the same start
      - model_agreement_low_edge
    * - ring (signoff/ring.toml)
      - clock_path with Magic's extracted ring and the other blocks as schematic, div16 as second load and 100 fF on clk_out, band 0 at vdda/6
@@ -1174,6 +1174,8 @@ The make targets below build the parts and run single benches. ``make check`` ru
      - the model bench at the points of tt, ss and ff, run side by side, whose block figures and netlist hashes become tests/cases/model/params_*.txt for the logic bench
    * - ``make crossings``
      - outside CI, the ring, model and loop benches with vdda at 1.71 V and vcore at 1.89 V and the reverse (tt, 27 C), and with ff devices on high passives and ss devices on low, each at 27 and 125 C and 1.71 V (signoff/crossings/crossings.toml), and the loop bench also at ss, -40 C, 1.71 V and ff, 125 C, 1.71 V, four runs at a time. doc/tables/make_crossings.py writes build/crossings/results.md and puts each failed run and each miss in signoff/pending, except the misses of rows meant for other conditions, which results.md lists apart. CROSSING_POINTS and CROSSING_BENCHES choose a part of the set
+   * - ``make loop-edge-points``
+     - outside CI, the testbench loop_edge at ss, ff, ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V, side by side (EDGE_JOBS, four unless set). doc/tables/make_loop_edge.py writes build/loop_edge/results.md with the band, reference and figures of each run and each failure
    * - ``make margins MARGINS_RUN="..."``
      - the tables under Measured figures (doc/margins.rst) from the whole signoff run in build/signoff, named by MARGINS_RUN
    * - ``make plots``

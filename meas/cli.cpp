@@ -16,6 +16,7 @@ const char* usage =
     "  meas stretch FILE SIGNAL LEVEL T_STEP CYCLES\n"
     "  meas pulse FILE SIGNAL LEVEL [FROM TO]\n"
     "  meas spur FILE SIGNAL LEVEL FREF FROM TO\n"
+    "  meas spur_windows FILE SIGNAL LEVEL FREF FROM TO DIV DIV_LEVEL CYCLES\n"
     "  meas lock FILE REF DIV LEVEL NCYCLES\n"
     "  meas lock_time FILE ENABLE LOCKED LEVEL\n"
     "  meas mean FILE SIGNAL FROM TO\n"
@@ -73,6 +74,13 @@ Figures dispatch(const std::vector<std::string>& args)
     if (command == "spur" && count == 7) {
         Waveform wave = signal(2);
         return spur(wave, number(3, "LEVEL"), number(4, "FREF"), window(5));
+    }
+    if (command == "spur_windows" && count == 10) {
+        Table table = read_wrdata(args[1]);
+        Window span{number(5, "FROM"), number(6, "TO")};
+        return spur_windows(column(table, args[2]), number(3, "LEVEL"), number(4, "FREF"), span,
+                            column(table, args[7]), number(8, "DIV_LEVEL"),
+                            parse_count(args[9], "CYCLES"));
     }
     if (command == "lock" && count == 6) {
         Table table = read_wrdata(args[1]);

@@ -1,6 +1,7 @@
 #include "measure.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -126,11 +127,12 @@ Figures pulse(const Waveform& wave, double level, const Window& window)
             {"min_period_ps", *std::min_element(periods.begin(), periods.end()) * 1e12}};
 }
 
-Figures spur(const Waveform& wave, double level, double fref, const Window& window)
+namespace {
+
+// spurs of the phase modulation at FREF and 2 FREF over one set of rising edges, in dBc
+std::array<double, 2> reference_spurs(const std::vector<double>& edges, double fref,
+                                      const std::string& name)
 {
-    if (!(fref > 0))
-        throw Error("FREF must be a positive frequency in hertz");
-    auto edges = rising_edges(wave, level, window, 8);
     size_t count = edges.size();
 
     // straight-line fit t_n = a + n*T
@@ -146,13 +148,13 @@ Figures spur(const Waveform& wave, double level, double fref, const Window& wind
 
     double span = edges.back() - edges.front();
     if (span * fref < 2)
-        throw Error(wave.name + ": window holds less than two reference periods of edges");
+        throw Error(name + ": window holds less than two reference periods of edges");
     if (2 * fref >= 0.5 / carrier)
-        throw Error(wave.name + ": offset " + std::to_string(2 * fref)
+        throw Error(name + ": offset " + std::to_string(2 * fref)
                     + " Hz is at or above half the edge rate, so the spur would alias");
 
     // hann-weighted transform of the phase error at the edge times
-    Figures figures;
+    std::array<double, 2> dbc{};
     for (int k = 1; k <= 2; ++k) {
         double offset = k * fref;
         std::complex<double> sum = 0;
@@ -164,11 +166,73 @@ Figures spur(const Waveform& wave, double level, double fref, const Window& wind
             weight_sum += weight;
         }
         double beta = 2 * std::abs(sum) / weight_sum;
-        double dbc = beta > 0 ? std::max(-200.0, 20 * std::log10(beta / 2)) : -200.0;
-        char name[48];
-        std::snprintf(name, sizeof name, "spur_%ld_dbc", std::lround(offset * 1e-6));
-        figures.push_back({name, dbc});
+        dbc[k - 1] = beta > 0 ? std::max(-200.0, 20 * std::log10(beta / 2)) : -200.0;
     }
+    return dbc;
+}
+
+void check_fref(double fref)
+{
+    if (!(fref > 0))
+        throw Error("FREF must be a positive frequency in hertz");
+}
+
+}
+
+Figures spur(const Waveform& wave, double level, double fref, const Window& window)
+{
+    check_fref(fref);
+    auto edges = rising_edges(wave, level, window, 8);
+    auto dbc = reference_spurs(edges, fref, wave.name);
+
+    Figures figures;
+    for (int k = 1; k <= 2; ++k) {
+        char name[48];
+        std::snprintf(name, sizeof name, "spur_%ld_dbc", std::lround(k * fref * 1e-6));
+        figures.push_back({name, dbc[k - 1]});
+    }
+    return figures;
+}
+
+Figures spur_windows(const Waveform& wave, double level, double fref, const Window& window,
+                     const Waveform& divider, double divider_level, long cycles)
+{
+    check_fref(fref);
+    if (cycles < 1)
+        throw Error("CYCLES must be at least one divider cycle");
+    auto bounds = rising_edges(divider, divider_level, window, 2 * cycles + 1);
+    auto all = crossings(wave, level).rising;
+
+    // windows of whole divider cycles from the first divider edge, each holding the edges
+    // from its first divider edge up to but not including its last
+    std::vector<std::array<double, 2>> spurs;
+    for (size_t j = 0; j + cycles < bounds.size(); j += cycles) {
+        double from = bounds[j], to = bounds[j + cycles];
+        std::vector<double> edges;
+        for (double t : all)
+            if (t >= from && t < to)
+                edges.push_back(t);
+        std::string name = wave.name + " in window " + std::to_string(spurs.size() + 1);
+        if (edges.size() < 8)
+            throw Error(name + ": " + std::to_string(edges.size()) + " rising edges at "
+                        + std::to_string(level) + ", need 8");
+        spurs.push_back(reference_spurs(edges, fref, name));
+    }
+
+    // the worst window sets each figure, and the spread shows how far the others sit below it
+    Figures figures;
+    const char* names[2][2] = {{"spur_50_dbc", "spur_50_spread_db"},
+                               {"spur_100_dbc", "spur_100_spread_db"}};
+    for (int k = 0; k < 2; ++k) {
+        double worst = spurs[0][k], best = spurs[0][k];
+        for (const auto& window_spurs : spurs) {
+            worst = std::max(worst, window_spurs[k]);
+            best = std::min(best, window_spurs[k]);
+        }
+        figures.push_back({names[k][0], worst});
+        figures.push_back({names[k][1], worst - best});
+    }
+    figures.push_back({"spur_windows", static_cast<double>(spurs.size())});
     return figures;
 }
 

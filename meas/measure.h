@@ -51,6 +51,8 @@ Figures duty(const Waveform& wave, double level, const Window& window);
 Figures stretch(const Waveform& wave, double level, double t_step, long cycles);
 Figures pulse(const Waveform& wave, double level, const Window& window);
 Figures spur(const Waveform& wave, double level, double fref, const Window& window);
+Figures spur_windows(const Waveform& wave, double level, double fref, const Window& window,
+                     const Waveform& divider, double divider_level, long cycles);
 Figures lock(const Waveform& ref, const Waveform& div, double level, long cycles);
 Figures lock_time(const Waveform& enable, const Waveform& locked, double level);
 Figures mean(const Waveform& wave, const Window& window);

@@ -387,6 +387,83 @@ void test_spur()
     expect_fail("spur missing window", meas({"spur", clean, "v(ck)", "0.9", "50e6"}));
 }
 
+// 800 MHz clock under a 50 MHz divider clock (rising at 5 ns, 50 % duty), phase-modulated at 50
+// and 100 MHz with amplitudes that change at every seventh divider rising edge. the falling edges
+// carry a stronger 50 MHz term of their own, so a reading taken on them is wrong
+std::string write_windowed(const std::string& file, const std::vector<double>& beta_50,
+                           const std::vector<double>& beta_100, std::uint64_t seed)
+{
+    const double period = 1.2501e-9;
+    const double window = 7 * 20e-9;
+    Clock clock{"v(ck)", {}, {}};
+    for (int n = 0; n < 680; ++n) {
+        double t = 0.4e-9 + n * period;
+        size_t w = std::min<size_t>(t < 5e-9 ? 0 : static_cast<size_t>((t - 5e-9) / window),
+                                    beta_50.size() - 1);
+        double phase = beta_50[w] * std::cos(2 * pi * 50e6 * t + 0.7)
+                       + beta_100[w] * std::cos(2 * pi * 100e6 * t - 1.9);
+        double edge = t + phase * period / (2 * pi);
+        clock.rising.push_back(edge);
+        double skew = 0.03 * std::cos(2 * pi * 50e6 * t) * period / (2 * pi);
+        clock.falling.push_back(edge + period / 2 + skew);
+    }
+    Clock divider = cycles("v(div)", 5e-9, repeat(20e-9, 50, 42));
+    return write_clocks(file, {clock, divider}, 0.4e-9 + 680 * period + 0.3e-9, seed);
+}
+
+void test_spur_windows()
+{
+    auto dbc = [](double beta) { return 20 * std::log10(beta / 2); };
+    auto spread = [](double high, double low) { return 20 * std::log10(high / low); };
+    std::vector<std::string> tail = {"0.9", "50e6", "3e-9", "850e-9", "v(div)", "0.9", "7"};
+
+    // the worst 50 MHz window first and the worst 100 MHz window last, then the reverse
+    std::vector<double> beta_50 = {0.02, 0.006, 0.008, 0.004, 0.01, 0.007};
+    std::vector<double> beta_100 = {0.003, 0.005, 0.002, 0.004, 0.006, 0.012};
+    for (bool reversed : {false, true}) {
+        auto first = beta_50, second = beta_100;
+        if (reversed) {
+            std::reverse(first.begin(), first.end());
+            std::reverse(second.begin(), second.end());
+        }
+        std::string label = reversed ? "spur windows worst 50 MHz last" : "spur windows worst 50 MHz first";
+        std::string file = write_windowed(reversed ? "windows_last.txt" : "windows_first.txt", first,
+                                          second, reversed ? 12 : 11);
+        auto result = meas(join({"spur_windows", file, "v(ck)"}, tail));
+        expect_near(label, result, "spur_50_dbc", dbc(0.02), 0.5);
+        expect_near(label, result, "spur_50_spread_db", spread(0.02, 0.004), 0.5);
+        expect_near(label, result, "spur_100_dbc", dbc(0.012), 0.5);
+        expect_near(label, result, "spur_100_spread_db", spread(0.012, 0.002), 0.5);
+        // 43 divider rising edges from 5 ns make six windows of seven cycles; the 42 falling
+        // edges would make five
+        expect_near(label, result, "spur_windows", 6, 0);
+    }
+
+    // one window's worth of steady modulation reads the same in every window
+    std::string steady = write_windowed("windows_steady.txt", {0.01}, {0.004}, 13);
+    auto result = meas(join({"spur_windows", steady, "v(ck)"}, tail));
+    expect_near("spur windows steady", result, "spur_50_dbc", dbc(0.01), 0.3);
+    expect_near("spur windows steady", result, "spur_100_dbc", dbc(0.004), 0.3);
+    expect_below("spur windows steady", result, "spur_50_spread_db", 0.3);
+    expect_below("spur windows steady", result, "spur_100_spread_db", 0.3);
+
+    auto with = [&](size_t index, const std::string& value) {
+        auto args = join({"spur_windows", steady, "v(ck)"}, tail);
+        args[index] = value;
+        return meas(args);
+    };
+    expect_fail("spur windows missing divider", with(7, "v(nothing)"));
+    expect_fail("spur windows garbled divider level", with(8, "0.9V"));
+    expect_fail("spur windows zero cycles", with(9, "0"));
+    expect_fail("spur windows fractional cycles", with(9, "2.5"));
+    expect_fail("spur windows one cycle a window", with(9, "1"));
+    expect_fail("spur windows one window", with(6, "250e-9"));
+    expect_fail("spur windows reversed window", with(6, "2e-9"));
+    expect_fail("spur windows zero reference", with(4, "0"));
+    expect_fail("spur windows no cycles given",
+                meas({"spur_windows", steady, "v(ck)", "0.9", "50e6", "3e-9", "850e-9", "v(div)", "0.9"}));
+}
+
 void test_lock()
 {
     // 50 MHz reference, divided clock a quarter period late with a little wobble
@@ -827,6 +904,7 @@ void test_bad_input()
         {"pulse", "v(ck)", "0.9"},
         {"stretch", "v(ck)", "0.9", "3e-9", "1"},
         {"spur", "v(ck)", "0.9", "50e6", "0", "6e-9"},
+        {"spur_windows", "v(ck)", "0.9", "50e6", "0", "6e-9", "v(ck)", "0.9", "1"},
         {"lock", "v(ck)", "v(ck)", "0.9", "2"},
         {"lock_time", "v(ck)", "v(ck)", "0.9"},
         {"mean", "v(ck)", "1e-9", "3e-9"},
@@ -874,6 +952,7 @@ int main(int argc, char** argv)
     test_worst_cycle();
     test_stretch();
     test_spur();
+    test_spur_windows();
     test_lock();
     test_lock_time();
     test_bands();

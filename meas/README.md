@@ -21,6 +21,7 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 | `stretch FILE SIGNAL LEVEL T_STEP CYCLES` | `stretch_pct`, `period_before_ns` |
 | `pulse FILE SIGNAL LEVEL [FROM TO]` | `min_high_ps`, `min_low_ps`, `min_pulse_ps`, `min_period_ps` |
 | `spur FILE SIGNAL LEVEL FREF FROM TO` | `spur_<k*FREF in MHz>_dbc` for k = 1 and 2 |
+| `spur_windows FILE SIGNAL LEVEL FREF FROM TO DIV DIV_LEVEL CYCLES` | `spur_50_dbc`, `spur_100_dbc`, `spur_50_spread_db`, `spur_100_spread_db`, `spur_windows` |
 | `lock FILE REF DIV LEVEL NCYCLES` | `locked`, `lock_phase_deg`, `phase_spread_deg` |
 | `lock_time FILE ENABLE LOCKED LEVEL` | `locked`, `lock_drops`, `lock_time_us` |
 | `mean FILE SIGNAL FROM TO` | `mean` |
@@ -38,6 +39,8 @@ An edge is a crossing of LEVEL, placed by linear interpolation between the two s
 **pulse** reports the shortest high phase and the shortest low phase between consecutive crossings inside the window, the lesser of the two, and the shortest rising-to-rising period. The window must hold at least one of each.
 
 **spur** gives the reference spurs of the phase modulation, computed from the rising-edge times t_n in the window. A straight line t_n = a + nT is fitted by least squares, which removes any residual frequency error. The phase error phi_n = 2 pi (t_n - a - nT) / T is weighted with a Hann window over the edge times and transformed at k FREF using the edge times themselves. The Hann gain is removed, so a sinusoidal phase modulation of amplitude beta reads beta at its offset, and the spur is 20 log10(beta / 2) dBc. The bench should give a window of a whole number of reference periods. The window must hold at least 8 edges and span at least two reference periods. The command refuses an offset 2 FREF at or above half the edge rate, where the spur would alias (a 200 MHz clock cannot be measured at 100 MHz offset). Figures are clamped at -200 dBc.
+
+**spur_windows** cuts the record into windows of CYCLES whole cycles of the divided clock DIV, crossed at DIV_LEVEL, and reads the spurs of SIGNAL in each window as **spur** does. The windows start at the first rising edge of DIV inside [FROM, TO] and follow each other without overlap. Each holds the rising edges of SIGNAL from its first DIV edge up to, but not including, its last, and cycles left over at the end are dropped. `spur_50_dbc` and `spur_100_dbc` are the worst window at FREF and at 2 FREF, each taken on its own, and `spur_50_spread_db` and `spur_100_spread_db` are how far the best window lies below the worst. `spur_windows` is the number of windows. The names are fixed for the nominal 50 MHz reference, so a bench run at another FREF is judged by the same rows. At least two windows are needed, and every window must pass the checks of **spur**.
 
 **lock** looks at the last NCYCLES periods of REF, each from one rising edge to the next. Every such period must contain exactly one rising edge of DIV. The offset of that edge from the start of the period, in degrees of the period, must spread (max - min) by less than 10 degrees. `locked` is 1 when both hold and 0 otherwise, and `lock_phase_deg` is the mean offset. In periods with more than one DIV edge the first is used. When DIV has no edge at all in those periods, `lock_phase_deg` is 0 and `phase_spread_deg` is 360. An unlocked loop is a valid result, and the command fails only on bad input or fewer than NCYCLES + 1 rising edges of REF.
 

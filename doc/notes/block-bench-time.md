@@ -49,6 +49,6 @@ A time-out counts wall time, and in CI every bench shares the eight cores with t
 | vwin | ff | 40.9 | 4 |
 | model | ff | 1094 | 45 |
 | loop | rails apart, vcore 1.89 V | 695 | 45 |
-| loop_edge | tt | 304 | 30 |
+| loop_edge | ff | 1686 | 45 |
 
 The duty sample was timed by running its deck from the run folder with ngspice alone. outdiv took 28.2 s at tt and 32.2 s at ff, and vwin 39.7 s at tt and 38.2 s at ss.

@@ -150,3 +150,23 @@ Every row met at every point but the stretch row droop_no_slip, which slips once
 | ff_hot | loop | every row met | 8.8 | 8.8 |
 
 The 20 runs took 179.0 CPU-minutes.
+
+## Low-edge loop bench at the corners and crossings
+
+CI judges model_agreement_low_edge at tt alone. `make loop-edge-points` runs the same bench (loop_edge) at ss, ff and CI's two crossings, with the settings of the crossings target, and doc/tables/make_loop_edge.py writes build/loop_edge/results.md with the band, the reference and the figures of each run. The bench picks the band of least gain at its target, a sixteenth of the held window above lo's assert level, and sets the reference so that the loop locks there (doc/notes/loop-low-edge.md).
+
+### Results
+
+The runs were made on the work tree of 2026-12-24 after commit 2fc55ee, with the ring, vwin, lpf, bias, xor_pd and ref_rx extracted and div16, outdiv and outbuf schematic. The target ran two at a time (EDGE_JOBS=2), beside other simulations on the machine. The tt row is `signoff sim signoff/elkdroopclock.toml loop_edge --corner tt` on the same tree. The gain is the slope across lo's assert level, the target and as far above it, in the chosen band.
+
+| point | conditions | band (candidates) | gain at the target (MHz/V) | target (V) | reference (MHz) | locked at (V), model (V) | step_error_pct (20 max) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, 27 C, 1.8 V | 31 (15) | 37.4 | 0.4551 | 45.339 | 0.4654, 0.4551 | 2.91 | 25.0 |
+| ss | ss, 125 C, 1.71 V | 13 (11) | 34.5 | 0.4280 | 44.126 | 0.4442, 0.4280 | 4.07 | 24.3 |
+| ff | ff, -40 C, 1.89 V | 63 (23) | 34.0 | 0.4843 | 44.465 | 0.4970, 0.4843 | 3.21 | 28.1 |
+| ss_cold | ss, -40 C, 1.71 V | 15 (11) | 45.1 | 0.4247 | 46.374 | 0.4326, 0.4247 | 4.59 | 26.0 |
+| ff_hot | ff, 125 C, 1.71 V | 35 (17) | 35.0 | 0.4385 | 44.450 | 0.4490, 0.4385 | 2.87 | 25.1 |
+
+Every run locked, and the reference lay inside 44 to 56 MHz at every point. Every row met. At ff the band of least gain is 63, the slowest band of the ring, and the ff row comes from a second run of that point alone, made with `make build/loop_edge/ff/loop_edge.log` after the target had finished, because the first pass failed as described below.
+
+The first pass at ff stopped at the bench's 30-minute limit in its loop deck, with 15.6 CPU-minutes used in 30.2 minutes of wall time while the machine was loaded, and gave no figure. Every run here needed 24 to 28 CPU-minutes on the loaded machine, and the run at tt before the hold phase was added took 18.8. At tt the two band searches took about 2 minutes of wall time each, because the search deck simulates outdiv and outbuf as well, the candidates' sweep under 2 minutes and the loop deck about 14. The second run at ff took 28.1 minutes of its 30, so the bench's limit leaves little room on a loaded machine.

@@ -87,7 +87,7 @@ The loop bench starts at vdda/2 and then moves vctrl. A step of vctrl leaves the
 | power_mw | 6.2988 | 6.2986 |
 | user CPU | 576 s | 611 s |
 
-The two runs went side by side on a shared machine, so the CPU times differ by no more than such runs do. The 50 MHz spur moved by about 10 dB while the 50 MHz ripple on vctrl stayed at 5.13 and 5.11 mV. Over other windows of the same runs the figure reads -48.1 to -53.6 dBc as committed and -43.8 to -47.2 dBc with the start, so it moves by up to 5 dB with the window in both. The cause has not been found.
+The two runs went side by side on a shared machine, so the CPU times differ by no more than such runs do. The 50 MHz spur moved by about 10 dB while the 50 MHz ripple on vctrl stayed at 5.13 and 5.11 mV. Over other windows of the same runs the figure reads -48.1 to -53.6 dBc as committed and -43.8 to -47.2 dBc with the start, so it moves by up to 5 dB with the window in both. In a later run the spread came from the first part of the window, where the loop is still settling (doc/notes/meas-spur.md).
 
 At commit 83c6c5b the loop bench's own band curve read each point over one period; it now reads at least eight. At tt in band 23 single periods vary by about 0.1% with div16's state, which is as large as the creep, so that curve does not show the start's effect point by point.
 
