@@ -15,6 +15,7 @@ test: meas
 	$(MAKE) -C model test
 	python3 doc/tables/test_make_margins.py
 	python3 doc/tables/test_make_crossings.py
+	python3 doc/tables/test_make_loop_edge.py
 	python3 layout/test_merge_fingers.py
 	python3 flow/test_figures.py
 

@@ -60,9 +60,11 @@ def table(folder, root=ROOT):
             cells += ["missing", f"failed: {run.fault}"]
         else:
             values, _ = run.figure("step_error_pct", rows)
-            missed = judged(run, rows, corners)
-            cells += [f"{min(values):.4g}" if values else "missing",
-                      f"{len(missed[0])} rows missed" if missed[0] else "every row met"]
+            # the row is written for tt, so its misses at these points count as the other points'
+            own, other = judged(run, rows, corners)
+            missed = own + other
+            cells += [f"{max(values):.4g}" if values else "missing",
+                      f"{len(missed)} rows missed" if missed else "every row met"]
         cells += [f"{seconds / 60:.1f}" if seconds is not None else "missing" for seconds in (run.cpu, run.wall)]
         if run.cpu is not None:
             spent.append(run.cpu)
