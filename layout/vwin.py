@@ -5,7 +5,9 @@ import klayout.db as db
 from devices import Canvas, mim, mos, res, tap
 
 # pfet row, west to east: name, kind, w, l, fingers, drain, gate, source, well
-# a tap is ("tap", well), a gap is a width in um
+# a tap is ("tap", well), a gap is a width in um, and FILL is the gap that puts the row's
+# east end at the east edge
+FILL = None
 P_ROW = [
     ("tap", "vdda"),
     ("xenp", "p", 1.0, 0.15, 1, "en_b", "en", "vdda", "vdda"),
@@ -13,21 +15,19 @@ P_ROW = [
     ("xpbias_off", "p", 1.0, 0.15, 1, "pbias", "en", "vdda", "vdda"),
     ("xpbias", "p", 4.0, 2.0, 2, "pbias", "pbias", "vdda", "vdda"),
     ("tap", "vdda"),
-    ("xlo_tail", "p", 4.0, 2.0, 2, "lo_tail", "pbias", "vdda", "vdda"),
-    ("tap", "vdda"),
-    ("xlo_load", "p", 4.0, 2.0, 2, "lo_stage2", "pbias", "vdda", "vdda"),
-    ("tap", "vdda"),
-    2.0,
-    ("tap", "lo_tail"),
-    ("xlo_in", "p", 2.5, 0.35, 4, "lo_diode", "vctrl", "lo_tail", "lo_tail"),
-    ("xlo_ref", "p", 2.5, 0.35, 4, "lo_stage1", "lo_ref", "lo_tail", "lo_tail"),
-    ("tap", "lo_tail"),
-    2.0,
-    ("tap", "vdda"),
     ("xlo_nand_p1", "p", 1.0, 0.15, 1, "lo_b", "en", "vdda", "vdda"),
     ("xlo_nand_p2", "p", 1.0, 0.15, 1, "lo_b", "lo_stage2", "vdda", "vdda"),
     ("xlo_out_p", "p", 1.0, 0.15, 1, "lo", "lo_b", "vdda", "vdda"),
     ("xhi_off", "p", 0.42, 0.15, 1, "hi_stage1", "en", "vdda", "vdda"),
+    ("tap", "vdda"),
+    ("xlo_tail", "p", 4.0, 2.0, 2, "lo_tail", "pbias", "vdda", "vdda"),
+    ("tap", "vdda"),
+    ("xlo_load", "p", 4.0, 2.0, 2, "lo_stage2", "pbias", "vdda", "vdda"),
+    ("tap", "vdda"),
+    ("xhi_nor_p1", "p", 2.0, 0.15, 1, "hi_nor", "en_b", "vdda", "vdda"),
+    ("xhi_nor_p2", "p", 2.0, 0.15, 1, "hi", "hi_stage2", "hi_nor", "vdda"),
+    ("xhi_inv_p", "p", 1.0, 0.15, 1, "hi_b", "hi", "vdda", "vdda"),
+    ("tap", "vdda"),
     0.6,
     ("xhi_diode", "plvt", 2.0, 4.0, 1, "hi_diode", "hi_diode", "vdda", "vdda"),
     ("xhi_mirror", "plvt", 2.0, 4.0, 1, "hi_stage1", "hi_diode", "vdda", "vdda"),
@@ -36,26 +36,16 @@ P_ROW = [
     ("tap", "vdda"),
     ("xhi_sel_high", "p", 0.42, 0.15, 1, "hi_ref", "hi", "hi_tap_high", "vdda"),
     ("xhi_sel_low", "p", 0.42, 0.15, 1, "hi_ref", "hi_b", "hi_tap_low", "vdda"),
-    ("xhi_nor_p1", "p", 2.0, 0.15, 1, "hi_nor", "en_b", "vdda", "vdda"),
-    ("xhi_nor_p2", "p", 2.0, 0.15, 1, "hi", "hi_stage2", "hi_nor", "vdda"),
-    ("xhi_inv_p", "p", 1.0, 0.15, 1, "hi_b", "hi", "vdda", "vdda"),
     ("tap", "vdda"),
+    FILL,
+    ("tap", "lo_tail"),
+    ("xlo_ref", "p", 2.5, 0.35, 4, "lo_stage1", "lo_ref", "lo_tail", "lo_tail"),
+    ("xlo_in", "p", 2.5, 0.35, 4, "lo_diode", "vctrl", "lo_tail", "lo_tail"),
+    ("tap", "lo_tail"),
 ]
 
 # nfet row, flipped so that the gates face the pfet row
 N_ROW = [
-    ("tap", "vss"),
-    ("xenn", "n", 0.5, 0.15, 1, "en_b", "en", "vss", "vss"),
-    ("xladder_off", "n", 2.0, 0.15, 2, "ladder_bottom", "en", "vss", "vss"),
-    ("xnbias_off", "n", 0.42, 0.15, 1, "nbias", "en_b", "vss", "vss"),
-    ("xnbias", "n", 2.0, 2.0, 1, "nbias", "nbias", "vss", "vss"),
-    ("xpbias_leg", "n", 2.0, 2.0, 1, "pbias", "nbias", "vss", "vss"),
-    ("tap", "vss"),
-    ("xlo_diode", "n", 1.0, 2.0, 1, "lo_diode", "lo_diode", "vss", "vss"),
-    ("xlo_mirror", "n", 1.0, 2.0, 1, "lo_stage1", "lo_diode", "vss", "vss"),
-    ("xlo_gain", "n", 2.0, 2.0, 1, "lo_stage2", "lo_stage1", "vss", "vss"),
-    ("xlo_off", "n", 0.42, 0.15, 1, "lo_stage1", "en_b", "vss", "vss"),
-    ("xlo_rest", "n", 0.42, 0.15, 1, "lo_stage2", "en_b", "vss", "vss"),
     ("tap", "vss"),
     ("xlo_sel_high", "n", 0.42, 0.15, 1, "lo_ref", "lo", "lo_tap_high", "vss"),
     ("xlo_sel_low", "n", 0.42, 0.15, 1, "lo_ref", "lo_b", "lo_tap_low", "vss"),
@@ -63,15 +53,28 @@ N_ROW = [
     ("xlo_nand_n2", "n", 1.0, 0.15, 1, "lo_nand", "en", "vss", "vss"),
     ("xlo_out_n", "n", 0.5, 0.15, 1, "lo", "lo_b", "vss", "vss"),
     ("tap", "vss"),
-    ("xhi_tail", "n", 2.0, 2.0, 1, "hi_tail", "nbias", "vss", "vss"),
-    ("xhi_in", "n", 2.0, 1.0, 1, "hi_diode", "vctrl", "hi_tail", "vss"),
-    ("xhi_ref", "n", 2.0, 1.0, 1, "hi_stage1", "hi_ref", "hi_tail", "vss"),
-    ("xhi_load", "n", 2.0, 2.0, 1, "hi_stage2", "nbias", "vss", "vss"),
+    ("xenn", "n", 0.5, 0.15, 1, "en_b", "en", "vss", "vss"),
+    ("xladder_off", "n", 2.0, 0.15, 2, "ladder_bottom", "en", "vss", "vss"),
+    ("xnbias_off", "n", 0.42, 0.15, 1, "nbias", "en_b", "vss", "vss"),
+    ("xnbias", "n", 2.0, 2.0, 1, "nbias", "nbias", "vss", "vss"),
+    ("xpbias_leg", "n", 2.0, 2.0, 1, "pbias", "nbias", "vss", "vss"),
     ("tap", "vss"),
     ("xhi_rest", "n", 0.42, 0.15, 1, "hi_stage2", "en_b", "vss", "vss"),
     ("xhi_nor_n1", "n", 0.5, 0.15, 1, "hi", "en_b", "vss", "vss"),
     ("xhi_nor_n2", "n", 0.5, 0.15, 1, "hi", "hi_stage2", "vss", "vss"),
     ("xhi_inv_n", "n", 0.5, 0.15, 1, "hi_b", "hi", "vss", "vss"),
+    ("tap", "vss"),
+    FILL,
+    ("xlo_diode", "n", 1.0, 2.0, 1, "lo_diode", "lo_diode", "vss", "vss"),
+    ("xlo_mirror", "n", 1.0, 2.0, 1, "lo_stage1", "lo_diode", "vss", "vss"),
+    ("xlo_gain", "n", 2.0, 2.0, 1, "lo_stage2", "lo_stage1", "vss", "vss"),
+    ("xlo_off", "n", 0.42, 0.15, 1, "lo_stage1", "en_b", "vss", "vss"),
+    ("xlo_rest", "n", 0.42, 0.15, 1, "lo_stage2", "en_b", "vss", "vss"),
+    ("tap", "vss"),
+    ("xhi_load", "n", 2.0, 2.0, 1, "hi_stage2", "nbias", "vss", "vss"),
+    ("xhi_tail", "n", 2.0, 2.0, 1, "hi_tail", "nbias", "vss", "vss"),
+    ("xhi_ref", "n", 2.0, 1.0, 1, "hi_stage1", "hi_ref", "hi_tail", "vss"),
+    ("xhi_in", "n", 2.0, 1.0, 1, "hi_diode", "vctrl", "hi_tail", "vss"),
     ("tap", "vss"),
 ]
 
@@ -90,7 +93,7 @@ LADDER_PITCH = 1.2
 UNIT = 10.0
 LADDER_Y = 1.0
 BIAS_Y = 17.0       # first bias resistor, clear of the ladder's rpm
-BIAS_X = 4.5
+BIAS_X = 2.6        # keeps nbias's link west of the input column
 BIAS_PITCH = 1.2
 BIAS_L = 60.0
 PINS = ("en", "lo", "hi")
@@ -106,12 +109,19 @@ def columns(l, fingers):
     return xs[0::2], xs[1::2], (gates[0] + gates[-1] + l) / 2
 
 
-def place(row):
+def place(row, end=None):
     """x of every item, its pins in the source and drain channel and in the gate channel,
     and the row's east end."""
+    fill = 0.0
+    if end is not None:
+        fill = end - place(row)[3]
+        assert fill >= 0.0, fill
     x = EDGE
     items, sd, gate = [], [], []
     for item in row:
+        if item is FILL:
+            x += fill
+            continue
         if isinstance(item, float):
             x += item
             continue
@@ -157,10 +167,18 @@ def draw(path):
     top = layout.create_cell("vwin")
     c = Canvas(top, layout)
 
-    p_items, p_sd, p_gate, p_end = place(P_ROW)
-    n_items, n_sd, n_gate, n_end = place(N_ROW)
     ladder_end = LADDER_X + 57 * LADDER_PITCH + 0.69
-    width = max(p_end, n_end, ladder_end, BIAS_X + BIAS_L + 4.16) + EDGE
+    width = max(ladder_end, BIAS_X + BIAS_L + 4.16) + EDGE
+    p_items, p_sd, p_gate, p_end = place(P_ROW, width - EDGE)
+    n_items, n_sd, n_gate, n_end = place(N_ROW, width - EDGE)
+
+    # xlo_in and xhi_in close the rows, so that vctrl is one metal1 column between their
+    # gates. No track or link may come within 1.6 um of it, because most gate nets swing
+    # rail to rail at a toggle and every fF on vctrl loads the filter.
+    column_x = next(x for net, x in n_gate if net == "vctrl")
+    quiet = column_x - 1.6
+    p_gate = [(net, x) for net, x in p_gate if net != "vctrl"]
+    n_gate = [(net, x) for net, x in n_gate if net != "vctrl"]
 
     # ladder nodes: unit k joins unit k + 1 at their top heads for odd k
     def ladder_node(k, at_top):
@@ -178,26 +196,38 @@ def draw(path):
         "nbias": (BIAS_X + BIAS_L + 4.16 - 0.6, BIAS_Y + 4 * BIAS_PITCH + 0.175),
     }
 
-    # mims along the top, above the devices they load
-    at = {item[0]: x for x, item in p_items}
-    lo_x, hi_x = at["xlo_tail"] + 4.8, at["xhi_sel_high"] + 2.0
-    mims = [(net, x, side) for (net, side), x in zip(MIMS, (lo_x, lo_x + 11.6, hi_x))]
+    # mims along the top over the pins of their nets, east first. Each is moved west in
+    # steps of 0.1 um until its link and drop clear the links already placed.
+    links = {net: x for net, (x, _) in res_nodes.items()}
+    taken = list(links.values())
+    pins = p_sd + p_gate + n_gate + n_sd
+    mims, right = [], width - EDGE
+    for net, side in sorted(MIMS, key=lambda m: -centre(pins, m[0])):
+        start = min(centre(pins, net) - side / 2, right - side)
+        for step in range(40):
+            x = round(start - 0.1 * step, 3)
+            if all(abs(t - u) >= LINK for t in taken for u in (x - 1.65, x + side / 2)):
+                break
+        else:
+            raise AssertionError(net)
+        mims.append((net, x, side))
+        taken += [x - 1.65, x + side / 2]
+        right = x - 1.9 - 1.5
+    assert right >= EDGE
 
-    # links: fixed ones at resistor nodes and mims, the rest in free places near their pins.
     # a top plate's link stands 1.65 um west of its capm, because other metal3 must keep
     # 1.34 um from a capm
-    links = {net: x for net, (x, _) in res_nodes.items()}
     for net, x, side in mims:
         links[net] = x - 1.65
     drops = [x + side / 2 for _, x, side in mims]
-    taken = sorted(list(links.values()) + drops)
-    assert all(b - a >= LINK for a, b in zip(taken, taken[1:])), taken
+
+    # other links in free places near their pins
     channels = {"p": p_sd, "gp": p_gate, "gn": n_gate, "n": n_sd}
     where = {}
     for channel, pins in channels.items():
         for net, x in pins:
             where.setdefault(net, {}).setdefault(channel, []).append(x)
-    candidates = [0.8 + LINK * i for i in range(int((width - 1.0) / LINK))]
+    candidates = [0.8 + LINK * i for i in range(int((quiet - 1.1) / LINK))]
     for net in sorted(where):
         if net in links or (len(where[net]) < 2 and net not in PINS):
             continue
@@ -221,13 +251,12 @@ def draw(path):
                 x = links[net]
                 low, high = spans.get(net, (x, x))
                 spans[net] = (min(low, x) - 0.3, max(high, x) + 0.3)
-        if channel == "gp":
-            low, _ = spans["vctrl"]
-            spans["vctrl"] = (low, width)
         fixed = {"p": ("vdda",), "n": ("vss",)}.get(channel, ())
         for net in fixed:
             spans[net] = (0.0, width)
         spans = {net: (a - 0.2, b + 0.2) for net, (a, b) in spans.items()}
+        if channel in ("gp", "gn"):
+            assert all(b < quiet for _, b in spans.values()), channel
         plans[channel] = (spans, *pack(spans, fixed))
 
     # heights, south to north
@@ -258,7 +287,6 @@ def draw(path):
             c.box("m2", max(low, 0.0), y - half, min(high, width), y + half)
     c.label("vdda", "m2", 0.0, p_track["vdda"] - RAIL / 2, 0.5, p_track["vdda"] + RAIL / 2)
     c.label("vss", "m2", 0.0, n_track["vss"] - RAIL / 2, 0.5, n_track["vss"] + RAIL / 2)
-    c.label("vctrl", "m2", width - 0.5, gp_track["vctrl"] - 0.15, width, gp_track["vctrl"] + 0.15)
 
     # pfet row
     for x, item in p_items:
@@ -270,6 +298,9 @@ def draw(path):
         name, kind, w, l, fingers, drain, gate, source, well = item
         device = mos(c.at(x, p_bottom), w, l, fingers, kind,
                      p_track[drain] - p_bottom, p_track[source] - p_bottom)
+        if gate == "vctrl":
+            assert x + device["gate"][0] + 0.13 <= column_x <= x + device["gate"][2] - 0.13
+            continue
         gx = x + (device["gate"][0] + device["gate"][2]) / 2
         column(c, gx, p_bottom - 0.23, gp_track[gate])
     wells(c, p_items, p_bottom, p_w)
@@ -283,8 +314,17 @@ def draw(path):
         name, kind, w, l, fingers, drain, gate, source, well = item
         device = mos(c.at(x, n_top, True), w, l, fingers, kind,
                      n_top - n_track[drain], n_top - n_track[source])
+        if gate == "vctrl":
+            continue
         gx = x + (device["gate"][0] + device["gate"][2]) / 2
         column(c, gx, n_top + 0.23, gn_track[gate])
+
+    # vctrl column and pin
+    pin_y = round((n_top + p_bottom) / 2, 3)
+    c.box("m1", column_x - 0.13, n_top + 0.3, column_x + 0.13, p_bottom - 0.3)
+    c.via1(column_x, pin_y)
+    c.box("m2", column_x, pin_y - 0.15, width, pin_y + 0.15)
+    c.label("vctrl", "m2", width - 0.5, pin_y - 0.15, width, pin_y + 0.15)
 
     # ladder: 58 units in a row, joined head to head
     pads = []
@@ -339,6 +379,11 @@ def draw(path):
     c.finish()
     layout.write(path)
     return layout, top
+
+
+def centre(pins, net):
+    xs = [x for name, x in pins if name == net]
+    return sum(xs) / len(xs)
 
 
 def column(c, x, start, track):
