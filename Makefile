@@ -141,9 +141,10 @@ margins:
 	mv build/extracted.csv doc/tables/extracted.csv
 	mv build/margins.rst doc/margins.rst
 
-layout-png:
-	@mkdir -p build/gds
+QUIET := ref_rx xor_pd lpf bias vwin
+layout-png: gds
 	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds --png doc/plots/ring_layout.png
+	$(PYTHON_EXE) layout/blocks_png.py doc/plots/quiet_blocks_layout.png $(foreach block,$(QUIET),build/gds/$(block).gds)
 
 loop: meas model gds extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml loop --corner tt
