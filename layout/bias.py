@@ -1,8 +1,6 @@
-import argparse
-
 import klayout.db as db
 
-from devices import Canvas, gate_vias, mim, mos, res, tap
+from devices import Canvas, command_line, gate_vias, mim, mos, res, tap
 
 WIDTH = 40.28       # set by the mim and its plate
 P_TOP = 2.35        # top of the pfet diffusions, flipped so their buses face the vdda rail
@@ -91,30 +89,5 @@ def draw(path):
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    layout, top = draw(args.gds)
-    bbox = top.dbbox()
-    print(f"bias: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
-
-
-def picture(gds, png):
-    import os
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 1000)
-
-
 if __name__ == "__main__":
-    main()
+    command_line("bias", draw)

@@ -2,7 +2,8 @@ import argparse
 import os
 
 import klayout.db as db
-import klayout.lay as lay
+
+from devices import picture
 
 GAP = 6.0
 
@@ -39,14 +40,7 @@ def main():
     os.makedirs(os.path.dirname(scratch), exist_ok=True)
     side_by_side(args.gds, scratch)
 
-    view = lay.LayoutView()
-    view.load_layout(scratch)
-    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(args.png, 1400, 500)
+    picture(scratch, args.png, 1400, 500)
 
 
 if __name__ == "__main__":

@@ -214,3 +214,30 @@ def res(c, x, y, width, length, vertical=True):
         c.box("m1", *pad)
         pads.append(pad)
     return pads
+
+
+def picture(gds, png, width=1000, height=1000):
+    import os
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+    if os.path.exists(properties):
+        view.load_layer_props(properties)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, width, height)
+
+
+def command_line(name, draw):
+    """BLOCK.py GDS [--png PNG]: draws the block, prints its outline and pictures it."""
+    import argparse
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    _, top = draw(args.gds)
+    bbox = top.dbbox()
+    print(f"{name}: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
+    if args.png:
+        picture(args.gds, args.png)

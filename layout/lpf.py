@@ -1,8 +1,6 @@
-import argparse
-
 import klayout.db as db
 
-from devices import Canvas, mim, res, tap
+from devices import Canvas, command_line, mim, res, tap
 
 UNIT = 41.5         # res_high_po_0p69 length, one unit
 WIDTH = 0.69
@@ -73,30 +71,5 @@ def draw(path):
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    layout, top = draw(args.gds)
-    bbox = top.dbbox()
-    print(f"lpf: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
-
-
-def picture(gds, png):
-    import os
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1400, 700)
-
-
 if __name__ == "__main__":
-    main()
+    command_line("lpf", draw)

@@ -1,8 +1,6 @@
-import argparse
-
 import klayout.db as db
 
-from devices import Canvas, down, gate_vias, mim, mos, tap
+from devices import Canvas, command_line, down, gate_vias, mim, mos, tap
 
 # bank rows from the top: name, mim side, switch width, switch fingers
 ROWS = [("b5", 13.565, 4.705, 8), ("b4", 9.545, 4.705, 4), ("fix", 6.5, None, 0),
@@ -234,30 +232,5 @@ def draw(path):
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    layout, top = draw(args.gds)
-    bbox = top.dbbox()
-    print(f"ring: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
-
-
-def picture(gds, png):
-    import os
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 1000)
-
-
 if __name__ == "__main__":
-    main()
+    command_line("ring", draw)

@@ -1,8 +1,6 @@
-import argparse
-
 import klayout.db as db
 
-from devices import Canvas, mim, mos, res, tap
+from devices import Canvas, command_line, mim, mos, res, tap
 
 # pfet row, west to east: name, kind, w, l, fingers, drain, gate, source, well
 # a tap is ("tap", well), a gap is a width in um, and FILL is the gap that puts the row's
@@ -404,30 +402,5 @@ def wells(c, items, bottom, tallest):
         c.box("nwell", left - 0.4, bottom - 0.4, right + 0.4, bottom + tallest + 0.4)
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    layout, top = draw(args.gds)
-    bbox = top.dbbox()
-    print(f"vwin: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
-    if args.png:
-        picture(args.gds, args.png)
-
-
-def picture(gds, png):
-    import os
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(gds)
-    properties = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-    if os.path.exists(properties):
-        view.load_layer_props(properties)
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(png, 1000, 800)
-
-
 if __name__ == "__main__":
-    main()
+    command_line("vwin", draw)

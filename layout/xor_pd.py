@@ -1,8 +1,6 @@
-import argparse
-
 import klayout.db as db
 
-from devices import Canvas, mos, tap
+from devices import Canvas, command_line, mos, tap
 
 PITCH = 1.3         # device column pitch
 CENTER = 11.7       # mirror axis, from the outer column of either half
@@ -207,14 +205,5 @@ def draw(path):
     return layout, top
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("gds")
-    args = parser.parse_args()
-    _, top = draw(args.gds)
-    bbox = top.dbbox()
-    print(f"xor_pd: {bbox.width():.2f} x {bbox.height():.2f} um, {bbox.width() * bbox.height():.0f} um2")
-
-
 if __name__ == "__main__":
-    main()
+    command_line("xor_pd", draw)
