@@ -259,7 +259,7 @@ The loop is designed from the gain of the extracted ring over the held window. T
 Blocks
 ------
 
-Each block is one subcircuit in a file of the same name under spice/, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn. The ring is drawn, so its file holds none and the benches simulate its extracted wiring. Ports are listed in the order of the subcircuit's line.
+Each block is one subcircuit in a file of the same name under spice/, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn. The ring, ref_rx, xor_pd, lpf, bias and vwin are drawn, so their files hold none and the benches simulate their extracted wiring (Drawn blocks). div16, outdiv and outbuf are still schematics. Ports are listed in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
@@ -517,6 +517,147 @@ Four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times as w
    * - vcore, vss
      - supply
      - core rail and ground
+
+Drawn blocks
+------------
+
+Six of the nine blocks are drawn: the ring on vcore and the five blocks on vdda (ref_rx, xor_pd, lpf, bias and vwin). div16, outdiv and outbuf are still schematics, with their wire loads estimated in their own files, and the wires between blocks are estimated as capacitors in spice/elkdroopclock.spice. Each drawn block has its own klayout.db script, layout/BLOCK.py, built on the device primitives of layout/devices.py, and ``make gds`` writes build/gds/BLOCK.gds. Every bench of signoff/elkdroopclock.toml simulates the drawn blocks as Magic extracts them with their wiring capacitance.
+
+Each drawn block is judged alone in its own configuration, signoff/BLOCK.toml, which runs DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and one short bench of the block's locked row on the extracted block. The bench drives the block from its real source and loads it with its real load, as drawn and extracted where the neighbour is drawn. A neighbour that is not drawn yet (div16) is built in the deck from kit devices at its schematic sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 15 9 27 40
+
+   * - Block
+     - Outline (um)
+     - Area (um2)
+     - Row
+     - Bench: source and load
+   * - ref_rx
+     - 5.20 x 7.55
+     - 39
+     - input_hysteresis, 100 mV or more
+     - triangle from 0 to vdda and back in 1 us each way through 50 ohm, loaded by the extracted xor_pd
+   * - xor_pd
+     - 29.30 x 14.30
+     - 419
+     - hold_offset, 10 mV or less from vdda/2
+     - hold high, ref from the extracted ref_rx, fb at 50 MHz and exactly 50% duty through a copy of div16's output stage, into the extracted lpf, averaged over whole reference cycles after 300 ns
+   * - lpf
+     - 46.30 x 19.96
+     - 924
+     - ripple_attenuation, 30 dB or more at 100 MHz
+     - the extracted xor_pd with ref and fb in quadrature, so its output is a 100 MHz square at mid window, into the extracted ring (band 0, header off) and the extracted vwin, 100 MHz parts of in and out over the last four reference cycles
+   * - bias
+     - 40.28 x 46.74
+     - 1883
+     - header_overdrive, 0.5 V or more at every corner and at ss, -40 C, 1.71 V
+     - the extracted ring in band 0 at vdda/2 with a copy of div16's input stage, the header's threshold read from a replica of the same size and bias
+   * - vwin
+     - 71.69 x 54.24
+     - 3888
+     - single_toggle, one toggle of lo and hi at each threshold crossing
+     - vctrl through the extracted lpf from a 100 MHz square whose swing leaves 4.4% of vdda peak to peak on vctrl, ramped at 0.09 mV/ns through each threshold
+
+The five blocks on vdda are drawn to stand in a column west of the ring, whose ports face west (vctrl, vbp, b0 to b5, vcore and vss) and east (ck). The signal runs from west to east through the column: ref_in enters at the macro's west edge, and the pins toward the ring face east. The control logic lies south of the macro, so the pins to and from it (en, hold, lo, hi) face south. Every block has one ground, ties its n-wells to vdda (the low comparator's input pair in vwin sits in its own well on its tail) and its substrate to vss inside the cell, and labels its ports on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 26 14 36
+
+   * - Block
+     - Pin
+     - Edge
+     - Layer
+     - Connects to
+   * - ref_rx
+     - in
+     - west
+     - metal1
+     - ref_in
+   * -
+     - out
+     - east
+     - metal2
+     - xor_pd ref
+   * -
+     - vdda, vss
+     - north and south rails, full width
+     - metal1
+     -
+   * - xor_pd
+     - ref
+     - west
+     - metal2
+     - ref_rx out
+   * -
+     - fb, hold
+     - south
+     - metal3
+     - div16 div_clk, logic
+   * -
+     - out
+     - east
+     - metal3
+     - lpf in
+   * -
+     - vdda, vss
+     - north and south rails, labelled at the west end
+     - metal2
+     -
+   * - lpf
+     - in
+     - west
+     - metal2
+     - xor_pd out
+   * -
+     - out
+     - east
+     - metal2
+     - vctrl (ring, vwin)
+   * -
+     - vss
+     - south rail, full width
+     - metal1
+     -
+   * - bias
+     - en
+     - south, under the vdda rail
+     - metal1
+     - logic
+   * -
+     - vbp
+     - east
+     - metal2
+     - ring vbp
+   * -
+     - vdda, vss
+     - south rail and a rail under the MIM, labelled at the west edge
+     - metal2
+     -
+   * - vwin
+     - vctrl
+     - east
+     - metal2
+     - lpf out
+   * -
+     - en, lo, hi
+     - south
+     - metal3
+     - logic
+   * -
+     - vdda, vss
+     - rails across the cell, labelled at the west edge
+     - metal2
+     -
+
+.. figure:: plots/quiet_blocks_layout.png
+   :width: 100%
+
+   ref_rx, xor_pd, lpf, bias and vwin as drawn, side by side on one baseline, pictured by ``make layout-png``.
+
+The drawings follow a few rules that the extraction taught. A MIM's top plate is reached by one metal4 stripe, because Magic counts metal4 over capm as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*), and nothing but the plates lies under a MIM. The detector's fb half is the mirror image of its ref half, so both inputs see the same geometry (design note *xor_pd layout*). vctrl enters vwin on a short metal1 column between its two input devices at the east edge, clear of every net that switches, because the first drawing carried 11.6 fF on vctrl with 5.1 fF to nodes that swing at a toggle, which broke the input capacitance and kick rows (design note *vwin: wiring on vctrl*).
 
 Ring and bias
 -------------
@@ -1137,6 +1278,21 @@ Verification
    * - ring (signoff/ring.toml)
      - clock_path with Magic's extracted ring and the other blocks as schematic, div16 as second load and 100 fF on clk_out, band 0 at vdda/6
      - osc_high of the ring alone, with DRC and LVS of the drawing
+   * - ref_rx (signoff/ref_rx.toml)
+     - the extracted receiver through 50 ohm, a triangle from 0 to vdda and back in 1 us each way, loaded by the extracted xor_pd
+     - input_hysteresis, with DRC and LVS of the drawing
+   * - xor_pd (signoff/xor_pd.toml)
+     - the extracted detector with hold high, ref from the extracted ref_rx, fb at 50 MHz through a copy of div16's output stage at exactly 50% duty, into the extracted lpf, averaged over whole reference cycles
+     - hold_offset, with DRC and LVS of the drawing
+   * - lpf (signoff/lpf.toml)
+     - the extracted filter driven by the extracted xor_pd with ref and fb in quadrature, loaded by the extracted ring in band 0 and the extracted vwin, 100 MHz parts of in and out over four reference cycles
+     - ripple_attenuation, with DRC and LVS of the drawings
+   * - bias (signoff/bias.toml)
+     - the extracted bias on the extracted ring in band 0 at vdda/2, the header's threshold read from a replica of its size and bias
+     - header_overdrive at every corner and at ss, -40 C, 1.71 V, with DRC and LVS of the drawings
+   * - vwin (signoff/vwin.toml)
+     - the extracted comparator on the extracted lpf, each threshold crossed at 0.09 mV/ns with 4.4% of vdda of 100 MHz ripple on vctrl
+     - single_toggle, with DRC and LVS of the drawings
    * - logic
      - the check that every committed parameter set was made from the tree's netlists, the lock test in Icarus, the logic's cases on the model at each set, and the reset test in Icarus
      - logic_bench, calibration_failure_flagged, logic_reset
@@ -1144,7 +1300,7 @@ Verification
      - the control logic through the stock OpenROAD flow at the slow and fast corners, then its power at tt on the routed design
      - logic_power and the flow rows
 
-The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds the ring simulates it extracted.
+The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds a drawn block simulates it extracted. The configurations are signed off side by side, the main one first.
 
 Every bench starts the ring from an operating point, which leaves the plates of the clear bank bits away from the level at which they float in the chip. They approach it over about 0.1 ms at 125 C, 10 ms at 27 C and more than a second at -40 C, and the ring bench reads a band with bits clear up to about 0.14% slow (band 0 at tt, scratch runs on the extracted ring). The benches do not correct this, and the design note *Ring: creep of the off bank plates* gives the levels and a start that removes it.
 
@@ -1159,13 +1315,13 @@ The make targets below build the parts and run single benches. ``make check`` ru
    * - Command
      - What it runs
    * - ``make check``
-     - the measurement code's and the model's tests, the RTL lint, then ``signoff run`` on every configuration in signoff/, then the pending list
+     - the measurement code's and the model's tests, the RTL lint, then ``signoff run`` on every configuration in signoff/, side by side, then the pending list. CI also runs ``make loop`` in a fresh clone of the tree beside it, so that a target that misses a dependency fails
    * - ``make loop``
      - the closed loop on transistors at tt, printing its figures (locked, spurs, power, model agreement)
    * - ``make test``
      - the tests of the measurement code (the chain delay among them), the model, the margins and crossings tables and the finger merge
    * - ``make gds``
-     - the ring's GDS in build/gds from layout/ring.py (``make layout-png`` also redraws doc/plots/ring_layout.png)
+     - the GDS of every drawn block in build/gds from layout/BLOCK.py (``make layout-png`` also redraws doc/plots/ring_layout.png and doc/plots/quiet_blocks_layout.png)
    * - ``make extracted``
      - Magic's extraction of the ring through ``signoff extract``, with its fingers merged but the inverters', for the main configuration
    * - ``make logic``
@@ -1186,7 +1342,7 @@ doc/plots/make_phase_noise.sh draws the phase-noise plot, from the schematic blo
 Measured figures
 ----------------
 
-The tables below come from one whole signoff run of both configurations, collected by ``make margins MARGINS_RUN="..."``, which names the run in the first line. Every row of the specification's locked limits, of the project's own rows, of the ring configuration and of the goals is listed. The margin is the least distance to the limit over the row's corners on the extracted ring, in the row's unit, and a negative margin is a miss. Beside it stands the margin of the schematic ring with its estimated wire loads, which shows how each margin moved when the ring was drawn. A cell reads not run where the run gave no figure for it, and not collected where the collection did not read that configuration.
+The tables below come from one whole signoff run of every configuration, collected by ``make margins MARGINS_RUN="..."``, which names the run in the first line. Every row of the specification's locked limits, of the project's own rows, of the block configurations and of the goals is listed. The margin is the least distance to the limit over the row's corners on the drawn blocks as extracted, in the row's unit, and a negative margin is a miss. Beside it stand the margins of two earlier steps: the ring drawn with the other blocks schematic (clean-clone CI run of commit 1fc0cd7), and every block schematic with estimated wire loads (clean-clone CI run of commit 3151b6b). They show how each margin moved when the ring and then the five quiet blocks were drawn. A cell reads not run where the run gave no figure for it, and not collected where the collection did not read that configuration.
 
 Rows at one corner, at a crossing, of a bench that runs at no corner, and goals, are in the second table. The third holds the ring bench's own figures against the plan's budgets, which are not rows of the specification. Stretch rows are marked and gate nothing.
 

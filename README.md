@@ -11,7 +11,7 @@ elkdroopclock is a x16 clock multiplier for one core cluster of a many-core acce
                                     elkdroopclock_ctrl (band, hold, odiv, en, status)
 ```
 
-The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. The ring is drawn by layout/ring.py and judged alone by `signoff/ring.toml`. Every bench of `signoff/elkdroopclock.toml` simulates the ring extracted and the other blocks as schematic. doc/datasheet.rst is the reference manual, and doc/design_review.rst keeps the reviews with the test that covers each finding.
+The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. Six blocks are drawn, each by its own klayout.db script (layout/BLOCK.py) and judged alone by its own configuration (`signoff/BLOCK.toml`): the ring, ref_rx, xor_pd, lpf, bias and vwin. Every bench of `signoff/elkdroopclock.toml` simulates those six extracted, and div16, outdiv and outbuf as schematic with estimated wire loads. doc/datasheet.rst is the reference manual, and doc/design_review.rst keeps the reviews with the test that covers each finding.
 
 ## Results
 
