@@ -306,3 +306,91 @@ The landing with the routed logic was read as a design review: the ring, bias an
      - Keep at least 1.8% of fine range from vdda/2 to each assert level.
      - Ring bench figures ``held_fine_fast_pct`` and ``held_fine_slow_pct``.
      - passed: 2.3% or more on either side at every corner and crossing run (ring bench, extracted)
+
+Review of the fourth landing
+----------------------------
+
+The landing with the drawn ring and the model over the rail range was read as a design review, and the plan was then extended by a drawn macro and a level-change mode for voltage scaling. A second reading of the extended plan against the built design found V6 to V12, and the plan and the new locked rows were changed before they were locked. V1 and V10 are met in part by this landing, which draws the five blocks on vdda and signs off the configurations side by side. The level-change mode (V2, V4, V6, V7) and the macro (V9) are not built yet and stand in ``signoff/pending`` under level_change and macro. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 24 20 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - V1
+     - Eight of the nine analog blocks simulate as schematics with estimated wire loads, so every margin carries an unmeasured layout penalty, and no GDS, LEF or extracted netlist of the IP exists.
+     - serious
+     - Draw every block with a locked row of its own, each judged alone, then place and wire the nine as one macro.
+     - Each block's configuration and row; lock_extracted_macro; the main configuration with every block extracted.
+     - open in part: ref_rx, xor_pd, lpf, bias and vwin are drawn and pass their configurations (in the clean-clone CI run of commit f71ff87 each configuration ended SIGNOFF PASS, with ripple_attenuation 43.8, 48.7 and 39.1 dB, header_overdrive 0.766, 0.826 and 0.757 V and 0.561 V at ss, -40 C, 1.71 V, hold_offset 2.00, 5.89 and 0.05 mV, input_hysteresis 280, 207 and 314 mV, and single_toggle 0 at tt, ss and ff); div16, outdiv, outbuf and the macro stand in ``signoff/pending``
+   * - V2
+     - The loop loses lock when vcore moves 180 mV in less than about 20 us: in 5 us every corner drops lock four to six times and slips 104 to 358 cycles.
+     - serious
+     - A level-change mode that the software announces, stepping the band at the ramp's rate from what the logic has learned.
+     - level_change_lock_drops, level_change_slips and the stretch row level_change_fast; ``make level-change``.
+     - open (``level_change`` in ``signoff/pending``)
+   * - V3
+     - The 50 MHz spur reads -48.1 to -53.6 dBc over different windows of one run, and the row's figure is one window.
+     - minor
+     - Read the spurs over windows of whole divider cycles, take the worst and print the spread.
+     - spur_50mhz and spur_100mhz, the worst of four windows of ten divider cycles from 1 to 2 us, with spur_50_spread_db and spur_100_spread_db printed; meas tests of the window reader.
+     - passed at ff (-49.0 dBc at 50 MHz with 0.23 dB of spread and -50.8 dBc at 100 MHz with 0.80 dB at ff in the clean-clone CI run of commit f71ff87, whose loop bench timed out at tt and ss; -44.7 dBc with 13.9 dB of spread at tt from make loop in a fresh clone of commit ce28328 with the window reader added). The spread comes from the first window, where the loop is still settling (design note *Spur window and figure resolution*); its cause is not found
+   * - V4
+     - The plates of the clear bank bits creep for milliseconds after a band change, so a step lands 0.04 to 0.10% off its settled frequency.
+     - minor
+     - None to the design; the level-change budget counts the offset with each step.
+     - The level-change rows; design note *Ring: creep of the off bank plates*.
+     - open with the level-change mode
+   * - V5
+     - Eight more configurations run one after another would take CI past 30 minutes.
+     - minor
+     - Block benches of seconds a corner, and the configurations signed off side by side.
+     - CI's wall and CPU time in the closing note.
+     - open: the five block configurations took about 7 CPU-minutes and ended in the first ten minutes of the clean-clone CI run of commit f71ff87. That run as a whole took 76.1 minutes and 396.7 CPU-minutes and timed out the loop bench, so the budgets are missed (``ci_time_budget`` in ``signoff/pending``)
+   * - V6
+     - A level change crosses 8 to 17 bands, closer together than a fixed step spacing allows at ff.
+     - serious
+     - Space the band steps by each step's phase transient at the corner, count slips through the ramp and drop the lock flag on one.
+     - level_change_slips and level_change_lock_drops.
+     - open with the level-change mode
+   * - V7
+     - After a start, a search or a reset the logic knows one level only, so a first fast change has nothing to step from.
+     - serious
+     - The first change to each level is slow and records its band; a fast change before both ends are known is refused with a status bit.
+     - The level-change rows after one slow change each way; a logic bench case.
+     - open with the level-change mode
+   * - V8
+     - A hysteresis row under the ripple's peak-to-peak value passes a comparator that chatters.
+     - serious
+     - Lock the behaviour: one toggle of lo and of hi at each crossing with 4% of vdda of 100 MHz ripple on vctrl.
+     - vwin row single_toggle on the extracted comparator.
+     - passed (no extra toggle at tt, ss or ff with 77.3, 74.1 and 80.3 mV of ripple on the pin of the extracted comparator, on the extracted lpf, clean-clone CI run of commit f71ff87)
+   * - V9
+     - spice/elkdroopclock.spice holds ideal wire capacitors, which LVS of a macro refuses.
+     - serious
+     - No ideal element in the macro's schematic; the wires between blocks in an include of the benches, from the macro's extraction.
+     - The macro's LVS; the main configuration's rows with the include.
+     - open (``macro`` in ``signoff/pending``); the capacitors stay until the macro is extracted
+   * - V10
+     - The drawn macro, its loop and eight block configurations would not fit CI when the configurations run one after the other.
+     - serious
+     - Sign the configurations off side by side, the macro's loop first, and measure each new bench before keeping it.
+     - CI's wall and CPU time in the closing note.
+     - open in part: the configurations run side by side, but CI's wall and CPU time are missed (``ci_time_budget`` in ``signoff/pending``); the macro is not built
+   * - V11
+     - ``make loop``, the README's main command, stops on a fresh clone because its target does not build the model.
+     - serious
+     - Every README command builds what it needs, and CI runs ``make loop`` in a fresh clone of the tree.
+     - .ci/run, which fails when ``make loop`` fails in the fresh clone.
+     - passed in part: in a fresh clone ``make loop`` built every part and ran the loop bench, and in the clean-clone CI run of commit f71ff87 that bench timed out after 45 minutes beside the other simulations, which failed the run as it should; the time-outs are now doubled
+   * - V12
+     - loop_edge fixes band 32, which at ss needs a 31 MHz reference and at ff a 62.3 MHz one.
+     - minor
+     - Take the corner's least-gain serving band at the held window's low edge, with a reference inside 44 to 56 MHz, and run it at ss, ff and both crossings by a make target.
+     - model_agreement_low_edge at tt in CI; ``make loop-edge-points``, recorded in doc/notes/crossings.md.
+     - passed (model_agreement_low_edge 3.60% at tt in band 31 with a 45.34 MHz reference in the clean-clone CI run of commit f71ff87; 4.07% at ss, 3.21% at ff, 4.59% at ss, -40 C and 2.87% at ff, 125 C from make loop-edge-points (doc/notes/crossings.md))
