@@ -197,7 +197,7 @@ Filter
      - 0.24 pF
      - cap_mim_m3_1, 10.8 um square
 
-Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance adds to R1 (440 ohm at tt, 604 at ss and 335 at ff, model bench in the clean-clone CI run of commit 1fc0cd7, schematic). The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
+Each section has its corner near 11 MHz, which puts the ladder's poles near 6 and 19 MHz at tt. The detector's output resistance adds to R1 (440 ohm at tt, 604 at ss and 335 at ff, model bench in the clean-clone CI run of commit 1fc0cd7, schematic). The gates of the ring's fine switches and vwin's inputs hang on vctrl and add to C2, so the loop model fits the filter with both attached (design note *Model: least bandwidth at the typical corner*). The model bench fits the drawn filter as extracted, with its loads: at tt R1 19.1 kohm, C1 0.765 pF, R2 72.6 kohm and C2 0.390 pF with a 6.8% fit error, against 20.1 kohm, 0.747 pF, 64.1 kohm and 0.391 pF for the schematic filter (model bench in the clean-clone CI runs of commits f71ff87 and 1fc0cd7). The wiring of the drawn filter thus moved the least closed-loop bandwidth by -0.2 to +6.4% and the least phase margin down by 0.6 to 1.5 degrees at the corners and crossings (model bench in the same two runs). In scratch runs of the filter at the crossings and at the passive corners (design note *Blocks at the crossings*, schematic) the section corners moved between 8.5 and 14.0 MHz and the attenuation at 100 MHz between 34.7 and 42.9 dB.
 
 Loop transfer
 ~~~~~~~~~~~~~
@@ -656,6 +656,44 @@ The five blocks on vdda are drawn to stand in a column west of the ring, whose p
    :width: 100%
 
    ref_rx, xor_pd, lpf, bias and vwin as drawn, side by side on one baseline, pictured by ``make layout-png``.
+
+In the clean-clone CI run of commit f71ff87 every block configuration ended SIGNOFF PASS with these figures on the extracted blocks (limits above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+     - ss, -40 C, 1.71 V
+   * - ref_rx input_hysteresis (mV)
+     - 279.9
+     - 207.3
+     - 314.2
+     -
+   * - xor_pd hold_offset (mV)
+     - 2.00
+     - 5.89
+     - 0.05
+     -
+   * - lpf ripple_attenuation (dB)
+     - 43.8
+     - 48.7
+     - 39.1
+     -
+   * - bias header_overdrive (V)
+     - 0.766
+     - 0.826
+     - 0.757
+     - 0.561
+   * - vwin single_toggle (extra toggles)
+     - 0
+     - 0
+     - 0
+     -
+
+The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. With div16 itself driving fb, whose output rises 222 ps and falls 345 ps after its input at tt, the detector's held control voltage reads about 12 mV above vdda/2 (design note *xor_pd: control voltage with hold high*), so the divider's skew is to be balanced when div16 is drawn.
 
 The drawings follow a few rules that the extraction taught. A MIM's top plate is reached by one metal4 stripe, because Magic counts metal4 over capm as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*), and nothing but the plates lies under a MIM. The detector's fb half is the mirror image of its ref half, so both inputs see the same geometry (design note *xor_pd layout*). vctrl enters vwin on a short metal1 column between its two input devices at the east edge, clear of every net that switches, because the first drawing carried 11.6 fF on vctrl with 5.1 fF to nodes that swing at a toggle, which broke the input capacitance and kick rows (design note *vwin: wiring on vctrl*).
 
