@@ -40,7 +40,7 @@ SOURCES = {
     (MAIN, "loop_edge"): "loop without the output path, extracted",
     (MAIN, "model"): "model",
     (MAIN, "outdiv"): "outdiv, schematic",
-    (MAIN, "vwin"): "vwin, schematic",
+    (MAIN, "vwin"): "vwin, extracted",
     (MAIN, "logic"): "logic, model and Icarus",
     (MAIN, "flow"): "flow, routed logic",
     ("ring", "ring"): "ring configuration, Magic's netlist",
