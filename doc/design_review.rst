@@ -387,7 +387,7 @@ The landing with the drawn ring and the model over the rail range was read as a 
      - serious
      - Every README command builds what it needs, and CI runs ``make loop`` in a fresh clone of the tree.
      - .ci/run, which fails when ``make loop`` fails in the fresh clone.
-     - passed in part: in a fresh clone ``make loop`` built every part and ran the loop bench, and in the clean-clone CI run of commit f71ff87 that bench timed out after 45 minutes beside the other simulations, which failed the run as it should; the time-outs are now doubled
+     - passed in part: in a fresh clone ``make loop`` built every part and ran the loop bench, and in the clean-clone CI run of commit f71ff87 that bench timed out after 45 minutes beside the other simulations, which failed the run as it should; with the time-outs doubled it passed in the clean-clone CI run of commit 4902217
    * - V12
      - loop_edge fixes band 32, which at ss needs a 31 MHz reference and at ff a 62.3 MHz one.
      - minor
