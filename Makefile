@@ -93,18 +93,23 @@ build/loop_edge/%.log:
 	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/elkdroopclock.toml loop_edge $(edge_$(notdir $(@D))) -j 1 --out build/loop_edge/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
 	@mv $@.part $@
 
-# every configuration, whole and side by side, the main one first because
-# its loop and model benches set the wall time; OPEN passes, FAIL and ERROR fail here
-SIDE_CONFIGS := $(filter-out signoff/elkdroopclock.toml,$(CONFIGS))
+# every configuration, whole. the block configurations run first, side by side, because their
+# benches of seconds timed out when they shared the cores with the main configuration's twenty
+# simulations; then the main configuration and the ring's run side by side. OPEN passes, FAIL and
+# ERROR fail here
+LONG_CONFIGS := signoff/elkdroopclock.toml signoff/ring.toml
+BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
 signoff: meas model gds extracted
 	@mkdir -p build/logs
-	@set -u; failed=0; pids=""; \
-	$(SIGNOFF) run signoff/elkdroopclock.toml > build/logs/elkdroopclock.log 2>&1 & pids="$$!"; \
-	for config in $(SIDE_CONFIGS); do \
-		$(SIGNOFF) run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	@set -u; failed=0; \
+	for group in "$(BLOCK_CONFIGS)" "$(LONG_CONFIGS)"; do \
+		pids=""; \
+		for config in $$group; do \
+			$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+		done; \
+		for pid in $$pids; do wait $$pid || failed=1; done; \
 	done; \
-	for pid in $$pids; do wait $$pid || failed=1; done; \
-	for config in signoff/elkdroopclock.toml $(SIDE_CONFIGS); do \
+	for config in $(LONG_CONFIGS) $(BLOCK_CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		cat build/logs/$$(basename $$config .toml).log; \
 	done; \

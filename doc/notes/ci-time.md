@@ -10,4 +10,8 @@ The machine ran about twenty simulations at once for most of the hour (load aver
 
 ## Fix, first attempt
 
-The loop, low-edge and model benches are listed first in signoff/elkdroopclock.toml, so that they start first, and every time-out of that configuration is doubled (`patience = 2`). The configurations still run side by side. The CPU budget is not met, and `ci_time_budget` stands in signoff/pending until a whole CI run inside both budgets is recorded.
+The loop, low-edge and model benches are listed first in signoff/elkdroopclock.toml, so that they start first, and every time-out of that configuration is doubled (`patience = 2`). The configurations still run side by side. The clean-clone CI run of commit 4902217 then took 83.7 minutes and 554.5 CPU-minutes. The main configuration ended SIGNOFF PASS and the fresh-clone `make loop` passed, but the vwin configuration's bench, about 35 s of CPU a corner, did not finish at tt and ss within its 3 minutes beside the main configuration.
+
+## Fix, second attempt
+
+The five block configurations now run first, side by side, and the main and ring configurations after them, so that the block benches no longer share the cores with the main configuration's simulations. Their time-outs are unchanged. The CPU budget is not met, and `ci_time_budget` stands in signoff/pending until a whole CI run inside both budgets is recorded.
