@@ -26,8 +26,6 @@ sources() {
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
 ven en 0 {vdd}
-vs0 s0 0 0
-vs1 s1 0 0
 vb0 b0 0 0
 vb1 b1 0 0
 vb2 b2 0 0
@@ -35,13 +33,6 @@ vb3 b3 0 0
 vb4 b4 0 0
 vb5 b5 0 0
 DECK
-}
-
-bits() {
-    local code=$1
-    for k in 0 1 2 3 4 5; do
-        echo "alter vb$k dc = $(( (code >> k) & 1 ))*{vdd}"
-    done
 }
 
 vdd=$SIGNOFF_VDD
@@ -72,7 +63,10 @@ set_code() {
 
 # band search: successive approximation at vctrl VCTRL for the slowest code that still runs at
 # TARGET or above. with "nearer" it ends on whichever of that code and the next is nearer TARGET.
-# writes NAME.txt: "band CODE" and "edges CODE F(CODE) NEXT F(NEXT)" before that choice
+# writes NAME.txt: "band CODE" and "edges CODE F(CODE) NEXT F(NEXT)" before that choice.
+# the ring path and the divider run without outdiv and outbuf, which sit behind the ring's tap
+# buffer: at tt the search took 58 s of CPU in place of 89 s, chose the same band and read each
+# trial within 0.03% of the whole clock path (doc/notes/ci-time.md)
 search_deck() {
     local name=$1 vctrl=$2 target=$3 nearer=$4
     cat > "$run/$name.sp" <<DECK
@@ -80,11 +74,11 @@ search_deck() {
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "$root/spice/elkdroopclock.spice"
+.include "$root/benches/ring_path.spice"
 $(sources)
 vctrl vctrl 0 $vctrl
-xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore 0 clock_path
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
-cload clk_out 0 100f
 $(ring_start xpath.xring)
 .control
 set num_threads=1

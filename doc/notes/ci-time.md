@@ -15,3 +15,34 @@ The loop, low-edge and model benches are listed first in signoff/elkdroopclock.t
 ## Fix, second attempt
 
 The five block configurations now run first, side by side, and the main and ring configurations after them, so that the block benches no longer share the cores with the main configuration's simulations. Their time-outs are unchanged. The CPU budget is not met, and `ci_time_budget` stands in signoff/pending until a whole CI run inside both budgets is recorded.
+
+## Where the time goes
+
+The landing run of commit e3e02c9 (the second attempt) passed in 4583 s, 76.4 minutes; its CPU time was not recorded. Each bench of the main configuration was then timed alone at tt by `/usr/bin/time signoff sim signoff/elkdroopclock.toml BENCH --corner tt`, eight at once on the idle machine (user and system time, commit e3e02c9):
+
+| bench | CPU at tt | runs in a CI run | CI share, estimated |
+|---|---|---|---|
+| model | 28.5 min (1709 s, benches/model.sh run alone) | tt, ss, ff, ss -40 C, ff 125 C, and the fault wide_fine_slices at ss -40 C | about 170 min |
+| loop | 23.8 min (1430 s) | tt, ss, ff, and `make loop` in the fresh clone | about 95 min |
+| loop_edge | 19.7 min (1181 s) | tt | 20 min |
+| ring | 6.3 min a point (1129 s for ss, ss -40 C and ss 125 C together) | tt, ss, ff and both crossings | 31 min |
+| duty | 12.5 min (752 s, 16 mismatch samples) | tt, ss, ff | 37 min |
+| vwin | 2.3 min (139 s) | tt, ss, ff | 7 min |
+| droop | 1.4 min (87 s) | tt, ss, ff and both crossings, and the fault ring_on_vdda | 8 min |
+| outdiv | 1.2 min (69 s) | tt, ss, ff | 3.5 min |
+
+The model bench alone is about 28 CPU-minutes a point: its two band sweeps on transistors (all 64 bands at three points, then the 30 bands that serve 704 to 896 MHz anywhere in the rail range at eleven points at both rails, about 11 and 18 CPU-minutes) and the noise run (about one minute). The loop bench's 2 us of the whole top is about 14 CPU-minutes of its 24, at 0.42 s of CPU for each nanosecond after the first 100 ns. These benches add up to about 370 CPU-minutes before the ring configuration, the five block configurations, the flow, the logic bench and the builds, so the bench content as it stands needs well over the 200 CPU-minute budget, and a wall time under 30 minutes would need it spread over more than eight cores.
+
+## Fix, third attempt
+
+Three reductions that keep every bench's content were tried, each measured at tt:
+
+- The loop bench's band searches ran on the whole clock path with outdiv and outbuf. On the ring path and the divider alone (benches/ring_path.spice), the search at tt took 58 s of CPU in place of 89 s, chose the same band (23) and read each trial within 0.03% of the whole path; in edge mode the two range searches took 66 and 58 s, and the bench's figures did not change (`signoff sim` at tt, loop_edge 3.6035% as before). Taken: about 3 CPU-minutes a CI run.
+- The loop deck's largest step was raised from 25 to 50 ps (and to 100 ps). The first 540 ns took as long as with 25 ps, and with 100 ps longer, because the simulator's error control already holds the step near 25 ps (82746 time points in 2 us). Not taken.
+- The settled band sweeps' step was raised from a fiftieth to a twenty-fifth of the fastest period. Two bands at eleven points at both rails took 53.9 s of CPU in place of 71.5 s, but every point read 0.15 to 0.37% slower, larger than the reading scatter that the model's gains are taken from. Not taken.
+
+A larger tolerance or fewer points, bands, samples or periods would change what the rows measure, and no bench may read another's results, so the budgets stay missed. `ci_time_budget` stays in signoff/pending with the third attempt's whole CI run.
+
+## A slow point outside CI
+
+`signoff sim ... ring --corner tt` also runs the ring bench at tt, -40 C, 1.71 V, because the crossing rows carry `at`. There the operating point failed gmin and source stepping and fell back to a transient start, the first band began 25 minutes after the run, and band 11's low-edge run took 16 minutes; it was stopped after 41 CPU-minutes. CI runs that crossing at ss only, where the same bench ran its bands at the normal pace (`signoff sim ... ring --corner ss`, commit e3e02c9 plus the search change).
