@@ -95,9 +95,15 @@ build/loop_edge/%.log:
 
 # every configuration, whole. the block configurations run first, side by side, because their
 # benches of seconds timed out when they shared the cores with the main configuration's twenty
-# simulations; then the main configuration and the ring's run side by side. OPEN passes, FAIL and
-# ERROR fail here
-LONG_CONFIGS := signoff/elkdroopclock.toml signoff/ring.toml
+# simulations; then the main configuration and the ring's run side by side. each configuration
+# but the main one gets one core and the main one the rest but one, and the model bench sweeps in
+# one part, so that about as many simulations run as there are cores: with twenty at once on
+# eight cores the ring bench's deck at ss took 596 s of CPU against 306 s alone (doc/notes/ci-time.md). OPEN passes,
+# FAIL and ERROR fail here
+CORES ?= $(shell nproc)
+MAIN_CONFIG := signoff/elkdroopclock.toml
+MAIN_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] || n=1; echo $$n)
+LONG_CONFIGS := $(MAIN_CONFIG) signoff/ring.toml
 BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
 signoff: meas model gds extracted
 	@mkdir -p build/logs
@@ -105,7 +111,8 @@ signoff: meas model gds extracted
 	for group in "$(BLOCK_CONFIGS)" "$(LONG_CONFIGS)"; do \
 		pids=""; \
 		for config in $$group; do \
-			$(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+			jobs=1; [ "$$config" != "$(MAIN_CONFIG)" ] || jobs=$(MAIN_JOBS); \
+			MODEL_SWEEP_PARTS=1 $(SIGNOFF) run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 		done; \
 		for pid in $$pids; do wait $$pid || failed=1; done; \
 	done; \

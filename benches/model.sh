@@ -22,12 +22,15 @@ params=$run/params.txt
 fail() { echo "model: $*" >&2; exit 1; }
 source "$root/benches/model_decks.sh"
 
-# ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to four parts
-# side by side, with the parts' window files joined in band order
+# ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to
+# MODEL_SWEEP_PARTS parts side by side (four unless set), with the parts' window files joined in
+# band order. make signoff sets one part, because its benches already fill the cores and the
+# extra runs only share them
 sweep_parts() {
     local name=$1 first=$2 last=$3 mode=$4
     shift 4
-    local count=$((last - first + 1)) parts=4 part from to
+    local count=$((last - first + 1)) parts=${MODEL_SWEEP_PARTS:-4} part from to
+    [[ "$parts" =~ ^[1-9][0-9]*$ ]] || fail "MODEL_SWEEP_PARTS '$parts' is not a count of one or more"
     (( count < parts )) && parts=$count
     local pids=()
     for ((part = 0; part < parts; part++)); do

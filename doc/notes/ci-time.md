@@ -41,7 +41,11 @@ Three reductions that keep every bench's content were tried, each measured at tt
 - The loop deck's largest step was raised from 25 to 50 ps (and to 100 ps). The first 540 ns took as long as with 25 ps, and with 100 ps longer, because the simulator's error control already holds the step near 25 ps (82746 time points in 2 us). Not taken.
 - The settled band sweeps' step was raised from a fiftieth to a twenty-fifth of the fastest period. Two bands at eleven points at both rails took 53.9 s of CPU in place of 71.5 s, but every point read 0.15 to 0.37% slower, larger than the reading scatter that the model's gains are taken from. Not taken.
 
-A larger tolerance or fewer points, bands, samples or periods would change what the rows measure, and no bench may read another's results, so the budgets stay missed. `ci_time_budget` stays in signoff/pending with the third attempt's whole CI run.
+A larger tolerance or fewer points, bands, samples or periods would change what the rows measure, and no bench may read another's results.
+
+The CPU time of a run, though, grows with the number of runs that share the cores. The ring bench's deck at ss (the run.sp that `signoff sim` wrote, ngspice alone) took 596 s of CPU while a whole CI run had the machine at a load average of about 18, and 306 s on the idle machine a few minutes later, the same deck and netlist. The three ring points at ss together had taken 1129 s at a load of about 3. So the CI runs above paid up to about twice the CPU time of their simulations: `make signoff` started every configuration with all eight cores (signoff's `-j` default), two configurations at once, and the model bench's four sweep parts at each point, so twenty runs or more shared eight cores for most of an hour. The per-bench times in the table above were taken eight benches at once, with the model's parts and the ring's points beside them, and are high by some of the same.
+
+`make signoff` now gives each configuration but the main one `-j 1` and the main one `-j` of the cores less one, and sets MODEL_SWEEP_PARTS=1 so that the model bench sweeps its bands in one run, so that about as many simulations run as there are cores (five block configurations and the fresh-clone loop while the blocks run, then the main configuration's seven, the ring's one and the fresh-clone loop). The whole CI run of this attempt is recorded below and in `ci_time_budget`.
 
 ## A slow point outside CI
 
