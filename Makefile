@@ -96,10 +96,10 @@ build/loop_edge/%.log:
 # every configuration, whole. the block configurations run first, side by side, because their
 # benches of seconds timed out when they shared the cores with the main configuration's twenty
 # simulations; then the main configuration and the ring's run side by side. each configuration
-# but the main one gets one core and the main one the rest but one, and the model bench sweeps in
-# one part, so that about as many simulations run as there are cores: with twenty at once on
-# eight cores the ring bench's deck at ss took 596 s of CPU against 306 s alone (doc/notes/ci-time.md). OPEN passes,
-# FAIL and ERROR fail here
+# but the main one gets one core and the main one the rest but one, and the model bench runs its
+# sweep parts one at a time, so that about as many simulations run as there are cores: with
+# twenty at once on eight cores the ring bench's deck at ss took 596 s of CPU against 306 s
+# alone (doc/notes/ci-time.md). OPEN passes, FAIL and ERROR fail here
 CORES ?= $(shell nproc)
 MAIN_CONFIG := signoff/elkdroopclock.toml
 MAIN_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] || n=1; echo $$n)
@@ -112,7 +112,7 @@ signoff: meas model gds extracted
 		pids=""; \
 		for config in $$group; do \
 			jobs=1; [ "$$config" != "$(MAIN_CONFIG)" ] || jobs=$(MAIN_JOBS); \
-			MODEL_SWEEP_PARTS=1 $(SIGNOFF) run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+			MODEL_SWEEP_JOBS=1 $(SIGNOFF) run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 		done; \
 		for pid in $$pids; do wait $$pid || failed=1; done; \
 	done; \

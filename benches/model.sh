@@ -22,15 +22,16 @@ params=$run/params.txt
 fail() { echo "model: $*" >&2; exit 1; }
 source "$root/benches/model_decks.sh"
 
-# ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to
-# MODEL_SWEEP_PARTS parts side by side (four unless set), with the parts' window files joined in
-# band order. make signoff sets one part, because its benches already fill the cores and the
-# extra runs only share them
+# ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to four parts,
+# with the parts' window files joined in band order. at most MODEL_SWEEP_JOBS parts run at once
+# (four unless set); make signoff sets one, because its benches already fill the cores. the
+# parts stay four whatever runs at once, because each band's windows are sized from the band
+# before it: in one part the least bandwidth at ff read 3.5% lower (doc/notes/model-sweep-parts.md)
 sweep_parts() {
     local name=$1 first=$2 last=$3 mode=$4
     shift 4
-    local count=$((last - first + 1)) parts=${MODEL_SWEEP_PARTS:-4} part from to
-    [[ "$parts" =~ ^[1-9][0-9]*$ ]] || fail "MODEL_SWEEP_PARTS '$parts' is not a count of one or more"
+    local count=$((last - first + 1)) parts=4 jobs=${MODEL_SWEEP_JOBS:-4} part from to next=0
+    [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "MODEL_SWEEP_JOBS '$jobs' is not a count of one or more"
     (( count < parts )) && parts=$count
     local pids=()
     for ((part = 0; part < parts; part++)); do
@@ -39,9 +40,13 @@ sweep_parts() {
         settled_sweep_deck "$name" "$from" "$to" "$part" "$settle" "$rail_low" "$rail_high" "$mode" "$@"
         ( spice "$name$part.sp" "$name$part.log" ) &
         pids+=($!)
+        if (( ${#pids[@]} - next >= jobs )); then
+            wait "${pids[$next]}" || fail "a part of the $name sweep failed"
+            next=$((next + 1))
+        fi
     done
-    for pid in "${pids[@]}"; do
-        wait "$pid" || fail "a part of the $name sweep failed"
+    for ((; next < ${#pids[@]}; next++)); do
+        wait "${pids[$next]}" || fail "a part of the $name sweep failed"
     done
     {
         head -n 1 "$run/${name}0_windows.txt"

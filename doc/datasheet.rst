@@ -1338,7 +1338,7 @@ Verification
      - the control logic through the stock OpenROAD flow at the slow and fast corners, then its power at tt on the routed design
      - logic_power and the flow rows
 
-The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds a drawn block simulates it extracted. The five block configurations are signed off first, side by side, and then the main and ring configurations side by side, because the block benches of seconds timed out when they shared the cores with the main configuration. ``make signoff`` gives each configuration one core and the main one all but one, and the model bench sweeps its bands in one run instead of four (MODEL_SWEEP_PARTS), so that about as many simulations run as there are cores.
+The transistor loop runs no logic. Its band and select are fixed, and hold falls once at 300 ns. Every bench that holds a drawn block simulates it extracted. The five block configurations are signed off first, side by side, and then the main and ring configurations side by side, because the block benches of seconds timed out when they shared the cores with the main configuration. ``make signoff`` gives each configuration one core and the main one all but one, and the model bench runs its four sweep parts one at a time (MODEL_SWEEP_JOBS), so that about as many simulations run as there are cores.
 
 Every bench starts the ring from an operating point, which leaves the plates of the clear bank bits away from the level at which they float in the chip. They approach it over about 0.1 ms at 125 C, 10 ms at 27 C and more than a second at -40 C, and the ring bench reads a band with bits clear up to about 0.14% slow (band 0 at tt, scratch runs on the extracted ring). The benches do not correct this, and the design note *Ring: creep of the off bank plates* gives the levels and a start that removes it.
 

@@ -25,7 +25,7 @@ The five blocks on vdda were drawn after the run that the main table below comes
 | bias header overdrive (V) | 0.5 min | 0.766 | 0.826 | 0.757 | 0.561 |
 | vwin extra toggles with 4% of vdda of ripple | 0 max | 0 | 0 | 0 | |
 
-With the five blocks extracted, that run's model rows moved little against the run of commit 1fc0cd7: least bandwidth 1.75, 1.48 and 1.66 MHz at tt, ss and ff (1.29 MHz at ff, 125 C), phase margin 58.6, 54.0 and 64.6 degrees (53.8 at ss, -40 C), random jitter 2.12, 2.46 and 1.97 ps, lock time 9.71 us or less and no lock miss. The droop, duty and ring rows moved by 0.9% or less, and vwin's rows held with its input capacitance at 12.9 and 14.7 fF and its kick at 0.53 and 1.22 mV at ss and ff. model_agreement_low_edge read 3.60% at tt in band 31. That run failed on time-outs (doc/notes/ci-time.md). The main configuration has since listed its long benches first and doubled its time-outs, and in the clean-clone CI run of commit 4902217 it ended SIGNOFF PASS on the drawn blocks: locked at every corner, spurs at 50 MHz -52.2, -56.5 and -49.0 dBc and at 100 MHz -51.8, -57.3 and -50.8 dBc (worst of four windows, spread 0.23 to 0.69 dB), power 6.32 mW at tt, model agreement 4.29, 8.62 and 7.33% at tt, ss and ff. That run still failed, because the vwin configuration's bench did not finish within its 3 minutes beside the main configuration (the block configurations now run before the main one instead of beside it), and it took 83.7 minutes and 554.5 CPU-minutes, so CI's time and CPU budgets stand in `signoff/pending` as missed.
+With the five blocks extracted, that run's model rows moved little against the run of commit 1fc0cd7: least bandwidth 1.75, 1.48 and 1.66 MHz at tt, ss and ff (1.29 MHz at ff, 125 C), phase margin 58.6, 54.0 and 64.6 degrees (53.8 at ss, -40 C), random jitter 2.12, 2.46 and 1.97 ps, lock time 9.71 us or less and no lock miss. The droop, duty and ring rows moved by 0.9% or less, and vwin's rows held with its input capacitance at 12.9 and 14.7 fF and its kick at 0.53 and 1.22 mV at ss and ff. model_agreement_low_edge read 3.60% at tt in band 31. That run failed on time-outs (doc/notes/ci-time.md). The main configuration has since listed its long benches first and doubled its time-outs, and in the clean-clone CI run of commit 4902217 it ended SIGNOFF PASS on the drawn blocks: locked at every corner, spurs at 50 MHz -52.2, -56.5 and -49.0 dBc and at 100 MHz -51.8, -57.3 and -50.8 dBc (worst of four windows, spread 0.23 to 0.69 dB), power 6.32 mW at tt, model agreement 4.29, 8.62 and 7.33% at tt, ss and ff. That run still failed, because the vwin configuration's bench did not finish within its 3 minutes beside the main configuration (the block configurations now run before the main one instead of beside it), and it took 83.7 minutes and 554.5 CPU-minutes. With each configuration given a share of the cores, the clean-clone CI run of commit f322fd9 passed, every configuration SIGNOFF PASS, in 83.2 minutes and 401.0 CPU-minutes, so CI's time and CPU budgets stand in `signoff/pending` as missed (doc/notes/ci-time.md).
 
 Every figure below comes from the clean-clone CI run of commit 1fc0cd7, run as CI runs it (`.ci/run`): `signoff run signoff/elkdroopclock.toml` and `signoff run signoff/ring.toml`, both SIGNOFF PASS, in 24.3 minutes on 8 cores and 150.4 CPU-minutes (user 148.5 and system 1.8 minutes by `/usr/bin/time` of `.ci/run` and its children, and 150 busy CPU-minutes of the whole machine from /proc/stat). That is inside the plan's 30 minutes and 200 CPU-minutes. The ring is the extracted layout in every bench, and the other blocks are schematic. The model rows come from the loop model on each corner's block figures, measured by the model bench in the same run, and random jitter is an estimate (design note *Random-jitter estimate*). The model bench reads each band's curve at vcore 1.71 and 1.89 V. Bandwidth and phase margin are judged over the whole held window, from vwin's lo assert level to hi's, at every vcore from 1.71 to 1.89 V, in every band that serves 704 to 896 MHz there, and random jitter at every 800 MHz point inside that window (design note *Model: one gain for every vcore*). Rows that are measured once (power, the logic's rows, the low-edge model agreement and the flow, which times its own slow and fast corners) give their figure under tt. An empty cell was not run. The datasheet's tables under Measured figures give every row of the same run with its margin, and `signoff/pending` every figure that is still open.
 

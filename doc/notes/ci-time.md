@@ -43,9 +43,13 @@ Three reductions that keep every bench's content were tried, each measured at tt
 
 A larger tolerance or fewer points, bands, samples or periods would change what the rows measure, and no bench may read another's results.
 
-The CPU time of a run, though, grows with the number of runs that share the cores. The ring bench's deck at ss (the run.sp that `signoff sim` wrote, ngspice alone) took 596 s of CPU while a whole CI run had the machine at a load average of about 18, and 306 s on the idle machine a few minutes later, the same deck and netlist. The three ring points at ss together had taken 1129 s at a load of about 3. So the CI runs above paid up to about twice the CPU time of their simulations: `make signoff` started every configuration with all eight cores (signoff's `-j` default), two configurations at once, and the model bench's four sweep parts at each point, so twenty runs or more shared eight cores for most of an hour. The per-bench times in the table above were taken eight benches at once, with the model's parts and the ring's points beside them, and are high by some of the same.
+The CPU time of a run grows with the number of runs that share the cores. The ring bench's deck at ss (the run.sp that `signoff sim` wrote, ngspice alone) took 596 s of CPU while a whole CI run had the machine at a load average of about 18, and 306 s on the idle machine a few minutes later, the same deck and netlist. The three ring points at ss together had taken 1129 s at a load of about 3. So the CI runs above paid up to about twice the CPU time of their simulations: `make signoff` started every configuration with all eight cores (signoff's `-j` default), two configurations at once, and the model bench's four sweep parts at each point, so twenty runs or more shared eight cores for most of an hour. The per-bench times in the table above were taken eight benches at once, with the model's parts and the ring's points beside them, and are high by some of the same.
 
-`make signoff` now gives each configuration but the main one `-j 1` and the main one `-j` of the cores less one, and sets MODEL_SWEEP_PARTS=1 so that the model bench sweeps its bands in one run, so that about as many simulations run as there are cores (five block configurations and the fresh-clone loop while the blocks run, then the main configuration's seven, the ring's one and the fresh-clone loop). The whole CI run of this attempt is recorded below and in `ci_time_budget`.
+`make signoff` now gives each configuration but the main one `-j 1` and the main one `-j` of the cores less one, and the model bench runs its four sweep parts one at a time (MODEL_SWEEP_JOBS=1), so that about as many simulations run as there are cores: five block configurations and the fresh-clone loop while the blocks run, then the main configuration's seven, the ring's one and the fresh-clone loop.
+
+The clean-clone CI run of commit f322fd9 (`.ci/run` with an empty HOME under /usr/bin/time) passed, every configuration SIGNOFF PASS and `make loop` in the fresh clone, in 4989.6 s (83.2 minutes) and 401.0 CPU-minutes (user 397.8, system 3.2). Sampled each minute, the load average stayed at 7 to 8 from the fifth minute to the 45th, and for the last 35 minutes one or two simulations ran: the model bench at the two crossings, then the fault wide_fine_slices, which reruns the model bench at ss, -40 C, 1.71 V alone after the rows, about 25 minutes with its sweep in one run. Against the run of commit 4902217, which ran the same benches with twenty or more runs at once, that is 28% less CPU time (554.5 minutes) in about the same wall time (83.7 minutes). The five block configurations and the ring's ended within the first ten minutes, and the main configuration's rows took 3355 s. That run swept the model's bands in one part (MODEL_SWEEP_PARTS=1), which moved the least bandwidth by up to 3.5% (doc/notes/model-sweep-parts.md); the four parts are now kept and run one at a time, which gave the same parameters as four at once at tt, and no whole CI run has tried that form yet.
+
+So the third attempt cut the CPU time but met neither budget: 83.2 minutes against 30 and 401.0 CPU-minutes against 200. The CPU time that one run takes is not a fixed cost here: the ring bench's deck at ss took 306 s alone and 596 s beside a whole CI run, and the per-bench times above were taken beside other runs, so the figures of this note measure the machine's load as much as the benches. What would still help is fewer simulations of the same circuit (each model point sweeps the bands that the ring bench sweeps at the same corner), which signoff's rule that benches share no results rules out, and runs of the model's fault and crossings earlier, beside the long benches, instead of alone at the end.
 
 ## A slow point outside CI
 
