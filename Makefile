@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted margins crossings loop-edge-points
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted wires margins crossings loop-edge-points
 
 all: meas
 
@@ -17,6 +17,7 @@ test: meas
 	python3 doc/tables/test_make_crossings.py
 	python3 doc/tables/test_make_loop_edge.py
 	python3 layout/test_merge_fingers.py
+	python3 benches/test_top_wires.py
 	python3 flow/test_figures.py
 
 model: meas
@@ -93,21 +94,24 @@ build/loop_edge/%.log:
 	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/elkdroopclock.toml loop_edge $(edge_$(notdir $(@D))) -j 1 --out build/loop_edge/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
 	@mv $@.part $@
 
-# every configuration, whole. the block configurations run first, side by side, because their
-# benches of seconds timed out when they shared the cores with the main configuration's twenty
-# simulations; then the main configuration and the ring's run side by side. each configuration
-# but the main one gets one core and the main one the rest but one, and the model bench runs its
-# sweep parts one at a time, so that about as many simulations run as there are cores: with
-# twenty at once on eight cores the ring bench's deck at ss took 596 s of CPU against 306 s
-# alone (doc/notes/ci-time.md). OPEN passes, FAIL and ERROR fail here
+# every configuration, whole. the macro's configuration starts first, since its loop on the
+# extracted macro is its longest run, and runs beside the rest. the block configurations run
+# next, side by side, because their benches of seconds timed out when they shared the cores with
+# the main configuration's twenty simulations; then the main configuration and the ring's run
+# side by side. each configuration but the main one gets one core and the main one the rest but
+# two, and the model bench runs its sweep parts one at a time, so that about as many simulations
+# run as there are cores: with twenty at once on eight cores the ring bench's deck at ss took
+# 596 s of CPU against 306 s alone (doc/notes/ci-time.md). OPEN passes, FAIL and ERROR fail here
 CORES ?= $(shell nproc)
 MAIN_CONFIG := signoff/elkdroopclock.toml
-MAIN_JOBS := $(shell n=$$(( $(CORES) - 1 )); [ $$n -ge 1 ] || n=1; echo $$n)
+MACRO_CONFIG := signoff/elkdroopclock_macro.toml
+MAIN_JOBS := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
 LONG_CONFIGS := $(MAIN_CONFIG) signoff/ring.toml
-BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS),$(CONFIGS))
-signoff: meas model gds extracted
+BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS) $(MACRO_CONFIG),$(CONFIGS))
+signoff: meas model gds extracted wires
 	@mkdir -p build/logs
 	@set -u; failed=0; \
+	$(SIGNOFF) run -j 1 $(MACRO_CONFIG) > build/logs/$$(basename $(MACRO_CONFIG) .toml).log 2>&1 & macro=$$!; \
 	for group in "$(BLOCK_CONFIGS)" "$(LONG_CONFIGS)"; do \
 		pids=""; \
 		for config in $$group; do \
@@ -116,7 +120,8 @@ signoff: meas model gds extracted
 		done; \
 		for pid in $$pids; do wait $$pid || failed=1; done; \
 	done; \
-	for config in $(LONG_CONFIGS) $(BLOCK_CONFIGS); do \
+	wait $$macro || failed=1; \
+	for config in $(MACRO_CONFIG) $(LONG_CONFIGS) $(BLOCK_CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
 		cat build/logs/$$(basename $$config .toml).log; \
 	done; \
@@ -126,12 +131,26 @@ signoff: meas model gds extracted
 
 check: test rtl-lint signoff
 
-DRAWN := ring lpf bias xor_pd ref_rx vwin
-gds: $(foreach block,$(DRAWN),build/gds/$(block).gds)
+DRAWN := ring lpf bias xor_pd ref_rx vwin div16 outdiv outbuf
+gds: $(foreach block,$(DRAWN),build/gds/$(block).gds) build/gds/elkdroopclock.gds
 
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+# the macro and its LEF, from the drawn blocks
+build/gds/elkdroopclock.gds: layout/elkdroopclock.py layout/devices.py $(foreach block,$(DRAWN),build/gds/$(block).gds)
+	$(PYTHON_EXE) layout/elkdroopclock.py $@
+
+# the benches' copy of the top with the macro's wiring between blocks (benches/top_wires.spice,
+# committed), from the macro's extraction less each block's own
+wires: build/top_wires.spice
+
+build/top_wires.spice: build/gds/elkdroopclock.gds benches/top_wires.py spice/elkdroopclock.spice
+	$(SIGNOFF) extract signoff/elkdroopclock_macro.toml elkdroopclock
+	@set -e; for block in $(DRAWN); do $(SIGNOFF) extract signoff/$$block.toml $$block; done
+	python3 benches/top_wires.py spice/elkdroopclock.spice build/extracted/elkdroopclock.spice $@ \
+		$(foreach block,$(DRAWN),$(block)=build/extracted/$(block).spice)
 
 # the ring's fingers merged where that leaves its figures as they were: the inverters'
 # fingers stay apart, because merged they ran the ring 2% fast at ss
@@ -157,6 +176,7 @@ QUIET := ref_rx xor_pd lpf bias vwin
 layout-png: gds
 	$(PYTHON_EXE) layout/ring.py build/gds/ring.gds --png doc/plots/ring_layout.png
 	$(PYTHON_EXE) layout/blocks_png.py doc/plots/quiet_blocks_layout.png $(foreach block,$(QUIET),build/gds/$(block).gds)
+	$(PYTHON_EXE) layout/elkdroopclock.py build/gds/elkdroopclock.gds --png doc/plots/macro_layout.png
 
 loop: meas model gds extracted
 	$(SIGNOFF) sim signoff/elkdroopclock.toml loop --corner tt

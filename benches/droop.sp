@@ -1,6 +1,6 @@
 vcore droop through the ring, outdiv at divide-by-1 and outbuf
 
-.include spice/elkdroopclock.spice
+.include benches/top_wires.spice
 
 * for div16_input. signoff drops the file's div16 and keeps the buffer, so the
 * deck needs no copy of its own

@@ -1,6 +1,6 @@
 duty at divide-by-1 through outdiv and outbuf
 
-.include spice/elkdroopclock.spice
+.include benches/top_wires.spice
 
 * supplies
 vdda vdda 0 {vdd}

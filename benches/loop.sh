@@ -2,11 +2,16 @@
 # closed loop on transistors from a band searched at the window centre, then the
 # model from the same start. with "edge", the band of least gain a sixteenth of the held
 # window above its low edge, with the reference set so that the loop locks there, and no
-# spur or power
+# spur or power. with "macro BAND", the extracted macro from band BAND, with no search and
+# no model
 set -euo pipefail
 
 mode=${1:-centre}
-[[ "$mode" =~ ^(centre|edge)$ ]] || { echo "loop: mode '$mode'" >&2; exit 1; }
+[[ "$mode" =~ ^(centre|edge|macro)$ ]] || { echo "loop: mode '$mode'" >&2; exit 1; }
+preset=${2:-}
+if [ "$mode" = macro ]; then
+    [[ "$preset" =~ ^[0-9]+$ ]] && [ "$preset" -le 63 ] || { echo "loop: macro needs a band of 0 to 63, not '$preset'" >&2; exit 1; }
+fi
 
 root=$PWD
 run=${SIGNOFF_DIR:?}
@@ -73,8 +78,7 @@ search_deck() {
 * band search at a fixed control voltage
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$root/spice/elkdroopclock.spice"
-.include "$root/benches/ring_path.spice"
+.include "$root/benches/top_wires.spice"
 $(sources)
 vctrl vctrl 0 $vctrl
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
@@ -120,94 +124,99 @@ echo "band $&code" >> $name.txt
 DECK
 }
 
-# the window comparator first, because its assert levels place the edge target
-window_deck
-spice window.sp window.log
-lo_on=$(lookup lo_on_v "$run/window.txt")
-hi_on=$(lookup hi_on_v "$run/window.txt")
-target=$(awk -v a="$lo_on" -v b="$hi_on" 'BEGIN { printf "%.6f", a + (b - a) / 16 }')
-
-if [ "$mode" = centre ]; then
-    search_deck search "{vdd/2}" "16*$fref" 1
-    spice search.sp search.log
-    band=$(awk '/^band/ { print $2 }' "$run/search.txt")
-    [[ "$band" =~ ^[0-9]+$ ]] || fail "band search gave no code"
-    echo "band search: code $band" >&2
-    delay_band=$band
+if [ "$mode" = macro ]; then
+    band=$preset
+    echo "band preset: code $band" >&2
 else
-    # the bands whose frequency at the target lies in 16 times 44 to 56 MHz, one band wider at
-    # each end, because the searches read the ring unsettled
-    search_deck fast "$target" 896e6 0
-    search_deck slow "$target" 704e6 0
-    spice fast.sp fast.log
-    spice slow.sp slow.log
-    read -r _ first _ _ _ < <(grep '^edges' "$run/fast.txt") || fail "no edges line in fast.txt"
-    read -r _ code fcode last _ < <(grep '^edges' "$run/slow.txt") || fail "no edges line in slow.txt"
-    [[ "$first" =~ ^[0-9]+$ && "$last" =~ ^[0-9]+$ ]] || fail "the range searches gave no codes"
-    awk -v f="$fcode" 'BEGIN { exit !(f >= 704e6) }' || fail "band $code runs under 704 MHz at $target V"
+    # the window comparator first, because its assert levels place the edge target
+    window_deck
+    spice window.sp window.log
+    lo_on=$(lookup lo_on_v "$run/window.txt")
+    hi_on=$(lookup hi_on_v "$run/window.txt")
+    target=$(awk -v a="$lo_on" -v b="$hi_on" 'BEGIN { printf "%.6f", a + (b - a) / 16 }')
 
-    # each candidate at the low edge, the target and as far above it, settled as the model bench
-    # settles its sweeps; the least slope across the three points picks the band. the divider
-    # delay is timed in the candidate nearest 800 MHz instead, as the model bench times it,
-    # because the delay deck needs 711 MHz at vdda/2 and the least-gain band can run slower
-    upper=$(awk -v a="$lo_on" -v t="$target" 'BEGIN { printf "%.6f", 2 * t - a }')
-    settled_sweep_deck select "$first" "$last" "" 24e-9 "$vcore" "$vcore" one "$lo_on" "$target" "$upper"
-    spice select.sp select.log
-    "$model" band-table 8 "$run/select_windows.txt" "$run/select" > "$run/select_bands.txt" || fail "candidate table"
-    read -r band kvco candidates delay_band < <(awk -v lo="$lo_on" -v up="$upper" '
-        $1 == "curve" && $6 >= 704e6 && $6 <= 896e6 {
-            n++
-            gain = ($4 - $8) / (up - lo) / 1e6
-            if (gain < 0) gain = -gain
-            if (best == "" || gain < best) { best = gain; band = $2 }
-            d = $6 - 800e6
-            if (d < 0) d = -d
-            if (near == "" || d < near) { near = d; centre = $2 }
+    if [ "$mode" = centre ]; then
+        search_deck search "{vdd/2}" "16*$fref" 1
+        spice search.sp search.log
+        band=$(awk '/^band/ { print $2 }' "$run/search.txt")
+        [[ "$band" =~ ^[0-9]+$ ]] || fail "band search gave no code"
+        echo "band search: code $band" >&2
+        delay_band=$band
+    else
+        # the bands whose frequency at the target lies in 16 times 44 to 56 MHz, one band wider at
+        # each end, because the searches read the ring unsettled
+        search_deck fast "$target" 896e6 0
+        search_deck slow "$target" 704e6 0
+        spice fast.sp fast.log
+        spice slow.sp slow.log
+        read -r _ first _ _ _ < <(grep '^edges' "$run/fast.txt") || fail "no edges line in fast.txt"
+        read -r _ code fcode last _ < <(grep '^edges' "$run/slow.txt") || fail "no edges line in slow.txt"
+        [[ "$first" =~ ^[0-9]+$ && "$last" =~ ^[0-9]+$ ]] || fail "the range searches gave no codes"
+        awk -v f="$fcode" 'BEGIN { exit !(f >= 704e6) }' || fail "band $code runs under 704 MHz at $target V"
+
+        # each candidate at the low edge, the target and as far above it, settled as the model bench
+        # settles its sweeps; the least slope across the three points picks the band. the divider
+        # delay is timed in the candidate nearest 800 MHz instead, as the model bench times it,
+        # because the delay deck needs 711 MHz at vdda/2 and the least-gain band can run slower
+        upper=$(awk -v a="$lo_on" -v t="$target" 'BEGIN { printf "%.6f", 2 * t - a }')
+        settled_sweep_deck select "$first" "$last" "" 24e-9 "$vcore" "$vcore" one "$lo_on" "$target" "$upper"
+        spice select.sp select.log
+        "$model" band-table 8 "$run/select_windows.txt" "$run/select" > "$run/select_bands.txt" || fail "candidate table"
+        read -r band kvco candidates delay_band < <(awk -v lo="$lo_on" -v up="$upper" '
+            $1 == "curve" && $6 >= 704e6 && $6 <= 896e6 {
+                n++
+                gain = ($4 - $8) / (up - lo) / 1e6
+                if (gain < 0) gain = -gain
+                if (best == "" || gain < best) { best = gain; band = $2 }
+                d = $6 - 800e6
+                if (d < 0) d = -d
+                if (near == "" || d < near) { near = d; centre = $2 }
+            }
+            END { if (n) printf "%d %.4f %d %d\n", band, best, n, centre }' "$run/select_bands.txt") \
+            || fail "no candidate runs at 704 to 896 MHz at $target V"
+        [[ "$band" =~ ^[0-9]+$ ]] || fail "no candidate runs at 704 to 896 MHz at $target V"
+        echo "edge_kvco_mhz_v = $kvco"
+        echo "edge_candidates = $candidates"
+        echo "edge_delay_band = $delay_band"
+    fi
+
+    # the model's figures for the searched band only, on a curve of its own at the corner's vcore.
+    # the bias settles for 300 ns under the ring's load before the first point, as it has in the
+    # loop, and 200 ns more at each point. with 3 periods a point the ff curve ran 0.3% slow of the
+    # ring locked in the loop, and with 40 ns the extracted ring's lock point at ss sat 23 mV under
+    # the transistors', which were still creeping up at 2 us as the clear bits' plates charged
+    # (doc/notes/ring-plate-creep.md)
+    # near the low edge the target itself is a point, in place of any within 50 mV of it
+    read -r -a curve_points < <(awk -v v="$vdd" -v t="$target" -v edge=$([ "$mode" = edge ] && echo 1 || echo 0) 'BEGIN {
+        n = split("4 6 9 12 15 18 20", k)
+        for (i = 1; i <= n; i++) {
+            p = v * k[i] / 24
+            if (edge && !done && p > t) {
+                printf "%.6f ", t
+                done = 1
+            }
+            if (!edge || (p - t > 0.05 || t - p > 0.05))
+                printf "%.6f ", p
         }
-        END { if (n) printf "%d %.4f %d %d\n", band, best, n, centre }' "$run/select_bands.txt") \
-        || fail "no candidate runs at 704 to 896 MHz at $target V"
-    [[ "$band" =~ ^[0-9]+$ ]] || fail "no candidate runs at 704 to 896 MHz at $target V"
-    echo "edge_kvco_mhz_v = $kvco"
-    echo "edge_candidates = $candidates"
-    echo "edge_delay_band = $delay_band"
-fi
+        print ""
+    }')
+    POINT_SETTLE=200e-9 settled_sweep_deck sweep "$band" "$band" "" 300e-9 "$vcore" "$vcore" one "${curve_points[@]}"
+    spice sweep.sp sweep.log
+    "$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" > "$run/bands.txt" || fail "band table"
+    block_figures "$band" "$delay_band"
+    {
+        echo "# generated by benches/loop.sh at corner ${SIGNOFF_CORNER:-?} for band $band alone"
+        cat "$run/blocks.txt" "$run/bands.txt"
+    } > "$run/params.txt"
 
-# the model's figures for the searched band only, on a curve of its own at the corner's vcore.
-# the bias settles for 300 ns under the ring's load before the first point, as it has in the
-# loop, and 200 ns more at each point. with 3 periods a point the ff curve ran 0.3% slow of the
-# ring locked in the loop, and with 40 ns the extracted ring's lock point at ss sat 23 mV under
-# the transistors', which were still creeping up at 2 us as the clear bits' plates charged
-# (doc/notes/ring-plate-creep.md)
-# near the low edge the target itself is a point, in place of any within 50 mV of it
-read -r -a curve_points < <(awk -v v="$vdd" -v t="$target" -v edge=$([ "$mode" = edge ] && echo 1 || echo 0) 'BEGIN {
-    n = split("4 6 9 12 15 18 20", k)
-    for (i = 1; i <= n; i++) {
-        p = v * k[i] / 24
-        if (edge && !done && p > t) {
-            printf "%.6f ", t
-            done = 1
-        }
-        if (!edge || (p - t > 0.05 || t - p > 0.05))
-            printf "%.6f ", p
-    }
-    print ""
-}')
-POINT_SETTLE=200e-9 settled_sweep_deck sweep "$band" "$band" "" 300e-9 "$vcore" "$vcore" one "${curve_points[@]}"
-spice sweep.sp sweep.log
-"$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" > "$run/bands.txt" || fail "band table"
-block_figures "$band" "$delay_band"
-{
-    echo "# generated by benches/loop.sh at corner ${SIGNOFF_CORNER:-?} for band $band alone"
-    cat "$run/blocks.txt" "$run/bands.txt"
-} > "$run/params.txt"
-
-if [ "$mode" = edge ]; then
-    fref=$(awk -v t="$target" '$1 == "curve" { for (k = 3; k < NF; k += 2) if ($k == t) print $(k + 1) / 16 }' "$run/bands.txt")
-    [ -n "$fref" ] || fail "no curve point at the edge target $target V"
-    awk -v f="$fref" 'BEGIN { exit !(f >= 44e6 && f <= 56e6) }' \
-        || fail "band $band needs a $fref Hz reference at $target V, outside 44 to 56 MHz"
-    echo "edge_target_v = $target"
-    echo "edge_fref_mhz = $(awk -v f="$fref" 'BEGIN { print f / 1e6 }')"
+    if [ "$mode" = edge ]; then
+        fref=$(awk -v t="$target" '$1 == "curve" { for (k = 3; k < NF; k += 2) if ($k == t) print $(k + 1) / 16 }' "$run/bands.txt")
+        [ -n "$fref" ] || fail "no curve point at the edge target $target V"
+        awk -v f="$fref" 'BEGIN { exit !(f >= 44e6 && f <= 56e6) }' \
+            || fail "band $band needs a $fref Hz reference at $target V, outside 44 to 56 MHz"
+        echo "edge_target_v = $target"
+        echo "edge_fref_mhz = $(awk -v f="$fref" 'BEGIN { print f / 1e6 }')"
+    fi
 fi
 
 # closed loop from the searched band with vctrl at the window centre. hold stays high
@@ -219,31 +228,24 @@ for k in 0 1 2 3 4 5; do
 done
 
 # the whole top at the search's lock point; near the low edge only the loop itself, because
-# outdiv and outbuf sit behind the ring's tap buffer and are most of the devices that switch
-if [ "$mode" = centre ]; then
+# outdiv and outbuf sit behind the ring's tap buffer and are most of the devices that switch.
+# the extracted macro is flat, its inner nets named as x1_n for x1/n
+top_include="$root/benches/top_wires.spice"
+if [ "$mode" = macro ]; then
+    top_include=/dev/null
+    top="xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore 0 elkdroopclock
+cload clk_out 0 100f
+.ic v(vctrl)={vdd/2} v(xtop.xlf_mid)={vdd/2}
+.ic v(xtop.xpath_xring_n1)=0 v(xtop.xpath_xring_n2)={vcore} v(xtop.xpath_xring_n3)=0"
+    probes="v(ref_clk) v(div_clk) v(clk_out) v(vctrl) v(xtop.xlf_mid) i(vdda) i(vcore)"
+elif [ "$mode" = centre ]; then
     top="xtop ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore 0 elkdroopclock
 cload clk_out 0 100f
 .ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
 $(ring_start xtop.xpath.xring)"
     probes="v(ref_clk) v(div_clk) v(clk_out) v(vctrl) v(xtop.xlf.mid) i(vdda) i(vcore)"
 else
-    top=".subckt loop_alone ref_in b0 b1 b2 b3 b4 b5 hold en ref_clk div_clk vctrl vdda vcore vss
-xrx ref_in ref_clk vdda vss ref_rx
-xpd ref_clk div_clk hold pd_out vdda vss xor_pd
-xlf pd_out vctrl vss lpf
-xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore vss ring_path
-xdiv ck div_clk div4 vdda vss div16
-xwin vctrl en lo hi vdda vss vwin
-cw_ref ref_clk vss 4f
-cw_div div_clk vss 4f
-cw_pd pd_out vss 3f
-cw_vctrl vctrl vss 5f
-cw_div4 div4 vss 6f
-cw_lo lo vss 4f
-cw_hi hi vss 4f
-.ends
-.include \"$root/benches/ring_path.spice\"
-xtop ref_in b0 b1 b2 b3 b4 b5 hold en ref_clk div_clk vctrl vdda vcore 0 loop_alone
+    top="xtop ref_in b0 b1 b2 b3 b4 b5 hold en ref_clk div_clk div4 lo hi vctrl vdda vcore 0 loop_alone
 .ic v(vctrl)={vdd/2} v(xtop.xlf.mid)={vdd/2}
 $(ring_start xtop.xpath.xring)"
     probes="v(ref_clk) v(div_clk) v(vctrl) v(xtop.xlf.mid)"
@@ -256,7 +258,7 @@ loop_deck() {
 * elkdroopclock closed loop
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$root/spice/elkdroopclock.spice"
+.include "$top_include"
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
 ven en 0 {vdd}
@@ -321,6 +323,7 @@ icore=$("$meas" mean "$wave" "i(vcore)" 1e-6 2e-6 | awk '$1 == "mean" { print $3
 [ -n "$idda" ] && [ -n "$icore" ] || { echo "loop: no supply current" >&2; exit 1; }
 awk -v a="$idda" -v c="$icore" -v vd="$vdd" -v vc="$SIGNOFF_VCORE" \
     'BEGIN { printf "power_mw = %.4f\n", -1000 * (a * vd + c * vc) }'
+[ "$mode" != macro ] || exit 0
 
 # the model from the same start, vctrl compared over each reference period
 "$model" step "$run/params.txt" "$band" "$wave" 300e-9 "$run/step_compare.txt" || fail "model step"

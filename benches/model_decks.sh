@@ -38,7 +38,7 @@ header() {
     cat <<DECK
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
-.include "$root/spice/elkdroopclock.spice"
+.include "$root/benches/top_wires.spice"
 DECK
 }
 
@@ -78,6 +78,9 @@ settled_sweep_deck() {
     cat > "$run/$deck.sp" <<DECK
 * ring bands at settled control points and two vcore levels
 $(header)
+* div16_input as the tap's load. ngspice keeps the first definition of a subcircuit, so the
+* netlist's div16 stands and this file adds only its input buffer
+.include "$root/spice/div16.spice"
 vdda vdda 0 {vdd}
 vcore vcore 0 pwl(0 $low 1 $low)
 ven en_s 0 {vdd}
@@ -87,7 +90,6 @@ $(for k in 0 1 2 3 4 5; do
     echo "vb$k b${k}_s 0 {$(( (first >> k) & 1 ))*vdd}"
     echo "rb$k b${k}_s b$k 1k"
 done)
-.include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdivin ck ckd vdda 0 div16_input
 cdiv_ckd ckd 0 7f
@@ -336,7 +338,6 @@ vcore vcore 0 {vcore}
 ven en 0 {vdd}
 vctl vctrl 0 {vdd/2}
 $(bank_sources "$band")
-.include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0

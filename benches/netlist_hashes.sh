@@ -25,7 +25,7 @@ print(" ".join("layout/" + cell["name"] + ".py" for cell in cells if cell.get("l
 ' signoff/elkdroopclock.toml) || { echo "netlist_hashes: cannot read the drawn cells of signoff/elkdroopclock.toml" >&2; exit 1; }
 [ -n "$drawn" ] || { echo "netlist_hashes: no drawn cell in signoff/elkdroopclock.toml" >&2; exit 1; }
 read -r -a scripts <<< "$drawn"
-files+=(spice/elkdroopclock.spice benches/ring_path.spice layout/devices.py "${scripts[@]}" layout/merge_fingers.py)
+files+=(spice/elkdroopclock.spice benches/top_wires.spice layout/devices.py "${scripts[@]}" layout/merge_fingers.py)
 
 line="# netlists"
 for file in "${files[@]}"; do

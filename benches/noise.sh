@@ -98,7 +98,7 @@ convergence="option klu gmin=1e-10 rshunt=1e12"
 # deck's own, with outdiv and ideal control sources, once ran on without end
 ring_bench() {
     cat <<DECK
-.include "$root/spice/elkdroopclock.spice"
+.include "$root/benches/top_wires.spice"
 vdda vdda 0 {vdd}
 vcore vcore 0 pwl(0 {vcore} 1 {vcore})
 ven en_s 0 {vdd}
@@ -106,7 +106,6 @@ ren en_s en 1k
 vctl vctrl_s 0 pwl(0 {vdd/2} 1 {vdd/2})
 rctl vctrl_s vctrl 1k
 $(for k in 0 1 2 3 4 5; do echo "vb$k b${k}_s 0 0"; echo "rb$k b${k}_s b$k 1k"; done)
-.include "$root/benches/ring_path.spice"
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16
 .ic v(xpath.xring.n1)=0 v(xpath.xring.n2)={vcore} v(xpath.xring.n3)=0
@@ -295,8 +294,8 @@ awk '$1 != "*" && $3 !~ /^[-+0-9.eE]+$/ { exit 1 }' "$run/freeze.txt" || fail "a
 holds=""
 for n in "${nodes[@]}"; do
     case $n in
-        n2|n3) holds+="vh_$n xring.$n 0 0"$'\n' ;;
-        *) holds+="vh_$n h_$n 0 0"$'\n'"lh_$n h_$n xring.$n 1e9"$'\n' ;;
+        n2|n3) holds+="vh_$n xpath.xring.$n 0 0"$'\n' ;;
+        *) holds+="vh_$n h_$n 0 0"$'\n'"lh_$n h_$n xpath.xring.$n 1e9"$'\n' ;;
     esac
 done
 f0=$(awk -v t="$period" 'BEGIN { printf "%.6e", 1 / t }')
@@ -305,11 +304,11 @@ for (( j = 0; j < phases; j++ )); do
     noise_lines+=$(awk -v j="$j" '$1 == j { printf "alter vh_%s dc = %s\n", $2, $3 }' "$run/freeze.txt")$'\n'
     noise_lines+=$(cat <<DECK
 op
-noise v(xring.n1) iin dec 10 1k 10g 1
+noise v(xpath.xring.n1) iin dec 10 1k 10g 1
 setplot noise1
 write noise_$j.raw
 ac lin 1 $f0 $f0
-let cnode = imag(1/v(xring.n1))/(2*pi*$f0)
+let cnode = imag(1/v(xpath.xring.n1))/(2*pi*$f0)
 echo "$j \$&cnode" >> cnode.txt
 destroy all
 DECK
@@ -319,17 +318,15 @@ done
 cat > "$run/ring_noise.sp" <<DECK
 * ring device noise at frozen phases of the cycle
 $(header)
-.include "$root/spice/elkdroopclock.spice"
+.include "$root/benches/top_wires.spice"
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
 ven en 0 {vdd}
 vctl vctrl 0 {vdd/2}
 $(for k in 0 1 2 3 4 5; do echo "vb$k b$k 0 $(( (band >> k) & 1 ? 1 : 0 ))"; done | awk -v v="$vdd" '{ $4 = $4 * v; print }')
-xbias en vbp vdda 0 bias
-xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore 0 ring
-cw_vbp vbp 0 5f
+xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 cck ck 0 10f
-iin 0 xring.n1 dc 0 ac 1
+iin 0 xpath.xring.n1 dc 0 ac 1
 $holds
 .control
 set num_threads=1

@@ -1,6 +1,6 @@
 ring bands with the bias and div16
 
-.include spice/elkdroopclock.spice
+.include benches/top_wires.spice
 
 * supplies
 vdda vdda 0 {vdd}
@@ -24,7 +24,6 @@ rb4 b4_s b4 1k
 vb5 b5_s 0 0
 rb5 b5_s b5 1k
 
-.include benches/ring_path.spice
 
 xpath vctrl b0 b1 b2 b3 b4 b5 en ck vdda vcore 0 ring_path
 xdiv ck div div4 vdda 0 div16

@@ -5,7 +5,7 @@ ring fast end: band 0 at the bottom of the control window, with the ring's loads
 .include spice/outdiv.spice
 .include spice/outbuf.spice
 .include spice/ring.spice
-.include spice/elkdroopclock.spice
+.include benches/top_wires.spice
 
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}

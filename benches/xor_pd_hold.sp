@@ -1,16 +1,18 @@
-xor_pd held: filtered output against vdda/2 with fb from a div16 output stage and the lpf as load
+xor_pd held: filtered output against vdda/2 with fb from the drawn div16 and the lpf as load
 
 vdda vdda 0 {vdd}
 vhold hold 0 {vdd}
 
-* last stage of div16 at 50 MHz: a stimulus with 100 ps edges and exactly 10 ns high time at
-* mid-rail, through two inverters sized like div16's xpmid/xnmid and xpout/xnout
-vq4 q4 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-xpmid q4b q4 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xnmid q4b q4 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpout fb q4b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-xnout fb q4b 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-cw_div fb 0 2f
+* the whole drawn div16, clocked at 800 MHz through a copy of the ring's tap buffer on vcore
+vcore vcore 0 {vcore}
+vtap tap_in 0 pulse(0 {vcore} 0.3n 60p 60p 565p 1.25n)
+xtp1 tap tap_in vcore vcore sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtn1 tap tap_in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtp2 ck tap vcore vcore sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtn2 ck tap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+cw_ck ck 0 8f
+xdiv ck fb div4 vdda 0 div16
+cw_div4 div4 0 6f
 
 * reference pad at 50 MHz with 1 ns edges through its receiver
 vref ref_in 0 pulse(0 {vdd} 3n 1n 1n 9n 20n)

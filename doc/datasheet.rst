@@ -92,7 +92,7 @@ The loop is carried over from a student loop built on a 0.5 um, 5 V process near
 Analog top
 ----------
 
-The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the nine blocks. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, with the ports vctrl, b0 to b5, en, s0, s1, ck, clk_out, vdda, vcore and vss in that order, and the duty and loop testbenches and the ring configuration's testbench drive it with div16 as the ring's second load. The droop testbench loads the ring's tap with div16's input buffer alone. The band, hold, enable and select inputs are static logic levels from the control logic's outputs. The pins below are in the order of the subcircuit's line.
+The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the nine blocks. It is the macro's schematic for LVS, so it holds block instances only. The testbenches include benches/top_wires.spice in its place, a copy of the same subcircuits with one capacitor on every net between blocks. Each capacitor is the net's capacitance in the macro's extraction less what the blocks' own extractions hold on their pins, with coupling counted as if to ground. benches/top_wires.py writes the file from those extractions (``make wires``), and the macro's configuration fails when the committed copy differs from a fresh one. The file also defines ring_path, clock_path without outdiv and outbuf, and loop_alone, the top with ring_path, for the testbenches that time the ring or the loop alone. Its subcircuit clock_path groups bias, ring, outdiv and outbuf, with the ports vctrl, b0 to b5, en, s0, s1, ck, clk_out, vdda, vcore and vss in that order, and the duty and loop testbenches and the ring configuration's testbench drive it with div16 as the ring's second load. The droop testbench loads the ring's tap with div16's input buffer alone. The band, hold, enable and select inputs are static logic levels from the control logic's outputs. The pins below are in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
@@ -259,7 +259,7 @@ The loop is designed from the gain of the extracted ring over the held window. T
 Blocks
 ------
 
-Each block is one subcircuit in a file of the same name under spice/, and each is a leaf cell of the signoff configuration. Wire loads are estimated in each block's file until it is drawn. The ring, ref_rx, xor_pd, lpf, bias and vwin are drawn, so their files hold none and the benches simulate their extracted wiring (Drawn blocks). div16, outdiv and outbuf are still schematics. Ports are listed in the order of the subcircuit's line.
+Each block is one subcircuit in a file of the same name under spice/, and each is a leaf cell of the signoff configuration. Every block is drawn, so the files hold kit devices only and the benches simulate the extracted wiring (Drawn blocks), except for outdiv, whose drawing misses its own row and which the main configuration still simulates as its schematic at the drawn sizes. Ports are listed in the order of the subcircuit's line.
 
 .. list-table::
    :header-rows: 1
@@ -521,9 +521,9 @@ Four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times as w
 Drawn blocks
 ------------
 
-Six of the nine blocks are drawn: the ring on vcore and the five blocks on vdda (ref_rx, xor_pd, lpf, bias and vwin). div16, outdiv and outbuf are still schematics, with their wire loads estimated in their own files, and the wires between blocks are estimated as capacitors in spice/elkdroopclock.spice. Each drawn block has its own klayout.db script, layout/BLOCK.py, built on the device primitives of layout/devices.py, and ``make gds`` writes build/gds/BLOCK.gds. Every bench of signoff/elkdroopclock.toml simulates the drawn blocks as Magic extracts them with their wiring capacitance.
+All nine blocks are drawn: the ring and outbuf on vcore, the five quiet blocks (ref_rx, xor_pd, lpf, bias and vwin) and the two dividers (div16 and outdiv) on vdda. Each drawn block has its own klayout.db script, layout/BLOCK.py, built on the device primitives of layout/devices.py, and ``make gds`` writes build/gds/BLOCK.gds. Every bench of signoff/elkdroopclock.toml simulates the drawn blocks as Magic extracts them with their wiring capacitance, and the wires between them as the macro draws them (Macro). outdiv is the exception: its drawing passes DRC and LVS but misses its own row, so the main configuration simulates its schematic at the drawn sizes, and its wiring is seen only by its own configuration, the macro and benches/top_wires.spice.
 
-Each drawn block is judged alone in its own configuration, signoff/BLOCK.toml, which runs DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and one short bench of the block's locked row on the extracted block. The bench drives the block from its real source and loads it with its real load, as drawn and extracted where the neighbour is drawn. A neighbour that is not drawn yet (div16) is built in the deck from kit devices at its schematic sizes.
+Each drawn block is judged alone in its own configuration, signoff/BLOCK.toml, which runs DRC in the kit's KLayout deck and in Magic, LVS by Magic and netgen, and one short bench of the block's locked row on the extracted block. The bench drives the block from its real source and loads it with its real load, drawn and extracted. Where the source is the ring's tap, a copy of the tap buffer's four devices on vcore is driven by an ideal pulse, except in the div16 configuration, which runs the extracted ring itself.
 
 .. list-table::
    :header-rows: 1
@@ -559,8 +559,23 @@ Each drawn block is judged alone in its own configuration, signoff/BLOCK.toml, w
      - 3888
      - single_toggle, one toggle of lo and hi at each threshold crossing
      - vctrl through the extracted lpf from a 100 MHz square whose swing leaves 4.4% of vdda peak to peak on vctrl, ramped at 0.09 mV/ns through each threshold
+   * - div16
+     - 39.98 x 12.05
+     - 482
+     - miscounts_at_ring_top, none; divider_power, 1 mW or less at 800 MHz, tt
+     - the extracted ring and bias in band 0 at the control voltage of the ring's fastest point for 64 periods of div, div into the extracted xor_pd; then the tap buffer's copy at 800 MHz for the power
+   * - outdiv
+     - 37.35 x 56.61
+     - 2114
+     - select_runts, no high or low time under 0.4 of a ck period through every change of the select pair
+     - the tap buffer's copy at 896 MHz, the six ordered changes among divide by 1, 2 and 4 at eight phases of ck, into the extracted outbuf and 100 fF
+   * - outbuf
+     - 9.75 x 9.85
+     - 96
+     - output_edge, 20 to 80% edges of 100 ps or less into 100 fF
+     - the extracted outdiv at divide by 1 from the tap buffer's copy at 896 MHz, four rises and four falls after 10 ns
 
-The five blocks on vdda are drawn to stand in a column west of the ring, whose ports face west (vctrl, vbp, b0 to b5, vcore and vss) and east (ck). The signal runs from west to east through the column: ref_in enters at the macro's west edge, and the pins toward the ring face east. The control logic lies south of the macro, so the pins to and from it (en, hold, lo, hi) face south. Every block has one ground, ties its n-wells to vdda (the low comparator's input pair in vwin sits in its own well on its tail) and its substrate to vss inside the cell, and labels its ports on metal in the top cell.
+Every block has one ground, ties its n-wells to its supply (the low comparator's input pair in vwin sits in its own well on its tail) and its substrate to vss inside the cell, and labels its ports on metal in the top cell. The macro places some blocks mirrored (vwin, lpf, xor_pd and ref_rx) and turns outbuf by 270 degrees, so the edges below are those of the blocks as drawn. The control logic lies south of the macro, so the pins to and from it face south.
 
 .. list-table::
    :header-rows: 1
@@ -651,6 +666,51 @@ The five blocks on vdda are drawn to stand in a column west of the ring, whose p
      - rails across the cell, labelled at the west edge
      - metal2
      -
+   * - div16
+     - ck
+     - west
+     - metal2
+     - ring ck
+   * -
+     - div
+     - east
+     - metal2
+     - xor_pd fb, logic (div_clk)
+   * -
+     - div4
+     - south
+     - metal3
+     - logic
+   * -
+     - vdda, vss
+     - north and south rails, full width
+     - metal2
+     -
+   * - outdiv
+     - ck, out, s0, s1
+     - south
+     - metal3
+     - ring ck, outbuf in, logic
+   * -
+     - vdda, vss
+     - a pair of rails in each of three bands, full width, labelled at the west edge
+     - metal2
+     -
+   * - outbuf
+     - in
+     - west
+     - metal2
+     - outdiv out
+   * -
+     - out
+     - east
+     - metal3
+     - clk_out
+   * -
+     - vcore, vss
+     - north and south rails, full width
+     - metal2
+     -
 
 .. figure:: plots/quiet_blocks_layout.png
    :width: 100%
@@ -693,9 +753,122 @@ In the clean-clone CI run of commit f71ff87 every block configuration ended SIGN
      - 0
      -
 
-The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. With div16 itself driving fb, whose output rises 222 ps and falls 345 ps after its input at tt, the detector's held control voltage reads about 12 mV above vdda/2 (design note *xor_pd: control voltage with hold high*), so the divider's skew is to be balanced when div16 is drawn.
+The clock path's blocks, and xor_pd with its bench now driven by the drawn div16, gave these figures in ``signoff run signoff/BLOCK.toml`` on the committed drawings: div16 and xor_pd SIGNOFF PASS, outbuf SIGNOFF PASS, and outdiv SIGNOFF FAIL on its row, which stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss
+     - ff
+   * - div16 miscounts_at_ring_top (ring at MHz)
+     - 0 (1282.8)
+     - 0 (951.5)
+     - 0 (1728.5)
+   * - div16 divider_power (uW)
+     - 179.3
+     -
+     -
+   * - outdiv select_runts (runts)
+     - 8, shortest high 416 ps
+     - no figure, no select change reaches out
+     - 0, shortest high 569 ps
+   * - outbuf output_edge (ps)
+     - 58.6
+     - 70.2
+     - 51.5
+   * - xor_pd hold_offset, drawn div16 on fb (mV)
+     - 3.74
+     - 7.42
+     - 0.06
+
+The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. div16's last stage and output driver are sized so that div's duty lies within 0.06 point of 50% at every corner on the drawn divider (design note *div16: duty of div*), and with the whole drawn divider on fb the detector's held control voltage stays within 7.5 mV of vdda/2. The drawn outdiv extracts 456 fF of wiring, and its counter and decode then run too slowly for a select change at ss (design note *outdiv: drawn wiring stops the select path*).
 
 The drawings follow a few rules that the extraction taught. A MIM's top plate is reached by one metal4 stripe, because Magic counts metal4 over capm as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*), and nothing but the plates lies under a MIM. The detector's fb half is the mirror image of its ref half, so both inputs see the same geometry (design note *xor_pd layout*). vctrl enters vwin on a short metal1 column between its two input devices at the east edge, clear of every net that switches, because the first drawing carried 11.6 fF on vctrl with 5.1 fF to nodes that swing at a toggle, which broke the input capacitance and kick rows (design note *vwin: wiring on vctrl*).
+
+Macro
+-----
+
+layout/elkdroopclock.py places the nine drawn cells and draws the wires between them and the macro's pins, and ``make gds`` writes build/gds/elkdroopclock.gds with its abstract, build/gds/elkdroopclock.lef. The outline is 183.48 by 200.46 um in the LEF, and the drawn shapes cover 181.73 by 200.46 um (36430 um2, 0.036 mm2, ``signoff run signoff/elkdroopclock_macro.toml``), inside the plan's 0.04 mm2.
+
+The ring sits in the middle. vwin lies under it, and lpf, xor_pd and ref_rx lie over it, with bias in the north-west corner beside the ring's vbp pin. The clock path stands east of the ring at its tap: div16 level with the ring's top, outdiv under it and outbuf under outdiv's output. vctrl runs on one metal3 line from vwin through the ring's fine-gate strip and past the lpf's output to the north edge, between two vss lines on metal3, and only the north row's vss and vdda straps cross it, on metal4. The bank bits leave the ring's west edge on metal2 and drop to the south edge on metal3 tracks west of vctrl, so no clock or bank wire crosses it outside the ring. Inside the ring it passes over the ring's own metal2 stubs of b0 to b2, b5, vbp and the supplies, as the ring's fine-gate strip does over b2 to b4. The supplies come in on three metal5 spines over the clock path, fed by metal4 straps from beside each block's rails. vcore feeds the ring and outbuf only, and the macro holds no decoupling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 10 12 42
+
+   * - Pin
+     - Edge
+     - Layer
+     - Rail
+     - Direction
+     - Function
+   * - ref_in
+     - north
+     - metal3
+     - vdda
+     - in
+     - reference from the pad, into ref_rx
+   * - vctrl
+     - north
+     - metal3
+     - vdda
+     - in and out
+     - control voltage, for presets and observation
+   * - vss, vdda, vcore
+     - north
+     - metal5
+     -
+     - supply
+     - the spines' north ends, each 2 um wide; the spines run the macro's height
+   * - en
+     - south
+     - metal3
+     - vdda
+     - in
+     - bias and vwin enable
+   * - b0 to b5
+     - south
+     - metal3
+     - vdda
+     - in
+     - bank code, static levels
+   * - hi, lo
+     - south
+     - metal3
+     - vdda
+     - out
+     - vwin's outputs
+   * - clk_out
+     - south
+     - metal3
+     - vcore
+     - out
+     - cluster clock
+   * - s0, s1
+     - south
+     - metal3
+     - vdda
+     - in
+     - output divider select
+   * - div_clk, hold, ref_clk, div4
+     - south, east end
+     - metal3
+     - vdda
+     - out, in, out, out
+     - to and from the logic
+
+A chip that places the macro must bring vdda and vcore in apart, on the spines' north ends, with one vss for both, and must put no decoupling on vcore near the macro, since the droop stretch is specified at the macro's pins. Each instance loads its reference with ref_rx's input, 8.4 um of gate width at 0.15 um, and 3.6 fF of the macro's own wire. The LEF marks every metal of the macro as obstructed but the pins, so a router keeps its own wires off vctrl.
+
+The testbenches see the macro's wiring between blocks through benches/top_wires.spice (Analog top). The longest nets are the logic's clocks and controls, each about 30 fF (ref_clk 33.9, hold 34.7, div_clk 30.1, div4 21.4 and en 23.2 fF), and vctrl carries 27.0 fF against the lpf's picofarads.
+
+signoff/elkdroopclock_macro.toml judges the macro: DRC in the kit's KLayout deck and in Magic, LVS of the whole macro against spice/elkdroopclock.spice and the blocks' files, the LEF, a check that benches/top_wires.spice equals one written from the present extraction, and the row lock_extracted_macro, the closed loop on the extracted macro at tt from band 23 (the band that the main configuration's search picks there), with vctrl preset at vdda/2 and the reference at an arbitrary phase. A planted fault joins vcore and vdda inside the macro, which its LVS must catch.
+
+.. figure:: plots/macro_layout.png
+   :width: 70%
+
+   The macro as drawn by layout/elkdroopclock.py, pictured by ``make layout-png``.
 
 Ring and bias
 -------------
@@ -1261,7 +1434,7 @@ The model is compared with the transistors in the loop testbench. The testbench 
 
 The testbench loop_edge repeats the comparison near the held window's low edge, where the ring's gain is least. Its target is a sixteenth of the held window above lo_on_v. Two band searches at the target find the bands that run there at 704 to 896 MHz, each is read settled at lo_on_v, at the target and as far above it, and the band with the least slope across those points is taken. The reference is set from that band's curve so that the loop locks at the target, which is itself a point of the curve in place of any point within 50 mV of it, so the reference always lies inside 44 to 56 MHz. The divider delay is timed in the candidate nearest 800 MHz, because the delay deck needs a faster ring at vdda/2 than the slowest bands give. The hold phase is run first, and the reference's first rise is placed so that the divider follows it by 0.725 of a period, where the detector gives vdda/2 as the filter holds. From an arbitrary phase the capture could cross the detector's fold, which lies about 40 degrees from a lock point at the low edge. Its loop leaves out outdiv and outbuf, which sit behind the ring's tap buffer, and its figure is the row model_agreement_low_edge, judged at tt. ``make loop-edge-points`` runs it at ss, ff and both crossings.
 
-The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model. ``make model-params`` writes them from the model testbench at tt, ss and ff, each at its corner's own point. Each set carries a line ``# netlists FILE HASH ...`` from benches/netlist_hashes.sh, with a short SHA-1 of every library cell's schematic, of spice/elkdroopclock.spice and benches/ring_path.spice, and of layout/ring.py and layout/merge_fingers.py, which stand for the extracted ring. The logic testbench fails on a set whose line differs from the tree's and names each file that changed.
+The logic testbench closes its cases around the same model on parameter sets committed under tests/cases/model. ``make model-params`` writes them from the model testbench at tt, ss and ff, each at its corner's own point. Each set carries a line ``# netlists FILE HASH ...`` from benches/netlist_hashes.sh, with a short SHA-1 of every library cell's schematic, of spice/elkdroopclock.spice and benches/top_wires.spice, of layout/devices.py and the script of every block that the configuration simulates extracted, and of layout/merge_fingers.py. The logic testbench fails on a set whose line differs from the tree's and names each file that changed.
 
 Random jitter
 -------------
@@ -1320,8 +1493,20 @@ Verification
      - the extracted receiver through 50 ohm, a triangle from 0 to vdda and back in 1 us each way, loaded by the extracted xor_pd
      - input_hysteresis, with DRC and LVS of the drawing
    * - xor_pd (signoff/xor_pd.toml)
-     - the extracted detector with hold high, ref from the extracted ref_rx, fb at 50 MHz through a copy of div16's output stage at exactly 50% duty, into the extracted lpf, averaged over whole reference cycles
+     - the extracted detector with hold high, ref from the extracted ref_rx, fb from the extracted div16 clocked at 800 MHz through a copy of the ring's tap buffer, into the extracted lpf, averaged over whole reference cycles
      - hold_offset, with DRC and LVS of the drawing
+   * - div16 (signoff/div16.toml)
+     - the extracted divider on the extracted ring and bias in band 0 at the control voltage of the ring's fastest point, edges counted over 64 periods of div, div into the extracted xor_pd; then a copy of the tap buffer at 800 MHz for the mean vdda power
+     - miscounts_at_ring_top, divider_power, with DRC and LVS of the drawings
+   * - outdiv (signoff/outdiv.toml)
+     - the extracted divider from a copy of the tap buffer at 896 MHz, the six ordered changes of the select pair among divide by 1, 2 and 4 at eight phases of ck, into the extracted outbuf and 100 fF
+     - select_runts, with DRC and LVS of the drawing
+   * - outbuf (signoff/outbuf.toml)
+     - the extracted buffer from the extracted outdiv at divide by 1, clocked at 896 MHz through a copy of the tap buffer, into 100 fF
+     - output_edge, with DRC and LVS of the drawing
+   * - macro (signoff/elkdroopclock_macro.toml)
+     - the closed loop on the extracted macro at tt for 2 us from band 23, hold released at 300 ns
+     - lock_extracted_macro, with DRC, LVS and the LEF of the macro and the check of benches/top_wires.spice
    * - lpf (signoff/lpf.toml)
      - the extracted filter driven by the extracted xor_pd with ref and fb in quadrature, loaded by the extracted ring in band 0 and the extracted vwin, 100 MHz parts of in and out over four reference cycles
      - ripple_attenuation, with DRC and LVS of the drawings

@@ -6,10 +6,6 @@ xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
 xodiv ck s0 s1 odiv_out vdda vss outdiv
 xobuf odiv_out clk_out vcore vss outbuf
 
-* wire loads, estimated
-cw_vbp vbp vss 5f
-cw_ck ck vss 8f
-cw_odiv odiv_out vss 4f
 .ends
 
 .subckt elkdroopclock ref_in b0 b1 b2 b3 b4 b5 hold en s0 s1 clk_out ref_clk div_clk div4 lo hi vctrl vdda vcore vss
@@ -20,12 +16,4 @@ xpath vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore vss clock_path
 xdiv ck div_clk div4 vdda vss div16
 xwin vctrl en lo hi vdda vss vwin
 
-* wire loads, estimated
-cw_ref ref_clk vss 4f
-cw_div div_clk vss 4f
-cw_pd pd_out vss 3f
-cw_vctrl vctrl vss 5f
-cw_div4 div4 vss 6f
-cw_lo lo vss 4f
-cw_hi hi vss 4f
 .ends

@@ -10,7 +10,4 @@ xp3 stage3 stage2 vcore vcore sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2
 xn3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ taper of about 2.4
 xp4 out stage3 vcore vcore sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 $ about 2.7 times the nfet, equal rise and fall
 xn4 out stage3 vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58 $ 20 to 80% edges near 60 ps into 100 fF
-
-* wire loads, estimated
-cw_stage3 stage3 vss 3f
 .ends

@@ -15,17 +15,27 @@ xnc0a c0_x toggle0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.
 xpc0c c0_y clk vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a cycle
 xnc0b c0_y c0_x c0_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
 xnc0c c0_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
-xpc0d toggle0 c0_y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ short counter delay
+xpc0d toggle0 c0_y vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ toggle0 rises inside the window at ss on the drawn wiring
 xnc0d toggle0 clk c0_c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
 xnc0e c0_c c0_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
-xpc0o count0 toggle0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocks the second bit
-xnc0o count0 toggle0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clocks the second bit
+xpc0o count0 toggle0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ second bit and about 17 fF of drawn wiring, light load on toggle0
+xnc0o count0 toggle0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ second bit and about 17 fF of drawn wiring, light load on toggle0
 
 * second counter bit, toggled by the rise of count0
 * count1 then changes only while count0 is high, so its later edge never reaches the window gate
-xcount1 toggle1 toggle1 count0 vdda vss outdiv_flop
-xpc1o count1 toggle1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ clocks four select flops
-xnc1o count1 toggle1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ clocks four select flops
+* drawn like the first bit at minimum length, because the 0.3 um flop on the drawn wiring moved
+* count1 to the end of the count0 high phase
+xpc1a c1_a toggle1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up, as the first bit
+xpc1b c1_x count0 c1_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pull-up, as the first bit
+xnc1a c1_x toggle1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ single pull-down
+xpc1c c1_y count0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ precharge within half a cycle
+xnc1b c1_y c1_x c1_b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xnc1c c1_b count0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xpc1d toggle1 c1_y vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the count1 inverter
+xnc1d toggle1 count0 c1_c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xnc1e c1_c c1_y vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pull-down
+xpc1o count1 toggle1 vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ four select flops and about 40 fF of drawn wiring
+xnc1o count1 toggle1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ four select flops and about 40 fF of drawn wiring
 
 * select synchroniser on count1
 * the selects are sampled once every four ck cycles, and the window reads meta 3.5 cycles
@@ -42,17 +52,24 @@ xdiffer0 meta0 meta0_b sample0 unstable0 vdda vss outdiv_xor
 xdiffer1 meta1 meta1_b sample1 unstable1 vdda vss outdiv_xor
 
 * load window, ck low in count 00 with a steady pair
-* ready settles a cycle ahead, so ck_b and toggle0 time the window. ck_b is used instead of clk,
-* because the codes and enable1 must settle before ck rises, also at ss, -40 C
-* toggle0 is the complement of count0 straight from the flop, which saves a stage here
+* ready settles a cycle ahead and arm_b while ck is high, so ck alone times the window. ck drives
+* the window gate itself, because the codes and enable1 must settle before ck rises, and on the
+* drawn wiring the clock buffer and a nand with its inverter took most of the low half of ck
 xprd1 ready_1 unstable0 vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
 xprd2 ready_2 unstable1 ready_1 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
 xprd3 ready count1 ready_2 vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series, a cycle to settle
 xnrd1 ready unstable0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xnrd2 ready unstable1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 xnrd3 ready count1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xwindow ck_b toggle0 ready load_b vdda vss outdiv_nand3
-xinvload load_b load vdda vss outdiv_inv
+xparm1 arm_b toggle0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, settles while ck is high
+xparm2 arm_b ready vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static input
+xnarm1 arm_b toggle0 arm_m vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, settles while ck is high
+xnarm2 arm_m ready vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, settles while ck is high
+xpw2 load_1 arm_b vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, opens the window soon after ck falls
+xpw1 load ck load_1 vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two in series, ck nearest the output
+xnw1 load ck vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ closes the window as ck rises
+xnw2 load arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, changes while ck is high
+xinvload load load_b vdda vss outdiv_inv
 
 * code latches, loaded from meta, which equals sample inside the window
 xcode0 meta0 code0 code0_b load load_b vdda vss outdiv_latch
@@ -82,11 +99,6 @@ xno1 out path1 mid2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.365
 xno2 mid2 path2 mid4 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 xno4 mid4 path4 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 
-* wire loads, estimated
-cw_clk clk vss 2f
-cw_count0 count0 vss 2f
-cw_count1 count1 vss 4f
-cw_out out vss 2f
 .ends
 
 .subckt outdiv_flop d qb clk vdda vss
@@ -124,8 +136,8 @@ xni y b a_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.4
 .subckt outdiv_latch d q qb en en_b vdda vss
 
 * open while en is high
-xnt q en d vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xpt q en_b d vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xnt q en d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ sets q on the drawn wiring inside the window
+xpt q en_b d vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ sets q on the drawn wiring inside the window
 xpi qb q vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the decode
 xni qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drives the decode
 
@@ -137,8 +149,8 @@ xnk1 keep_n qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 .ends
 
 .subckt outdiv_inv a y vdda vss
-xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet
-xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ twice the nfet, drives meta or load over the drawn wiring
+xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 $ drives meta or load over the drawn wiring
 .ends
 
 .subckt outdiv_nand3 a b c y vdda vss

@@ -11,7 +11,7 @@ elkdroopclock is a x16 clock multiplier for one core cluster of a many-core acce
                                     elkdroopclock_ctrl (band, hold, odiv, en, status)
 ```
 
-The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. Six blocks are drawn, each by its own klayout.db script (layout/BLOCK.py) and judged alone by its own configuration (`signoff/BLOCK.toml`): the ring, ref_rx, xor_pd, lpf, bias and vwin. Every bench of `signoff/elkdroopclock.toml` simulates those six extracted, and div16, outdiv and outbuf as schematic with estimated wire loads. doc/datasheet.rst is the reference manual, and doc/design_review.rst keeps the reviews with the test that covers each finding.
+The loop model (model/) wraps the Verilated logic in an event-driven model of the analog blocks, whose figures the model bench measures at each corner. Every block is drawn, each by its own klayout.db script (layout/BLOCK.py) and judged alone by its own configuration (`signoff/BLOCK.toml`), and layout/elkdroopclock.py places the nine as one macro with its LEF, judged by `signoff/elkdroopclock_macro.toml` (DRC, LVS, the LEF and the loop locked on the extracted macro at tt). Every bench of `signoff/elkdroopclock.toml` simulates the blocks extracted, with the macro's wiring between them (benches/top_wires.spice), except outdiv, whose drawing still misses its own row and which those benches simulate as schematic. doc/datasheet.rst is the reference manual, and doc/design_review.rst keeps the reviews with the test that covers each finding.
 
 ## Results
 
@@ -83,7 +83,7 @@ The ring configuration passed DRC (KLayout deck and Magic, no violation) and LVS
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of `signoff/elkdroopclock.toml` at the typical, slow and fast corners and holds each figure to the specification's locked limits, and `signoff/ring.toml` checks the drawn ring (DRC in KLayout and Magic, LVS, and its row osc_high on the extracted netlist). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints in full.
+The project needs `signoff`, the sign-off command installed on the build machine (`signoff help`). It runs every bench of `signoff/elkdroopclock.toml` at the typical, slow and fast corners and holds each figure to the specification's locked limits, the macro's and each block's configuration check the drawings, and `signoff/ring.toml` checks the drawn ring (DRC in KLayout and Magic, LVS, and its row osc_high on the extracted netlist). Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which CI prints in full.
 
 Other tools: ngspice 45 with the SKY130 PDK under `$PDK_ROOT`, g++ (C++17), make, Python 3.11 with the klayout module as `$PYTHON_EXE` (the ring's layout), Magic and netgen (which signoff runs for DRC, LVS and extraction), Verilator and Icarus Verilog (the logic and the model), and Yosys with read_slang (`make rtl-lint`). gnuplot is needed only for the plots.
 

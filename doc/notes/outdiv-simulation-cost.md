@@ -4,7 +4,7 @@ The first outdiv kept its select synchroniser, history, code and counter in ten 
 
 The counter bits are now TSPC toggle stages, and the second one is clocked by count0. Four TSPC flops clocked by count1 sample s0 and s1 once every four ck cycles. Two pass-gate XOR gates compare the last two samples, and two static latches take the pair from meta while ck is low in count 00 and both samples agree. The decode is folded into the divided-path gates. The divide-by-1 gate and the output NAND keep their sizes. The block now has 130 transistors. The same 200 ns transient took 17.5 s against 54.0 s for the first block when both ran at the same time, and 26.0 s against 60.6 s in a second pair under heavier machine load. Both blocks took about 38,000 iterations, so the saving comes from the device count alone.
 
-A first version of the new block opened the latches from clk through a five-input NOR. The outdiv bench at ss, -40 C, 1.71 V printed min_high_ps = 545.7 against 562.9 for the first block. The short phase was the first divide-by-1 pulse after code 11, because enable1 rose only 18 ps before ck. The window is now a NAND3 of ck_b, toggle0 and a ready signal that settles a cycle ahead. In the same run enable1 settles 210 ps before ck rises, and min_high_ps is 562.8.
+A first version of the new block opened the latches from clk through a five-input NOR. The outdiv bench at ss, -40 C, 1.71 V printed min_high_ps = 545.7 against 562.9 for the first block. The short phase was the first divide-by-1 pulse after code 11, because enable1 rose only 18 ps before ck. The window then became a NAND3 of ck_b, toggle0 and a ready signal that settles a cycle ahead. In the same run enable1 settles 210 ps before ck rises, and min_high_ps is 562.8. For the drawn wiring the NAND3 was later replaced by a NOR of ck and arm_b (the NAND of toggle0 and ready), as doc/notes/outdiv-layout.md describes. The figures in this note were not measured again after that change.
 
 A new pair now reaches the output 8 to 11.5 ck cycles after a single select bit changes, and up to 4 cycles later when one sample falls between two skewed bits. The swap window of the outdiv bench therefore starts at 295 ns.
 
