@@ -49,6 +49,10 @@ SOURCES = {
     ("xor_pd", "xor_pd"): "xor_pd configuration, Magic's netlist",
     ("ref_rx", "ref_rx"): "ref_rx configuration, Magic's netlist",
     ("vwin", "vwin"): "vwin configuration, Magic's netlist",
+    ("div16", "div16"): "div16 configuration, Magic's netlist",
+    ("outdiv", "outdiv"): "outdiv configuration, Magic's netlist",
+    ("outbuf", "outbuf"): "outbuf configuration, Magic's netlist",
+    ("elkdroopclock_macro", "loop"): "macro configuration, the extracted macro",
 }
 
 
