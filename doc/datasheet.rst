@@ -865,6 +865,8 @@ The testbenches see the macro's wiring between blocks through benches/top_wires.
 
 signoff/elkdroopclock_macro.toml judges the macro: DRC in the kit's KLayout deck and in Magic, LVS of the whole macro against spice/elkdroopclock.spice and the blocks' files, the LEF, a check that benches/top_wires.spice equals one written from the present extraction, and the row lock_extracted_macro, the closed loop on the extracted macro at tt from band 23 (the band that the main configuration's search picks there), with vctrl preset at vdda/2 and the reference at an arbitrary phase. A planted fault joins vcore and vdda inside the macro, which its LVS must catch.
 
+In the clean-clone CI run of commit bd2ced1 the macro's configuration ended SIGNOFF PASS (DRC, LVS, LEF, the wire include's check and the fault). The loop on the extracted macro locked at tt with a lock phase of 266.8 degrees, spurs of -52.5 dBc at 50 MHz and -56.8 dBc at 100 MHz and 6.80 mW, against 266.7 degrees, -48.9 and -52.3 dBc and 6.49 mW for the main configuration's loop at tt in the same run, which simulates outdiv as its schematic.
+
 .. figure:: plots/macro_layout.png
    :width: 70%
 

@@ -327,7 +327,7 @@ The landing with the drawn ring and the model over the rail range was read as a 
      - serious
      - Draw every block with a locked row of its own, each judged alone, then place and wire the nine as one macro.
      - Each block's configuration and row; lock_extracted_macro; the main configuration with every block extracted.
-     - open in part: ref_rx, xor_pd, lpf, bias and vwin are drawn and pass their configurations (in the clean-clone CI run of commit f71ff87 each configuration ended SIGNOFF PASS, with ripple_attenuation 43.8, 48.7 and 39.1 dB, header_overdrive 0.766, 0.826 and 0.757 V and 0.561 V at ss, -40 C, 1.71 V, hold_offset 2.00, 5.89 and 0.05 mV, input_hysteresis 280, 207 and 314 mV, and single_toggle 0 at tt, ss and ff); div16, outdiv, outbuf and the macro stand in ``signoff/pending``
+     - passed in part: all nine blocks are drawn and judged in their own configurations, and the macro passes DRC, LVS and its LEF check and locks on the extracted macro at tt (lock_extracted_macro, clean-clone CI run of commit bd2ced1). outdiv's drawing misses its own row after four attempts (``outdiv:spec:select_runts`` in ``signoff/pending``), so the main configuration still simulates outdiv as its schematic
    * - V2
      - The loop loses lock when vcore moves 180 mV in less than about 20 us: in 5 us every corner drops lock four to six times and slips 104 to 358 cycles.
      - serious
@@ -351,7 +351,7 @@ The landing with the drawn ring and the model over the rail range was read as a 
      - minor
      - Block benches of seconds a corner, and the configurations signed off side by side.
      - CI's wall and CPU time in the closing note.
-     - open: the five block configurations took about 7 CPU-minutes and ended in the first ten minutes of the clean-clone CI run of commit f71ff87. That run as a whole took 76.1 minutes and 396.7 CPU-minutes and timed out the loop bench, so the budgets are missed (``ci_time_budget`` in ``signoff/pending``)
+     - open: the nine block configurations ended within the first 20 minutes of the clean-clone CI run of commit bd2ced1 and the macro's configuration, with its loop, within the first 35; the main configuration's rows took 4129 s of spec time and its faults ran past 78 minutes, so the budgets are missed (``ci_time_budget`` in ``signoff/pending``)
    * - V6
      - A level change crosses 8 to 17 bands, closer together than a fixed step spacing allows at ff.
      - serious
@@ -375,13 +375,13 @@ The landing with the drawn ring and the model over the rail range was read as a 
      - serious
      - No ideal element in the macro's schematic; the wires between blocks in an include of the benches, from the macro's extraction.
      - The macro's LVS; the main configuration's rows with the include.
-     - open (``macro`` in ``signoff/pending``); the capacitors stay until the macro is extracted
+     - passed: spice/elkdroopclock.spice holds block instances only, and the macro's LVS matches; every bench of the main configuration includes benches/top_wires.spice, written from the macro's extraction less the blocks' own, which the macro's configuration checks against a fresh one (clean-clone CI run of commit bd2ced1)
    * - V10
      - The drawn macro, its loop and eight block configurations would not fit CI when the configurations run one after the other.
      - serious
      - Sign the configurations off side by side, the macro's loop first, and measure each new bench before keeping it.
      - CI's wall and CPU time in the closing note.
-     - open in part: the configurations run side by side, but CI's wall and CPU time are missed (``ci_time_budget`` in ``signoff/pending``); the macro is not built
+     - open in part: the macro's configuration starts first and runs beside the others, but CI's wall and CPU time are missed (``ci_time_budget`` in ``signoff/pending``)
    * - V11
      - ``make loop``, the README's main command, stops on a fresh clone because its target does not build the model.
      - serious

@@ -54,3 +54,7 @@ So the third attempt cut the CPU time but met neither budget: 83.2 minutes again
 ## A slow point outside CI
 
 `signoff sim ... ring --corner tt` also runs the ring bench at tt, -40 C, 1.71 V, because the crossing rows carry `at`. There the operating point failed gmin and source stepping and fell back to a transient start, the first band began 25 minutes after the run, and band 11's low-edge run took 16 minutes; it was stopped after 41 CPU-minutes. CI runs that crossing at ss only, where the same bench ran its bands at the normal pace (`signoff sim ... ring --corner ss`, commit e3e02c9 plus the search change).
+
+## With the clock path and the macro
+
+The clean-clone CI run of commit bd2ced1 added the div16, outdiv and outbuf configurations and the macro's (its loop on the extracted macro takes about 26 CPU-minutes at tt, measured alone with `signoff sim signoff/elkdroopclock_macro.toml loop --corner tt`). The block configurations ended SIGNOFF PASS, or OPEN for outdiv, within about 20 minutes, and the macro's SIGNOFF PASS within about 35. The main configuration's spec check took 4129 s and passed 64 of 64 rows, and its faults were still running 78 minutes into the run, so the run's wall and CPU time were not known when this was written. The budgets stay missed.
