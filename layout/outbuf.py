@@ -3,8 +3,9 @@ import klayout.db as db
 from devices import Canvas, command_line, down, mos, tap
 
 # finger width and count of each stage's p and n device
-# n fingers stay 1.2 um or wider where the stage allows, because narrow nfets lose drive per um
-STAGES = [((1.35, 1), (0.5, 1)), ((1.6, 2), (1.2, 1)), ((1.875, 4), (1.4, 2)), ((2.125, 8), (1.625, 4))]
+# n fingers are 1.2 um or wider, because narrow nfets lose drive per um and the kit scales their
+# threshold mismatch up steeply below that
+STAGES = [((2.7, 1), (1.2, 1)), ((1.6, 3), (1.2, 2)), ((1.875, 4), (1.4, 2)), ((2.125, 8), (1.625, 4))]
 
 LEFT = 0.7          # first stage's diffusion
 GAP = 0.3           # diffusion space between stages, with the riser in it
