@@ -12,11 +12,12 @@ xtn1 tap n3 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 p
 xtp2 ck tap vcore vcore sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtn2 ck tap 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* selects at 00, divide by 1
+* selects at 00, divide by 1, and en raised before ck starts
 vs0 s0 0 0
 vs1 s1 0 0
+ven en 0 pwl(0 0 0.1n 0 0.2n {vdd})
 
-xdiv ck s0 s1 odiv_out vdda 0 outdiv
+xdiv ck en s0 s1 odiv_out vdda 0 outdiv
 xbuf odiv_out clk_out vcore 0 outbuf
 
 * top-level wire, estimated, and the clock tree
@@ -27,9 +28,9 @@ cload clk_out 0 100f
 set num_threads=1
 option method=trap
 
-* outdiv reaches divide-by-1 within 3 ns from any code in its latches, so the
-* edges are read from 10 ns on
-tran 5p 17n
+* outdiv takes the select pair within 15 ck periods after ck starts, so the edges are read
+* from 19 ns on
+tran 5p 26n
 if length(time) < 2
   echo "outbuf_edge: transient failed"
   quit 1
@@ -44,10 +45,10 @@ let high = 0.8*supply
 * thresholds fall on the same edge
 let rise_from = -1
 let fall_from = -1
-meas tran rise_from when v(clk_out)=$&middle fall=1 td=10n
-meas tran fall_from when v(clk_out)=$&middle rise=1 td=10n
+meas tran rise_from when v(clk_out)=$&middle fall=1 td=19n
+meas tran fall_from when v(clk_out)=$&middle rise=1 td=19n
 if rise_from < 0 | fall_from < 0
-  echo "outbuf_edge: no output edge after 10 ns"
+  echo "outbuf_edge: no output edge after 19 ns"
   quit 1
 end
 

@@ -38,7 +38,10 @@ vs1 s1_source 0 pwl(
 rs0 s0_source s0 1k
 rs1 s1_source s1 1k
 
-xdiv ck s0 s1 odiv_out vdda 0 outdiv
+* en rises before ck starts
+ven en 0 pwl(0 0 0.1n 0 0.2n {vdd})
+
+xdiv ck en s0 s1 odiv_out vdda 0 outdiv
 xbuf odiv_out clk_out vcore 0 outbuf
 
 * loads

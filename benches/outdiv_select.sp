@@ -1,11 +1,20 @@
-outdiv select: runts at out over every change among divide by 1, 2 and 4 at eight phases of an 896 MHz ck
+outdiv select: runts at out over every change among divide by 1, 2 and 4 at eight phases of an 896 MHz ck, from start-up and when en falls
 
 .param fck=896e6
 .param tck={1/fck}
 .param edge=100p
 .param start=1n
-.param first={start + 16*tck}
-.param stop={first + 628*tck}
+.param stop={start + 644*tck}
+
+* the start-up runs move the select changes past their end, start ck later, force the enable
+* flops and drop en
+.param later=0
+.param rise_en=0.4n
+.param fall_en=1
+.param on1=0
+.param on2=0
+.param on4=0
+.param first={start + 16*tck + later}
 
 * change n (0 to 47) starts tc(n) after time zero. it lies 13 whole ck periods after change n - 1,
 * plus k/8 of a period in round k = floor(n/6), so that each round holds the six ordered changes
@@ -15,6 +24,14 @@ outdiv select: runts at out over every change among divide by 1, 2 and 4 at eigh
 
 vdda vdda 0 {vdd}
 vcore vcore 0 {vcore}
+
+* en rises before ck starts, as when the loop is turned on
+ven en 0 pwl(0 0 {rise_en} 0 {rise_en+edge} {vdd} {fall_en} {vdd} {fall_en+edge} 0)
+
+* power-up state of the enable flops
+.ic v(xdiv.enable1_master)={on1*vdd} v(xdiv.enable1_slave)={vdd-on1*vdd} v(xdiv.enable1)={on1*vdd}
+.ic v(xdiv.enable2_master)={on2*vdd} v(xdiv.enable2_slave)={vdd-on2*vdd} v(xdiv.enable2)={on2*vdd}
+.ic v(xdiv.enable4_master)={on4*vdd} v(xdiv.enable4_slave)={vdd-on4*vdd} v(xdiv.enable4)={on4*vdd}
 
 * times for the control block
 vperiod period 0 {tck}
@@ -53,7 +70,7 @@ vs1 s1_source 0 pwl(0 0
 rs0 s0_source s0 1k
 rs1 s1_source s1 1k
 
-xdiv ck s0 s1 out vdda 0 outdiv
+xdiv ck en s0 s1 out vdda 0 outdiv
 xbuf out clk_out vcore 0 outbuf
 cload clk_out 0 100f
 
@@ -117,11 +134,101 @@ if longest lt 1.8*tck
   echo "outdiv_select: no phase of divide by 4 seen, the selects did not take effect"
   quit 1
 end
-echo "runt_pulses = $&runts"
+
 echo "phases = $&phases"
 echo "min_high_ps = $&min_high_ps"
 echo "min_low_ps = $&min_low_ps"
 echo "max_phase_ps = $&max_phase_ps"
+
+* start-up runs, one for each state of the three enable flops, with the select at divide by 1.
+* en rises at 1 ns and ck starts at 2 ns. no pair can be taken before count1 has fallen twice,
+* so any crossing of out in the first five ck periods counts as a runt. en then falls k/8 of a
+* period after a rise of ck, 20 periods after ck starts, and out must end low with no short phase.
+* vectors do not outlive a run, so the counts are carried in variables
+set runts_so_far = "$&runts"
+set startup_runts = 0
+foreach k 0 1 2 3 4 5 6 7
+  let bit1 = $k % 2
+  let bit2 = floor($k/2) % 2
+  let bit4 = floor($k/4) % 2
+  let begin = 2e-9
+  let falling_en = begin + 20*tck + $k*tck/8
+  let end = falling_en + 3*tck
+  let step = tck/50
+  alterparam later=1
+  alterparam start=2n
+  alterparam rise_en=1n
+  alterparam fall_en=$&falling_en
+  alterparam on1=$&bit1
+  alterparam on2=$&bit2
+  alterparam on4=$&bit4
+  reset
+  tran $&step $&end 0 $&step
+  if length(time) lt 2
+    echo "outdiv_select: start-up run $k failed"
+    quit 1
+  end
+
+  let level = v(vdda)[0]/2
+  let tck = v(period)[0]
+  let shortest = 0.4*tck
+  let begin = 2e-9
+  let falling_en = begin + 20*tck + $k*tck/8
+  let bit1 = $k % 2
+  let bit2 = floor($k/2) % 2
+  let bit4 = floor($k/4) % 2
+
+  * the forced state must be there at time zero
+  let forced = abs(v(xdiv.enable1)[0] - bit1*2*level) + abs(v(xdiv.enable2)[0] - bit2*2*level) + abs(v(xdiv.enable4)[0] - bit4*2*level)
+  if forced gt 0.9
+    echo "outdiv_select: start-up state $k was not forced on the enable flops"
+    quit 1
+  end
+
+  let earliest = begin + 5*tck
+  let count = $startup_runts
+  let last = -1
+  meas tran last when v(out)=$&level cross=LAST
+  if last lt 0
+    echo "outdiv_select: out never switched in start-up state $k"
+    quit 1
+  end
+  let previous = 0
+  let seen = 0
+  let n = 1
+  let crossing = 0
+  while crossing lt last
+    let crossing = -1
+    meas tran crossing when v(out)=$&level cross=$&n
+    if crossing lt 0
+      echo "outdiv_select: a crossing of out was lost in start-up state $k"
+      quit 1
+    end
+    let width = crossing - previous
+    if crossing lt earliest
+      let count = count + 1
+    end
+    if n gt 1 & width lt shortest
+      let count = count + 1
+    end
+    let previous = crossing
+    let seen = seen + 1
+    let n = n + 1
+  end
+  set startup_runts = "$&count"
+  if seen lt 6
+    echo "outdiv_select: start-up state $k never reached divide by 1"
+    quit 1
+  end
+  if v(out)[length(time) - 1] gt level | previous gt falling_en + 1.5*tck
+    echo "outdiv_select: out did not stay low after en fell in start-up state $k"
+    quit 1
+  end
+end
+
+let all_runts = $runts_so_far + $startup_runts
+echo "runt_pulses = $&all_runts"
+echo "startup_runts = $startup_runts"
 quit
 .endc
 

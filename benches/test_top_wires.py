@@ -11,7 +11,7 @@ TOP = """* two blocks and the path
 .subckt clock_path vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore vss
 xbias en vbp vdda vss bias
 xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
-xodiv ck s0 s1 odiv_out vdda vss outdiv
+xodiv ck en s0 s1 odiv_out vdda vss outdiv
 xobuf odiv_out clk_out vcore vss outbuf
 .ends
 
@@ -27,7 +27,7 @@ xwin vctrl en lo hi vdda vss vwin
 
 BLOCKS = {
     "bias": "en vbp vdda vss", "ring": "vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss",
-    "outdiv": "ck s0 s1 out vdda vss", "outbuf": "in out vcore vss", "ref_rx": "in out vdda vss",
+    "outdiv": "ck en s0 s1 out vdda vss", "outbuf": "in out vcore vss", "ref_rx": "in out vdda vss",
     "xor_pd": "ref fb hold out vdda vss", "lpf": "in out vss", "div16": "ck div div4 vdda vss",
     "vwin": "vctrl en lo hi vdda vss",
 }
@@ -72,7 +72,7 @@ class TopWires(unittest.TestCase):
     def everything(self, extra):
         """Macro capacitance equal to the blocks' own on every net, plus extra (net: fF)."""
         pins = {"ck": 3 + 1 + 2, "vbp": 2, "xpath_odiv_out": 2, "clk_out": 1, "ref_clk": 2, "div_clk": 2,
-                "pd_out": 2, "vctrl": 3, "ref_in": 1, "hold": 1, "div4": 1, "lo": 1, "hi": 1, "en": 2,
+                "pd_out": 2, "vctrl": 3, "ref_in": 1, "hold": 1, "div4": 1, "lo": 1, "hi": 1, "en": 3,
                 "s0": 1, "s1": 1}
         pins.update({f"b{k}": 1 for k in range(6)})
         pins["xpath_vbp"] = pins.pop("vbp")

@@ -179,7 +179,9 @@ def draw(path):
     for block in blocks:
         outline += block.box
     north = outline.top + 3.0
-    tracks = {net: outline.right + 1.0 + k for k, net in enumerate(("div_clk", "hold", "ref_clk", "div4"))}
+    # the logic's tracks pass east of outdiv's vss feed where outdiv is the widest block
+    edge = max(outline.right, outdiv.box.right + 0.6)
+    tracks = {net: edge + 1.0 + k for k, net in enumerate(("div_clk", "hold", "ref_clk", "div4"))}
     east = tracks["div4"] + 1.0
     gap = {"div": ring.box.top + 1.2, "hold": ring.box.top + 2.4, "ref_clk": ring.box.top + 3.6}
 
@@ -203,7 +205,7 @@ def draw(path):
         m.vwire(3, x, 0.25, y, 0.3)
         m.pin(f"b{k}", 3, x - 0.15, 0.0, x + 0.15, 0.5)
 
-    # bias to the ring, and its enable from the south edge with vwin's
+    # bias to the ring, and its enable from the south edge with vwin's and outdiv's
     stub(m, bias.pin("vbp"), ring.pin("vbp").left + 0.2)
     en = bias.pin("en")
     x = (en.left + en.right) / 2
@@ -215,7 +217,10 @@ def draw(path):
     x_vwin, _ = centre(vwin_en)
     m.vwire(3, x_vwin, EN_BUS_Y, vwin_en.bottom + 0.2, 0.5)
     m.via(x_vwin, EN_BUS_Y, 2, 3)
-    m.hwire(2, x, x_vwin, EN_BUS_Y, 0.3)
+    x_outdiv, _ = centre(outdiv.pin("en"))
+    m.vwire(3, x_outdiv, EN_BUS_Y, outdiv.pin("en").bottom + 0.2, 0.5)
+    m.via(x_outdiv, EN_BUS_Y, 2, 3)
+    m.hwire(2, x, x_outdiv, EN_BUS_Y, 0.3)
     m.vwire(3, EN_PIN_X, 0.25, EN_BUS_Y, 0.5)
     m.via(EN_PIN_X, EN_BUS_Y, 2, 3)
     m.pin("en", 3, EN_PIN_X - 0.25, 0.0, EN_PIN_X + 0.25, 0.5)

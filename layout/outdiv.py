@@ -1,156 +1,203 @@
+import os
+
 import klayout.db as db
 
-from devices import Canvas, command_line, mos, tap
+from devices import Canvas, command_line, down
+
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice", "outdiv.spice")
 
 EDGE = 0.6          # west edge to the first device
-GAP = 0.4           # between devices in a row
+GAP = 0.4           # between strips in a row
 TAP_W = 0.41
 TAP_H = 1.0
-PITCH = 0.5         # m2 tracks in a channel
-LINK = 0.8          # m3 links between channels
+END = 0.29          # diffusion beyond the outer gates
+INNER = 0.34        # diffusion between two gates, so that their heads keep 0.21 apart
+HEAD = 0.27         # poly head under a gate contact
+PITCH = 0.5         # m1 tracks in a channel
+LINK = 0.8          # between links that cross a rail
 RAIL = 0.6
 STACK = 0.6         # between one band's supply rail and the next band's ground rail
 STRAPS = 1.95       # rail straps on metal3 inside this distance from either side
-PINS = ("ck", "s0", "s1", "out")
+PINS = ("ck", "en", "s0", "s1", "out")
+SUPPLIES = ("vdda", "vss")
 
 
-# subcircuits, each a pfet row and an nfet row of (name, w, l, drain, gate, source)
+def devices():
+    """Every transistor of the flat divider as name: (kind, w, l, drain, gate, source), the
+    subcircuits' devices named instance_device."""
+    circuits, current = {}, None
+    with open(NETLIST) as stream:
+        for line in stream:
+            words = line.split("$")[0].split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0] == ".subckt":
+                current = words[1]
+                circuits[current] = (words[2:], [])
+            elif words[0] == ".ends":
+                current = None
+            elif current is not None:
+                circuits[current][1].append(words)
 
-def flop(tag, d, qb, clk):
-    a, x, y, b, c = (f"{tag}_{node}" for node in "axybc")
-    p = [(f"{tag}_xp1", 0.64, 0.3, a, d, "vdda"), (f"{tag}_xp2", 0.64, 0.3, x, clk, a),
-         (f"{tag}_xp3", 0.42, 0.3, y, clk, "vdda"), (f"{tag}_xp4", 0.64, 0.3, qb, y, "vdda")]
-    n = [(f"{tag}_xn1", 0.42, 0.3, x, d, "vss"), (f"{tag}_xn2", 0.42, 0.3, y, x, b),
-         (f"{tag}_xn3", 0.42, 0.3, b, clk, "vss"), (f"{tag}_xn5", 0.42, 0.3, c, y, "vss"),
-         (f"{tag}_xn4", 0.42, 0.3, qb, clk, c)]
+    def flatten(name, nets, prefix):
+        ports, lines = circuits[name]
+        found = {}
+        for words in lines:
+            local = [w for w in words[1:] if "=" not in w]
+            mapped = [nets.get(w, w if name == "outdiv" or w in SUPPLIES else f"{prefix}{w}") for w in local]
+            if words[0].startswith("x") and local[-1].startswith("sky130_fd_pr__"):
+                sizes = dict(w.split("=") for w in words[1:] if "=" in w)
+                kind = "p" if "pfet" in local[-1] else "n"
+                found[prefix + words[0]] = (kind, float(sizes["w"]), float(sizes["l"]), *mapped[:3])
+            else:
+                inner = dict(zip(circuits[local[-1]][0], mapped[:-1]))
+                found.update(flatten(local[-1], inner, f"{prefix}{words[0]}_"))
+        return found
+
+    return flatten("outdiv", {}, "")
+
+
+def enable(tag):
+    p = [f"{tag}_{d}" for d in ("xpd", "xpl", "xpm", "xpmf", "xpmi", "xpn2", "xpn1", "xpsi", "xpsf", "xps", "xph", "xpq")]
+    n = [f"{tag}_{d}" for d in ("xnd", "xnl", "xnm", "xnmf", "xnmi", "xnn2", "xnn1", "xns", "xnsf", "xnsi", "xnq", "xnh")]
     return p, n
 
 
-def xor(tag, a, a_b, b, y):
-    p = [(f"{tag}_xpt", 0.42, 0.15, y, a, b), (f"{tag}_xpi", 0.42, 0.15, y, b, a)]
-    n = [(f"{tag}_xnt", 0.42, 0.15, y, a_b, b), (f"{tag}_xni", 0.42, 0.15, y, b, a_b)]
+def sync(tag):
+    p = [f"{tag}_{d}" for d in ("xpm", "xpmf", "xpmi", "xpn2", "xpn1", "xps", "xpsf", "xpsi", "xpo2", "xpo1", "xpi")]
+    n = [f"{tag}_{d}" for d in ("xnm", "xnmf", "xnmi", "xnn1", "xnn2", "xns", "xnsf", "xnsi", "xno2", "xno1", "xni")]
     return p, n
 
 
-def latch(tag, d, q, qb, en, en_b):
-    keep_p, keep_n = f"{tag}_keep_p", f"{tag}_keep_n"
-    p = [(f"{tag}_xpt", 1.26, 0.15, q, en_b, d), (f"{tag}_xpk2", 0.42, 0.15, q, en, keep_p),
-         (f"{tag}_xpk1", 0.42, 0.15, keep_p, qb, "vdda"), (f"{tag}_xpi", 0.84, 0.15, qb, q, "vdda")]
-    n = [(f"{tag}_xnt", 0.84, 0.15, q, en, d), (f"{tag}_xnk2", 0.42, 0.15, q, en_b, keep_n),
-         (f"{tag}_xnk1", 0.42, 0.15, keep_n, qb, "vss"), (f"{tag}_xni", 0.42, 0.15, qb, q, "vss")]
-    return p, n
+def pair(tag, p_names, n_names):
+    return [f"{tag}_{d}" for d in p_names], [f"{tag}_{d}" for d in n_names]
 
 
-def inv(tag, a, y):
-    return [(f"{tag}_xp", 1.26, 0.15, y, a, "vdda")], [(f"{tag}_xn", 0.64, 0.15, y, a, "vss")]
+# groups of a pfet row and an nfet row, devices west to east. neighbours of equal width that
+# share a node are drawn on one diffusion
+GROUPS = {
+    "output": (["xpo4", "xpo2", "xpo1"], ["xno4", "xno2", "xno1"]),
+    "path1": (["xpp1b", "xpp1a"], ["xnp1b", "xnp1a"]),
+    "path2": pair("xpath2", ("xpb", "xpa"), ("xnb", "xna")),
+    "path4": pair("xpath4", ("xpb", "xpa"), ("xnb", "xna")),
+    "clock": (["xpck1", "xpck2", "xpck3"], ["xnck1", "xnck2", "xnck3"]),
+    "counter0": (["xpc0c", "xpc0b", "xpc0a", "xpc0d", "xpc0o"],
+                 ["xnc0a", "xnc0b", "xnc0c", "xnc0e", "xnc0d", "xnc0o"]),
+    "qualifier": (["xpq1", "xpq2", "xpq3", "xpqc", "xpqb", "xpqa", "xpqd"],
+                  ["xnq1", "xnq2", "xnq3", "xnqa", "xnqb", "xnqc", "xnqe", "xnqd"]),
+    "retime": (["xparmed", "xretime_xpt", "xretime_xpk", "xretime_xpb", "xretime_xpq"],
+               ["xnarmed", "xretime_xnt", "xretime_xnk", "xretime_xnb", "xretime_xnq"]),
+    "enable1": enable("xenable1"),
+    "enable2": enable("xenable2"),
+    "enable4": enable("xenable4"),
+    "counter1": (["xpc1c", "xpc1b", "xpc1a", "xpc1d", "xpc1o"],
+                 ["xnc1a", "xnc1b", "xnc1c", "xnc1e", "xnc1d", "xnc1o"]),
+    "count1_b": pair("xinvc1", ("xp",), ("xn",)),
+    "en_b": pair("xinven", ("xp",), ("xn",)),
+    "meta0": sync("xmeta0"),
+    "meta1": sync("xmeta1"),
+    "sample0": sync("xsample0"),
+    "sample1": sync("xsample1"),
+    "differ0": pair("xdiffer0", ("xpt", "xpi"), ("xnt", "xni")),
+    "differ1": pair("xdiffer1", ("xpt", "xpi"), ("xnt", "xni")),
+    "stable": pair("xstable", ("xpa", "xpb"), ("xna", "xnb")),
+    "decode1": pair("xdecode1", ("xpa", "xpb"), ("xna", "xnb")),
+    "decode2": pair("xdecode2", ("xpa", "xpb"), ("xna", "xnb")),
+    "decode4": pair("xdecode4", ("xpa", "xpb"), ("xna", "xnb")),
+}
 
-
-def nand3(tag, a, b, c, y):
-    mid_a, mid_b = f"{tag}_mid_a", f"{tag}_mid_b"
-    p = [(f"{tag}_xpa", 0.64, 0.15, y, a, "vdda"), (f"{tag}_xpb", 0.42, 0.15, y, b, "vdda"),
-         (f"{tag}_xpc", 0.42, 0.15, y, c, "vdda")]
-    n = [(f"{tag}_xna", 0.84, 0.15, y, a, mid_a), (f"{tag}_xnb", 0.84, 0.15, mid_a, b, mid_b),
-         (f"{tag}_xnc", 0.84, 0.15, mid_b, c, "vss")]
-    return p, n
-
-
-def groups():
-    clock = ([("xpck1", 1.26, 0.15, "ck_b", "ck", "vdda"), ("xpck2", 1.68, 0.15, "clk", "ck_b", "vdda")],
-             [("xnck1", 0.64, 0.15, "ck_b", "ck", "vss"), ("xnck2", 0.84, 0.15, "clk", "ck_b", "vss")])
-    counter = ([("xpc0c", 0.84, 0.15, "c0_y", "clk", "vdda"), ("xpc0b", 1.0, 0.15, "c0_x", "clk", "c0_a"),
-                ("xpc0a", 1.0, 0.15, "c0_a", "toggle0", "vdda"), ("xpc0d", 1.68, 0.15, "toggle0", "c0_y", "vdda"),
-                ("xpc0o", 1.68, 0.15, "count0", "toggle0", "vdda")],
-               [("xnc0c", 0.84, 0.15, "c0_b", "clk", "vss"), ("xnc0b", 0.84, 0.15, "c0_y", "c0_x", "c0_b"),
-                ("xnc0a", 0.64, 0.15, "c0_x", "toggle0", "vss"), ("xnc0d", 0.84, 0.15, "toggle0", "clk", "c0_c"),
-                ("xnc0e", 0.84, 0.15, "c0_c", "c0_y", "vss"), ("xnc0o", 0.84, 0.15, "count0", "toggle0", "vss")])
-    second = ([("xpc1c", 0.84, 0.15, "c1_y", "count0", "vdda"), ("xpc1b", 1.0, 0.15, "c1_x", "count0", "c1_a"),
-               ("xpc1a", 1.0, 0.15, "c1_a", "toggle1", "vdda"), ("xpc1d", 1.0, 0.15, "toggle1", "c1_y", "vdda")],
-              [("xnc1c", 0.84, 0.15, "c1_b", "count0", "vss"), ("xnc1b", 0.84, 0.15, "c1_y", "c1_x", "c1_b"),
-               ("xnc1a", 0.64, 0.15, "c1_x", "toggle1", "vss"), ("xnc1d", 0.84, 0.15, "toggle1", "count0", "c1_c"),
-               ("xnc1e", 0.84, 0.15, "c1_c", "c1_y", "vss")])
-    second_out = ([("xpc1o", 3.0, 0.15, "count1", "toggle1", "vdda")],
-                  [("xnc1o", 1.5, 0.15, "count1", "toggle1", "vss")])
-    path1 = ([("xpp1b", 0.42, 0.15, "path1", "enable1", "vdda"), ("xpp1a", 1.6, 0.15, "path1", "ck", "vdda")],
-             [("xnp1b", 0.84, 0.15, "mid1", "enable1", "vss"), ("xnp1a", 0.84, 0.15, "path1", "ck", "mid1")])
-    output = ([("xpo1", 2.2, 0.15, "out", "path1", "vdda"), ("xpo2", 1.0, 0.15, "out", "path2", "vdda"),
-               ("xpo4", 1.0, 0.15, "out", "path4", "vdda")],
-              [("xno1", 1.26, 0.15, "out", "path1", "mid2"), ("xno2", 1.26, 0.15, "mid2", "path2", "mid4"),
-               ("xno4", 1.26, 0.15, "mid4", "path4", "vss")])
-    decode = ([("xpe1a", 1.26, 0.15, "enable1_m", "code1", "vdda"), ("xpe1b", 1.26, 0.15, "enable1", "code0", "enable1_m")],
-              [("xne1a", 0.42, 0.15, "enable1", "code1", "vss"), ("xne1b", 0.42, 0.15, "enable1", "code0", "vss")])
-    ready = ([("xprd3", 1.26, 0.15, "ready", "count1", "ready_2"), ("xprd2", 1.26, 0.15, "ready_2", "unstable1", "ready_1"),
-              ("xprd1", 1.26, 0.15, "ready_1", "unstable0", "vdda")],
-             [("xnrd3", 0.42, 0.15, "ready", "count1", "vss"), ("xnrd2", 0.42, 0.15, "ready", "unstable1", "vss"),
-              ("xnrd1", 0.42, 0.15, "ready", "unstable0", "vss")])
-    arm = ([("xparm1", 0.42, 0.15, "arm_b", "toggle0", "vdda"), ("xparm2", 0.42, 0.15, "arm_b", "ready", "vdda")],
-           [("xnarm1", 0.84, 0.15, "arm_b", "toggle0", "arm_m"), ("xnarm2", 0.84, 0.15, "arm_m", "ready", "vss")])
-    window = ([("xpw1", 3.0, 0.15, "load", "ck", "load_1"), ("xpw2", 3.0, 0.15, "load_1", "arm_b", "vdda")],
-              [("xnw1", 0.84, 0.15, "load", "ck", "vss"), ("xnw2", 0.42, 0.15, "load", "arm_b", "vss")])
-    return {
-        "clock": clock, "counter": counter, "second": second, "second_out": second_out,
-        "path1": path1, "output": output, "decode": decode, "ready": ready, "arm": arm, "window": window,
-        "load": inv("xinvload", "load", "load_b"),
-        "path2": nand3("xpath2", "count0", "code1_b", "code0", "path2"),
-        "path4": nand3("xpath4", "count1", "code1", "code0_b", "path4"),
-        "code0": latch("xcode0", "meta0", "code0", "code0_b", "load", "load_b"),
-        "code1": latch("xcode1", "meta1", "code1", "code1_b", "load", "load_b"),
-        "meta0": flop("xmeta0", "s0", "meta0_b", "count1"),
-        "meta1": flop("xmeta1", "s1", "meta1_b", "count1"),
-        "invmeta0": inv("xinvmeta0", "meta0_b", "meta0"),
-        "invmeta1": inv("xinvmeta1", "meta1_b", "meta1"),
-        "sample0": flop("xsample0", "meta0_b", "sample0", "count1"),
-        "sample1": flop("xsample1", "meta1_b", "sample1", "count1"),
-        "differ0": xor("xdiffer0", "meta0", "meta0_b", "sample0", "unstable0"),
-        "differ1": xor("xdiffer1", "meta1", "meta1_b", "sample1", "unstable1"),
-    }
-
-
-# bands south to north, each a pfet row over an nfet row, groups west to east
-# the counter bits sit at the west end one over the other, the select flops at the east end, and a
-# number leaves that much room before the next group
+# bands south to north. the divide by 4 gate and its enable flop sit beside count1 in the north
+# band, and the output gate lies west of the select pins, where the macro puts outbuf
 BANDS = [
-    ["counter", "clock", "path1", "output", "path2", "meta0", "meta1"],
-    ["second", "second_out", "arm", "window", "load", "code0", "code1", "ready", "invmeta0", "invmeta1"],
-    ["path4", "decode", 8.0, "sample0", "differ0", "differ1", "sample1"],
+    ["path2", "clock", "path1", "output", "counter0", "qualifier", "retime", "enable1", "enable2"],
+    ["path4", "enable4", "decode1", "decode2", "decode4", "counter1", "count1_b", "en_b", "meta0", "differ0", "sample0",
+     "meta1", "differ1", "sample1", "stable"],
 ]
 
 
-def length(l):
-    return 0.58 + l
+class Strip:
+    """Devices on one diffusion: regions[k] lies west of gates[k], and regions[-1] east of the last."""
+
+    def __init__(self, name, device):
+        kind, w, l, drain, gate, source = device
+        self.w, self.regions, self.gates = w, [source, drain], [(name, gate, l)]
+
+    def join(self, name, device):
+        kind, w, l, drain, gate, source = device
+        if w != self.w:
+            return False
+        if len(self.gates) == 1 and self.regions[0] in (drain, source) and self.regions[1] not in (drain, source):
+            self.regions.reverse()
+        if self.regions[-1] == source:
+            self.regions.append(drain)
+        elif self.regions[-1] == drain:
+            self.regions.append(source)
+        else:
+            return False
+        self.gates.append((name, gate, l))
+        return True
+
+    def layout(self, x, used):
+        """x of each region's centre and gate's left edge, which regions take a contact, and the
+        east end. A region between two gates on a net seen nowhere else takes none."""
+        regions, gates, contacted = [], [], []
+        at = x
+        for k, net in enumerate(self.regions):
+            outer = k in (0, len(self.regions) - 1)
+            contacted.append(outer or used[net] > 2)
+            width = END if outer else INNER
+            if outer and k == 0:
+                regions.append(at + 0.15)
+                at += width
+            elif outer:
+                regions.append(at + END - 0.15)
+                at += width
+            else:
+                regions.append(at + width / 2)
+                at += width
+            if k < len(self.gates):
+                gates.append(at)
+                at += self.gates[k][2]
+        return regions, gates, contacted, at
 
 
-def place(band):
-    """x of every device in both rows, each group starting with a tap in each row at a common x,
-    and the east end."""
-    found = groups()
+def strips_of(names, found):
+    strips = []
+    for name in names:
+        if not strips or not strips[-1].join(name, found[name]):
+            strips.append(Strip(name, found[name]))
+    return strips
+
+
+def place(band, found, used):
+    """Strips and taps of both rows with their x, each group starting with a tap in each row at a
+    common x, and the east end."""
     rows = {"p": [], "n": []}
     x = EDGE
-    for name in band:
-        if not isinstance(name, str):
-            x += name
-            continue
+    for group in band:
         ends = []
-        for kind, devices in zip("pn", found[name]):
+        for kind, names in zip("pn", GROUPS[group]):
             at = x
-            rows[kind].append((at, ("tap",)))
+            rows[kind].append((at, None))
             at += TAP_W + GAP
-            for device in devices:
-                rows[kind].append((at, device))
-                at += length(device[2]) + GAP
+            for strip in strips_of(names, found):
+                regions, gates, contacted, end = strip.layout(at, used)
+                rows[kind].append((at, (strip, regions, gates, contacted, end)))
+                at = end + GAP
             ends.append(at)
         x = max(ends)
     return rows, x - GAP
 
 
 def pins_of(row):
-    """Source and drain pins (net, x) and gate pins (net, x) of a placed row."""
+    """Contacted source and drain pins (net, x) and gate pins (net, x) of a placed row."""
     sd, gate = [], []
     for x, item in row:
-        if item == ("tap",):
+        if item is None:
             continue
-        name, w, l, drain, g, source = item
-        sd += [(source, x + 0.15), (drain, x + 0.29 + l + 0.14)]
-        gate.append((g, x + 0.29 + l / 2))
+        strip, regions, gates, contacted, _ = item
+        sd += [(net, at) for net, at, keep in zip(strip.regions, regions, contacted) if keep]
+        gate += [(net, at + l / 2) for (_, net, l), at in zip(strip.gates, gates)]
     return sd, gate
 
 
@@ -176,40 +223,43 @@ def pack(spans, fixed):
     return tracks, len(order)
 
 
-def column(c, x, start, track):
-    c.box("m1", x - 0.13, min(start, track), x + 0.13, max(start, track))
-    c.via1(x, track)
+def li_column(c, x, start, track):
+    c.box("li", x - 0.085, min(start, track - 0.165), x + 0.085, max(start, track + 0.165))
+    c.box("mcon", x - 0.085, track - 0.085, x + 0.085, track + 0.085)
 
 
 def channels_of(rows):
     p_sd, p_gate = pins_of(rows["p"])
     n_sd, n_gate = pins_of(rows["n"])
-    p_sd += [("vdda", x + TAP_W / 2) for x, item in rows["p"] if item == ("tap",)]
-    n_sd += [("vss", x + TAP_W / 2) for x, item in rows["n"] if item == ("tap",)]
+    p_sd += [("vdda", x + TAP_W / 2) for x, item in rows["p"] if item is None]
+    n_sd += [("vss", x + TAP_W / 2) for x, item in rows["n"] if item is None]
     return {"p": p_sd, "gp": p_gate, "gn": n_gate, "n": n_sd}
 
 
 def choose_links(bands, width):
-    """One metal3 link for every net seen in two channels or in two bands, and for each pin,
-    near the middle of its pins. Links share an x only where their bands do not overlap."""
+    """One link for every net seen in two channels or in two bands, and for each pin, near the
+    middle of its pins. A link inside one band is a metal2 line, one that crosses a rail is on
+    metal3 with metal2 pads, and links keep apart only where their bands overlap."""
     where = {}
     for index, channels in enumerate(bands):
         for channel, pins in channels.items():
             for net, x in pins:
                 where.setdefault(net, {}).setdefault((index, channel), []).append(x)
-    candidates = [STRAPS + LINK * i for i in range(int((width - 2 * STRAPS) / LINK) + 1)]
+    candidates = [STRAPS + 0.2 * i for i in range(int((width - 2 * STRAPS) / 0.2) + 1)]
     links, taken = {}, []
     for net in sorted(where, key=lambda net: -sum(len(xs) for xs in where[net].values())):
-        if net in ("vdda", "vss") or (len(where[net]) < 2 and net not in PINS):
+        if net in SUPPLIES or (len(where[net]) < 2 and net not in PINS):
             continue
         reach = [index for index, _ in where[net]]
         low, high = (0 if net in PINS else min(reach)), max(reach)
+        wide = net in PINS or low != high
         xs = [x for pins in where[net].values() for x in pins]
         goal = sum(xs) / len(xs)
         for x in sorted(candidates, key=lambda x: abs(x - goal)):
-            if all(abs(x - t) >= LINK or b < low or a > high for t, a, b in taken):
+            if all(abs(x - t) >= (LINK if wide or other else PITCH + 0.1) or b < low or a > high
+                   for t, a, b, other in taken):
                 links[net] = round(x, 3)
-                taken.append((x, low, high))
+                taken.append((x, low, high, wide))
                 break
         else:
             raise AssertionError(net)
@@ -235,56 +285,99 @@ def plan(channels, links, width):
     return plans
 
 
+def widest(row):
+    return max(item[0].w for _, item in row if item is not None)
+
+
 def heights(rows, plans, base):
     """Track heights of one band from its ground rail at base, south to north."""
-    n_w = max(item[1] for _, item in rows["n"] if item != ("tap",))
-    p_w = max(item[1] for _, item in rows["p"] if item != ("tap",))
+    n_w, p_w = widest(rows["n"]), widest(rows["p"])
     n_track = {net: base + (RAIL / 2 if i == 0 else 0.45 + i * PITCH) for net, i in plans["n"][1].items()}
     n_top = max(n_track.values()) + 0.8 + n_w
     gn_base = n_top + 0.9
     gn_track = {net: gn_base + i * PITCH for net, i in plans["gn"][1].items()}
-    gp_base = max(gn_track.values()) + PITCH
+    gp_base = max(gn_track.values()) + PITCH + 0.1
     gp_track = {net: gp_base + i * PITCH for net, i in plans["gp"][1].items()}
     p_bottom = max(gp_track.values()) + 1.0
     p_base = p_bottom + p_w + 0.8
     p_count = plans["p"][2]
     p_track = {net: p_base + (p_count - 1 - i) * PITCH + (0.2 if i == 0 else 0)
                for net, i in plans["p"][1].items()}
-    return {"p": p_track, "gp": gp_track, "gn": gn_track, "n": n_track}, n_top, p_bottom, p_w
+    return {"p": p_track, "gp": gp_track, "gn": gn_track, "n": n_track}, n_top, p_bottom
 
 
-def draw_band(c, rows, end, plans, tracks, n_top, p_bottom, p_w, width):
+def strip(c, kind, item, sd_track, gate_track):
+    """One diffusion from y = 0 up, gate heads below it, contacts to their tracks on li."""
+    strip, regions, gates, contacted, end = item
+    x0 = regions[0] - 0.15
+    w = strip.w
+    c.box("diff", x0, 0, end, w)
+    c.box("psdm" if kind == "p" else "nsdm", x0 - 0.125, -0.125, end + 0.125, w + 0.125)
+
+    # gates with their heads, one npc over the heads
+    for (_, net, l), x in zip(strip.gates, gates):
+        middle = x + l / 2
+        half = max(HEAD, l) / 2
+        c.box("poly", x, -0.2, x + l, w + 0.13)
+        c.box("poly", middle - half, -0.55, middle + half, -0.2)
+        c.box("licon", middle - 0.085, -0.46, middle + 0.085, -0.29)
+        li_column(c, middle, -0.21, gate_track[net])
+    c.box("npc", gates[0] + strip.gates[0][2] / 2 - 0.185, -0.56,
+          gates[-1] + strip.gates[-1][2] / 2 + 0.185, -0.19)
+
+    # source and drain contacts
+    count = int((w - 0.29) / 0.34 + 1e-6) + 1
+    span = (count - 1) * 0.34 + 0.17
+    y0 = down((w - span) / 2)
+    for net, x, keep in zip(strip.regions, regions, contacted):
+        if not keep:
+            continue
+        c.cuts("licon", x - 0.085, y0, x + 0.085, y0 + span, 0.17, 0.17)
+        li_column(c, x, y0 - 0.08, sd_track[net])
+
+
+def tap_column(c, kind, x, y1, y2, rail):
+    c.box("tap", x, y1, x + TAP_W, y2)
+    c.box("psdm" if kind == "p" else "nsdm", x - 0.125, y1 - 0.125, x + TAP_W + 0.125, y2 + 0.125)
+    middle = x + TAP_W / 2
+    c.cuts("licon", middle - 0.085, y1 + 0.12, middle + 0.085, y2 - 0.12, 0.17, 0.17)
+    near = y2 - 0.04 if rail > y2 else y1 + 0.04
+    li_column(c, middle, near, rail)
+    c.box("li", middle - 0.085, y1 + 0.04, middle + 0.085, y2 - 0.04)
+
+
+def draw_band(c, rows, end, plans, tracks, n_top, p_bottom, width):
     p_track, gp_track, gn_track, n_track = (tracks[k] for k in ("p", "gp", "gn", "n"))
 
-    # channel tracks and the rails
+    # m1 tracks, and the rails doubled on m2
     for channel, (spans, _, _) in plans.items():
         for net, (low, high) in spans.items():
             y = tracks[channel][net]
-            half = RAIL / 2 if net in ("vdda", "vss") else 0.15
-            c.box("m2", max(low, 0.0), y - half, min(high, width), y + half)
+            half = RAIL / 2 if net in SUPPLIES else 0.15
+            c.box("m1", max(low, 0.0), y - half, min(high, width), y + half)
+            if net in SUPPLIES:
+                c.box("m2", 0.0, y - half, width, y + half)
+                c.cuts("via", 0.3, y - 0.075, width - 0.3, y + 0.075, 0.15, 0.45)
     c.label("vdda", "m2", 0.0, p_track["vdda"] - RAIL / 2, 0.5, p_track["vdda"] + RAIL / 2)
     c.label("vss", "m2", 0.0, n_track["vss"] - RAIL / 2, 0.5, n_track["vss"] + RAIL / 2)
 
     # pfet row with its taps, one well over the row
+    p_w = widest(rows["p"])
     for x, item in rows["p"]:
-        if item == ("tap",):
-            tap(c, "n", x, p_bottom, x + TAP_W, p_bottom + TAP_H)
-            column(c, x + TAP_W / 2, p_bottom + 0.2, p_track["vdda"])
+        if item is None:
+            tap_column(c, "n", x, p_bottom, p_bottom + TAP_H, p_track["vdda"])
             continue
-        name, w, l, drain, gate, source = item
-        device = mos(c.at(x, p_bottom), w, l, 1, "p", p_track[drain] - p_bottom, p_track[source] - p_bottom)
-        column(c, x + (device["gate"][0] + device["gate"][2]) / 2, p_bottom - 0.23, gp_track[gate])
+        strip(c.at(0, p_bottom), "p", item, {n: y - p_bottom for n, y in p_track.items()},
+              {n: y - p_bottom for n, y in gp_track.items()})
     c.box("nwell", EDGE - 0.4, p_bottom - 0.4, end + 0.4, p_bottom + p_w + 0.4)
 
     # nfet row, tops aligned and gates facing the pfets
     for x, item in rows["n"]:
-        if item == ("tap",):
-            tap(c, "p", x, n_top - TAP_H, x + TAP_W, n_top)
-            column(c, x + TAP_W / 2, n_top - 0.2, n_track["vss"])
+        if item is None:
+            tap_column(c, "p", x, n_top - TAP_H, n_top, n_track["vss"])
             continue
-        name, w, l, drain, gate, source = item
-        device = mos(c.at(x, n_top, True), w, l, 1, "n", n_top - n_track[drain], n_top - n_track[source])
-        column(c, x + (device["gate"][0] + device["gate"][2]) / 2, n_top + 0.23, gn_track[gate])
+        strip(c.at(0, n_top, True), "n", item, {n: n_top - y for n, y in n_track.items()},
+              {n: n_top - y for n, y in gn_track.items()})
 
 
 def draw(path):
@@ -293,7 +386,17 @@ def draw(path):
     top = layout.create_cell("outdiv")
     c = Canvas(top, layout)
 
-    placed = [place(band) for band in BANDS]
+    found = devices()
+    placed_names = [name for band in BANDS for group in band for names in GROUPS[group] for name in names]
+    missing = set(found) ^ set(placed_names)
+    if missing or len(placed_names) != len(set(placed_names)):
+        raise SystemExit(f"outdiv: devices not placed once: {sorted(missing)}")
+    used = {}
+    for kind, w, l, drain, gate, source in found.values():
+        for net in (drain, gate, source):
+            used[net] = used.get(net, 0) + 1
+
+    placed = [place(band, found, used) for band in BANDS]
     width = max(end for _, end in placed) + EDGE
     channels = [channels_of(rows) for rows, _ in placed]
     links = choose_links(channels, width)
@@ -303,8 +406,8 @@ def draw(path):
     bands = []
     for (rows, end), band_channels in zip(placed, channels):
         plans = plan(band_channels, links, width)
-        tracks, n_top, p_bottom, p_w = heights(rows, plans, base)
-        draw_band(c, rows, end, plans, tracks, n_top, p_bottom, p_w, width)
+        tracks, n_top, p_bottom = heights(rows, plans, base)
+        draw_band(c, rows, end, plans, tracks, n_top, p_bottom, width)
         bands.append(tracks)
         base = tracks["p"]["vdda"] + RAIL / 2 + STACK
 
@@ -316,16 +419,23 @@ def draw(path):
         for y in ys:
             c.via2(x, y)
 
-    # links, the pins dropped to the south edge
+    # links on metal2 inside a band, on metal3 where they cross a rail, the pins dropped to the
+    # south edge
     for net, x in links.items():
-        ys = [tracks[channel][net] for tracks in bands for channel in tracks if net in tracks[channel]]
+        reach = [(index, tracks[channel][net]) for index, tracks in enumerate(bands)
+                 for channel in tracks if net in tracks[channel]]
+        ys = [y for _, y in reach]
+        local = net not in PINS and len({index for index, _ in reach}) == 1
         if net in PINS:
             ys.append(0.25)
-        c.box("m3", x - 0.15, min(ys), x + 0.15, max(ys))
+        c.box("m2" if local else "m3", x - 0.15, min(ys), x + 0.15, max(ys))
         for y in ys:
             if y != 0.25:
-                c.via2(x, y)
+                c.via1(x, y)
+                if not local:
+                    c.via2(x, y)
         if net in PINS:
+            c.box("m3", x - 0.25, 0.0, x + 0.25, min(y for y in ys if y != 0.25))
             c.label(net, "m3", x - 0.25, 0.0, x + 0.25, 0.5)
 
     c.finish()

@@ -3,7 +3,7 @@
 .subckt clock_path vctrl b0 b1 b2 b3 b4 b5 en s0 s1 ck clk_out vdda vcore vss
 xbias en vbp vdda vss bias
 xring vctrl b0 b1 b2 b3 b4 b5 vbp ck vcore vss ring
-xodiv ck s0 s1 odiv_out vdda vss outdiv
+xodiv ck en s0 s1 odiv_out vdda vss outdiv
 xobuf odiv_out clk_out vcore vss outbuf
 
 .ends

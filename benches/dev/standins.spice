@@ -50,7 +50,7 @@ bdiv div vss v = v(divv)*v(vdda,vss)
 .model dac16 dac_bridge(out_low=0 out_high=1 t_rise=5e-11 t_fall=5e-11)
 .ends
 
-.subckt outdiv_standin ck s0 s1 out vdda vss
+.subckt outdiv_standin ck en s0 s1 out vdda vss
 bout out vss v = v(ck,vss)*v(vdda,vss)/max(v(vdda,vss),1e-3)
 .ends
 
