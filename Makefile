@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 
-.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted wires margins crossings loop-edge-points
+.PHONY: all meas model model-params test check signoff loop plots clean rtl-lint logic-reset logic flow jitter-test gds layout-png extracted wires margins crossings loop-edge-points model-full-sweep
 
 all: meas
 
@@ -94,18 +94,61 @@ build/loop_edge/%.log:
 	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; { time $(SIGNOFF) sim signoff/elkdroopclock.toml loop_edge $(edge_$(notdir $(@D))) -j 1 --out build/loop_edge/$* ; } > $@.part 2>&1; echo "exit: $$?" >> $@.part'
 	@mv $@.part $@
 
+# the duty bench with 64 mismatch samples at ss, where CI runs 16 a corner; both duty rows and
+# their 3-sigma statistic are judged on the 64
+DUTY_JOBS ?= 2
+.PHONY: duty-64
+duty-64: meas gds extracted
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/elkdroopclock.toml duty --corner ss --samples 64 -j $(DUTY_JOBS) --out build/duty_64 \
+		> build/duty_64.log 2>&1; status=$$?; cat build/duty_64.log; exit $$status
+
+# the model bench with every point of its fine grid, at CI's five points one after another (or
+# those in MODEL_FULL_POINTS), each followed by `elkmodel fit-check` of the bench's fit on the same
+# readings. build/model_full/POINT.log keeps the run's output, its time, the check and its status
+MODEL_FULL_POINTS ?= tt ss ff ss_cold ff_hot
+MODEL_FIT_POINTS = $(shell awk -F= '$$1 == "fit_points" { print $$2 }' benches/model.sh)
+model_point_tt := $(params_point_tt)
+model_point_ss := $(params_point_ss)
+model_point_ff := $(params_point_ff)
+model_point_ss_cold := $(crossing_ss_cold)
+model_point_ff_hot := $(crossing_ff_hot)
+
+model-full-sweep: meas model gds extracted
+	@mkdir -p build/model_full
+	@for point in $(MODEL_FULL_POINTS); do rm -rf build/model_full/$$point build/model_full/$$point.log; \
+		$(MAKE) --no-print-directory build/model_full/$$point.log; done
+	@failed=0; for point in $(MODEL_FULL_POINTS); do \
+		echo "== $$point"; grep -e "^time:" -e "_mhz = " -e "_deg = " -e "_pct = " -e "^exit:" build/model_full/$$point.log; \
+		grep -qx "exit: 0" build/model_full/$$point.log || failed=1; \
+	done; exit $$failed
+
+build/model_full/%.log:
+	@mkdir -p $(@D)
+	@test -n "$(model_point_$*)" || { echo "model-full-sweep: no point named $*" >&2; exit 1; }
+	@test -n "$(MODEL_FIT_POINTS)" || { echo "model-full-sweep: no fit_points in benches/model.sh" >&2; exit 1; }
+	bash -c 'TIMEFORMAT="time: %U s user, %S s system, %R s wall"; \
+		{ time MODEL_SWEEP=full $(SIGNOFF) sim signoff/elkdroopclock.toml model $(model_point_$*) -j 1 --out build/model_full/$* ; } > $@.part 2>&1; \
+		status=$$?; params=$$(ls build/model_full/$*/spec/model/*/params.txt 2> /dev/null | head -1); \
+		if [ -s "$$params" ]; then build/bin/elkmodel fit-check "$$params" $(MODEL_FIT_POINTS) build/model_full/$*/params_fit.txt >> $@.part 2>&1 || status=1; \
+		else echo "model-full-sweep: no params.txt at $*" >> $@.part; status=1; fi; \
+		echo "exit: $$status" >> $@.part'
+	@mv $@.part $@
+
 # every configuration, whole. the macro's configuration starts first, since its loop on the
 # extracted macro is its longest run, and runs beside the rest. the block configurations run
 # next, side by side, because their benches of seconds timed out when they shared the cores with
 # the main configuration's twenty simulations; then the main configuration and the ring's run
 # side by side. each configuration but the main one gets one core and the main one the rest but
-# two, and the model bench runs its sweep parts one at a time, so that about as many simulations
-# run as there are cores: with twenty at once on eight cores the ring bench's deck at ss took
-# 596 s of CPU against 306 s alone (doc/notes/ci-time.md). OPEN passes, FAIL and ERROR fail here
+# two, so that about as many simulations run as there are cores: with twenty at once on eight
+# cores the ring bench's deck at ss took 596 s of CPU against 306 s alone (doc/notes/ci-time.md).
+# on four cores or fewer the main configuration takes them all, since the cores less two would
+# run its benches one or two at a time. the model bench starts its sweep parts on idle cores
+# itself. OPEN passes, FAIL and ERROR fail here
 CORES ?= $(shell nproc)
 MAIN_CONFIG := signoff/elkdroopclock.toml
 MACRO_CONFIG := signoff/elkdroopclock_macro.toml
-MAIN_JOBS := $(shell n=$$(( $(CORES) - 2 )); [ $$n -ge 1 ] || n=1; echo $$n)
+MAIN_JOBS := $(shell n=$$(( $(CORES) - 2 )); [ $(CORES) -gt 4 ] || n=$(CORES); [ $$n -ge 1 ] || n=1; echo $$n)
 LONG_CONFIGS := $(MAIN_CONFIG) signoff/ring.toml
 BLOCK_CONFIGS := $(filter-out $(LONG_CONFIGS) $(MACRO_CONFIG),$(CONFIGS))
 signoff: meas model gds extracted wires
@@ -116,7 +159,7 @@ signoff: meas model gds extracted wires
 		pids=""; \
 		for config in $$group; do \
 			jobs=1; [ "$$config" != "$(MAIN_CONFIG)" ] || jobs=$(MAIN_JOBS); \
-			MODEL_SWEEP_JOBS=1 $(SIGNOFF) run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+			$(SIGNOFF) run -j $$jobs $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 		done; \
 		for pid in $$pids; do wait $$pid || failed=1; done; \
 	done; \
@@ -137,6 +180,9 @@ gds: $(foreach block,$(DRAWN),build/gds/$(block).gds) build/gds/elkdroopclock.gd
 build/gds/%.gds: layout/%.py layout/devices.py
 	@mkdir -p build/gds
 	$(PYTHON_EXE) layout/$*.py $@
+
+# outdiv's script places the devices that its schematic lists
+build/gds/outdiv.gds: spice/outdiv.spice
 
 # the macro and its LEF, from the drawn blocks
 build/gds/elkdroopclock.gds: layout/elkdroopclock.py layout/devices.py $(foreach block,$(DRAWN),build/gds/$(block).gds)

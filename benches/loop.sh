@@ -220,8 +220,9 @@ else
 fi
 
 # closed loop from the searched band with vctrl at the window centre. hold stays high
-# for the first 300 ns, so the ring and its bias settle before the loop closes; the
-# reference then rises 5 ns after hold falls, at whatever phase the divider has.
+# for the first 300 ns, so the ring and its bias settle before the loop closes, and the
+# reference first rises at least 5 ns after hold falls, placed from the divider's phase.
+# the macro's reference rises at 305 ns, at whatever phase the divider has
 bank=""
 for k in 0 1 2 3 4 5; do
     bank+="vb$k b$k 0 {$(( (band >> k) & 1 ))*vdd}"$'\n'
@@ -281,16 +282,22 @@ wrdata $name.txt $probes
 DECK
 }
 
+# the hold phase runs first, and the reference's first rise is placed from the divider's last
+# rises in it. with the divider 0.725 of a reference period behind a 45% reference, the
+# detector gives vdda/2, where the filter stands when hold falls, on the slope that the loop
+# locks on. at the window centre the divider starts 45 degrees further behind, a step of a
+# quarter of vdda at the detector, so that every point compares the response to the same step
+# and not to the divider's chance phase, which gave vctrl swings of 63 to 418 mV.
 # near the low edge the lock point lies about 40 degrees from the detector's fold, and from an
-# arbitrary divider phase the capture crossed it, with the model and the transistors slipping at
-# different times. the hold phase is therefore run first, and the reference's first rise placed
-# so that the divider follows it by 0.725 of a period, where a 45% reference gives vdda/2 at the
-# detector as the filter holds
+# arbitrary divider phase the capture crossed it, so the step is zero there
+step_deg=45
+[ "$mode" = edge ] && step_deg=0
 ref_delay=305n
-if [ "$mode" = edge ]; then
+if [ "$mode" != macro ]; then
     loop_deck hold 300n 1
     spice hold.sp hold.log
-    ref_delay=$(awk -v level="$half" -v fref="$fref" '
+    lag=$(awk -v s="$step_deg" 'BEGIN { printf "%.6f", 0.725 + s / 360 }')
+    ref_delay=$(awk -v level="$half" -v fref="$fref" -v lag="$lag" '
         NR == 1 { for (i = 1; i <= NF; i++) if ($i == "v(div_clk)") c = i; next }
         c && previous != "" && previous < level && $c >= level {
             rises[n++] = t + (level - previous) / ($c - previous) * ($1 - t)
@@ -300,10 +307,16 @@ if [ "$mode" = edge ]; then
             if (n < 3) exit 1
             period = (rises[n - 1] - rises[n - 3]) / 2
             k = 0
-            while (rises[n - 1] + k * period - 0.725 / fref < 305e-9) k++
-            printf "%.6e\n", rises[n - 1] + k * period - 0.725 / fref
+            while (rises[n - 1] + k * period - lag / fref < 305e-9) k++
+            printf "%.6e\n", rises[n - 1] + k * period - lag / fref
         }' "$run/hold.txt") || fail "fewer than three divider rises while hold is high"
-    echo "edge_ref_delay_ns = $(awk -v d="$ref_delay" 'BEGIN { print d * 1e9 }')"
+    delay_ns=$(awk -v d="$ref_delay" 'BEGIN { print d * 1e9 }')
+    if [ "$mode" = edge ]; then
+        echo "edge_ref_delay_ns = $delay_ns"
+    else
+        echo "step_ref_delay_ns = $delay_ns"
+        echo "step_set_deg = $step_deg"
+    fi
 fi
 loop_deck loop 2u "$ref_delay"
 spice loop.sp loop.log
@@ -325,5 +338,5 @@ awk -v a="$idda" -v c="$icore" -v vd="$vdd" -v vc="$SIGNOFF_VCORE" \
     'BEGIN { printf "power_mw = %.4f\n", -1000 * (a * vd + c * vc) }'
 [ "$mode" != macro ] || exit 0
 
-# the model from the same start, vctrl compared over each reference period
+# the model from the transistors' state at release, vctrl compared over each reference period
 "$model" step "$run/params.txt" "$band" "$wave" 300e-9 "$run/step_compare.txt" || fail "model step"

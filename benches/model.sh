@@ -22,31 +22,50 @@ params=$run/params.txt
 fail() { echo "model: $*" >&2; exit 1; }
 source "$root/benches/model_decks.sh"
 
+# ngspice runs on the machine, read from /proc
+running_simulations() {
+    local comm name count=0
+    for comm in /proc/[0-9]*/comm; do
+        read -r name 2> /dev/null < "$comm" || continue
+        [ "$name" = ngspice ] && count=$((count + 1))
+    done
+    echo "$count"
+}
+
 # ngspice runs of one band range FIRST to LAST of a pass in MODE, split into up to four parts,
-# with the parts' window files joined in band order. at most MODEL_SWEEP_JOBS parts run at once
-# (four unless set); make signoff sets one, because its benches already fill the cores. the
-# parts stay four whatever runs at once, because each band's windows are sized from the band
-# before it: in one part the least bandwidth at ff read 3.5% lower (doc/notes/model-sweep-parts.md)
+# with the parts' window files joined in band order. the parts stay four however many run at
+# once, because each band's windows are sized from the band before it: in one part the least
+# bandwidth at ff read 3.5% lower (doc/notes/model-sweep-parts.md). a part starts while a core is
+# idle, so a bench that runs alone takes the free cores and one among many runs a part at a time;
+# MODEL_SWEEP_JOBS caps the parts at once
 sweep_parts() {
     local name=$1 first=$2 last=$3 mode=$4
     shift 4
-    local count=$((last - first + 1)) parts=4 jobs=${MODEL_SWEEP_JOBS:-4} part from to next=0
-    [[ "$jobs" =~ ^[1-9][0-9]*$ ]] || fail "MODEL_SWEEP_JOBS '$jobs' is not a count of one or more"
+    local count=$((last - first + 1)) parts=4 cap=${MODEL_SWEEP_JOBS:-4} cores part from to pid
+    [[ "$cap" =~ ^[1-9][0-9]*$ ]] || fail "MODEL_SWEEP_JOBS '$cap' is not a count of one or more"
+    # signoff sets OMP_NUM_THREADS=1, which nproc would report as the count of cores
+    cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+    [[ "$cores" =~ ^[1-9][0-9]*$ ]] || fail "nproc gave '$cores'"
     (( count < parts )) && parts=$count
     local pids=()
     for ((part = 0; part < parts; part++)); do
         from=$((first + count * part / parts))
         to=$((first + count * (part + 1) / parts - 1))
         settled_sweep_deck "$name" "$from" "$to" "$part" "$settle" "$rail_low" "$rail_high" "$mode" "$@"
+
+        # the first part always starts, so the sweep moves on a busy machine
+        while (( $(jobs -rp | wc -l) > 0 )); do
+            (( $(jobs -rp | wc -l) < cap && $(running_simulations) < cores )) && break
+            sleep 1
+        done
         ( spice "$name$part.sp" "$name$part.log" ) &
         pids+=($!)
-        if (( ${#pids[@]} - next >= jobs )); then
-            wait "${pids[$next]}" || fail "a part of the $name sweep failed"
-            next=$((next + 1))
-        fi
+
+        # ngspice shows in /proc a moment after the fork
+        sleep 1
     done
-    for ((; next < ${#pids[@]}; next++)); do
-        wait "${pids[$next]}" || fail "a part of the $name sweep failed"
+    for pid in "${pids[@]}"; do
+        wait "$pid" || fail "a part of the $name sweep failed"
     done
     {
         head -n 1 "$run/${name}0_windows.txt"
@@ -88,29 +107,44 @@ block_figures "$centre"
 cat "$run/blocks.txt" "$run/bands_coarse.txt" > "$run/params_coarse.txt"
 
 # the bands that run inside 704 to 896 MHz over the held window anywhere in the rail range, at
-# both rails, from just outside one held edge to just outside the other in steps of at most
-# vdda/16
+# both rails, from just outside one held edge to just outside the other. the grid has steps of
+# at most vdda/16, all of it read. MODEL_SWEEP=fit reads fit_points of it at the indices that
+# `elkmodel refit` takes, and the model fits each band's points with a cubic; that form is not
+# the default, because it moved the least bandwidth by up to 1.5% against the full sweep, over
+# the 1% that would let it stand in (doc/notes/model-sweep-fit.md)
+fit_points=7
+sweep=${MODEL_SWEEP:-full}
+[[ "$sweep" =~ ^(fit|full)$ ]] || fail "MODEL_SWEEP '$sweep' is neither fit nor full"
 "$model" serving-bands "$run/params_coarse.txt" > "$run/serving.txt" || fail "serving bands"
 read -r first last < <(awk 'NR == 1 { first = $1 } { last = $1 } END { if (NR) print first, last }' "$run/serving.txt") || true
 [[ "${first:-}" =~ ^[0-9]+$ && "${last:-}" =~ ^[0-9]+$ ]] || fail "no band serves 704 to 896 MHz in the held window"
 echo "serving bands $first to $last" >&2
-read -r -a fine_points < <(awk -v a="$lo_on" -v b="$hi_on" -v v="$vdd" 'BEGIN {
+read -r -a fine_points < <(awk -v a="$lo_on" -v b="$hi_on" -v v="$vdd" -v count="$fit_points" -v sweep="$sweep" 'BEGIN {
     a -= 0.001; b += 0.001; n = int((b - a) / (v / 16)) + 1
-    for (k = 0; k <= n; k++) printf "%.6f ", a + (b - a) * k / n
+    if (sweep == "full" || count > n + 1) count = n + 1
+    for (j = 0; j < count; j++) printf "%.6f ", a + (b - a) * int(j * n / (count - 1) + 0.5) / n
     print "" }')
 sweep_parts fine "$first" "$last" every "${fine_points[@]}"
-"$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" "$run/fine_windows.txt" "$run/fine" > "$run/bands.txt" \
+fit=--fit
+[ "$sweep" = full ] && fit=""
+"$model" band-table 8 "$run/sweep_windows.txt" "$run/sweep" $fit "$run/fine_windows.txt" "$run/fine" > "$run/bands.txt" \
     || fail "band table"
 
 {
     echo "# generated by benches/model.sh at corner $SIGNOFF_CORNER (vdda $vdd V, vcore $vcore V, ${SIGNOFF_TEMP:-?} C)"
     bash "$root/benches/netlist_hashes.sh" || fail "netlist hashes"
-    echo "# filter and divider at band $centre; bands $first to $last at both rails from just below the held window's low edge to just above its high edge"
+    echo "# filter and divider at band $centre; bands $first to $last at both rails at ${#fine_points[@]} points from just below the held window's low edge to just above its high edge ($sweep sweep)"
     cat "$run/blocks.txt" "$run/bands.txt"
 } > "$params"
 echo "centre_band = $centre"
 echo "fine_band_first = $first"
 echo "fine_band_last = $last"
+echo "fine_points = ${#fine_points[@]}"
+if [ "$sweep" = fit ]; then
+    misfit=$(awk '$1 == "#" && $2 == "fit_misfit_max_pct" { print $3 }' "$run/bands.txt")
+    [ -n "$misfit" ] || fail "the band table names no fit misfit"
+    echo "fit_misfit_max_pct = $misfit"
+fi
 echo "filter_fit_error_pct = $(lookup fit_error_pct "$run/filter.txt")"
 echo "rpd_ohm = $(lookup rpd_ohm "$run/detector.txt")"
 echo "div_delay_ps = $(awk -v d="$(lookup div_delay_s "$run/delay.txt")" 'BEGIN { print d * 1e12 }')"

@@ -68,10 +68,11 @@ $(OBJ)/test_held: $(OBJ)/test_held.o $(ANALOG)
 $(OBJ)/test_held.o: tests/test_held.cpp *.h tests/*.h | $(OBJ)
 	$(CXX) $(CXXFLAGS) -I. -c -o $@ $<
 
-test: $(OBJ)/test_analog $(OBJ)/test_loop $(OBJ)/test_held
+test: $(OBJ)/test_analog $(OBJ)/test_loop $(OBJ)/test_held $(BIN)/elkmodel
 	$(OBJ)/test_analog $(ROOT)/tests/cases/clock_tree
 	$(OBJ)/test_loop
 	$(OBJ)/test_held
+	bash tests/test_refit.sh $(BIN)/elkmodel
 
 $(OBJ) $(BIN):
 	mkdir -p $@

@@ -51,6 +51,10 @@ void BandCurve::evaluate(double v, double& value, double& derivative) const
 {
     if (empty())
         throw std::runtime_error("an empty band curve was evaluated");
+    if (is_fitted()) {
+        evaluate_fit(v, value, derivative);
+        return;
+    }
     size_t n = volts_.size();
     if (v <= volts_[0]) {
         value = hz_[0] + slopes_[0] * (v - volts_[0]);
@@ -535,6 +539,70 @@ double step_error_pct(const std::vector<double>& transistor, const std::vector<d
     if (!(peak > 0))
         throw std::runtime_error("step error: the transistors' vctrl never leaves its final value");
     return 100 * error / peak;
+}
+
+LadderState fit_ladder_state(const Params& params, const std::vector<double>& time,
+                             const std::vector<double>& vctrl,
+                             const std::vector<std::pair<double, double>>& levels, double at)
+{
+    if (time.size() != vctrl.size() || time.size() < 3)
+        throw std::runtime_error("ladder fit: needs at least three samples, each with a time");
+    if (levels.empty() || levels.front().first > time.front())
+        throw std::runtime_error("ladder fit: no detector level at the first sample");
+    if (at < time.back())
+        throw std::runtime_error("ladder fit: the state is asked before the last sample");
+
+    // vctrl is linear in the state at the first sample: v = a * from_mid + b * from_vctrl + driven
+    double ra = params.rpd_ohm + params.r1_ohm;
+    Ladder from_mid(ra, params.c1_f, params.r2_ohm, params.c2_f);
+    Ladder from_vctrl = from_mid, driven = from_mid;
+    from_mid.set(1, 0);
+    from_vctrl.set(0, 1);
+    driven.set(0, 0);
+
+    size_t next = 0;
+    double level = 0, now = time.front();
+    auto advance_to = [&](double until) {
+        while (true) {
+            while (next < levels.size() && levels[next].first <= now)
+                level = levels[next++].second;
+            double stop = next < levels.size() ? std::min(until, levels[next].first) : until;
+            if (stop > now) {
+                from_mid.advance(0, stop - now);
+                from_vctrl.advance(0, stop - now);
+                driven.advance(level, stop - now);
+                now = stop;
+            }
+            if (stop >= until)
+                return;
+        }
+    };
+
+    // samples weighted by the time that each stands for, since the solver's steps are uneven
+    double g11 = 0, g12 = 0, g22 = 0, h1 = 0, h2 = 0;
+    for (size_t k = 0; k < time.size(); ++k) {
+        if (k > 0 && !(time[k] >= time[k - 1]))
+            throw std::runtime_error("ladder fit: sample times must rise");
+        advance_to(time[k]);
+        double before = k > 0 ? time[k] - time[k - 1] : 0;
+        double after = k + 1 < time.size() ? time[k + 1] - time[k] : 0;
+        double weight = (before + after) / 2;
+        double x1 = from_mid.v2(), x2 = from_vctrl.v2(), y = vctrl[k] - driven.v2();
+        g11 += weight * x1 * x1;
+        g12 += weight * x1 * x2;
+        g22 += weight * x2 * x2;
+        h1 += weight * x1 * y;
+        h2 += weight * x2 * y;
+    }
+    double det = g11 * g22 - g12 * g12;
+    if (!(std::abs(det) > 1e-12 * g11 * g22))
+        throw std::runtime_error("ladder fit: the samples do not fix both capacitor voltages");
+    double a = (h1 * g22 - h2 * g12) / det;
+    double b = (h2 * g11 - h1 * g12) / det;
+
+    advance_to(at);
+    return {a * from_mid.v1() + b * from_vctrl.v1() + driven.v1(),
+            a * from_mid.v2() + b * from_vctrl.v2() + driven.v2()};
 }
 
 }

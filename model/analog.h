@@ -137,4 +137,16 @@ private:
 double step_error_pct(const std::vector<double>& transistor, const std::vector<double>& model,
                       double final_value);
 
+struct LadderState {
+    double mid_v = 0;
+    double vctrl_v = 0;
+};
+
+// the ladder's capacitor voltages at `at`, fitted by least squares to vctrl sampled at `time`
+// while the detector's output stood at each (time, volts) of `levels` from that time on. the
+// first level starts at or before the first sample, and `at` is not before the last sample
+LadderState fit_ladder_state(const Params& params, const std::vector<double>& time,
+                             const std::vector<double>& vctrl,
+                             const std::vector<std::pair<double, double>>& levels, double at);
+
 }

@@ -1,10 +1,13 @@
 #include "fit.h"
+#include "loop.h"
 
+#include <algorithm>
 #include <array>
 #include <cmath>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
+#include <string>
 
 namespace elk {
 
@@ -187,6 +190,100 @@ LadderFit fit_lpf(const std::vector<AcPoint>& points)
     }
     double rms = std::sqrt(cost / residual.size());
     return {std::exp(x[0]), std::exp(x[1]), std::exp(x[2]), std::exp(x[3]), 100 * rms};
+}
+
+// normal equations (X^T X) a = X^T y with X[i][k] = x_i^k, by elimination with partial pivoting
+std::vector<double> fit_polynomial(const std::vector<double>& x, const std::vector<double>& y, int degree)
+{
+    size_t m = degree + 1;
+    if (degree < 0 || x.size() != y.size() || x.size() < m)
+        throw std::invalid_argument("a polynomial fit of degree " + std::to_string(degree) + " needs at least "
+                                    + std::to_string(m) + " points and a value at each");
+    for (size_t i = 0; i < x.size(); ++i)
+        if (!std::isfinite(x[i]) || !std::isfinite(y[i]))
+            throw std::invalid_argument("a polynomial fit needs finite points");
+
+    std::vector<std::vector<double>> a(m, std::vector<double>(m + 1, 0));
+    for (size_t i = 0; i < x.size(); ++i) {
+        std::vector<double> power(m, 1);
+        for (size_t k = 1; k < m; ++k)
+            power[k] = power[k - 1] * x[i];
+        for (size_t j = 0; j < m; ++j) {
+            for (size_t k = 0; k < m; ++k)
+                a[j][k] += power[j] * power[k];
+            a[j][m] += power[j] * y[i];
+        }
+    }
+
+    for (size_t i = 0; i < m; ++i) {
+        size_t pivot = i;
+        for (size_t k = i + 1; k < m; ++k)
+            if (std::abs(a[k][i]) > std::abs(a[pivot][i]))
+                pivot = k;
+        std::swap(a[i], a[pivot]);
+        if (!(std::abs(a[i][i]) > 1e-12 * std::abs(a[0][0])))
+            throw std::invalid_argument("a polynomial fit of degree " + std::to_string(degree) + " needs at least "
+                                        + std::to_string(m) + " distinct points");
+        for (size_t k = i + 1; k < m; ++k) {
+            double factor = a[k][i] / a[i][i];
+            for (size_t j = i; j <= m; ++j)
+                a[k][j] -= factor * a[i][j];
+        }
+    }
+    std::vector<double> coefficients(m);
+    for (size_t i = m; i-- > 0;) {
+        coefficients[i] = a[i][m];
+        for (size_t j = i + 1; j < m; ++j)
+            coefficients[i] -= a[i][j] * coefficients[j];
+        coefficients[i] /= a[i][i];
+    }
+    return coefficients;
+}
+
+BandCurve BandCurve::fitted(std::vector<double> volts, std::vector<double> hz)
+{
+    BandCurve curve(std::move(volts), std::move(hz));
+    size_t n = curve.volts_.size();
+    if (n < least_fit_points)
+        throw std::invalid_argument("a fitted curve needs at least " + std::to_string(least_fit_points)
+                                    + " points, not " + std::to_string(n));
+
+    // f(v) = sum of a_k x^k with x = (v - centre) / half_span, x from -1 to 1 over the points
+    curve.centre_ = (curve.volts_.front() + curve.volts_.back()) / 2;
+    curve.half_span_ = (curve.volts_.back() - curve.volts_.front()) / 2;
+    std::vector<double> x;
+    for (double v : curve.volts_)
+        x.push_back((v - curve.centre_) / curve.half_span_);
+    curve.coefficients_ = fit_polynomial(x, curve.hz_, fit_degree);
+
+    for (size_t k = 0; k < n; ++k)
+        curve.misfit_ = std::max(curve.misfit_, std::abs(curve.value(curve.volts_[k]) / curve.hz_[k] - 1));
+
+    // the slope keeps the sign of the end points' secant, or the points are not one band's
+    double secant = curve.hz_.back() - curve.hz_.front();
+    for (int k = 0; k <= 64; ++k) {
+        double v = curve.volts_.front() + (curve.volts_.back() - curve.volts_.front()) * k / 64;
+        if (!(curve.slope(v) * secant > 0))
+            throw std::invalid_argument("the fitted curve turns between its end points, at "
+                                        + std::to_string(v) + " V");
+    }
+    return curve;
+}
+
+void BandCurve::evaluate_fit(double v, double& value, double& derivative) const
+{
+    double x = (std::clamp(v, volts_.front(), volts_.back()) - centre_) / half_span_;
+    value = 0;
+    derivative = 0;
+    for (size_t k = coefficients_.size(); k-- > 0;) {
+        derivative = derivative * x + value;
+        value = value * x + coefficients_[k];
+    }
+    derivative /= half_span_;
+
+    // straight beyond the end points
+    if (v < volts_.front() || v > volts_.back())
+        value += derivative * (v - std::clamp(v, volts_.front(), volts_.back()));
 }
 
 }

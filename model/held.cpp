@@ -13,7 +13,8 @@ bool serves(double hz)
     return hz >= serve_low_hz && hz <= serve_high_hz;
 }
 
-// a judged band must be measured across the whole window, finely, at every vcore level
+// a judged band must be measured across the whole window at every vcore level, finely or at
+// enough points for its fit
 void check_fine(const Params& p, int band)
 {
     // sweep windows print vctrl to six digits
@@ -22,11 +23,14 @@ void check_fine(const Params& p, int band)
     for (const auto* curves : {&p.curves, &p.curves_high}) {
         if (curves == &p.curves_high && !p.two_levels())
             break;
-        const auto& volts = (*curves)[band].volts();
+        const auto& curve = (*curves)[band];
+        const auto& volts = curve.volts();
         std::string level = curves == &p.curves ? " (lower vcore)" : " (higher vcore)";
         if (volts.front() > p.lo_on_v || volts.back() < p.hi_on_v)
             throw std::runtime_error(name + " serves inside the held window, but its curve" + level
                                      + " does not span the window");
+        if (curve.is_fitted())
+            continue;
         for (size_t k = 0; k + 1 < volts.size(); ++k)
             if (volts[k + 1] > p.lo_on_v && volts[k] < p.hi_on_v && volts[k + 1] - volts[k] > spacing)
                 throw std::runtime_error(name + " serves inside the held window, but its curve" + level + " has points "

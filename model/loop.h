@@ -21,18 +21,37 @@ class BandCurve {
 public:
     static constexpr size_t least_points = 3;
 
+    // a fitted curve is the least-squares cubic through its points, and the same straight lines
+    // beyond them
+    static constexpr int fit_degree = 3;
+    static constexpr size_t least_fit_points = fit_degree + 1;
+
     BandCurve() = default;
     BandCurve(std::vector<double> volts, std::vector<double> hz);
 
+    // throws std::invalid_argument as the constructor does, on fewer than least_fit_points
+    // points, and on a fit whose slope changes sign between the end points
+    static BandCurve fitted(std::vector<double> volts, std::vector<double> hz);
+
     bool empty() const { return volts_.empty(); }
+    bool is_fitted() const { return !coefficients_.empty(); }
     const std::vector<double>& volts() const { return volts_; }
     const std::vector<double>& hz() const { return hz_; }
     double value(double vctrl_v) const;
     double slope(double vctrl_v) const;
 
+    // largest distance of a point from the fit, relative to its frequency; zero when not fitted
+    double misfit() const { return misfit_; }
+
 private:
     std::vector<double> volts_, hz_, slopes_;
+
+    // the fit in x = (vctrl - centre_) / half_span_, from the constant term up
+    std::vector<double> coefficients_;
+    double centre_ = 0, half_span_ = 1, misfit_ = 0;
+
     void evaluate(double vctrl_v, double& value, double& slope) const;
+    void evaluate_fit(double vctrl_v, double& value, double& slope) const;
 };
 
 // the curve of a `band` line, seven frequencies at band_line_fractions of vdda
@@ -204,8 +223,8 @@ LoopFigures analyse(const LinearLoop& loop);
 
 // the held window runs from lo's assert level to hi's, where TRACK leaves a lock point alone.
 // every band is judged there on a grid of vdda/64 and at every rail level of rail_grid wherever
-// it runs inside the output range, and its curves must have points no more than vdda/16 apart
-// across the window
+// it runs inside the output range, and its curves must have points across the window, no more
+// than vdda/16 apart or fitted
 constexpr double serve_low_hz = 704e6;
 constexpr double serve_high_hz = 896e6;
 constexpr int held_grid_per_vdda = 64;

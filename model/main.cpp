@@ -642,20 +642,19 @@ int loop_params(const Params& p, const std::string& dir)
     return 0;
 }
 
-// the model from the transistor run's state at its first reference rise after the loop
-// closes, compared period by period
-int step(const Params& p, int band, const std::string& wave_path, double closing, const std::string& out_path)
+// the model from the transistor run's state at release, compared period by period from the
+// first reference rise after it
+int step(const Params& p, int band, const std::string& wave_path, double release, const std::string& out_path)
 {
     auto table = meas::read_wrdata(wave_path);
     auto ref = meas::column(table, "v(ref_clk)");
     auto div = meas::column(table, "v(div_clk)");
     auto vctrl = meas::column(table, "v(vctrl)");
-    auto mid = meas::column(table, "v(xtop.xlf.mid)");
     double level = p.vdda_v / 2;
 
     auto ref_edges = meas::crossings(ref, level);
     auto div_edges = meas::crossings(div, level);
-    auto rises = meas::inside(ref_edges.rising, meas::Window{closing, vctrl.time.back()});
+    auto rises = meas::inside(ref_edges.rising, meas::Window{release, vctrl.time.back()});
     if (rises.size() < 16 || div_edges.rising.empty())
         throw std::runtime_error(wave_path + ": too few reference or divider edges after the loop closes");
     double start = rises.front();
@@ -665,16 +664,50 @@ int step(const Params& p, int band, const std::string& wave_path, double closing
         throw std::runtime_error(wave_path + ": the reference never falls");
     double ref_duty = (*fall - start) * fref;
 
-    auto anchor = std::upper_bound(div_edges.rising.begin(), div_edges.rising.end(), start + p.div_delay_s + 1e-9);
+    // the model starts at the divider's last edge before release, where the detector still
+    // follows the divider alone, because an edge already on its way through the divider at the
+    // start would be lost. started at release itself, ss lost 2 ns of div high and its first
+    // period read 37 mV low
+    auto last_before = [&](const std::vector<double>& edges) {
+        auto after = std::upper_bound(edges.begin(), edges.end(), release);
+        return after == edges.begin() ? -inf : *(after - 1);
+    };
+    double begin = std::max(last_before(div_edges.rising), last_before(div_edges.falling));
+    if (!(begin > release - 1 / fref))
+        throw std::runtime_error(wave_path + ": no divider edge in the last reference period of hold");
+    auto anchor = std::upper_bound(div_edges.rising.begin(), div_edges.rising.end(), begin + p.div_delay_s + 1e-9);
     if (anchor == div_edges.rising.end())
         throw std::runtime_error(wave_path + ": no divider rise to start from");
+    auto first_div = std::upper_bound(div_edges.rising.begin(), div_edges.rising.end(), start);
+    if (first_div == div_edges.rising.end())
+        throw std::runtime_error(wave_path + ": no divider rise after the first reference rise");
 
-    // the model's time 0 is the transistors' start
+    // vctrl carries a ripple at three times the ring's frequency (14 mV at tt), so a single
+    // sample misplaces the filter's state. the state is fitted over two reference periods of hold
+    // instead, where the detector follows the divider alone
+    meas::Window hold_tail{begin - 2 / fref, begin};
+    if (hold_tail.from < vctrl.time.front())
+        throw std::runtime_error(wave_path + ": the run holds for less than two reference periods");
+    std::vector<std::pair<double, double>> levels{
+        {hold_tail.from, meas::value_at(div, hold_tail.from) > level ? p.pd_high_v : p.pd_low_v}};
+    for (double t : meas::inside(div_edges.rising, hold_tail))
+        levels.push_back({t, p.pd_high_v});
+    for (double t : meas::inside(div_edges.falling, hold_tail))
+        levels.push_back({t, p.pd_low_v});
+    std::sort(levels.begin(), levels.end());
+    std::vector<double> sample_time, sample_vctrl;
+    for (size_t k = 0; k < vctrl.time.size(); ++k)
+        if (hold_tail.contains(vctrl.time[k])) {
+            sample_time.push_back(vctrl.time[k]);
+            sample_vctrl.push_back(vctrl.value[k]);
+        }
+    auto state = fit_ladder_state(p, sample_time, sample_vctrl, levels, begin);
+
     Loop loop(p);
     loop.drive_controls(band, false, true, 0);
-    loop.preset_edges(meas::value_at(vctrl, start), meas::value_at(mid, start), *anchor - start, 0);
+    loop.preset_edges(state.vctrl_v, state.mid_v, *anchor - begin, start - begin);
     loop.set_reference(fref, ref_duty);
-    loop.run_for(vctrl.time.back() - start);
+    loop.run_for(vctrl.time.back() - begin);
 
     std::vector<double> transistor;
     for (size_t k = 0; k + 1 < rises.size(); ++k) {
@@ -704,6 +737,9 @@ int step(const Params& p, int band, const std::string& wave_path, double closing
             std::fprintf(out, "%.6e %.6f %.6f\n", rises[k], transistor[k], model_values[k]);
         std::fclose(out);
     }
+    print("step_start_phase_deg", 360 * (*first_div - start) * fref);
+    print("step_start_vctrl_v", state.vctrl_v);
+    print("step_start_mid_v", state.mid_v);
     print("step_error_pct", step_error_pct(transistor, model_values, final_value));
     print("step_peak_deviation_mv", 1e3 * peak);
     print("step_final_vctrl_v", final_value);
@@ -794,14 +830,21 @@ using Level = std::map<int, Curve>;
 // vcore levels are told apart to a millivolt
 long level_key(double vcore_v) { return std::lround(vcore_v * 1e3); }
 
+struct SweepFiles {
+    std::string windows, prefix;
+    bool fit = false;
+};
+
 // curve lines from one or more sweeps, a later sweep's points standing in for all of an earlier
-// one's at the same band and vcore. with two vcore levels every band needs a curve at the lower one;
-// a band with too few points at the higher one gets the lower curve scaled by its own ratio of the
-// two at a shared vctrl, or by the ratio interpolated between the nearest bands that have one
-int band_table(long periods, const std::vector<std::pair<std::string, std::string>>& sweeps)
+// one's at the same band and vcore, and fit lines for the points of a sweep read for a fit. with
+// two vcore levels every band needs a curve at the lower one; a band with too few points at the
+// higher one gets the lower curve scaled by its own ratio of the two at a shared vctrl, or by the
+// ratio interpolated between the nearest bands that have one, and a scaled curve is never fitted
+int band_table(long periods, const std::vector<SweepFiles>& sweeps)
 {
     std::map<long, Level> levels;
-    for (const auto& [windows, prefix] : sweeps) {
+    std::map<long, std::map<int, bool>> fitted;
+    for (const auto& [windows, prefix, fit] : sweeps) {
         Sweep sweep{prefix, {}};
         std::map<long, Level> taken;
         for (const auto& row : read_rows(windows, 5)) {
@@ -819,37 +862,54 @@ int band_table(long periods, const std::vector<std::pair<std::string, std::strin
             std::sort(points.begin(), points.end());
         }
         for (auto& [key, bands] : taken)
-            for (auto& [band, points] : bands)
+            for (auto& [band, points] : bands) {
                 levels[key][band] = std::move(points);
+                fitted[key][band] = fit;
+            }
     }
     if (levels.empty())
         throw std::runtime_error("band table: no window");
     if (levels.size() > 2)
         throw std::runtime_error("band table: windows at " + std::to_string(levels.size()) + " vcore levels, not one or two");
 
-    auto print_curve = [](const char* kind, int band, const Curve& points) {
+    double misfit = 0;
+    std::string misfit_where;
+    auto print_curve = [&](std::string kind, int band, const Curve& points, bool fit) {
         std::vector<double> volts, hz;
         for (auto [v, f] : points) {
             volts.push_back(v);
             hz.push_back(f);
         }
+        if (fit)
+            kind.replace(0, 5, "fit");
         try {
-            BandCurve check(volts, hz);
+            auto check = fit ? BandCurve::fitted(volts, hz) : BandCurve(volts, hz);
+            if (check.misfit() > misfit) {
+                misfit = check.misfit();
+                misfit_where = kind + " of band " + std::to_string(band);
+            }
         } catch (const std::invalid_argument& error) {
-            throw std::runtime_error(std::string(kind) + " of band " + std::to_string(band) + ": " + error.what());
+            throw std::runtime_error(kind + " of band " + std::to_string(band) + ": " + error.what());
         }
-        std::printf("%s %d", kind, band);
+        std::printf("%s %d", kind.c_str(), band);
         for (auto [v, f] : points)
             std::printf(" %.6f %.7e", v, f);
         std::printf("\n");
     };
+    auto print_misfit = [&] {
+        if (!misfit_where.empty())
+            std::printf("# fit_misfit_max_pct %.4g in the %s\n", 100 * misfit, misfit_where.c_str());
+    };
 
     const Level& low = levels.begin()->second;
+    const auto& low_fitted = fitted.begin()->second;
     if (levels.size() == 1) {
         for (const auto& [band, points] : low)
-            print_curve("curve", band, points);
+            print_curve("curve", band, points, low_fitted.at(band));
+        print_misfit();
         return 0;
     }
+    const auto& high_fitted = fitted.rbegin()->second;
     const Level& high = levels.rbegin()->second;
     std::printf("curve_vcore_low_v = %.3f\n", levels.begin()->first / 1e3);
     std::printf("curve_vcore_high_v = %.3f\n", levels.rbegin()->first / 1e3);
@@ -883,21 +943,112 @@ int band_table(long periods, const std::vector<std::pair<std::string, std::strin
 
     std::string derived;
     for (const auto& [band, points] : low) {
-        print_curve("curve", band, points);
+        print_curve("curve", band, points, low_fitted.at(band));
         auto measured = high.find(band);
-        if (measured != high.end() && measured->second.size() >= BandCurve::least_points) {
-            print_curve("curve_high", band, measured->second);
+        bool fit = measured != high.end() && high_fitted.at(band);
+        size_t least = fit ? BandCurve::least_fit_points : BandCurve::least_points;
+        if (measured != high.end() && measured->second.size() >= least) {
+            print_curve("curve_high", band, measured->second, fit);
             continue;
         }
         Curve scaled;
         double ratio = ratio_at(band);
         for (auto [v, f] : points)
             scaled.push_back({v, f * ratio});
-        print_curve("curve_high", band, scaled);
+        print_curve("curve_high", band, scaled, false);
         derived += " " + std::to_string(band);
     }
     if (!derived.empty())
         std::printf("# curve_high scaled from the lower curve in bands%s\n", derived.c_str());
+    print_misfit();
+    return 0;
+}
+
+// a parameter file whose finely swept curves, those of COUNT points or more, are cut to COUNT
+// points at the indices round(j (n - 1) / (COUNT - 1)) that benches/model.sh sweeps and written
+// as fit lines. every other line is copied
+std::string refit(const std::string& path, long count)
+{
+    if (count < long(BandCurve::least_fit_points))
+        throw std::runtime_error("refit: a fit needs at least " + std::to_string(BandCurve::least_fit_points) + " points");
+    read_params(path);
+    std::ifstream file(path);
+    std::ostringstream out;
+    std::string text;
+    long cut = 0;
+    while (std::getline(file, text)) {
+        std::istringstream words(text);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        long n = (long(fields.size()) - 2) / 2;
+        bool curve = !fields.empty() && (fields[0] == "curve" || fields[0] == "curve_high");
+        if (!curve || n < count) {
+            out << text << "\n";
+            continue;
+        }
+        out << (fields[0] == "curve" ? "fit" : "fit_high") << " " << fields[1];
+        for (long j = 0; j < count; ++j) {
+            long k = std::lround(double(j) * (n - 1) / (count - 1));
+            out << " " << fields[2 + 2 * k] << " " << fields[3 + 2 * k];
+        }
+        out << "\n";
+        ++cut;
+    }
+    if (cut == 0)
+        throw std::runtime_error(path + ": no curve has " + std::to_string(count) + " points or more");
+    return out.str();
+}
+
+// held-window figures of a finely swept parameter file, as judged on its interpolated curves
+// and on a fit of all its points, against its refit to COUNT points, which is written to OUT.
+// a figure that the fewer points move by more than 1% from the fit of all points fails
+constexpr double fit_tolerance_pct = 1;
+
+int fit_check(const std::string& path, long count, const std::string& out_path)
+{
+    auto params = read_params(path);
+    long most = 0;
+    for (int band = 0; band < band_count; ++band)
+        if (params.has_band(band))
+            most = std::max(most, long(params.curves[band].volts().size()));
+    auto write = [&](const std::string& where, long points) {
+        std::ofstream out(where);
+        out << refit(path, points);
+        if (!out)
+            throw std::runtime_error(where + ": cannot write");
+    };
+    std::string all_path = out_path + ".all";
+    write(out_path, count);
+    write(all_path, most);
+    auto full = judge_held(params);
+    auto all = judge_held(read_params(all_path));
+    auto fitted = judge_held(read_params(out_path));
+
+    double worst = 0, worst_full = 0;
+    auto compare = [&](const std::string& name, const HeldPoint& a, const HeldPoint& b, const HeldPoint& c,
+                       double scale, const std::string& unit) {
+        double from_full = 100 * (c.value / a.value - 1), from_all = 100 * (c.value / b.value - 1);
+        print("full_" + name + unit, a.value * scale);
+        print("all_fit_" + name + unit, b.value * scale);
+        print("fit_" + name + unit, c.value * scale);
+        print(name + "_from_full_pct", from_full);
+        print(name + "_from_all_fit_pct", from_all);
+        worst_full = std::max(worst_full, std::abs(from_full));
+        worst = std::max(worst, std::abs(from_all));
+    };
+    compare("bw_min", full.bw_min, all.bw_min, fitted.bw_min, 1e-6, "_mhz");
+    compare("bw_max", full.bw_max, all.bw_max, fitted.bw_max, 1e-6, "_mhz");
+    compare("pm_min", full.pm_min, all.pm_min, fitted.pm_min, 1, "_deg");
+    print("fit_points", count);
+    print("all_points", most);
+    print("from_full_max_pct", worst_full);
+    print("from_all_fit_max_pct", worst);
+    if (worst > fit_tolerance_pct) {
+        std::fprintf(stderr, "elkmodel: the fit on %ld points moves a held-window figure by %.3g%% from the fit on "
+                     "all %ld, more than %g%%\n", count, worst, most, fit_tolerance_pct);
+        return 1;
+    }
     return 0;
 }
 
@@ -912,9 +1063,11 @@ int usage()
                          "       elkmodel held PARAMS [TABLE]\n"
                          "       elkmodel serving-bands PARAMS\n"
                          "       elkmodel loop-params PARAMS DIR\n"
-                         "       elkmodel step PARAMS BAND WAVE CLOSING [OUT]\n"
+                         "       elkmodel step PARAMS BAND WAVE RELEASE [OUT]\n"
                          "       elkmodel fit-lpf AC_FILE\n"
-                         "       elkmodel band-table PERIODS WINDOWS PREFIX [WINDOWS PREFIX]...\n"
+                         "       elkmodel band-table PERIODS [--fit] WINDOWS PREFIX [[--fit] WINDOWS PREFIX]...\n"
+                         "       elkmodel refit PARAMS COUNT\n"
+                         "       elkmodel fit-check PARAMS COUNT OUT\n"
                          "       elkmodel divider-delay WAVE DIVIDER CK_LEVEL DIV_LEVEL FROM TO\n");
     return 2;
 }
@@ -950,12 +1103,23 @@ int main(int argc, char** argv)
             print("fit_error_pct", fit.error_pct);
             return 0;
         }
-        if (command == "band-table" && argc >= 5 && argc % 2 == 1) {
-            std::vector<std::pair<std::string, std::string>> sweeps;
-            for (int k = 3; k + 1 < argc; k += 2)
-                sweeps.push_back({argv[k], argv[k + 1]});
+        if (command == "band-table" && argc >= 5) {
+            std::vector<SweepFiles> sweeps;
+            for (int k = 3; k < argc; k += 2) {
+                bool fit = std::string(argv[k]) == "--fit";
+                k += fit;
+                if (k + 1 >= argc)
+                    return usage();
+                sweeps.push_back({argv[k], argv[k + 1], fit});
+            }
             return band_table(meas::parse_count(argv[2], "periods"), sweeps);
         }
+        if (command == "refit" && argc == 4) {
+            std::printf("%s", refit(argv[2], meas::parse_count(argv[3], "count")).c_str());
+            return 0;
+        }
+        if (command == "fit-check" && argc == 5)
+            return fit_check(argv[2], meas::parse_count(argv[3], "count"), argv[4]);
         if (command == "divider-delay" && argc == 8)
             return divider_delay(argv[2], argv[3], arg_number(argv[4]), arg_number(argv[5]), arg_number(argv[6]),
                                  arg_number(argv[7]));

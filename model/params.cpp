@@ -95,13 +95,14 @@ Params read_params(const std::string& path)
     int line = 0;
     while (next_fields(file, fields, line)) {
 
-        // band table, seven points at fixed fractions of vdda or points of its own, and curves at
-        // the higher vcore level
-        if (fields[0] == "band" || fields[0] == "curve" || fields[0] == "curve_high") {
+        // band table, seven points at fixed fractions of vdda or points of its own, interpolated
+        // or fitted, and curves at the higher vcore level
+        bool fit = fields[0] == "fit" || fields[0] == "fit_high";
+        if (fields[0] == "band" || fields[0] == "curve" || fields[0] == "curve_high" || fit) {
             if (fields.size() < 2)
                 throw ParamError(path, line, "a " + fields[0] + " line needs a band code");
             int band = code(fields[1], path, line);
-            bool high = fields[0] == "curve_high";
+            bool high = fields[0] == "curve_high" || fields[0] == "fit_high";
             if (!(high ? high_bands : bands).insert(band).second)
                 throw ParamError(path, line, "band " + fields[1] + " repeated");
             std::vector<double> values;
@@ -114,14 +115,14 @@ Params read_params(const std::string& path)
                 continue;
             }
             if (values.size() % 2 != 0)
-                throw ParamError(path, line, "a curve line needs pairs of vctrl and frequency");
+                throw ParamError(path, line, "a " + fields[0] + " line needs pairs of vctrl and frequency");
             std::vector<double> volts, hz;
             for (size_t k = 0; k < values.size(); k += 2) {
                 volts.push_back(values[k]);
                 hz.push_back(values[k + 1]);
             }
             try {
-                (high ? p.curves_high : p.curves)[band] = BandCurve(volts, hz);
+                (high ? p.curves_high : p.curves)[band] = fit ? BandCurve::fitted(volts, hz) : BandCurve(volts, hz);
             } catch (const std::invalid_argument& error) {
                 throw ParamError(path, line, error.what());
             }

@@ -364,6 +364,64 @@ void step_error()
     check(throws([] { step_error_pct({1, 1}, {1, 1}, 1); }), "step error: flat transistors");
 }
 
+// a 50 MHz square drive from a known state, sampled every 10 ps with and without a 2.4 GHz ripple
+void ladder_fit()
+{
+    auto p = linear_params(0);
+    double ra = p.rpd_ohm + p.r1_ohm, from = 260e-9, at = 300e-9;
+    std::vector<std::pair<double, double>> levels;
+    for (int k = 0; k < 8; ++k)
+        levels.push_back({from - 3e-9 + 10e-9 * k, k % 2 ? p.pd_low_v : p.pd_high_v});
+
+    Ladder truth(ra, p.c1_f, p.r2_ohm, p.c2_f);
+    truth.set(1.1, 0.85);
+    std::vector<double> time, clean, rippled;
+    double now = from - 3e-9;
+    size_t next = 0;
+    for (int k = 0; k <= 4000; ++k) {
+        double t = from + 10e-12 * k;
+        while (now < t) {
+            double level = levels[next].second;
+            double stop = next + 1 < levels.size() ? std::min(t, levels[next + 1].first) : t;
+            truth.advance(level, stop - now);
+            now = stop;
+            if (next + 1 < levels.size() && levels[next + 1].first <= now)
+                ++next;
+        }
+        time.push_back(t);
+        clean.push_back(truth.v2());
+        rippled.push_back(truth.v2() + 0.016 * std::sin(2 * pi * 2.39e9 * t + 1));
+    }
+
+    auto exact = fit_ladder_state(p, time, clean, levels, at);
+    near(exact.vctrl_v, truth.v2(), 1e-6, "ladder fit: vctrl at the end");
+    near(exact.mid_v, truth.v1(), 1e-5, "ladder fit: mid at the end");
+    check(std::abs(truth.v1() - truth.v2()) > 0.03, "ladder fit: mid and vctrl apart at the end");
+
+    auto rough = fit_ladder_state(p, time, rippled, levels, at);
+    near(rough.vctrl_v, truth.v2(), 1e-3, "ladder fit through the ripple: vctrl");
+    near(rough.mid_v, truth.v1(), 5e-3, "ladder fit through the ripple: mid");
+    check(std::abs(rippled.back() - truth.v2()) > 5e-3, "ladder fit: the last sample alone is off");
+
+    // the state carried 5 ns past the last sample
+    Ladder later = truth;
+    later.advance(levels[4].second, 5e-9);
+    auto ahead = fit_ladder_state(p, time, clean, levels, at + 5e-9);
+    near(ahead.vctrl_v, later.v2(), 1e-6, "ladder fit: vctrl 5 ns past the samples");
+
+    std::vector<double> short_time(time.begin(), time.begin() + 2), short_vctrl(clean.begin(), clean.begin() + 2);
+    check(throws([&] { fit_ladder_state(p, short_time, short_vctrl, levels, at); }), "ladder fit: two samples");
+    check(throws([&] { fit_ladder_state(p, time, short_vctrl, levels, at); }), "ladder fit: sizes differ");
+    auto late = levels;
+    late.front().first = from + 1e-9;
+    check(throws([&] { fit_ladder_state(p, time, clean, late, at); }), "ladder fit: no level at the first sample");
+    check(throws([&] { fit_ladder_state(p, time, clean, {}, at); }), "ladder fit: no levels");
+    check(throws([&] { fit_ladder_state(p, time, clean, levels, at - 1e-9); }), "ladder fit: state before the samples end");
+    auto backward = time;
+    std::swap(backward[10], backward[11]);
+    check(throws([&] { fit_ladder_state(p, backward, clean, levels, at); }), "ladder fit: times out of order");
+}
+
 }
 
 void clock_tree_file(const std::string& dir)
@@ -393,6 +451,7 @@ int main(int argc, char** argv)
     divider_edges();
     linear_lock();
     step_error();
+    ladder_fit();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

@@ -1,9 +1,11 @@
+#include "fit.h"
 #include "loop.h"
 #include "check.h"
 #include "throws.h"
 
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <string>
 #include <vector>
 
@@ -227,6 +229,160 @@ void refused()
     check(!throws([&] { judge_held(aside); }), "a coarse band out of range is not judged");
 }
 
+
+// a cubic of known coefficients is fitted exactly, and a line is found through errors that
+// cancel in the least-squares sense
+void polynomial()
+{
+    std::vector<double> x, y;
+    for (int k = 0; k <= 6; ++k) {
+        x.push_back(-1 + k / 3.0);
+        y.push_back(2 - 3 * x.back() + 0.5 * x.back() * x.back() + 0.25 * std::pow(x.back(), 3));
+    }
+    auto cubic = fit_polynomial(x, y, 3);
+    check(cubic.size() == 4, "polynomial: four coefficients of a cubic");
+    if (cubic.size() == 4) {
+        near(cubic[0], 2, 1e-9, "polynomial: constant term");
+        near(cubic[1], -3, 1e-9, "polynomial: linear term");
+        near(cubic[2], 0.5, 1e-9, "polynomial: square term");
+        near(cubic[3], 0.25, 1e-9, "polynomial: cube term");
+    }
+
+    auto line = fit_polynomial({-1, 0, 1}, {1 - 2 + 0.1, 1 - 0.2, 1 + 2 + 0.1}, 1);
+    near(line[0], 1, 1e-12, "polynomial: line through cancelling errors, offset");
+    near(line[1], 2, 1e-12, "polynomial: line through cancelling errors, slope");
+
+    check(throws([] { fit_polynomial({0, 1, 2}, {1, 2, 3}, 3); }), "polynomial: fewer points than coefficients");
+    check(throws([] { fit_polynomial({0, 1, 2, 3}, {1, 2, 3}, 2); }), "polynomial: a value missing");
+    check(throws([] { fit_polynomial({0, 1, 1, 1}, {1, 2, 2, 2}, 2); }), "polynomial: two distinct points for a quadratic");
+    check(throws([] { fit_polynomial({0, 1, NAN, 3}, {1, 2, 3, 4}, 2); }), "polynomial: a point that is not a number");
+}
+
+// a band that falls 40 MHz/V at 0.9 V and bends with vctrl, read at five points
+double bent_hz(double v)
+{
+    double d = v - 0.9;
+    return 800e6 - 40e6 * d + 8e6 * d * d - 5e6 * d * d * d;
+}
+
+double bent_slope(double v)
+{
+    double d = v - 0.9;
+    return -40e6 + 16e6 * d - 15e6 * d * d;
+}
+
+BandCurve bent_fit(const std::vector<double>& volts)
+{
+    std::vector<double> hz;
+    for (double v : volts)
+        hz.push_back(bent_hz(v));
+    return BandCurve::fitted(volts, hz);
+}
+
+void fitted_curve()
+{
+    std::vector<double> volts{0.38, 0.64, 0.9, 1.16, 1.42};
+    auto curve = bent_fit(volts);
+    check(curve.is_fitted(), "fitted curve: marked as fitted");
+    for (double v : {0.4, 0.7, 0.9, 1.05, 1.4}) {
+        near(curve.value(v), bent_hz(v), 1e-3, "fitted curve: value at " + std::to_string(v) + " V");
+        near(curve.slope(v), bent_slope(v), 1e-3, "fitted curve: slope at " + std::to_string(v) + " V");
+    }
+    near(curve.misfit(), 0, 1e-12, "fitted curve: no misfit on a cubic");
+
+    // straight beyond the end points, on the end slopes
+    near(curve.slope(0.2), bent_slope(0.38), 1e-3, "fitted curve: slope below the points");
+    near(curve.value(0.2), bent_hz(0.38) - 0.18 * bent_slope(0.38), 1e-3, "fitted curve: value below the points");
+    near(curve.slope(1.6), bent_slope(1.42), 1e-3, "fitted curve: slope above the points");
+
+    // a point read 0.4 MHz high at the middle leaves a misfit and pulls the fit a fifth of it
+    std::vector<double> hz;
+    for (double v : volts)
+        hz.push_back(bent_hz(v) + (v == 0.9 ? 0.4e6 : 0));
+    auto bumped = BandCurve::fitted(volts, hz);
+    check(bumped.misfit() > 1e-4 && bumped.misfit() < 5e-4, "fitted curve: misfit of a bumped point, "
+                                                              + std::to_string(bumped.misfit()));
+    check(bumped.value(0.9) - bent_hz(0.9) > 0.1e6 && bumped.value(0.9) - bent_hz(0.9) < 0.4e6,
+          "fitted curve: a bumped point pulls the fit part of the way");
+
+    check(throws([] { bent_fit({0.38, 0.9, 1.42}); }), "fitted curve: three points");
+    check(throws([] { BandCurve::fitted({0.38, 0.64, 0.9, 1.16}, {800e6, 780e6, 820e6, 790e6}); }),
+          "fitted curve: points that turn");
+    check(throws([] { BandCurve::fitted({0.38, 0.64, 0.64, 1.16}, {800e6, 790e6, 780e6, 770e6}); }),
+          "fitted curve: a point repeated");
+}
+
+// the held window judged on fitted curves: a straight band gives the first-order loop, and a
+// fit that stops inside the window is refused
+void fitted_held()
+{
+    auto p = first_order();
+    std::vector<double> volts{0.39, 0.64, 0.9, 1.15, 1.41}, hz;
+    for (double v : volts)
+        hz.push_back(836e6 - 40e6 * v);
+    p.curves[20] = BandCurve::fitted(volts, hz);
+    auto held = judge_held(p);
+    double want = analytic_bandwidth(40e6);
+    near(held.bw_min.value, want, 1e-4 * want, "fitted held: least bandwidth is Kpd Kvco / N");
+    near(held.bw_max.value, want, 1e-4 * want, "fitted held: greatest bandwidth is Kpd Kvco / N");
+    check(held.points == long(held_grid(p).size()), "fitted held: every grid point judged");
+
+    // the bent band's least gain is at the top of the window and its greatest at the bottom
+    auto bent = first_order();
+    bent.curves[20] = bent_fit({0.39, 0.64, 0.9, 1.15, 1.41});
+    auto judged = judge_held(bent);
+    near(judged.bw_min.value, analytic_bandwidth(bent_slope(1.4)), 1e-3 * analytic_bandwidth(40e6),
+         "fitted held: least bandwidth at the top edge");
+    near(judged.bw_max.value, analytic_bandwidth(bent_slope(0.4)), 1e-3 * analytic_bandwidth(40e6),
+         "fitted held: greatest bandwidth at the bottom edge");
+
+    auto inside = first_order();
+    inside.curves[20] = BandCurve::fitted({0.5, 0.7, 0.9, 1.1, 1.41}, {816e6, 808e6, 800e6, 792e6, 779.6e6});
+    check(throws([&] { judge_held(inside); }), "fitted held: a fit that starts inside the window fails");
+}
+
+// fit lines in a parameter file, and the lines that must fail
+void fit_lines()
+{
+    std::string dir = "/tmp/model_test_held";
+    std::system(("mkdir -p " + dir).c_str());
+    auto write = [&](const std::string& name, const std::string& body) {
+        std::ofstream(dir + "/" + name) << body;
+        return dir + "/" + name;
+    };
+    std::string scalars =
+        "vdda_v = 1.8\nvcore_v = 1.8\npd_high_v = 1.79\npd_low_v = 0.01\nrpd_ohm = 440\n"
+        "r1_ohm = 2e4\nc1_f = 7.2e-13\nr2_ohm = 6e4\nc2_f = 2.4e-13\ndiv_delay_s = 3e-10\n"
+        "div4_delay_s = 1.5e-10\nlo_on_v = 0.44\nlo_off_v = 0.46\nhi_on_v = 1.36\nhi_off_v = 1.34\n"
+        "curve_vcore_low_v = 1.71\ncurve_vcore_high_v = 1.89\n";
+    std::string low = "fit 20 0.4 8.2e8 0.65 8.1e8 0.9 8.0e8 1.15 7.9e8 1.4 7.8e8\n";
+    std::string high = "fit_high 20 0.4 9.2e8 0.65 9.1e8 0.9 9.0e8 1.15 8.9e8 1.4 8.8e8\n";
+
+    auto p = read_params(write("fit.txt", scalars + low + high));
+    check(p.curves[20].is_fitted() && p.curves_high[20].is_fitted(), "fit lines: both levels fitted");
+    near(p.ring_slope(20, 0.9, 1.8), -40e6, 1e-3, "fit lines: slope between the levels");
+    near(p.ring_freq(20, 0.9, 1.89), 9.0e8, 1e-3, "fit lines: the higher level through its point");
+
+    auto mixed = read_params(write("mixed.txt", scalars + low + "curve_high 20 0.4 9.2e8 0.9 9.0e8 1.4 8.8e8\n"));
+    check(mixed.curves[20].is_fitted() && !mixed.curves_high[20].is_fitted(), "fit lines: a curve beside a fit");
+
+    auto fails = [&](const std::string& name, const std::string& body, const std::string& what) {
+        std::string message;
+        try {
+            read_params(write(name, scalars + body));
+        } catch (const std::exception& error) {
+            message = error.what();
+        }
+        check(message.rfind(dir + "/" + name + ":", 0) == 0, "fit lines: " + what + " fails naming its line: " + message);
+    };
+    fails("three.txt", "fit 20 0.4 8.2e8 0.9 8.0e8 1.4 7.8e8\n" + high, "three points");
+    fails("garbled.txt", "fit 20 0.4 8.2e8 0.65 8.1x8 0.9 8.0e8 1.15 7.9e8 1.4 7.8e8\n" + high, "a garbled number");
+    fails("odd.txt", "fit 20 0.4 8.2e8 0.65 8.1e8 0.9 8.0e8 1.15 7.9e8 1.4\n" + high, "an odd count");
+    fails("turns.txt", "fit 20 0.4 8.2e8 0.65 8.1e8 0.9 8.4e8 1.15 7.9e8 1.4 7.8e8\n" + high, "points that turn");
+    fails("twice.txt", low + high + "curve 20 0.4 8.2e8 0.9 8.0e8 1.4 7.8e8\n", "a band given as a fit and a curve");
+    check(throws([&] { read_params(write("no_high.txt", scalars + low)); }), "fit lines: a fit without its higher level");
+}
+
 }
 
 int main()
@@ -236,6 +392,10 @@ int main()
     range_only();
     rail_levels();
     refused();
+    polynomial();
+    fitted_curve();
+    fitted_held();
+    fit_lines();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

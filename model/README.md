@@ -49,21 +49,27 @@ A parameter file holds every figure of one corner. Blank lines and text after `#
 | `lo_on_v`, `lo_off_v` | lo is asserted when vctrl falls below `lo_on_v` and released above `lo_off_v` |
 | `hi_on_v`, `hi_off_v` | hi is asserted when vctrl rises above `hi_on_v` and released below `hi_off_v` |
 
-The band table has one line for each code that was measured at the lower vcore level, in either of two forms, and with two levels one `curve_high` line for each of the same codes at the higher level:
+The band table has one line for each code that was measured at the lower vcore level, in one of three forms, and with two levels one `curve_high` or `fit_high` line for each of the same codes at the higher level:
 
 ```
 band CODE F1 F2 F3 F4 F5 F6 F7
 curve CODE V1 F1 V2 F2 ... VN FN
+fit CODE V1 F1 V2 F2 ... VN FN
 curve_high CODE V1 F1 V2 F2 ... VN FN
+fit_high CODE V1 F1 V2 F2 ... VN FN
 curve_vcore_low_v = 1.71
 curve_vcore_high_v = 1.89
 ```
 
-In a `band` line F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. A `curve` or `curve_high` line gives its own points, vctrl in volts and frequency in Hz, at least three of them, with vctrl rising. The frequency at any vcore is the straight line through the band's two curves at that vctrl, extended beyond the levels, and Kvco is the same line through their slopes. Without the two level entries there must be no `curve_high` line, the curves hold at `vcore_v` alone and vcore is ignored, which only the loop bench's one-band table uses.
+In a `band` line F1 to F7 are the ring frequency in Hz at vctrl of 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of `vdda_v`. A `curve` or `curve_high` line gives its own points, vctrl in volts and frequency in Hz, at least three of them, with vctrl rising, and the model interpolates them. A `fit` or `fit_high` line gives at least four such points, and the model takes the least-squares cubic through them:
 
-The model bench writes both levels for all 64 codes. The bands that serve 704 to 896 MHz somewhere in the held window at some vcore from 1.71 to 1.89 V have points no more than vdda/16 apart from just below `lo_on_v` to just above `hi_on_v` at both levels. Every other band has three points at the lower level (`lo_on_v`, vdda/2 and `hi_on_v`), and its higher curve is the lower one scaled by the ratio of the two levels at vdda/2, measured in every eighth band and interpolated between them. A comment line names those bands. Its cases refuse a table with fewer than 64 codes, and using a code that is not in the table is an error.
+f(v) = a0 + a1 x + a2 x^2 + a3 x^3, x = (v - vc) / h
 
-`read_params` throws, naming the file and line, on a missing, repeated, unknown or garbled entry, a band given twice at one level, a `band` line with other than seven positive frequencies, a curve line with fewer than three points, an odd count of numbers, vctrl that does not rise or a frequency that is not positive, a file with no band line, one level entry without the other, levels out of order, a band without its curve at both levels, `curve_high` lines without the levels, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
+with vc and h the centre and half width of the points' span, and Kvco = df/dv. Beyond the end points a fitted curve runs straight on its end slope, as an interpolated one does. A fit whose slope changes sign between the end points is refused, since the points are then not one band's. The frequency at any vcore is the straight line through the band's two curves at that vctrl, extended beyond the levels, and Kvco is the same line through their slopes. Without the two level entries there must be no `curve_high` line, the curves hold at `vcore_v` alone and vcore is ignored, which only the loop bench's one-band table uses.
+
+The model bench writes both levels for all 64 codes. The bands that serve 704 to 896 MHz somewhere in the held window at some vcore from 1.71 to 1.89 V are read on a grid of steps of at most vdda/16 from just below `lo_on_v` to just above `hi_on_v`. The bench reads seven points of that grid at each level and writes them as fit lines, and `MODEL_SWEEP=full` reads every point and writes curve lines (doc/notes/model-sweep-fit.md). Every other band has three points at the lower level (`lo_on_v`, vdda/2 and `hi_on_v`), and its higher curve is the lower one scaled by the ratio of the two levels at vdda/2, measured in every eighth band and interpolated between them. A comment line names those bands. Its cases refuse a table with fewer than 64 codes, and using a code that is not in the table is an error.
+
+`read_params` throws, naming the file and line, on a missing, repeated, unknown or garbled entry, a band given twice at one level, a `band` line with other than seven positive frequencies, a curve line with fewer than three points, a fit line with fewer than four or whose fit turns, an odd count of numbers, vctrl that does not rise or a frequency that is not positive, a file with no band line, one level entry without the other, levels out of order, a band without its curve at both levels, `curve_high` lines without the levels, or threshold pairs in the wrong order (`lo_on_v` above `lo_off_v`, `hi_off_v` above `hi_on_v`).
 
 ## Programs
 
@@ -75,16 +81,18 @@ The model bench writes both levels for all 64 codes. The bands that serve 704 to
 | `elkmodel held PARAMS` | bandwidth and phase margin over the held window (below), without the cases |
 | `elkmodel serving-bands PARAMS` | the codes that run inside 704 to 896 MHz somewhere in the held window at some vcore of the rail grid |
 | `elkmodel loop-params PARAMS DIR` | the linearised loop at the 800 MHz point of every band that reaches it inside the held window, at vcore 1.71 V, the corner's vcore and 1.89 V, one file a point in DIR in the form that `jitter` reads, and a line `BAND VCTRL VCORE FILE` for each |
-| `elkmodel step PARAMS BAND WAVE [OUT]` | the model from the start of a transistor run (`v(ref_clk)`, `v(div_clk)`, `v(vctrl)`) with the logic bypassed, and `step_error_pct` |
+| `elkmodel step PARAMS BAND WAVE RELEASE [OUT]` | the model from a transistor run's state at RELEASE, the end of hold (`v(ref_clk)`, `v(div_clk)`, `v(vctrl)`), with the logic bypassed, and `step_error_pct`; the filter's state is fitted to vctrl over the last two reference periods of hold, and OUT receives both responses averaged over each reference period |
 | `elkmodel fit-lpf AC_FILE` | R1, C1, R2, C2 fitted to the filter's transfer and input impedance, and the rms misfit |
-| `elkmodel band-table PERIODS WINDOWS PREFIX [WINDOWS PREFIX]...` | the band table from the ring sweeps' windows, each point the mean frequency over at least PERIODS whole periods; a later sweep's points at one level replace all of an earlier one's in the bands it holds there |
+| `elkmodel band-table PERIODS [--fit] WINDOWS PREFIX [[--fit] WINDOWS PREFIX]...` | the band table from the ring sweeps' windows, each point the mean frequency over at least PERIODS whole periods; a later sweep's points at one level replace all of an earlier one's in the bands it holds there, and the points of a sweep marked `--fit` are written as fit lines, with a comment line `# fit_misfit_max_pct` giving the largest distance of a point from its fit |
+| `elkmodel refit PARAMS COUNT` | the parameter file with every curve of COUNT points or more cut to COUNT of them, at the grid indices round(j (n - 1) / (COUNT - 1)) that the bench reads, as fit lines |
+| `elkmodel fit-check PARAMS COUNT OUT` | the held window's least and greatest bandwidth and least phase margin on PARAMS as interpolated, on a fit of all its points and on its refit to COUNT points (written to OUT), with the differences; fails when the refit moves a figure by more than 1% from the fit of all points |
 | `elkmodel divider-delay WAVE DIVIDER CK_LEVEL DIV_LEVEL FROM TO` | mean delay from the ring rise that causes each div and div4 edge, traced through every stage of the divider instance DIVIDER |
 
 A window file has lines `BAND VCTRL VCORE FROM TO`, the level of each point read from its vcore to the millivolt, and the wave of each band is PREFIX_BAND.txt. With one or two levels the table has one or two curves a band, and more levels are an error.
 
 ## Held window
 
-TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to hi's (`hi_on_v`), and drift in temperature or vcore moves it across that range after the search. `judge_held` therefore linearises the loop at every vctrl of a grid no coarser than vdda/64 from `lo_on_v` to `hi_on_v`, both included, and at every vcore from 1.71 to 1.89 V in steps of 30 mV (the corner's vcore alone for a table of one level), in every band that runs inside 704 to 896 MHz there, and keeps the least and greatest bandwidth and the least phase margin with the band, vctrl, vcore and Kvco where each falls. A band judged must have points across the whole window no more than vdda/16 apart at both levels, so that a scaled three-point curve is never judged. A held window that is empty, or one in which no point is judged, is an error.
+TRACK leaves a lock point alone anywhere from lo's assert level (`lo_on_v`) to hi's (`hi_on_v`), and drift in temperature or vcore moves it across that range after the search. `judge_held` therefore linearises the loop at every vctrl of a grid no coarser than vdda/64 from `lo_on_v` to `hi_on_v`, both included, and at every vcore from 1.71 to 1.89 V in steps of 30 mV (the corner's vcore alone for a table of one level), in every band that runs inside 704 to 896 MHz there, and keeps the least and greatest bandwidth and the least phase margin with the band, vctrl, vcore and Kvco where each falls. A band judged must have points across the whole window at both levels, no more than vdda/16 apart or on a fit line, so that a scaled three-point curve is never judged. A curve scaled from the other level is never written as a fit. A held window that is empty, or one in which no point is judged, is an error.
 
 ## Cases
 

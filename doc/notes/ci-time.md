@@ -58,3 +58,18 @@ So the third attempt cut the CPU time but met neither budget: 83.2 minutes again
 ## With the clock path and the macro
 
 The clean-clone CI run of commit bd2ced1 added the div16, outdiv and outbuf configurations and the macro's (its loop on the extracted macro takes about 26 CPU-minutes at tt, measured alone with `signoff sim signoff/elkdroopclock_macro.toml loop --corner tt`). The block configurations ended SIGNOFF PASS, or OPEN for outdiv, within about 20 minutes, and the macro's SIGNOFF PASS within about 35. The main configuration's spec check took 4129 s and passed 64 of 64 rows, and its faults were still running 78 minutes into the run, so the run's wall and CPU time were not known when this was written. The budgets stay missed.
+
+## Sweep parts on idle cores
+
+The model bench keeps its four sweep parts in each pass, and starts each part while the ngspice runs on the machine, counted from /proc, leave a core idle. The first part of a pass always starts. MODEL_SWEEP_JOBS still caps the parts at once (four unless set), and `make signoff` no longer sets it. While the main configuration's benches fill the cores, the model bench runs one part at a time, as before. The fault wide_fine_slices, which reruns the model bench at ss, -40 C, 1.71 V alone after all rows, now runs its four parts side by side. The figures do not depend on how many parts run at once, because the parts stay four (doc/notes/model-sweep-parts.md). The fitted bench at tt printed the same figures with its parts one at a time and side by side (doc/notes/model-sweep-fit.md). The count of cores is taken from nproc with OMP_NUM_THREADS and OMP_THREAD_LIMIT removed, because signoff sets OMP_NUM_THREADS=1 for its benches and nproc then reports one core.
+
+`make signoff` gives the main configuration every core on a machine of four cores or fewer, and the cores less two above that, as before. On two cores the main configuration therefore runs two benches at once in place of one.
+
+A model bench that reads each serving band at seven points of its fine grid in place of ten or eleven, with a cubic fitted through them, was tried (doc/notes/model-sweep-fit.md). It missed the 1% agreement with the full sweep that it needs at three of CI's five points, so CI keeps the full sweep and the fitted form stays behind `MODEL_SWEEP=fit`. Each run below is `signoff sim signoff/elkdroopclock.toml model -j 1` at one point on the same tree, timed by /usr/bin/time, beside other work on the same 8-core machine (load average 5 to 8):
+
+| point | full sweep, CPU | fitted, CPU | full sweep, wall | fitted, wall |
+|---|---|---|---|---|
+| tt | 699 s | 557 s | 357 s | 260 s |
+| ss, -40 C, 1.71 V | 637 s | 527 s | 258 s | 235 s |
+
+The fitted form would have saved 16 to 20% of CPU time a point, about 2 CPU-minutes at each of the model bench's six runs in a CI run, so about 12 CPU-minutes a CI run; that saving is not taken. The full sweep at the other three points took 486 s (ss), 684 s (ff, 125 C) and 863 s (ff) of CPU under the same load. No whole CI run has been made with these changes, so the CI run's wall and CPU time against the budgets are not known yet.

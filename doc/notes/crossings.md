@@ -170,3 +170,34 @@ The runs were made on the work tree of 2026-12-24 after commit 2fc55ee, with the
 Every run locked, and the reference lay inside 44 to 56 MHz at every point. Every row met. At ff the band of least gain is 63, the slowest band of the ring, and the ff row comes from a second run of that point alone, made with `make build/loop_edge/ff/loop_edge.log` after the target had finished, because the first pass failed as described below.
 
 The first pass at ff stopped at the bench's 30-minute limit in its loop deck, with 15.6 CPU-minutes used in 30.2 minutes of wall time while the machine was loaded, and gave no figure. Every run here needed 24 to 28 CPU-minutes on the loaded machine, and the run at tt before the hold phase was added took 18.8. At tt the two band searches took about 2 minutes of wall time each, because the search deck simulates outdiv and outbuf as well, the candidates' sweep under 2 minutes and the loop deck about 14. The second run at ff took 28.1 minutes of its 30, so the bench's limit leaves little room on a loaded machine.
+
+## Drawn outdiv's select bench at the crossings
+
+benches/outdiv_select.sp (row select_runts, at most 0 runts) was run once at each crossing on the extraction of outdiv's drawing 5j (design note *outdiv: drawn wiring stops the select path*) with the extracted outbuf as load, by `signoff sim signoff/outdiv.toml outdiv --corner ss --at temp=-40 --at vdd=1.71 --at vcore=1.71 -j 1` and `signoff sim signoff/outdiv.toml outdiv --corner ff --at temp=125 --at vdd=1.71 --at vcore=1.71 -j 1`.
+
+| crossing | runt_pulses | startup_runts | phases | min_high_ps | min_low_ps | max_phase_ps |
+|---|---|---|---|---|---|---|
+| slow and cold | no figure | | | | | |
+| fast and hot, 1.71 V | 1 | 1 | 746 | 566.1 | 521.2 | 2337.8 |
+
+At slow and cold the bench stopped with "out stopped before the end of the window": out stopped switching during the select changes, and the run gives no figure. It was not traced further. At the ss corner the same drawing gives 26 runts from enables that turn on too late. At fast and hot the select changes gave no runt, and the one runt is a high of 304.7 ps in the start-up case whose en falls 0.75 of a period after a rise of ck, where en's clear reaches enable1 while ck is low and races the next rise, as at the ff corner.
+
+## Loop bench on equal phase steps
+
+model_agreement read 30.35% at tt with vdda 1.89 V and vcore 1.71 V in `make crossings` on the drawn blocks, because the preset phase error was whatever the divider's phase was at the reference's first rise (63 mV of peak deviation there). The loop bench now places that rise for a step of 45 degrees and starts the model from the filter state fitted to the transistors' vctrl before release (design note *Loop: model agreement on equal phase steps*). The loop bench alone was then run at every loop point of the crossings target and at the corners, each by `signoff sim` with the target's settings, on a copy of commit 862bd22 with the new loop bench and model, outdiv and outbuf as before their redesign. The ring and model benches of the target were not run again.
+
+| point | band | peak deviation (mV) | step_error_pct (20 max) | spur 50 / 100 MHz (dBc) | power (mW) |
+|---|---|---|---|---|---|
+| tt | 23 | 228.9 | 3.45 | -47.30 / -51.98 | 6.486 |
+| ss | 6 | 232.4 | 4.35 | -57.79 / -57.99 | 4.833 |
+| ff | 49 | 267.9 | 4.21 | -49.86 / -53.92 | 8.802 |
+| rails_apart_core_high | 29 | 203.9 | 4.44 | -54.18 / -59.44 | 7.574 |
+| rails_apart_core_low | 17 | 220.1 | 3.54 | -51.73 / -54.72 | 5.515 |
+| ff_rc_high_27c | 19 | 340.9 | 3.17 | -56.49 / -58.75 | 5.912 |
+| ff_rc_high_125c | 16 | 340.8 | 4.13 | -59.00 / -57.41 | 5.806 |
+| ss_rc_low_27c | 15 | 181.0 | 4.48 | -47.55 / -49.35 | 4.922 |
+| ss_rc_low_125c | 11 | 364.7 | 1.77 | -49.54 / -51.58 | 4.849 |
+| ss_cold | 10 | 281.8 | 2.99 | -51.38 / -50.91 | 4.974 |
+| ff_hot | 25 | 233.2 | 2.05 | -50.33 / -53.61 | 5.826 |
+
+Every run locked and met every row of the loop bench. loop_edge, which keeps a step of zero, gave 2.57% at tt, 3.65% at ss, 3.01% at ff, 1.90% at ss_cold and 1.90% at ff_hot on the same tree.
