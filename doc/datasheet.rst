@@ -112,7 +112,7 @@ The analog top (subcircuit elkdroopclock in spice/elkdroopclock.spice) wires the
      - forces the detector's reference input low
    * - en
      - in
-     - enables bias, ring header and vwin (ring_en)
+     - enables bias, ring header and vwin, and clears outdiv's enables while low (ring_en)
    * - s0, s1
      - in
      - output divider select (odiv[0], odiv[1])
@@ -474,7 +474,7 @@ Two continuous-time comparators on vctrl against taps of a 58-unit res_high_po_0
 outdiv
 ~~~~~~
 
-A TSPC two-bit counter and select synchroniser of 130 transistors. The selects are sampled once every four ck cycles, a new pair is accepted after two equal samples, and the code latches load while ck is low in count 00. The output is a NAND with a matched divide-by-1 path.
+A two-bit TSPC counter, a static select synchroniser and decode at the counter's rate, and one static falling-edge flop of ck for each path's enable, of 259 transistors. The synchroniser reads s0 and s1 on every fall of count1, once every four ck periods, and a pair is taken when two readings agree. The enable flops load the decoded pair only at the fall of ck in count 00, when ck, count0 and count1 are all low, so every path's clock is low while an enable changes. Their load signal comes from a flop on the rise of ck a cycle ahead (high through count 01), passed by a latch that is open while ck is low. The output is a NAND with a matched divide-by-1 path.
 
 .. list-table::
    :header-rows: 1
@@ -486,6 +486,9 @@ A TSPC two-bit counter and select synchroniser of 130 transistors. The selects a
    * - ck
      - in
      - ring clock
+   * - en
+     - in
+     - the macro's en. Low clears the enable flops and sets the synchroniser to 11.
    * - s0, s1
      - in
      - select. s1 s0 = 00, 01 and 10 divide by 1, 2 and 4, and 11 holds the output low.
@@ -496,10 +499,29 @@ A TSPC two-bit counter and select synchroniser of 130 transistors. The selects a
      - supply
      - analog rail and ground
 
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Behaviour at out
+   * - s1 s0 changes
+     - the old division ends at the fall of ck in count 00, and the new one starts at the next rise of ck, 10 to 14 ck periods after the change (by the count, not a measured figure)
+   * - a pair held for less than four ck periods
+     - never taken
+   * - en low, ck stopped low
+     - low at once
+   * - en falls while ck is high
+     - low from the next fall of ck
+   * - en falls while ck is low
+     - low at once, and a fall late in the low half can cut the next high phase of divide by 1 (a 426.4 ps high at ff in ``signoff run signoff/outdiv.toml -j 2``, extracted)
+   * - en rises
+     - low until the pins have been read twice, 10 to 14 ck periods after ck starts
+
 outbuf
 ~~~~~~
 
-Four tapered inverters (NMOS 0.5, 1.2, 2.8 and 6.5 um, PMOS about 2.7 times as wide) drive the cluster's 100 fF from vcore.
+Four tapered inverters (NMOS 1.2, 2.4, 2.8 and 6.5 um, PMOS 2.7, 4.8, 7.5 and 17 um) drive the cluster's 100 fF from vcore. The first stage's NMOS sets the duty's spread under mismatch: at 0.5 um its threshold varies by 44 mV (one sigma) in the PDK's mismatch model, against 17 mV at 1.2 um, and one draw of it took the least duty at divide-by-1 to 45.8% at ss (design note *Duty at divide-by-1: mismatch*).
 
 .. list-table::
    :header-rows: 1
@@ -565,15 +587,15 @@ Each drawn block is judged alone in its own configuration, signoff/BLOCK.toml, w
      - miscounts_at_ring_top, none; divider_power, 1 mW or less at 800 MHz, tt
      - the extracted ring and bias in band 0 at the control voltage of the ring's fastest point for 64 periods of div, div into the extracted xor_pd; then the tap buffer's copy at 800 MHz for the power
    * - outdiv
-     - 37.35 x 56.61
-     - 2114
+     - 78.20 x 63.96
+     - 5002
      - select_runts, no high or low time under 0.4 of a ck period through every change of the select pair
-     - the tap buffer's copy at 896 MHz, the six ordered changes among divide by 1, 2 and 4 at eight phases of ck, into the extracted outbuf and 100 fF
+     - the tap buffer's copy at 896 MHz, the six ordered changes among divide by 1, 2 and 4 at eight phases of ck, then eight start-up runs with the enable flops forced to each power-up state and en falling at eight phases of ck, into the extracted outbuf and 100 fF
    * - outbuf
      - 9.75 x 9.85
      - 96
      - output_edge, 20 to 80% edges of 100 ps or less into 100 fF
-     - the extracted outdiv at divide by 1 from the tap buffer's copy at 896 MHz, four rises and four falls after 10 ns
+     - the extracted outdiv at divide by 1 from the tap buffer's copy at 896 MHz, four rises and four falls after 19 ns
 
 Every block has one ground, ties its n-wells to its supply (the low comparator's input pair in vwin sits in its own well on its tail) and its substrate to vss inside the cell, and labels its ports on metal in the top cell. The macro places some blocks mirrored (vwin, lpf, xor_pd and ref_rx) and turns outbuf by 270 degrees, so the edges below are those of the blocks as drawn. The control logic lies south of the macro, so the pins to and from it face south.
 
@@ -753,7 +775,7 @@ In the clean-clone CI run of commit f71ff87 every block configuration ended SIGN
      - 0
      -
 
-The clock path's blocks, and xor_pd with its bench now driven by the drawn div16, gave these figures in ``signoff run signoff/BLOCK.toml`` on the committed drawings: div16 and xor_pd SIGNOFF PASS, outbuf SIGNOFF PASS, and outdiv SIGNOFF FAIL on its row, which stands in signoff/pending.
+The clock path's blocks, and xor_pd with its bench now driven by the drawn div16, gave these figures in ``signoff run signoff/BLOCK.toml`` on the committed drawings: div16 and xor_pd SIGNOFF PASS and outbuf SIGNOFF PASS. outdiv's figures are from ``signoff run signoff/outdiv.toml -j 2`` on its drawing 5j (retimed select, extracted, with the start-up and en cases of the select bench), which ends SIGNOFF OPEN on its row, and the row stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -771,9 +793,9 @@ The clock path's blocks, and xor_pd with its bench now driven by the drawn div16
      -
      -
    * - outdiv select_runts (runts)
-     - 8, shortest high 416 ps
-     - no figure, no select change reaches out
-     - 0, shortest high 569 ps
+     - 0, shortest high 565.3 ps, low 501.3 ps
+     - 26, shortest high 351.9 ps
+     - 1, a high of 426.4 ps after en falls
    * - outbuf output_edge (ps)
      - 58.6
      - 70.2
@@ -783,14 +805,14 @@ The clock path's blocks, and xor_pd with its bench now driven by the drawn div16
      - 7.42
      - 0.06
 
-The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. div16's last stage and output driver are sized so that div's duty lies within 0.06 point of 50% at every corner on the drawn divider (design note *div16: duty of div*), and with the whole drawn divider on fb the detector's held control voltage stays within 7.5 mV of vdda/2. The drawn outdiv extracts 456 fF of wiring, and its counter and decode then run too slowly for a select change at ss (design note *outdiv: drawn wiring stops the select path*).
+The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. div16's last stage and output driver are sized so that div's duty lies within 0.06 point of 50% at every corner on the drawn divider (design note *div16: duty of div*), and with the whole drawn divider on fb the detector's held control voltage stays within 7.5 mV of vdda/2. The drawn outdiv (attempt 5j, retimed select on shared diffusions) extracts 1010 fF of wiring, of which 48 to 66 fF lie on each of its clock nets clk and clk_n. Its select changes meet select_runts at tt, but at ss its enables turn on too late for the next rise of ck (design note *outdiv: drawn wiring stops the select path*).
 
 The drawings follow a few rules that the extraction taught. A MIM's top plate is reached by one metal4 stripe, because Magic counts metal4 over capm as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*), and nothing but the plates lies under a MIM. The detector's fb half is the mirror image of its ref half, so both inputs see the same geometry (design note *xor_pd layout*). vctrl enters vwin on a short metal1 column between its two input devices at the east edge, clear of every net that switches, because the first drawing carried 11.6 fF on vctrl with 5.1 fF to nodes that swing at a toggle, which broke the input capacitance and kick rows (design note *vwin: wiring on vctrl*).
 
 Macro
 -----
 
-layout/elkdroopclock.py places the nine drawn cells and draws the wires between them and the macro's pins, and ``make gds`` writes build/gds/elkdroopclock.gds with its abstract, build/gds/elkdroopclock.lef. The outline is 183.48 by 200.46 um in the LEF, and the drawn shapes cover 181.73 by 200.46 um (36430 um2, 0.036 mm2, ``signoff run signoff/elkdroopclock_macro.toml``), inside the plan's 0.04 mm2.
+layout/elkdroopclock.py places the nine drawn cells and draws the wires between them and the macro's pins, and ``make gds`` writes build/gds/elkdroopclock.gds with its abstract, build/gds/elkdroopclock.lef. With outdiv's drawing 5j the outline is 223.80 by 200.46 um in the LEF, and the drawn shapes cover 222.05 by 200.46 um (44512 um2, 0.045 mm2, ``make build/gds/elkdroopclock.gds``), over the plan's 0.04 mm2, because outdiv is now the widest block of the clock path and sets the macro's east edge. ``signoff run signoff/elkdroopclock_macro.toml --only drc,lvs,lef`` passes on it. The logic's four tracks on the east edge pass outside outdiv's vss feed.
 
 The ring sits in the middle. vwin lies under it, and lpf, xor_pd and ref_rx lie over it, with bias in the north-west corner beside the ring's vbp pin. The clock path stands east of the ring at its tap: div16 level with the ring's top, outdiv under it and outbuf under outdiv's output. vctrl runs on one metal3 line from vwin through the ring's fine-gate strip and past the lpf's output to the north edge, between two vss lines on metal3, and only the north row's vss and vdda straps cross it, on metal4. The bank bits leave the ring's west edge on metal2 and drop to the south edge on metal3 tracks west of vctrl, so no clock or bank wire crosses it outside the ring. Inside the ring it passes over the ring's own metal2 stubs of b0 to b2, b5, vbp and the supplies, as the ring's fine-gate strip does over b2 to b4. The supplies come in on three metal5 spines over the clock path, fed by metal4 straps from beside each block's rails. vcore feeds the ring and outbuf only, and the macro holds no decoupling.
 
@@ -1432,7 +1454,7 @@ The other figures are taken at the centre band, the band nearest 800 MHz at vdda
 
 The phase-pattern flops of the routed logic see clk_ref later than the detector does, and clk_div later than the divider drives it. The model reads the least and greatest of the difference (the sample skew, clk_ref at the flops' clock pins minus clk_div at their D pins) from the clock-tree file of the logic's flow. It applies the skew to the logic's own clock inputs by delaying clk_ref for a positive skew and clk_div and div4 for a negative one, and runs the lock matrix, the droop cases and the rail drift at the greatest skew. The model has no jitter and no flop aperture, so a steady lock holds even with a sample picoseconds from a clk_div edge. The rail drift, whose band steps sweep the lock phase over the guarded window, is the case that can fail. The routed logic gives a skew of 0.086 to 0.435 ns over the flow's slow and fast corners (flow/clock_tree.txt, written by the flow bench), and the row sample_skew_misses holds it under Measured figures. Before the flow was built, a provisional -0.5 to +1.5 ns held every skew case at tt, ss and ff (model testbench at each corner, extracted ring, worktree commit b6dd348), and on those runs' parameters the rail drift held from -0.75 to +1.5 ns at tt, -1.0 to +1.5 ns at ss and -1.0 to +1.75 ns at ff (design note *Model: sample skew at the ends of the guarded window*).
 
-The model is compared with the transistors in the loop testbench. The testbench measures its band's curve on the model testbench's sweep deck at the corner's vcore alone, at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, with the ring settled for 300 ns before the first point and 200 ns at each later one, and takes the other figures at that band as the model testbench does. Both start from the same band, vctrl and phase, and the figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
+The model is compared with the transistors in the loop testbench. The testbench measures its band's curve on the model testbench's sweep deck at the corner's vcore alone, at 1/6, 1/4, 3/8, 1/2, 5/8, 3/4 and 5/6 of vdda, with the ring settled for 300 ns before the first point and 200 ns at each later one, and takes the other figures at that band as the model testbench does. The transistor loop holds for 300 ns, and the reference's first rise is placed from the divider's phase in a run of the hold phase alone, so that the divider starts 45 degrees past the phase at which a 45% reference gives vdda/2 at the detector (a step of about vdda/4). The model starts at the divider's last edge before release, from the filter state fitted to the transistors' vctrl over the two reference periods before it (design note *Loop: model agreement on equal phase steps*). The figure (step_error_pct) is the largest difference of vctrl averaged over each reference period, in percent of the transistors' peak deviation from their final value.
 
 The testbench loop_edge repeats the comparison near the held window's low edge, where the ring's gain is least. Its target is a sixteenth of the held window above lo_on_v. Two band searches at the target find the bands that run there at 704 to 896 MHz, each is read settled at lo_on_v, at the target and as far above it, and the band with the least slope across those points is taken. The reference is set from that band's curve so that the loop locks at the target, which is itself a point of the curve in place of any point within 50 mV of it, so the reference always lies inside 44 to 56 MHz. The divider delay is timed in the candidate nearest 800 MHz, because the delay deck needs a faster ring at vdda/2 than the slowest bands give. The hold phase is run first, and the reference's first rise is placed so that the divider follows it by 0.725 of a period, where the detector gives vdda/2 as the filter holds. From an arbitrary phase the capture could cross the detector's fold, which lies about 40 degrees from a lock point at the low edge. Its loop leaves out outdiv and outbuf, which sit behind the ring's tap buffer, and its figure is the row model_agreement_low_edge, judged at tt. ``make loop-edge-points`` runs it at ss, ff and both crossings.
 
