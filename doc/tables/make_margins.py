@@ -194,7 +194,8 @@ def collect(build, run, configs):
                 if key not in rows or rows[key].goal:
                     fail(f"{values} names {name}, which is no row of signoff/{config}.toml")
                 row = rows[key]
-                corner = where.split()[0] if where.split() else ""
+                # a statistic over samples is given at "tt, 3sigma of 16 samples"
+                corner = re.split(r"[\s,]+", where.strip())[0]
                 if corner not in row.corners:
                     fail(f"{values} gives {name} at {where!r}, which is not one of its corners")
                 slot = (key, corner)

@@ -51,6 +51,11 @@ class Collect(unittest.TestCase):
         self.assertEqual(found[("duty_high", "tt")], 53.5)
         self.assertEqual(found[("duty_high", "ss")], 54.0)
 
+    def test_sample_statistic_in_both_orders(self):
+        found = self.collected()
+        self.assertEqual(found[("duty_low_3sigma", "tt")], 46.5)
+        self.assertEqual(found[("duty_high_3sigma", "ss")], 53.0)
+
     def test_budgets_crossing_goal_and_ring_configuration(self):
         found = self.collected()
         self.assertEqual(found[("guard_kvco_max_mhz_v", "tt")], 63.0)
