@@ -214,6 +214,7 @@ margins:
 	@mkdir -p build
 	python3 doc/tables/make_margins.py collect $(MARGINS_FROM) "$(MARGINS_RUN)" > build/extracted.csv
 	python3 doc/tables/make_margins.py table doc/tables/schematic_3151b6b.csv "Ring drawn=doc/tables/ring_drawn_1fc0cd7.csv" \
+		"Quiet blocks drawn=doc/tables/quiet_drawn_4902217.csv" \
 		build/extracted.csv > build/margins.rst
 	mv build/extracted.csv doc/tables/extracted.csv
 	mv build/margins.rst doc/margins.rst
