@@ -775,7 +775,7 @@ In the clean-clone CI run of commit f71ff87 every block configuration ended SIGN
      - 0
      -
 
-The clock path's blocks, and xor_pd with its bench now driven by the drawn div16, gave these figures in ``signoff run signoff/BLOCK.toml`` on the committed drawings: div16 and xor_pd SIGNOFF PASS and outbuf SIGNOFF PASS. outdiv's figures are from ``signoff run signoff/outdiv.toml -j 2`` on its drawing 5j (retimed select, extracted, with the start-up and en cases of the select bench), which ends SIGNOFF OPEN on its row, and the row stands in signoff/pending.
+The clock path's blocks, and xor_pd with its bench driven by the drawn div16, gave these figures in the clean-clone CI run of commit 5887473, on the extracted blocks: div16, xor_pd and outbuf SIGNOFF PASS, and outdiv (drawing 5j, retimed select, with the start-up and en cases of the select bench) SIGNOFF OPEN on its row, which stands in signoff/pending. The shortest phases of outdiv at tt and ff are from ``signoff run signoff/outdiv.toml -j 2`` on the same drawing.
 
 .. list-table::
    :header-rows: 1
@@ -789,7 +789,7 @@ The clock path's blocks, and xor_pd with its bench now driven by the drawn div16
      - 0 (951.5)
      - 0 (1728.5)
    * - div16 divider_power (uW)
-     - 179.3
+     - 179.2
      -
      -
    * - outdiv select_runts (runts)
@@ -797,9 +797,9 @@ The clock path's blocks, and xor_pd with its bench now driven by the drawn div16
      - 26, shortest high 351.9 ps
      - 1, a high of 426.4 ps after en falls
    * - outbuf output_edge (ps)
-     - 58.6
-     - 70.2
-     - 51.5
+     - 58.4
+     - 69.8
+     - 51.3
    * - xor_pd hold_offset, drawn div16 on fb (mV)
      - 3.74
      - 7.42
@@ -1579,6 +1579,10 @@ The make targets below build the parts and run single benches. ``make check`` ru
      - outside CI, the ring, model and loop benches with vdda at 1.71 V and vcore at 1.89 V and the reverse (tt, 27 C), and with ff devices on high passives and ss devices on low, each at 27 and 125 C and 1.71 V (signoff/crossings/crossings.toml), and the loop bench also at ss, -40 C, 1.71 V and ff, 125 C, 1.71 V, four runs at a time. doc/tables/make_crossings.py writes build/crossings/results.md and puts each failed run and each miss in signoff/pending, except the misses of rows meant for other conditions, which results.md lists apart. CROSSING_POINTS and CROSSING_BENCHES choose a part of the set
    * - ``make loop-edge-points``
      - outside CI, the testbench loop_edge at ss, ff, ss at -40 C and 1.71 V, and ff at 125 C and 1.71 V, side by side (EDGE_JOBS, four unless set). doc/tables/make_loop_edge.py writes build/loop_edge/results.md with the band, reference and figures of each run and each failure
+   * - ``make duty-64``
+     - outside CI, the duty testbench with 64 mismatch samples at ss, with the duty rows and their 3-sigma statistic judged on the 64 (design note *Duty at divide-by-1: mismatch*)
+   * - ``make model-full-sweep``
+     - outside CI, the model testbench at tt, ss, ff and CI's two crossings one after another (MODEL_FULL_POINTS chooses some), each followed by a check of the seven-point fitted band curves against the full sweep on the same readings (design note *Model: fitted band curves*); CI runs the full sweep, because the fit missed 1% at three of the five points
    * - ``make margins MARGINS_RUN="..."``
      - the tables under Measured figures (doc/margins.rst) from the whole signoff run in build/signoff, named by MARGINS_RUN
    * - ``make plots``
@@ -1589,7 +1593,7 @@ doc/plots/make_phase_noise.sh draws the phase-noise plot, from the schematic blo
 Measured figures
 ----------------
 
-The tables below come from one whole signoff run of every configuration, collected by ``make margins MARGINS_RUN="..."``, which names the run in the first line. Every row of the specification's locked limits, of the project's own rows, of the block configurations and of the goals is listed. The margin is the least distance to the limit over the row's corners on the drawn blocks as extracted, in the row's unit, and a negative margin is a miss. Beside it stand the margins of two earlier steps: the ring drawn with the other blocks schematic (clean-clone CI run of commit 1fc0cd7), and every block schematic with estimated wire loads (clean-clone CI run of commit 3151b6b). They show how each margin moved when the ring and then the five quiet blocks were drawn. A cell reads not run where the run gave no figure for it, and not collected where the collection did not read that configuration.
+The tables below come from one whole signoff run of every configuration, collected by ``make margins MARGINS_RUN="..."``, which names the run in the first line. Every row of the specification's locked limits, of the project's own rows, of the block configurations and of the goals is listed. The margin is the least distance to the limit over the row's corners on the drawn blocks as extracted, in the row's unit, and a negative margin is a miss. In the run of the table, every bench of the main configuration simulates eight blocks extracted and outdiv as its schematic, because the drawn outdiv misses its own row (select_runts, in the table's outdiv configuration row), so signoff marks those rows met on the schematic. Beside the margin stand those of three earlier steps: every block schematic with estimated wire loads (clean-clone CI run of commit 3151b6b), the ring drawn with the other blocks schematic (clean-clone CI run of commit 1fc0cd7), and the five quiet blocks drawn as well (clean-clone CI run of commit 4902217). They show how each margin moved as the ring, the quiet blocks and then div16 and outbuf were drawn. A cell reads not run where the run gave no figure for it, and not collected where the collection did not read that configuration.
 
 Rows at one corner, at a crossing, of a bench that runs at no corner, and goals, are in the second table. The third holds the ring bench's own figures against the plan's budgets, which are not rows of the specification. Stretch rows are marked and gate nothing.
 

@@ -394,3 +394,79 @@ The landing with the drawn ring and the model over the rail range was read as a 
      - Take the corner's least-gain serving band at the held window's low edge, with a reference inside 44 to 56 MHz, and run it at ss, ff and both crossings by a make target.
      - model_agreement_low_edge at tt in CI; ``make loop-edge-points``, recorded in doc/notes/crossings.md.
      - passed (model_agreement_low_edge 3.60% at tt in band 31 with a 45.34 MHz reference in the clean-clone CI run of commit f71ff87; 4.07% at ss, 3.21% at ff, 4.59% at ss, -40 C and 2.87% at ff, 125 C from make loop-edge-points (doc/notes/crossings.md))
+
+Review of the fifth landing
+---------------------------
+
+The landing with every block drawn and the macro assembled was read as a design review: the netlists and drawings of outdiv, div16 and outbuf, the macro's floorplan and pin table, the main configuration's table, the duty samples, the timeline of a CI run, the pending list and signoff/. The plan then gained outdiv's retimed select, a duty statistic and per-cluster instances, and a second reading of the revision against the built design found W6 to W9. ``make crossings`` on the drawn blocks added W10. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 31 7 24 20 13
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - W1
+     - The extracted outdiv gives 8 runts at tt, and at ss no change of the select pair reaches out, so the main configuration simulates outdiv's schematic and no row is judged on the drawn IP.
+     - serious
+     - The select reaches out through one falling-edge flop of ck for each path's enable, loaded in the count-00 cycle, with the synchroniser and decode at the counter's rate, drawn with shared diffusions and local li and metal1 wiring.
+     - select_runts at tt, ss and ff on the extracted divider; the main configuration with outdiv extracted.
+     - open: the retimed divider meets select_runts on its schematic at tt and ss, and on drawing 5j at tt (0 runts), but not at ss (26) or ff (1); the main configuration still simulates outdiv's schematic (``outdiv:spec:select_runts`` in ``signoff/pending``)
+   * - W2
+     - Over 16 mismatch samples the duty's standard deviation at ss is 1.06 to 1.22 points and the mean less three of them 45.09%, with sample 16 the least at every corner.
+     - serious
+     - Find the device that sample 16 moves, size it for area and centre the nominal duty at ss.
+     - duty_low_3sigma and duty_high_3sigma; ``make duty-64``, recorded.
+     - passed: outbuf's first-stage NMOS (0.5 um, 44 mV of threshold sigma) set the least sample; with the first stage at 2.7/1.2 um and the second at 4.8/2.4 um the least of 16 samples is 48.43, 48.42 and 48.67% at tt, ss and ff and the mean less three standard deviations 48.17, 48.26 and 48.53% (clean-clone CI run of commit 5887473, outdiv schematic); ``make duty-64`` at ss, run before outdiv's retiming, gave a standard deviation of 0.50 point and 48.06% (doc/notes/duty-mismatch.md)
+   * - W3
+     - The fault wide_fine_slices reruns the model bench alone after the rows with its four sweep parts one at a time, about 9 minutes of one simulation at the end of CI.
+     - minor
+     - The parts stay four, and each starts while a core is idle.
+     - CI's wall and CPU time in the closing note.
+     - passed: the fault reran the model bench with its parts side by side, and the three faults took 223 s at the end of the clean-clone CI run of commit 5887473
+   * - W4
+     - A planted fault of the level-change logic caught by a model row would rerun the model bench at every corner.
+     - serious
+     - The fault is caught by the logic bench's level-change case, which has no corners.
+     - The logic bench's fault entry.
+     - open with the level-change mode (``level_change`` in ``signoff/pending``)
+   * - W5
+     - The README's results quote four runs of four commits, and its main table comes from a run with eight blocks schematic.
+     - minor
+     - One headline table from one clean-clone CI run of the drawn IP, the full table in the datasheet.
+     - Reading the README against the run that it names.
+     - passed: the README's results are one table from the clean-clone CI run of commit 5887473, and doc/margins.rst gives every row of the same run
+   * - W6
+     - With a ripple counter, the second bit on the drawn wiring at ss settles only in ck's low half, so a load qualifier decoded from it is itself a ck-rate path.
+     - serious
+     - The qualifier comes from a flop on ck's rising edge a cycle ahead, with no ripple bit on its path.
+     - select_runts on the extracted divider at ss; the setup margin measured there.
+     - open: built, and on drawing 5j at ss and 896 MHz the qualifier settles 565 ps after ck's rise and the enable flops' setup is missed by 37 ps, because the clock nets carry 48 to 66 fF (doc/notes/outdiv-layout.md)
+   * - W7
+     - outdiv has no reset and ck stops in OFF, so a power-up state with divide by 1 enabled passes the ring's fast start to the cluster.
+     - serious
+     - Static enable flops, cleared while en is low.
+     - The select bench's start-up cases with the enables forced to each power-up state, and en falling while divide by 1 is set.
+     - open in part: built, and the start-up and en cases pass on the schematic at tt and ss and on drawing 5j at tt; at ff the clear raced the next rise of ck once (a 426.4 ps high)
+   * - W8
+     - With 16 samples the standard deviation is known to about 18%, so the 3-sigma point's one-sided 95% bound is the mean less 4.4 standard deviations.
+     - serious
+     - Budget a standard deviation of 0.9 point or less with the nominal at 49 to 51%, and record a 64-sample run at ss.
+     - duty_low_3sigma and duty_high_3sigma in CI; ``make duty-64``, recorded.
+     - passed: a standard deviation of 0.50 to 0.54 point at ss over 16 and 64 samples and the nominal at 49.1 to 50.7% at every corner, measured with outdiv before its retiming (doc/notes/duty-mismatch.md); the 3-sigma rows are met at every corner in the clean-clone CI run of commit 5887473 with the retimed outdiv's schematic
+   * - W9
+     - make signoff gives the main configuration the cores less two, one core on a 2-core machine, where CI would take about 130 minutes.
+     - serious
+     - The main configuration takes every core on four cores or fewer; the model bench reads fewer control points where a fit holds the held window's bandwidth and phase margin within 1% of the full sweep at every CI point.
+     - CI's CPU time in the closing note.
+     - open in part: the main configuration takes every core on four cores or fewer; the fitted seven-point sweep missed the 1% agreement at ss, ff and ff, 125 C (up to 1.36%), so CI keeps the full sweep (doc/notes/model-sweep-fit.md); the clean-clone CI run of commit 5887473 took 38.2 minutes and 204.7 CPU-minutes on 8 cores (``ci_time_budget`` in ``signoff/pending``); no run on a machine of four cores or fewer was made
+   * - W10
+     - ``make crossings`` gives model_agreement 30.35% at tt with vdda 1.89 V and vcore 1.71 V, where the preset phase error happened to give a 63 mV step and the error was the start mismatch.
+     - serious
+     - Start the model from the transistors' state at release and give the phase step a stated size at every point.
+     - model_agreement at the corners in CI, and at the crossings.
+     - passed: with a 45 degree step the peak deviation is 181 to 365 mV at every point, and model_agreement is 3.42, 4.58 and 3.33% at tt, ss and ff (clean-clone CI run of commit 5887473) and 1.77 to 4.48% at the eight loop points of ``make crossings``, 3.54% where it read 30.35% (loop bench alone at each point, doc/notes/crossings.md); the ring and model benches of that target were not run again

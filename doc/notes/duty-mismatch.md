@@ -78,3 +78,15 @@ The least sample was 51. The run took 997 s of CPU and 515 s of wall time.
 outbuf's own configuration (`signoff run signoff/outbuf.toml -j 1`) passed, with output_edge at 58.39 ps at tt, 69.74 ps at ss and 51.29 ps at ff (58.61, 70.16 and 51.42 ps before). The droop bench at tt gave droop_stretch 10.29% (10.32% before).
 
 The runs were made on commit 862bd22 with the duty limits file included in signoff/elkdroopclock.toml, the outbuf sizes above in spice/outbuf.spice and layout/outbuf.py, and benches/top_wires.spice written again from them (`make gds extracted wires`). The bias, ring, div16 and outbuf are extracted and outdiv is the schematic of that commit. They shared an 8-core machine with other simulations. Only ss was run with 64 samples, and the crossings were not run.
+
+## With the retimed outdiv
+
+The clean-clone CI run of commit 5887473 ran the duty bench with the resized outbuf and the retimed outdiv's schematic (16 samples a corner, the other blocks extracted).
+
+| corner | least sample (%) | mean less three standard deviations (%) | greatest sample (%) | mean plus three standard deviations (%) |
+|---|---|---|---|---|
+| tt | 48.43 | 48.17 | 50.83 | 51.72 |
+| ss | 48.42 | 48.26 | 51.81 | 53.06 |
+| ff | 48.67 | 48.53 | 50.60 | 51.20 |
+
+Every duty row is met at every corner. `make duty-64` was not run again on this divider.
