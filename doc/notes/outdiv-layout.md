@@ -101,7 +101,7 @@ At ss the enables still change too late. An enable that turns on must be high be
 
 In `signoff run signoff/outdiv.toml -j 2` on drawing 5j the row gives 0 runts at tt, 26 at ss and 1 at ff, so it stays open. The ff runt is a high phase of 426.4 ps in the start-up case whose en falls 0.75 of a period after a rise of ck. While ck is low the enable flops' slaves are open, so en's clear reaches enable1 at once and races the next rise of ck. en's clear must act only at a fall of ck while ck runs (en gated into the mux) and at once only while ck is stopped, which the present flop does not do.
 
-On the schematic at the drawn sizes the select bench of 5j gives no runt at tt (744 phases, shortest high 568.1 ps, shortest low 545.6 ps) or at ss (740 phases, 562.4 and 551.6 ps), start-up cases included, in `signoff sim signoff/outdiv.toml outdiv --corner X -j 1 --schematic` (ff not run), and the main configuration, which still simulates the schematic, meets outdiv_shortest_phase and outdiv_skewed_swap at tt, ss and ff (539.1, 527.2 and 547.2 ps; 2226.9, 2225.3 and 2226.8 ps in `signoff sim signoff/elkdroopclock.toml outdiv --corner X -j 1`).
+On the schematic at the drawn sizes the select bench of 5j gives no runt at tt (744 phases, shortest high 568.1 ps, shortest low 545.6 ps), at ss (740 phases, 562.4 and 551.6 ps) or at ff (738 phases, 570.4 and 544.5 ps), start-up cases included, in `signoff sim signoff/outdiv.toml outdiv --corner X -j 1 --schematic`, and the main configuration, which still simulates the schematic, meets outdiv_shortest_phase and outdiv_skewed_swap at tt, ss and ff (539.1, 527.2 and 547.2 ps; 2226.9, 2225.3 and 2226.8 ps in `signoff sim signoff/elkdroopclock.toml outdiv --corner X -j 1`).
 
 ### Margin to the enable flops' setup at ss
 
