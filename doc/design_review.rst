@@ -415,7 +415,7 @@ The landing with every block drawn and the macro assembled was read as a design 
      - serious
      - The select reaches out through one falling-edge flop of ck for each path's enable, loaded in the count-00 cycle, with the synchroniser and decode at the counter's rate, drawn with shared diffusions and local li and metal1 wiring.
      - select_runts at tt, ss and ff on the extracted divider; the main configuration with outdiv extracted.
-     - open: the retimed divider meets select_runts on its schematic at tt and ss, and on drawing 5j at tt (0 runts), but not at ss (26) or ff (1); the main configuration still simulates outdiv's schematic (``outdiv:spec:select_runts`` in ``signoff/pending``)
+     - open: the retimed divider meets select_runts on its schematic at tt, ss and ff, and on drawing 5j at tt (0 runts), but not at ss (26) or ff (1); the main configuration still simulates outdiv's schematic (``outdiv:spec:select_runts`` in ``signoff/pending``)
    * - W2
      - Over 16 mismatch samples the duty's standard deviation at ss is 1.06 to 1.22 points and the mean less three of them 45.09%, with sample 16 the least at every corner.
      - serious
@@ -451,7 +451,7 @@ The landing with every block drawn and the macro assembled was read as a design 
      - serious
      - Static enable flops, cleared while en is low.
      - The select bench's start-up cases with the enables forced to each power-up state, and en falling while divide by 1 is set.
-     - open in part: built, and the start-up and en cases pass on the schematic at tt and ss and on drawing 5j at tt; at ff the clear raced the next rise of ck once (a 426.4 ps high)
+     - open in part: built, and the start-up and en cases pass on the schematic at tt, ss and ff and on drawing 5j at tt; at ff the clear raced the next rise of ck once (a 426.4 ps high)
    * - W8
      - With 16 samples the standard deviation is known to about 18%, so the 3-sigma point's one-sided 95% bound is the mean less 4.4 standard deviations.
      - serious
