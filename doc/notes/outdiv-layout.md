@@ -106,3 +106,32 @@ On the schematic at the drawn sizes the select bench of 5j gives no runt at tt (
 ### Margin to the enable flops' setup at ss
 
 A 30 ns deck on the extraction of drawing 5i at ss, whose path from armed to the enable flops is that of 5j (896 MHz, en rising at 0.4 ns, ck from 1 ns, s1 s0 = 01), built from the select bench's ss run folder and not committed, timed the first load of enable2. armed, the qualifier flop's output, crosses vdda/2 565 ps after ck rises, so it arrives after the fall of ck half a cycle on, and the falling edge that loads the enable flops comes 1116 ps after armed. The latch passes armed only once clk_n has risen, and load reaches the enable flops 406 ps before that falling edge. The enable flop's master then crosses 37 ps after clk falls, so the margin from ck's rise to the enable flops' setup is -37 ps: the master is still moving when it closes, and enable2 rises after the next rise of ck.
+
+## Attempt 6: en's clear on a fall of ck
+
+The ff runt of 5j came from en's clear, which reached the enables at once through the open slaves while ck was low. In attempt 6 en is held back until ck is high, so that the enables clear only at a fall of ck while ck runs. A second path clears them while ck is stopped. It is a weak long pfet (0.42/2 um) that charges the gate of a 3 x 3 um nfet, followed by an inverter, and its output en_late follows a fall of en only after several ns. It releases within a few hundred ps when en rises. While ck runs, the latch clears the enables within two ck periods of en, well before en_late falls, so en_late then finds them already clear.
+
+| path | corner | en_late falls after en | en_late rises after en |
+|---|---|---|---|
+| slow clear | ff, -40 C | 5.1 ns | 0.21 ns |
+| slow clear | tt | 7.7 ns | 0.27 ns |
+| slow clear | ss | 12.6 ns | 0.34 ns |
+
+These delays come from a scratch deck on the schematic (ck stopped low, en high from 1.1 to 10 ns) with the corner headers of the select bench. The deck is not committed.
+
+| attempt | change | result |
+|---|---|---|
+| 6a | en through a latch open while clk is high (clk and clk_n), cleared also by en_late, into the masters' nands. The latch and slow path at the east end of the south band | schematic: no runt at ff (738 phases, shortest high 570.4 ps, shortest low 544.5 ps), tt (744, 568.1, 545.6) or ss (740, 562.4, 551.6). Extracted, same outline (78.20 x 63.96 um), 1084.6 fF of wiring, clk 71.4 fF, clk_n 60.9 fF: the bench stops at every corner in start-up state 0 because out kept switching after en fell (select part: tt 746 phases, 565.3 and 491.8 ps; ss 742, 338.2 and 476.6 ps; ff 744, 574.1 and 539.9 ps) |
+| 6b | latch on ck and ck_b, placed at the west end of the south band | 78.20 x 66.96 um, 1155.5 fF, ck 11.7 fF, ck_b 36.1 fF, clk 68.3 fF, clk_n 50.4 fF, en_held 48.8 fF. In a scratch deck of start-up state 0 at tt, en_held falls 830 ps after en (1056 ps on 6a), so the enables miss the first fall of ck and out's last crossing comes 1.73 periods after en (the bench allows 1.5). Select bench not run |
+| 6c | no latch. While en is low, load is held high (its inverter in the retime latch becomes a nand with en) and d is held low (the buffer becomes a nor of select_b and en_b), so the flops load 0 at the next fall. en_late alone drives the masters' nands | schematic: no runt at ff, tt or ss (figures as 6a). Extracted, 78.69 x 68.46 um, 1138.7 fF, clk 69.7 fF, clk_n 49.7 fF: ff no runt (shortest high 574.2 ps, low 539.8 ps), tt stops in start-up state 2 (the clear reaches the masters after the first fall), ss stops with "out stopped before the end of the window" (divide by 1 never loaded, first crossing at 37.7 ns). Withdrawn |
+| 6d | the latch of 6b with stronger devices (pass gate 0.84 um, nand 1.26 um, en_held inverter 2.5/2.5 um) | schematic: no runt at ff (738 phases, 570.0 and 544.8 ps), tt (744, 567.6, 546.3) or ss (740, 562.5, 551.6). Extracted, 78.20 x 67.46 um (5275 um2), 1155.4 fF, ck 11.8 fF, ck_b 34.0 fF, clk 69.9 fF, clk_n 52.0 fF, en_held 49.9 fF: ff no runt (744 phases, shortest high 570.0 ps, shortest low 540.6 ps), tt no runt (746, 558.9, 480.2), ss 32 runts (24 in the changes, 8 at start-up, shortest high 362.0 ps, shortest low 437.7 ps, 744 phases) |
+| 6e | on 6d, the retime latch's nfet on ck_b in place of clk_n, so that load reaches the muxes earlier | 78.20 x 68.46 um, 1175.6 fF, ck_b 41.3 fF, clk 70.4 fF, clk_n 51.6 fF, load 41.1 fF. Extracted: ss 33 runts (25 in the changes, 8 at start-up, 760 phases, shortest high 400.2 ps, shortest low 408.5 ps), tt no runt (746, 562.5, 462.0), ff no runt (744, 569.8, 540.9). Withdrawn |
+| 6f | on 6d, enable4 moved to the south band, and the three enable flops placed in one row east of the clock buffer, with the counter, qualifier and retime latch west of it | 83.53 x 64.96 um, 1137.0 fF, clk 53.6 fF, clk_n 35.3 fF, but ck 23.3 fF and enable4 56.6 fF. Extracted: ss 25 runts (17 in the changes, 8 at start-up, 742 phases, shortest high 386.7 ps, shortest low 462.2 ps), tt no runt (746, 560.6, 503.9), ff not run. Withdrawn, because it doubles the wiring on ck, the ring tap's load and the divide-by-1 input |
+
+The extracted figures come from `signoff sim signoff/outdiv.toml outdiv --corner X -j 1` on the extraction of each drawing (`make build/gds/outdiv.gds`, then `signoff extract signoff/outdiv.toml outdiv`), and the schematic figures from the same command with `--schematic`. `signoff run signoff/outdiv.toml --only drc,lvs -j 1` passes on every drawing of attempt 6. The wiring figures are the sums of the extracted capacitances on each net, the method used for the table of 5j.
+
+`signoff run signoff/outdiv.toml -j 3` on drawing 6d ends SIGNOFF OPEN. select_runts gives 0 runts at tt and ff and 32 at ss, and DRC, LVS and extraction pass.
+
+Drawing 6d is the working state, and 6e was withdrawn because it gave one more runt at ss and 16 more phases at out than the other extracted runs (760 against 744). The clock nets were not brought near 20 fF. Attempt 6 keeps the floorplan of 5j, and clk and clk_n stay at 70 and 52 fF, with 32 runts at ss against 26 on 5j. The latch adds 1.26 um of gate and 5 fF of wiring to ck (8.44 to 9.70 um of gate), and the outline grows by 3.5 um in height because the west end of the south band holds the clear. The macro was not rebuilt for it, and its DRC, LVS and LEF were not run. The main configuration, which simulates the schematic of 6d, meets outdiv_shortest_phase (539.1, 527.1 and 547.4 ps at tt, ss and ff) and outdiv_skewed_swap (2227.6, 2225.3 and 2227.2 ps) in `signoff sim signoff/elkdroopclock.toml outdiv --corner X -j 1`. Grouping the enable flops (6f) took 16 to 17 fF off clk and clk_n and 7 runts off ss, but 25 runts remain with clk at 54 fF. The next drawing must place the enable flops as one block beside the clock buffer without lengthening ck, with the counter and qualifier on a short branch of clk of their own.
+
+Attempt 6 was not committed. Drawing 6d removes the ff runt but gives 32 runts at ss against 26 on 5j, grows the outline and adds load on the ring's tap, and the macro, the main configuration's benches and the logic bench's parameter sets would all have had to be remade and run again for it. The committed schematic and drawing are those of 5j, and the circuit of 6d's clear (a latch open while ck is high, and the slow path for a stopped ck) is described above for the next drawing.
