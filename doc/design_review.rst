@@ -463,7 +463,7 @@ The landing with every block drawn and the macro assembled was read as a design 
      - serious
      - The main configuration takes every core on four cores or fewer; the model bench reads fewer control points where a fit holds the held window's bandwidth and phase margin within 1% of the full sweep at every CI point.
      - CI's CPU time in the closing note.
-     - open in part: the main configuration takes every core on four cores or fewer; the fitted seven-point sweep missed the 1% agreement at ss, ff and ff, 125 C (up to 1.36%), so CI keeps the full sweep (doc/notes/model-sweep-fit.md); the clean-clone CI run of commit 5887473 took 38.2 minutes and 204.7 CPU-minutes on 8 cores (``ci_time_budget`` in ``signoff/pending``); no run on a machine of four cores or fewer was made
+     - open in part: the main configuration takes every core on four cores or fewer; the fitted seven-point sweep missed the 1% agreement at ss, ff and ff, 125 C (up to 1.36%), so CI keeps the full sweep (doc/notes/model-sweep-fit.md); the clean-clone CI runs of commits 5887473 and 352b0b2, with the same benches, took 38.2 minutes and 204.7 CPU-minutes and 50.9 minutes and 284.5 CPU-minutes on one 8-core machine (``ci_time_budget`` in ``signoff/pending``); no run on a machine of four cores or fewer was made
    * - W10
      - ``make crossings`` gives model_agreement 30.35% at tt with vdda 1.89 V and vcore 1.71 V, where the preset phase error happened to give a 63 mV step and the error was the start mismatch.
      - serious

@@ -79,3 +79,5 @@ The fitted form would have saved 16 to 20% of CPU time a point, about 2 CPU-minu
 The clean-clone CI run of commit 5887473 (`.ci/run` with CI=true and an empty HOME, under /usr/bin/time, on an 8-core AMD EPYC machine with nothing else running) passed in 2290 s (38.2 minutes) and 204.7 CPU-minutes (user 202.3, system 2.5 minutes; the machine's /proc/stat counted 205 busy CPU-minutes over the run). Every configuration ended SIGNOFF PASS except outdiv's, which is SIGNOFF OPEN on select_runts, and `make loop` passed in the fresh clone. The block configurations ended within about 11 minutes, the macro's within about 20 and the main configuration after about 37, with its three faults in 223 s at the end: the fault wide_fine_slices ran the model bench's parts side by side, where the run of commit f322fd9 spent its last 35 minutes on one or two simulations. Against the plan's 30 minutes and 200 CPU-minutes both are still missed on this machine, by 8.2 minutes and 4.7 CPU-minutes.
 
 Beside the sweep parts on idle cores, that commit added work to CI: the loop bench runs its 300 ns hold deck first to place a stated phase step (about a minute of CPU a run, at three corners and in the fresh clone), and outdiv's select bench gained eight forced start-up states and eight falls of en (about 3 minutes a corner alone). The same tree's predecessor, commit 862bd22, took 36.4 minutes and 166 CPU-minutes on another 8-core machine and 99.7 minutes in its landing run, so a comparison across machines does not isolate these changes.
+
+A second clean-clone CI run on the same machine, of commit 352b0b2, whose benches, configurations and scripts are those of commit 5887473 (the commits between change documents, the margins script and the pending list), passed in 3049 s (50.9 minutes) and 284.5 CPU-minutes (user 281.1, system 3.4 minutes), every configuration as before. The main configuration's 66 rows passed after 2024 s of spec time. The same content thus took 39% more CPU time in the second run than in the first, on one machine, which is larger than any change made here to the benches, so a single run decides neither budget.
