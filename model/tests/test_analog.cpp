@@ -1,5 +1,6 @@
 #include "analog.h"
 #include "check.h"
+#include "params_case.h"
 #include "throws.h"
 
 #include <cmath>
@@ -128,15 +129,8 @@ void curve()
 void params_file()
 {
     std::string dir = "/tmp/model_test_params";
-    std::system(("mkdir -p " + dir).c_str());
-    auto write = [&](const std::string& name, const std::string& body) {
-        std::ofstream(dir + "/" + name) << body;
-        return dir + "/" + name;
-    };
-    std::string scalars =
-        "vdda_v = 1.8\nvcore_v = 1.8\npd_high_v = 1.79\npd_low_v = 0.01\nrpd_ohm = 440\n"
-        "r1_ohm = 2e4\nc1_f = 7.2e-13\nr2_ohm = 6e4\nc2_f = 2.4e-13\ndiv_delay_s = 3e-10\n"
-        "div4_delay_s = 1.5e-10\nlo_on_v = 0.44\nlo_off_v = 0.46\nhi_on_v = 1.36\nhi_off_v = 1.34\n";
+    auto write = case_writer(dir);
+    std::string scalars = block_scalars;
     std::string table;
     for (int band = 0; band < band_count; ++band) {
         table += "band " + std::to_string(band);

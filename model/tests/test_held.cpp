@@ -1,6 +1,7 @@
 #include "fit.h"
 #include "loop.h"
 #include "check.h"
+#include "params_case.h"
 #include "throws.h"
 
 #include <cmath>
@@ -345,15 +346,8 @@ void fitted_held()
 void fit_lines()
 {
     std::string dir = "/tmp/model_test_held";
-    std::system(("mkdir -p " + dir).c_str());
-    auto write = [&](const std::string& name, const std::string& body) {
-        std::ofstream(dir + "/" + name) << body;
-        return dir + "/" + name;
-    };
-    std::string scalars =
-        "vdda_v = 1.8\nvcore_v = 1.8\npd_high_v = 1.79\npd_low_v = 0.01\nrpd_ohm = 440\n"
-        "r1_ohm = 2e4\nc1_f = 7.2e-13\nr2_ohm = 6e4\nc2_f = 2.4e-13\ndiv_delay_s = 3e-10\n"
-        "div4_delay_s = 1.5e-10\nlo_on_v = 0.44\nlo_off_v = 0.46\nhi_on_v = 1.36\nhi_off_v = 1.34\n"
+    auto write = case_writer(dir);
+    std::string scalars = block_scalars +
         "curve_vcore_low_v = 1.71\ncurve_vcore_high_v = 1.89\n";
     std::string low = "fit 20 0.4 8.2e8 0.65 8.1e8 0.9 8.0e8 1.15 7.9e8 1.4 7.8e8\n";
     std::string high = "fit_high 20 0.4 9.2e8 0.65 9.1e8 0.9 9.0e8 1.15 8.9e8 1.4 8.8e8\n";
