@@ -23,7 +23,7 @@ Operating range
    * - Ring clock (ck)
      - 704 to 896 MHz, 16 times the reference
    * - Output (clk_out)
-     - the ring clock divided by 1, 2 or 4 (176 to 896 MHz), into 100 fF
+     - the ring clock divided by 1, 2 or 4 (176 to 896 MHz), into 100 fF. The drawn output divider misses its select row at ss and ff and can stop at ss, -40 C, 1.71 V (Rows that stay unmet).
 
 The design is judged at three corners. The ring's range and band overlap are also judged at two crossings of the specification's ranges, slow devices cold at low supply and fast devices hot at low supply. Further points, with the two rails apart and the passives skewed against the devices, are run outside CI by ``make crossings`` (Verification).
 
@@ -506,7 +506,7 @@ A two-bit TSPC counter, a static select synchroniser and decode at the counter's
    * - Event
      - Behaviour at out
    * - s1 s0 changes
-     - the old division ends at the fall of ck in count 00, and the new one starts at the next rise of ck, 10 to 14 ck periods after the change (by the count, not a measured figure)
+     - the old division ends at the fall of ck in count 00, and the new one starts at the next rise of ck, 10 to 14 ck periods after the change (by the count, not a measured figure). On the drawn divider a change can end in runts at ss and ff, and out stopped at ss, -40 C, 1.71 V.
    * - a pair held for less than four ck periods
      - never taken
    * - en low, ck stopped low
@@ -805,7 +805,7 @@ The clock path's blocks, and xor_pd with its bench driven by the drawn div16, ga
      - 7.42
      - 0.06
 
-The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. div16's last stage and output driver are sized so that div's duty lies within 0.06 point of 50% at every corner on the drawn divider (design note *div16: duty of div*), and with the whole drawn divider on fb the detector's held control voltage stays within 7.5 mV of vdda/2. The drawn outdiv (attempt 5j, retimed select on shared diffusions) extracts 1010 fF of wiring, of which 48 to 66 fF lie on each of its clock nets clk and clk_n. Its select changes meet select_runts at tt, but at ss its enables turn on too late for the next rise of ck (design note *outdiv: drawn wiring stops the select path*).
+The vwin bench put 77.3, 74.1 and 80.3 mV of ripple on vctrl at tt, ss and ff, 4.3 to 4.4% of vdda. div16's last stage and output driver are sized so that div's duty lies within 0.06 point of 50% at every corner on the drawn divider (design note *div16: duty of div*), and with the whole drawn divider on fb the detector's held control voltage stays within 7.5 mV of vdda/2. The drawn outdiv (attempt 5j, retimed select on shared diffusions) extracts 1010 fF of wiring, of which 48 to 66 fF lie on each of its clock nets clk and clk_n. Its select changes meet select_runts at tt, but at ss its enables turn on too late for the next rise of ck, and at ss, -40 C, 1.71 V its output stopped during the select changes (select bench at 896 MHz, extracted; design notes *outdiv: drawn wiring stops the select path* and *Blocks at the crossings*).
 
 The drawings follow a few rules that the extraction taught. A MIM's top plate is reached by one metal4 stripe, because Magic counts metal4 over capm as wiring to the bottom plate (design note *Ring layout: metal4 over the MIM top plates*), and nothing but the plates lies under a MIM. The detector's fb half is the mirror image of its ref half, so both inputs see the same geometry (design note *xor_pd layout*). vctrl enters vwin on a short metal1 column between its two input devices at the east edge, clear of every net that switches, because the first drawing carried 11.6 fF on vctrl with 5.1 fF to nodes that swing at a toggle, which broke the input capacitance and kick rows (design note *vwin: wiring on vctrl*).
 
@@ -1711,7 +1711,7 @@ Crossings of make crossings
 Rows that stay unmet
 --------------------
 
-The stretch row and the budget below stayed unmet in the clean-clone CI run of commit 1fc0cd7. Each stands in signoff/pending with every recorded attempt and its figure. The plan's budget for a whole CI run, 30 minutes on 8 cores and 200 CPU-minutes, was met in the same run, which took 24.3 minutes and 150.4 CPU-minutes (user 148.5 and system 1.8 minutes by /usr/bin/time of .ci/run), so the budget left the pending list.
+signoff/pending holds five rows and budgets as unmet, each with every recorded attempt and its figure: the stretch row droop_no_slip, the largest step between serving bands, outdiv's select_runts on its drawing, the macro's area goal of 0.04 mm2 (Macro) and the plan's budget for a whole CI run, 30 minutes on 8 cores and 200 CPU-minutes. The table gives the first three, Macro gives the outline, and the CI times stand in signoff/pending alone. The list also holds the level-change mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1729,6 +1729,10 @@ The stretch row and the budget below stayed unmet in the clean-clone CI run of c
      - 2.5% max
      - 2.73% at ss and 2.61% at ss, -40 C, 1.71 V on the drawn ring with the native legs (ring bench, extracted, clean-clone CI run of commit 1fc0cd7); 2.44% with the bank as first drawn (attempt 1, schematic), not taken because of 11 lock misses at ff
      - ss
+   * - select_runts (outdiv, drawn)
+     - 0 runts
+     - 0 at tt, 26 at ss and 1 at ff (drawing 5j, extracted, ``signoff run signoff/outdiv.toml -j 2``), and out stopped at ss, -40 C, 1.71 V (select bench at 896 MHz, extracted)
+     - ss, ff and the slow and cold crossing
 
 droop_no_slip
 ~~~~~~~~~~~~~

@@ -470,3 +470,9 @@ The landing with every block drawn and the macro assembled was read as a design 
      - Start the model from the transistors' state at release and give the phase step a stated size at every point.
      - model_agreement at the corners in CI, and at the crossings.
      - passed: with a 45 degree step the peak deviation is 181 to 365 mV at every point, and model_agreement is 3.42, 4.58 and 3.33% at tt, ss and ff (clean-clone CI run of commit 5887473) and 1.77 to 4.48% at the eight loop points of ``make crossings``, 3.54% where it read 30.35% (loop bench alone at each point, doc/notes/crossings.md); the ring and model benches of that target were not run again
+   * - W11
+     - At ss, -40 C, 1.71 V the drawn outdiv's out stops during select changes near 896 MHz, leaving clk_out low.
+     - serious
+     - The redraw of W1.
+     - The select bench at that crossing, extracted.
+     - open (``outdiv:spec:select_runts``)

@@ -15,7 +15,7 @@ The loop model (model/) wraps the Verilated logic in an event-driven model of th
 
 ## Results
 
-Every figure below comes from one clean-clone CI run of commit 5887473 (`.ci/run` with an empty HOME, every configuration SIGNOFF PASS but outdiv's, which is SIGNOFF OPEN on its own row), on an 8-core AMD EPYC machine in 38.2 minutes and 204.7 CPU-minutes. The benches of `signoff/elkdroopclock.toml` simulate eight blocks extracted with the macro's wiring, and outdiv as its schematic, because the drawn divider still misses select_runts at ss and ff (`signoff/pending`). signoff therefore marks these rows met on the schematic. Model rows come from the loop model on the block figures measured in the same run, random jitter is an estimate from the ring's impulse sensitivity and device noise, and the bandwidth and phase margin are judged over the whole held window at every vcore from 1.71 to 1.89 V in every band that serves 704 to 896 MHz.
+Every figure below comes from one clean-clone CI run of commit 5887473 (`.ci/run` with an empty HOME, every configuration SIGNOFF PASS but outdiv's, which is SIGNOFF OPEN on its own row), on an 8-core AMD EPYC machine in 38.2 minutes and 204.7 CPU-minutes. The benches of `signoff/elkdroopclock.toml` simulate eight blocks extracted with the macro's wiring, and outdiv as its schematic, because the drawn divider still misses select_runts at ss and ff and its output stopped at ss, -40 C, 1.71 V (`signoff/pending`). signoff therefore marks these rows met on the schematic. Model rows come from the loop model on the block figures measured in the same run, random jitter is an estimate from the ring's impulse sensitivity and device noise, and the bandwidth and phase margin are judged over the whole held window at every vcore from 1.71 to 1.89 V in every band that serves 704 to 896 MHz.
 
 | figure | limit | tt | ss | ff | bench, source |
 |---|---|---|---|---|---|
