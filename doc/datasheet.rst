@@ -506,7 +506,7 @@ A two-bit TSPC counter, a static select synchroniser and decode at the counter's
    * - Event
      - Behaviour at out
    * - s1 s0 changes
-     - the old division ends at the fall of ck in count 00, and the new one starts at the next rise of ck, 10 to 14 ck periods after the change (by the count, not a measured figure). On the drawn divider a change can end in runts at ss and ff, and out stopped at ss, -40 C, 1.71 V.
+     - the old division ends at the fall of ck in count 00, and the new one starts at the next rise of ck, 10 to 14 ck periods after the change (by the count, not a measured figure). On the drawn divider a change can end in runts at ss and ff, and out stopped at ss, -40 C, 1.71 V (select bench, extracted, Rows that stay unmet).
    * - a pair held for less than four ck periods
      - never taken
    * - en low, ck stopped low
@@ -1711,7 +1711,7 @@ Crossings of make crossings
 Rows that stay unmet
 --------------------
 
-signoff/pending holds five rows and budgets as unmet, each with every recorded attempt and its figure: the stretch row droop_no_slip, the largest step between serving bands, outdiv's select_runts on its drawing, the macro's area goal of 0.04 mm2 (Macro) and the plan's budget for a whole CI run, 30 minutes on 8 cores and 200 CPU-minutes. The table gives the first three, Macro gives the outline, and the CI times stand in signoff/pending alone. The list also holds the level-change mode, which is not built yet.
+signoff/pending holds as unmet two rows, two budgets and one goal, each with every recorded attempt and its figure: the stretch row droop_no_slip, the budget for the largest step between serving bands, outdiv's select_runts on its drawing, the macro's area goal of 0.04 mm2 (Macro) and the plan's budget for a whole CI run, 30 minutes on 8 cores and 200 CPU-minutes. The table gives the first three, Macro gives the outline, and the CI times stand in signoff/pending alone. The list also holds the level-change mode, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -1731,7 +1731,7 @@ signoff/pending holds five rows and budgets as unmet, each with every recorded a
      - ss
    * - select_runts (outdiv, drawn)
      - 0 runts
-     - 0 at tt, 26 at ss and 1 at ff (drawing 5j, extracted, ``signoff run signoff/outdiv.toml -j 2``), and out stopped at ss, -40 C, 1.71 V (select bench at 896 MHz, extracted)
+     - 0 at tt, 26 at ss and 1 at ff (drawing 5j, extracted, ``signoff run signoff/outdiv.toml -j 2``), and out stopped at ss, -40 C, 1.71 V (select bench at 896 MHz on drawing 5j, extracted, ``signoff sim signoff/outdiv.toml outdiv --corner ss --at temp=-40 --at vdd=1.71 --at vcore=1.71 -j 1``)
      - ss, ff and the slow and cold crossing
 
 droop_no_slip

@@ -180,9 +180,9 @@ benches/outdiv_select.sp (row select_runts, at most 0 runts) was run once at eac
 | slow and cold | no figure | | | | | |
 | fast and hot, 1.71 V | 1 | 1 | 746 | 566.1 | 521.2 | 2337.8 |
 
-At slow and cold the bench stopped with "out stopped before the end of the window": out stopped switching during the select changes, and the run gives no figure. It was not traced further. At the ss corner the same drawing gives 26 runts from enables that turn on too late. At fast and hot the select changes gave no runt, and the one runt is a high of 304.7 ps in the start-up case whose en falls 0.75 of a period after a rise of ck, where en's clear reaches enable1 while ck is low and races the next rise, as at the ff corner.
+At slow and cold the bench stopped with "out stopped before the end of the window": out stopped switching during the select changes, and the run gives no figure. At the ss corner the same drawing gives 26 runts from enables that turn on too late. At fast and hot the select changes gave no runt, and the one runt is a high of 304.7 ps in the start-up case whose en falls 0.75 of a period after a rise of ck, where en's clear reaches enable1 while ck is low and races the next rise, as at the ff corner.
 
-A deck of clock_path as the macro places it located the stop at slow and cold: bias, the extracted ring in band 5, the extracted outdiv and outbuf into 100 fF, div16 on ck, and vctrl held through the extracted lpf. en rose at 10 ns with s1 s0 = 11, and the select then went to 00, 01, 10 and back to 00, from logic levels through 1 kohm with 0.2 ns edges. With the ring at 897 MHz neither the change from 11 to 00 (the change that the logic makes at the first lock) nor the change from 10 to 00 was taken: clk_out showed no edge from 30 to 60 ns after the change (27 ck periods), where the count starts the new division 10 to 14 ck periods after it. At 890 and 894 MHz the change from 10 to 00 was not taken. At 881 MHz every change was taken, and the changes to 01 and 10 were taken at every frequency. With outdiv's schematic in the same deck at 897 MHz every change was taken, so the drawing alone is at fault. The deck is not in the repository; this note records its figures and it was not run again. The cure is the redraw that select_runts asks for (signoff/pending).
+A deck of clock_path as the macro places it located the stop at slow and cold: bias, the extracted ring in band 5, the extracted outdiv and outbuf into 100 fF, div16 on ck, and vctrl held through the extracted lpf. en rose at 10 ns with s1 s0 = 11, and the select then went to 00, 01, 10 and back to 00, from logic levels through 1 kohm with 0.2 ns edges. With the ring at 897 MHz neither the change from 11 to 00 (the change that the logic makes at the first lock) nor the change from 10 to 00 was taken: clk_out showed no edge from 30 to 60 ns after the change (27 ck periods), where the count starts the new division 10 to 14 ck periods after it. At 890 and 894 MHz the change from 10 to 00 was not taken. At 881 MHz every change was taken, and the changes to 01 and 10 were taken at every frequency. With outdiv's schematic in the same deck at 897 MHz every change was taken, so the drawing alone is at fault. The deck is not in the repository; this note records its figures and it was not run again. Which node of the drawing holds the change back was not traced.
 
 ## Loop bench on equal phase steps
 
